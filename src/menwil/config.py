@@ -1,0 +1,182 @@
+"""Product configuration: loading and checking."""
+
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+KITS = ("sky130A",)
+
+# Devices the compiler can netlist and draw, with their least length and width in um.
+DEVICES = {
+    "nfet_01v8": (0.15, 0.42),
+    "nfet_01v8_lvt": (0.15, 0.42),
+    "pfet_01v8": (0.15, 0.42),
+    "pfet_01v8_lvt": (0.35, 0.42),
+    "pfet_01v8_hvt": (0.15, 0.42),
+    "cap_mim_m3_1": (2.0, 2.0),
+}
+
+FRONT_DEVICES = ("hold", "pair", "tail", "load", "source", "az_switch",
+                 "switch_n", "switch_p", "logic_n", "logic_p")
+
+CONVERTER_KEYS = ("bits", "count_clock_mhz", "input_min_v", "input_max_v", "vstart_v",
+                  "supply_v", "event_rate_khz", "channels")
+
+
+class ConfigError(ValueError):
+    """A configuration that can't be used; the message starts with the key."""
+
+    def __init__(self, key, problem):
+        super().__init__(f"{key}: {problem}")
+        self.key = key
+
+
+@dataclass(frozen=True)
+class Device:
+    device: str
+    w: float
+    l: float
+    fingers: int
+    reason: str
+
+    @property
+    def model(self):
+        return f"sky130_fd_pr__{self.device}"
+
+
+@dataclass(frozen=True)
+class Config:
+    name: str
+    kit: str
+    bits: int
+    count_clock_mhz: float
+    input_min_v: float
+    input_max_v: float
+    vstart_v: float
+    supply_v: float
+    event_rate_khz: float
+    channels: tuple
+    tail_ua: float
+    front: dict
+    path: Path
+
+    @property
+    def lsb_v(self):
+        return (self.input_max_v - self.input_min_v) / 2 ** self.bits
+
+
+def _table(data, key):
+    value = data.get(key.rsplit(".", 1)[-1])
+    if value is None:
+        raise ConfigError(key, "missing")
+    if not isinstance(value, dict):
+        raise ConfigError(key, "must be a table")
+    return value
+
+
+def _get(table, prefix, name):
+    if name not in table:
+        raise ConfigError(f"{prefix}.{name}", "missing")
+    return table[name]
+
+
+def _number(table, prefix, name, positive=True):
+    value = _get(table, prefix, name)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ConfigError(f"{prefix}.{name}", f"must be a number, not {value!r}")
+    if positive and value <= 0:
+        raise ConfigError(f"{prefix}.{name}", f"must be above 0, not {value!r}")
+    return float(value)
+
+
+def _integer(table, prefix, name, least):
+    value = _get(table, prefix, name)
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise ConfigError(f"{prefix}.{name}", f"must be a whole number, not {value!r}")
+    if value < least:
+        raise ConfigError(f"{prefix}.{name}", f"must be at least {least}, not {value}")
+    return value
+
+
+def _text(table, prefix, name):
+    value = _get(table, prefix, name)
+    if not isinstance(value, str) or not value.strip():
+        raise ConfigError(f"{prefix}.{name}", "must be a non-empty string")
+    return value
+
+
+def _only(table, prefix, allowed):
+    for name in table:
+        if name not in allowed:
+            raise ConfigError(f"{prefix}.{name}", "unknown key")
+
+
+def _device(table, prefix):
+    _only(table, prefix, ("device", "w", "l", "fingers", "reason"))
+    kind = _text(table, prefix, "device")
+    if kind not in DEVICES:
+        raise ConfigError(f"{prefix}.device", f"unknown device {kind!r}; known: {', '.join(DEVICES)}")
+    w = _number(table, prefix, "w")
+    l = _number(table, prefix, "l")
+    least_l, least_w = DEVICES[kind]
+    if l < least_l:
+        raise ConfigError(f"{prefix}.l", f"{l} um is below the least length of {kind}, {least_l} um")
+    if w < least_w:
+        raise ConfigError(f"{prefix}.w", f"{w} um is below the least width of {kind}, {least_w} um")
+    fingers = _integer(table, prefix, "fingers", 1) if "fingers" in table else 1
+    return Device(kind, w, l, fingers, _text(table, prefix, "reason"))
+
+
+def parse(data, path=Path("<memory>")):
+    _only(data, "", ("product", "converter", "front"))
+    product = _table(data, "product")
+    _only(product, "product", ("name", "kit"))
+    name = _text(product, "product", "name")
+    kit = _text(product, "product", "kit")
+    if kit not in KITS:
+        raise ConfigError("product.kit", f"unknown kit {kit!r}; this compiler knows {', '.join(KITS)}")
+
+    converter = _table(data, "converter")
+    _only(converter, "converter", CONVERTER_KEYS)
+    bits = _integer(converter, "converter", "bits", 1)
+    values = {key: _number(converter, "converter", key)
+              for key in ("count_clock_mhz", "input_min_v", "input_max_v", "vstart_v", "supply_v", "event_rate_khz")}
+    if values["input_max_v"] <= values["input_min_v"]:
+        raise ConfigError("converter.input_max_v",
+                          f"{values['input_max_v']} V is not above input_min_v, {values['input_min_v']} V")
+    if not values["vstart_v"] < values["input_min_v"]:
+        raise ConfigError("converter.vstart_v", "must lie below input_min_v")
+    if values["input_max_v"] >= values["supply_v"]:
+        raise ConfigError("converter.input_max_v", "must lie below supply_v")
+    channels = _get(converter, "converter", "channels")
+    if (not isinstance(channels, list) or not channels
+            or any(isinstance(count, bool) or not isinstance(count, int) or count < 1 for count in channels)):
+        raise ConfigError("converter.channels", f"must be a list of whole numbers above 0, not {channels!r}")
+
+    front = _table(data, "front")
+    _only(front, "front", ("tail_ua", "tail_reason") + FRONT_DEVICES)
+    tail_ua = _number(front, "front", "tail_ua")
+    _text(front, "front", "tail_reason")
+    devices = {key: _device(_table(front, f"front.{key}"), f"front.{key}") for key in FRONT_DEVICES}
+    if devices["hold"].device != "cap_mim_m3_1":
+        raise ConfigError("front.hold.device", "the hold capacitor must be cap_mim_m3_1")
+    for key in FRONT_DEVICES[1:]:
+        if devices[key].device == "cap_mim_m3_1":
+            raise ConfigError(f"front.{key}.device", "must be a transistor")
+
+    return Config(name=name, kit=kit, bits=bits, channels=tuple(channels), tail_ua=tail_ua,
+                  front=devices, path=Path(path), **values)
+
+
+def load(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ConfigError(str(path), f"can't be read ({error.strerror})") from None
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise ConfigError(str(path), f"not TOML ({error})") from None
+    return parse(data, path)
