@@ -1,0 +1,90 @@
+"""Measurements on bench output: figure parsing, trip-curve INL and device headroom."""
+
+import math
+import re
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
+NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+def figures(text, prefix=""):
+    """Every 'name = number' line whose name starts with prefix; a garbled value fails."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match or not match[1].startswith(prefix):
+            continue
+        if not NUMBER.match(match[2]):
+            raise MeasurementError(f"{match[1]}: {match[2]!r} is not a number")
+        value = float(match[2])
+        if not math.isfinite(value):
+            raise MeasurementError(f"{match[1]}: {value} is not finite")
+        found[match[1]] = value
+    return found
+
+
+def indexed(values, pattern):
+    """Values named by pattern (with {} for 0, 1, ...) in index order; a gap fails."""
+    series = []
+    while pattern.format(len(series)) in values:
+        series.append(values[pattern.format(len(series))])
+    extra = [name for name in values if re.fullmatch(re.escape(pattern).replace(r"\{\}", r"\d+"), name)]
+    if len(extra) != len(series):
+        raise MeasurementError(f"{pattern}: indices are not 0 to {len(extra) - 1} without gaps")
+    return series
+
+
+def endpoint_inl(errors):
+    """Largest deviation of a curve from the line through its end points."""
+    if len(errors) < 3:
+        raise MeasurementError(f"an INL needs at least 3 points, not {len(errors)}")
+    if not all(math.isfinite(error) for error in errors):
+        raise MeasurementError("an INL point is not finite")
+    last = len(errors) - 1
+    return max(abs(error - (errors[0] + (errors[-1] - errors[0]) * index / last))
+               for index, error in enumerate(errors))
+
+
+# DEVICE HEADROOM
+
+DEVICE = re.compile(r"^\s*(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet_\w+)\b(.*)$", re.I)
+
+
+def transistors(netlist, cell):
+    """MOS devices of one subcircuit: name, drain, gate, source, bulk and model."""
+    body = re.search(rf"^\.subckt\s+{re.escape(cell)}\b(.*?)^\.ends", netlist, re.S | re.M | re.I)
+    if not body:
+        raise MeasurementError(f"no subcircuit {cell} in the netlist")
+    lines = body[1].replace("\n+", " ").splitlines()
+    devices = [match.groups()[:6] for match in map(DEVICE.match, lines) if match]
+    if not devices:
+        raise MeasurementError(f"subcircuit {cell} has no MOS devices")
+    return devices
+
+
+def amplifier_devices(devices, nets, supplies):
+    """Devices whose drain and source both lie on the amplifier's nets, not only on supplies."""
+    chosen = []
+    for name, drain, gate, source, bulk, model in devices:
+        ends = {drain.lower(), source.lower()}
+        if ends <= set(nets) | set(supplies) and not ends <= set(supplies):
+            chosen.append((name, drain, gate, source, bulk, model))
+    return chosen
+
+
+def least_margin(margins):
+    """The device with the least V_DS - V_DSsat, from (name, vds, vdsat) with signs as simulated."""
+    if not margins:
+        raise MeasurementError("no device margins to judge")
+    worst = None
+    for name, vds, vdsat in margins:
+        if not (math.isfinite(vds) and math.isfinite(vdsat)):
+            raise MeasurementError(f"{name}: margin is not finite")
+        margin = abs(vds) - abs(vdsat)
+        if worst is None or margin < worst[1]:
+            worst = (name, margin)
+    return worst

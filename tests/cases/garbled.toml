@@ -1,0 +1,5 @@
+[product]
+name = "adc10"
+kit = "sky130A"
+[converter
+bits = 10

@@ -1,0 +1,12 @@
+[product]
+name = "adc10"
+kit = "sky130A"
+
+[converter]
+bits = 10
+count_clock_mhz = 160.0
+input_min_v = 0.2
+input_max_v = 1.0
+vstart_v = 0.19
+supply_v = 1.8
+channels = [4, 8, 16]
