@@ -69,7 +69,7 @@ def _post(folder, text, root):
 
 
 def test_trip_post_script(cases, root, tmp_path):
-    good = (cases / "trip_run.log").read_text()
+    good = (cases / "trip_run.txt").read_text()
     result = _post(tmp_path, good, root)
     assert result.returncode == 0
     assert analysis.figures(result.stdout) == {"inl_lsb": pytest.approx(0.0, abs=1e-9)}
