@@ -68,6 +68,10 @@ repeat 44
 end
 op
 echo "trip point: o2 $&v(xdut.o2) top $&v(xdut.top) ref $&v(xdut.ref) auto-zero $vaz $vrefaz"
+let offtrip = abs(v(xdut.o2) - v(half))
+if offtrip > 0.1
+  echo "Error: no trip point within 50 mV of the auto-zero voltage"
+end
 {measures}
 .endc
 .end

@@ -70,6 +70,10 @@ end
 op
 let offtrip = abs(v(xdut.o2) - $half)
 set offtrip = "$&offtrip"
+* A search that ends on a rail means the comparator has no trip point inside the window.
+if offtrip > 0.1
+  echo "Error: no trip point within 50 mV of the auto-zero voltage"
+end
 
 ac lin 1 1k 1k
 let atten = abs(v(xdut.top))
