@@ -70,3 +70,48 @@ Design choices
   switch's wideband noise adds about 250 uV that is not frozen.
 - The auto-zero switches are single lvt pfets. The held noise hardly changed between widths of
   0.42 and 8 um, so they are kept small for their charge.
+
+Measured
+--------
+
+The figures below come from the sign-off run ``signoff run signoff/adc10.toml`` on the
+extracted cell (Magic, capacitance only) at the commit that added this section, as CI runs it.
+Rows with samples ran at tt only; the other rows ran at the four locked corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+   * - Noise, root sum of convert-state and held terms
+     - at most 0.3 LSB
+     - 0.182 LSB
+     - slow_hot (0.169 LSB at tt: 0.111 convert-state, 0.127 held)
+   * - Offset sigma at 0.2, 0.6 and 1.0 V
+     - at most 3 LSB
+     - 1.03 LSB
+     - tt, 40 samples
+   * - Trip-curve INL, nine inputs
+     - at most 0.25 LSB
+     - 0.023 LSB
+     - slow_cold
+   * - Least V_DS - V_DSsat of the comparator
+     - at least 50 mV
+     - 119 mV
+     - slow_cold, tail device
+   * - Lowest top plate, 1.0 V input
+     - at least 0 V
+     - 0.107 V
+     - fast_cold
+
+The cell is 52.5 um by 41.2 um (2165 um2) with 249 fF of extracted wiring capacitance. The
+trip error itself, a fixed shift of 5.7 to 7.6 LSB from the comparator delay on the 131 mV/us
+bench ramp, was read from the trip bench's logs of the same run; it moves with the corner, not
+with the input.
+
+On the schematic, which carries no junction areas, the convert-state term reads about
+0.157 LSB at tt (``signoff sim signoff/adc10.toml noise --schematic --corner tt``) instead of
+0.111 LSB. The extracted netlist adds junction and wiring capacitance on the comparator's
+internal nodes, which should narrow its bandwidth; no run has isolated that cause.
