@@ -68,6 +68,9 @@ Design choices
 - The held noise is read as top plate minus bottom plate minus the reference side, because
   the frozen error is the charge on the top plate. Read on the top plate alone, the bottom
   switch's wideband noise adds about 250 uV that is not frozen.
+- The held term is integrated from 25 kHz, as in design review R14, because flicker noise
+  below the auto-zero rate is removed by the auto-zero itself. The convert-state term keeps
+  the full 100 Hz to 10 GHz band.
 - The auto-zero switches are single lvt pfets. The held noise hardly changed between widths of
   0.42 and 8 um, so they are kept small for their charge.
 
@@ -115,3 +118,10 @@ On the schematic, which carries no junction areas, the convert-state term reads 
 0.157 LSB at tt (``signoff sim signoff/adc10.toml noise --schematic --corner tt``) instead of
 0.111 LSB. The extracted netlist adds junction and wiring capacitance on the comparator's
 internal nodes, which should narrow its bandwidth; no run has isolated that cause.
+
+Bench wall times
+----------------
+
+Wall times of the benches in the CI run of ``.ci/run`` on a clean clone (8 cores, printed by
+``python3 -m menwil.walltime build/signoff/adc10``): headroom 2.5 s, noise 0.8 s, offset 13.9 s
+(95.8 s summed over its 40 runs) and trip 14.1 s. The whole ``make test`` took 30 s.
