@@ -3,11 +3,10 @@ lowest top-plate voltage for a 1.0 V input."""
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-from menwil import analysis
+from menwil import analysis, spice
 
 CELL = "adc10_front"
 AMPLIFIER_NETS = ("tail", "d1", "d2", "o2")
@@ -103,14 +102,10 @@ def voltage(net, ports):
 
 
 def run(deck, text, folder):
-    path = folder / deck
-    path.write_text(text)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=900)
-    output = result.stdout + result.stderr
-    (folder / f"{path.stem}.out").write_text(output)
-    if result.returncode != 0 or re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|aborted", output, re.M):
-        raise analysis.MeasurementError(f"ngspice failed on {deck}; see {path.stem}.out")
-    return output
+    try:
+        return spice.run(text, folder, Path(deck).stem)
+    except spice.SpiceError as error:
+        raise analysis.MeasurementError(str(error)) from None
 
 
 def main():

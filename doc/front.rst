@@ -77,8 +77,8 @@ Design choices
 Measured
 --------
 
-The figures below come from the sign-off run ``signoff run signoff/adc10.toml`` on the
-extracted cell (Magic, capacitance only) at the commit that added this section, as CI runs it.
+The figures below come from the sign-off run inside ``.ci/run`` on a clean clone of commit
+e8a7702, on the extracted cell (Magic, capacitance only).
 Rows with samples ran at tt only; the other rows ran at the four locked corners.
 
 .. list-table::
@@ -122,6 +122,6 @@ internal nodes, which should narrow its bandwidth; no run has isolated that caus
 Bench wall times
 ----------------
 
-Wall times of the benches in the CI run of ``.ci/run`` on a clean clone (8 cores, printed by
-``python3 -m menwil.walltime build/signoff/adc10``): headroom 2.5 s, noise 0.8 s, offset 13.9 s
-(95.8 s summed over its 40 runs) and trip 14.1 s. The whole ``make test`` took 30 s.
+Wall times of the benches in the same CI run (8 cores, printed by
+``python3 -m menwil.walltime build/signoff/adc10``): headroom 2.5 s, noise 0.8 s, offset 14.2 s
+(98.6 s summed over its 40 runs) and trip 14.3 s. The whole ``make test`` took 32 s.

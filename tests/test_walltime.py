@@ -7,7 +7,8 @@ from menwil import walltime
 
 def _run(folder, start, end, log="run.log"):
     folder.mkdir(parents=True)
-    for name, when in (("run.sp", start), (log, end)):
+    first = "command.log.cmd" if log == "command.log" else "run.sp"
+    for name, when in ((first, start), (log, end)):
         (folder / name).write_text("x")
         os.utime(folder / name, (when, when))
 
@@ -31,3 +32,11 @@ def test_missing_or_unfinished_runs_fail(tmp_path):
         walltime.benches(tmp_path)
     assert walltime.main([str(tmp_path)]) == 1
     assert walltime.main([]) == 2
+
+
+def test_one_unfinished_run_among_finished_ones_fails(tmp_path):
+    _run(tmp_path / "spec" / "offset" / "tt_sample_1", 100.0, 101.0)
+    (tmp_path / "spec" / "offset" / "tt_sample_2").mkdir()
+    (tmp_path / "spec" / "offset" / "tt_sample_2" / "run.sp").write_text("x")
+    with pytest.raises(walltime.WallTimeError, match="never finished"):
+        walltime.benches(tmp_path)

@@ -13,11 +13,18 @@ class WallTimeError(RuntimeError):
     pass
 
 
+STARTS = ("run.sp", "command.log.cmd")
+
+
 def runs(bench):
-    """(start, end) of each run folder of one bench: the first and last file written."""
+    """(start, end) of each run folder of one bench: the first and last file written.
+    A folder that started a run and holds no log fails."""
     found = []
-    for log in sorted(path for ending in ENDINGS for path in bench.rglob(ending)):
-        times = [path.stat().st_mtime for path in log.parent.iterdir() if path.is_file()]
+    for start in sorted(path for name in STARTS for path in bench.rglob(name)):
+        folder = start.parent
+        if not any((folder / ending).is_file() for ending in ENDINGS):
+            raise WallTimeError(f"the run in {folder} never finished")
+        times = [path.stat().st_mtime for path in folder.iterdir() if path.is_file()]
         found.append((min(times), max(times)))
     return found
 
