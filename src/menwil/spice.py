@@ -31,6 +31,13 @@ CORNERS = {corner.name: corner for corner in (
     Corner("fast_cold", "ff", 1.89, 0, "low"),
 )}
 
+# The remaining crossings, run outside CI before the corners count as closed.
+CROSSINGS = {corner.name: corner for corner in (
+    Corner("fast_hot_low_supply", "ff", 1.71, 100, "low"),
+    Corner("slow_cold_low_passives", "ss", 1.71, 0, "low"),
+    Corner("fast_hot_high_passives", "ff", 1.89, 100, "high"),
+)}
+
 
 def library(kit="sky130A"):
     root = os.environ.get("PDK_ROOT")
