@@ -5,21 +5,28 @@ PRODUCT := adc10
 
 TEMPLATES := $(wildcard src/menwil/templates/*.j2)
 SOURCES := $(wildcard src/menwil/*.py)
+KIT := $(wildcard src/menwil/data/*.json)
+SIZING := $(BUILD)/sizing/$(PRODUCT).json
 NETLISTS := $(BUILD)/spice/$(PRODUCT)_front.spice $(BUILD)/spice/$(PRODUCT)_params.spice
 LAYOUTS := $(BUILD)/gds/$(PRODUCT)_front.gds
 
-.PHONY: all netlist layout test pytest signoff clean
+.PHONY: all size netlist layout test pytest signoff kit clean
 
 all: netlist layout
+
+size: $(SIZING)
 
 netlist: $(NETLISTS)
 
 layout: $(LAYOUTS)
 
-$(NETLISTS) &: $(CONFIG) $(TEMPLATES) $(SOURCES)
+$(SIZING): $(CONFIG) $(SOURCES) $(KIT)
+	$(PYTHON) -m menwil size $(CONFIG) --build $(BUILD)
+
+$(NETLISTS) &: $(SIZING) $(TEMPLATES)
 	$(PYTHON) -m menwil netlist $(CONFIG) --build $(BUILD)
 
-$(LAYOUTS) &: $(CONFIG) $(TEMPLATES) $(SOURCES)
+$(LAYOUTS) &: $(SIZING) $(TEMPLATES)
 	$(PYTHON) -m menwil layout $(CONFIG) --build $(BUILD)
 
 test: pytest signoff
@@ -29,6 +36,12 @@ pytest: all
 
 signoff: all
 	signoff run signoff/$(PRODUCT).toml
+
+# The kit study, run by hand when the kit or the study changes; its output is committed.
+kit:
+	$(PYTHON) -m menwil.kit_passives
+	$(PYTHON) -m menwil.kit_mos
+	$(PYTHON) -m menwil.kit_table
 
 clean:
 	rm -rf $(BUILD)

@@ -1,6 +1,9 @@
+import dataclasses
 from pathlib import Path
 
 import pytest
+
+from menwil import config, sizing
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -13,3 +16,11 @@ def root():
 @pytest.fixture
 def cases():
     return ROOT / "tests" / "cases"
+
+
+@pytest.fixture(scope="session")
+def sized():
+    """The product with its front end as the sizing step sets it, and the sizing result."""
+    product = config.load(ROOT / "configs" / "adc10.toml")
+    result = sizing.size(product)
+    return dataclasses.replace(product, front=result.front), result

@@ -10,6 +10,8 @@ def test_product_loads(root):
     assert product.channels == (4, 8, 16)
     assert product.front["pair"].model == "sky130_fd_pr__pfet_01v8_lvt"
     assert all(device.reason for device in product.front.values())
+    assert product.front["az_switch"].l == 0.35 and product.front["pair"].w == 0
+    assert product.budget["spare_cycles"] == 16 and product.generator["trim_bits"] == 8
 
 
 @pytest.mark.parametrize("case, key", [
@@ -22,6 +24,8 @@ def test_product_loads(root):
     ("unknown_device", "front.pair.device"),
     ("short_lvt", "front.az_switch.l"),
     ("unknown_key", "converter.chanels"),
+    ("sized_pair", "front.pair.w"),
+    ("missing_budget", "budget.delay_ns"),
 ])
 def test_bad_file_names_its_key(cases, case, key):
     with pytest.raises(config.ConfigError) as caught:

@@ -7,7 +7,7 @@ import sys
 
 import pytest
 
-from menwil import analysis, config, netlist, spice
+from menwil import analysis, netlist, spice
 
 
 def _headroom(root, folder, environment):
@@ -16,12 +16,12 @@ def _headroom(root, folder, environment):
 
 
 @pytest.fixture(scope="module")
-def slow_cold(tmp_path_factory):
+def slow_cold(tmp_path_factory, sized):
     from pathlib import Path
     root = Path(__file__).resolve().parents[1]
     folder = tmp_path_factory.mktemp("headroom")
-    product = config.load(root / "configs" / "adc10.toml")
-    front, params = netlist.write(product, folder / "build" / "spice")
+    product, result = sized
+    front, params = netlist.write(product, folder / "build" / "spice", product.front, result.tail_ua)
     header = folder / "header.spice"
     header.write_text(spice.header(spice.CORNERS["slow_cold"]))
     run = folder / "run"

@@ -14,7 +14,7 @@ import math
 
 import pytest
 
-from menwil import analysis, config, netlist, spice
+from menwil import analysis, netlist, spice
 
 K_T = 1.380649e-23 * 300.15
 CHARGE = 1.602176634e-19
@@ -37,8 +37,8 @@ def operating_point(product, prefix=""):
     return lines
 
 
-def run(root, folder, product):
-    front, params = netlist.write(product, folder / "spice")
+def run(root, folder, product, tail_ua):
+    front, params = netlist.write(product, folder / "spice", product.front, tail_ua)
     bench = (root / "benches" / "noise.sp").read_text()
     included = spice.header(spice.CORNERS["tt"]) + f".include {front}\n.include {params}\n"
     bench = bench.replace(".include build/spice/adc10_params.spice\n", included)
@@ -63,13 +63,13 @@ def pair_and_load_density(gm, current, load_gm):
 
 
 @pytest.fixture(scope="module")
-def results(tmp_path_factory):
+def results(tmp_path_factory, sized):
     from pathlib import Path
     root = Path(__file__).resolve().parents[1]
-    product = config.load(root / "configs" / "adc10.toml")
+    product, sizing_result = sized
     hold = product.front["hold"]
     double = dataclasses.replace(product, front=dict(product.front, hold=dataclasses.replace(hold, w=2 * hold.w + MIM_GROWTH)))
-    return {name: (each, run(root, tmp_path_factory.mktemp(name), each))
+    return {name: (each, run(root, tmp_path_factory.mktemp(name), each, sizing_result.tail_ua))
             for name, each in (("single", product), ("double", double))}
 
 

@@ -1,16 +1,24 @@
-"""Command line: menwil netlist | layout CONFIG."""
+"""Command line: menwil size | netlist | layout CONFIG."""
 
 import argparse
 import sys
+from pathlib import Path
 
 from . import config as configuration
-from . import layout, netlist
+from . import kit, layout, netlist, sizing
+from .sheet import SizingError
+
+
+def sizing_path(build, config):
+    return Path(build) / "sizing" / f"{config.name}.json"
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="menwil", description="Wilkinson ADC compiler for SKY130")
     commands = parser.add_subparsers(dest="command", required=True)
-    for name, text in (("netlist", "write the SPICE netlists"), ("layout", "draw the leaf layouts with Magic")):
+    for name, text in (("size", "size the channel and the generator, print every prediction"),
+                       ("netlist", "write the SPICE netlists from the sizing"),
+                       ("layout", "draw the leaf layouts with Magic from the sizing")):
         command = commands.add_parser(name, help=text)
         command.add_argument("config")
         command.add_argument("--build", default="build", help="output folder (default: build)")
@@ -18,12 +26,24 @@ def main(argv=None):
 
     try:
         config = configuration.load(arguments.config)
+        path = sizing_path(arguments.build, config)
+        if arguments.command == "size":
+            try:
+                result = sizing.size(config)
+            except SizingError as error:
+                print(error.sheet.text(), end="")
+                raise
+            print(result.sheet.text(), end="")
+            print(sizing.write(result, config, path))
+            return 0
+        front, tail_ua = sizing.read(path)
         if arguments.command == "netlist":
-            for path in netlist.write(config, f"{arguments.build}/spice"):
-                print(path)
+            for written in netlist.write(config, f"{arguments.build}/spice", front, tail_ua):
+                print(written)
         else:
-            print(layout.write(config, f"{config.name}_front", f"{arguments.build}/layout", f"{arguments.build}/gds"))
-    except (configuration.ConfigError, layout.LayoutError) as error:
+            print(layout.write(config, f"{config.name}_front", f"{arguments.build}/layout", f"{arguments.build}/gds",
+                               front))
+    except (configuration.ConfigError, layout.LayoutError, SizingError, kit.KitError) as error:
         print(f"menwil: {error}", file=sys.stderr)
         return 1
     return 0

@@ -20,6 +20,15 @@ DEVICES = {
 FRONT_DEVICES = ("hold", "pair", "tail", "load", "source", "az_switch",
                  "switch_n", "switch_p", "logic_n", "logic_p")
 
+# Roles whose sizes are fixed by rule rather than by an equation: the switches and the logic.
+FIXED_ROLES = ("az_switch", "switch_n", "switch_p", "logic_n", "logic_p")
+
+GENERATOR_KEYS = ("reference_ua", "trim_bits", "channel_bus_ff", "bus_wire_pf")
+BUDGET_KEYS = ("noise_lsb", "offset_lsb", "delay_ns", "v_az_min", "reset_noise_lsb", "ramp_inl_lsb", "trim_step_pct",
+               "trim_margin_pct", "vstart_error_mv", "bus_error_lsb", "generator_ua", "spare_cycles",
+               "hold_cycles", "reset_cycles", "sample_ns")
+WHOLE_BUDGETS = ("spare_cycles", "hold_cycles", "reset_cycles")
+
 CONVERTER_KEYS = ("bits", "count_clock_mhz", "input_min_v", "input_max_v", "vstart_v",
                   "supply_v", "event_rate_khz", "channels")
 
@@ -57,8 +66,9 @@ class Config:
     supply_v: float
     event_rate_khz: float
     channels: tuple
-    tail_ua: float
     front: dict
+    generator: dict
+    budget: dict
     path: Path
 
     @property
@@ -112,11 +122,16 @@ def _only(table, prefix, allowed):
             raise ConfigError(f"{prefix}.{name}", "unknown key")
 
 
-def _device(table, prefix):
-    _only(table, prefix, ("device", "w", "l", "fingers", "reason"))
+def _device(table, prefix, fixed):
+    """A role's device kind with its reason; the switches and the logic also carry their size."""
+    allowed = ("device", "w", "l", "fingers", "reason") if fixed else ("device", "reason")
+    _only(table, prefix, allowed)
     kind = _text(table, prefix, "device")
     if kind not in DEVICES:
         raise ConfigError(f"{prefix}.device", f"unknown device {kind!r}; known: {', '.join(DEVICES)}")
+    reason = _text(table, prefix, "reason")
+    if not fixed:
+        return Device(kind, 0.0, 0.0, 1, reason)
     w = _number(table, prefix, "w")
     l = _number(table, prefix, "l")
     least_l, least_w = DEVICES[kind]
@@ -125,11 +140,11 @@ def _device(table, prefix):
     if w < least_w:
         raise ConfigError(f"{prefix}.w", f"{w} um is below the least width of {kind}, {least_w} um")
     fingers = _integer(table, prefix, "fingers", 1) if "fingers" in table else 1
-    return Device(kind, w, l, fingers, _text(table, prefix, "reason"))
+    return Device(kind, w, l, fingers, reason)
 
 
 def parse(data, path=Path("<memory>")):
-    _only(data, "", ("product", "converter", "front"))
+    _only(data, "", ("product", "converter", "front", "generator", "budget"))
     product = _table(data, "product")
     _only(product, "product", ("name", "kit"))
     name = _text(product, "product", "name")
@@ -155,18 +170,27 @@ def parse(data, path=Path("<memory>")):
         raise ConfigError("converter.channels", f"must be a list of whole numbers above 0, not {channels!r}")
 
     front = _table(data, "front")
-    _only(front, "front", ("tail_ua", "tail_reason") + FRONT_DEVICES)
-    tail_ua = _number(front, "front", "tail_ua")
-    _text(front, "front", "tail_reason")
-    devices = {key: _device(_table(front, f"front.{key}"), f"front.{key}") for key in FRONT_DEVICES}
+    _only(front, "front", FRONT_DEVICES)
+    devices = {key: _device(_table(front, f"front.{key}"), f"front.{key}", key in FIXED_ROLES)
+               for key in FRONT_DEVICES}
     if devices["hold"].device != "cap_mim_m3_1":
         raise ConfigError("front.hold.device", "the hold capacitor must be cap_mim_m3_1")
     for key in FRONT_DEVICES[1:]:
         if devices[key].device == "cap_mim_m3_1":
             raise ConfigError(f"front.{key}.device", "must be a transistor")
 
-    return Config(name=name, kit=kit, bits=bits, channels=tuple(channels), tail_ua=tail_ua,
-                  front=devices, path=Path(path), **values)
+    generator = _table(data, "generator")
+    _only(generator, "generator", GENERATOR_KEYS)
+    generator_values = {key: _number(generator, "generator", key) for key in GENERATOR_KEYS if key != "trim_bits"}
+    generator_values["trim_bits"] = _integer(generator, "generator", "trim_bits", 1)
+
+    budget = _table(data, "budget")
+    _only(budget, "budget", BUDGET_KEYS)
+    budget_values = {key: (_integer(budget, "budget", key, 0) if key in WHOLE_BUDGETS
+                           else _number(budget, "budget", key)) for key in BUDGET_KEYS}
+
+    return Config(name=name, kit=kit, bits=bits, channels=tuple(channels), front=devices,
+                  generator=generator_values, budget=budget_values, path=Path(path), **values)
 
 
 def load(path):

@@ -22,7 +22,7 @@ def magicrc(config):
     return path
 
 
-def write(config, cell, folder, gds_folder):
+def write(config, cell, folder, gds_folder, front):
     """Writes the Magic script for one cell, runs it and returns the GDS path."""
     folder, gds_folder = Path(folder), Path(gds_folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -30,7 +30,7 @@ def write(config, cell, folder, gds_folder):
     gds = (gds_folder / f"{cell}.gds").resolve()
     script = folder / f"{cell}.tcl"
     script.write_text(netlist.environment().get_template(f"{cell}.tcl.j2").render(
-        config=config, config_path=config.path.as_posix(), gds=gds.as_posix(), cell=cell, **config.front))
+        config=config, config_path=config.path.as_posix(), gds=gds.as_posix(), cell=cell, **front))
     magic = shutil.which("magic")
     if not magic:
         raise LayoutError("magic is not on PATH")

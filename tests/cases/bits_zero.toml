@@ -7,7 +7,8 @@ bits = 0
 count_clock_mhz = 160.0
 input_min_v = 0.2
 input_max_v = 1.0
-vstart_v = 0.19
+vstart_v = 0.185
 supply_v = 1.8
 event_rate_khz = 60.0
 channels = [4, 8, 16]
+

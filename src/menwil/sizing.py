@@ -1,0 +1,788 @@
+"""Sizing: the channel and the shared generator from the converter's figures and the kit study."""
+
+import json
+import math
+from dataclasses import asdict, dataclass, replace
+from pathlib import Path
+
+import sympy
+from scipy import optimize
+
+from . import kit as kitdata
+from .config import Device
+from .sheet import Sheet, SizingError
+from .spice import CORNERS, CROSSINGS
+
+BOLTZMANN = kitdata.BOLTZMANN
+LOCKED = tuple(CORNERS)
+EVERY = {**CORNERS, **CROSSINGS}
+
+# DESIGN RULES
+PAIR = "pfet_01v8_lvt"
+NMOS = "nfet_01v8"
+PAIR_LENGTH = 0.5         # um; the shortest lvt length whose V_A (about 1 V) still gives a preamplifier gain near 15
+PAIR_WEAK_SHARE = 0.8     # g_m/I_D of the pair as a share of its weak-inversion value
+LOAD_LENGTH = 4.0         # um; keeps the mirror's g_ds a tenth of the pair's
+AZ_MARGIN = 0.05          # V of V_AZ above its floor at the weakest corner
+HEADROOM = 0.05           # V, the least V_DS - V_DSsat of the headroom row
+HEADROOM_GUARD = 0.05     # V kept beyond it when the tail density is chosen
+TAIL_LENGTHS = (0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0)
+FINGER_WIDTH = 5.0        # um; the widest finger the floorplan rows take
+GRID = 0.01               # um
+CONVERT_SHARE = 0.8       # most of the noise budget, in amplitude, the convert-state term may take
+# The table's V_GS has the source at the bulk. The pair's n-well is on vdda, about 0.45 V above its
+# source, which raised V_SG from 0.33 V (table) to 0.43 V at the tt trip point of the first layout.
+BODY_SHIFT = 0.1          # V
+TRIP_VDS = {"pair": 0.45, "tail": 0.45, "load": 0.9, "sink": 0.9, "source": 0.9}
+BANDS = (100.0, 25e3)     # Hz; low ends of the convert-state and held bands, as in the noise bench
+SETTLE_TIME_CONSTANTS = 4
+PHASE_MARGIN_RATIO = 2.2  # second pole over unity-gain frequency, about 65 degrees
+MIM_UNIT_SIDE = 30.0      # um, the largest square the ramp and buffer capacitors are cut into
+RAMP_BUFFER_MIRROR_DENSITY = 0.5  # uA/um of the buffer's load and output devices
+
+# Wiring of the first front-end layout, read off its extraction (sign-off run of commit e8a7702),
+# each net to everything else, in F. The comparator's slow nodes see it beside their devices.
+WIRING = {"d1": 12.4e-15, "d2": 11.7e-15, "o2": 3.4e-15, "top": 9.0e-15, "top_bot": 43.3e-15}
+# Couplings that swing against their node: d2 to o2 (second-stage gain) and o2 to out
+# (inverter gain, about 20 at its threshold).
+COUPLING = {"d2_o2": 0.26e-15, "o2_out": 0.23e-15}
+INVERTER_GAIN = 20.0
+INVERTER_DENSITY = 10.0   # uA/um, both inverter devices conducting near its threshold
+
+
+def grid(value):
+    return round(math.ceil(value / GRID - 1e-9) * GRID, 4)
+
+
+def fingers_for(width):
+    return max(1, math.ceil(width / FINGER_WIDTH - 1e-9))
+
+
+def device(kind, width, length, reason):
+    count = fingers_for(width)
+    return Device(kind, grid(width / count), grid(length), count, reason)
+
+
+# EQUATIONS
+# Every printed prediction is one of these expressions; the symbols are bound by name.
+
+sym = sympy.symbols
+V_max, V_min, N_bits, f_clk = sym("V_max V_min N f_clk")
+EQ_PERIOD = 1 / f_clk
+EQ_LSB = (V_max - V_min) / 2 ** N_bits
+
+k_B, T_K, gamma_p, gamma_n, g_mp, g_mn, C_top, C_h, a_t = sym("k T gamma_p gamma_n g_mp g_mn C_top C_hold a")
+EQ_ATTENUATION = C_h / (C_h + C_top)
+EQ_HELD = sympy.sqrt(2 * (gamma_p * g_mp + gamma_n * g_mn) / g_mp * k_B * T_K / (C_h + C_top)) / a_t
+C_1, C_2, C_c, g_1, g_2, g_mk, C_d1 = sym("C_1 C_2 C_c g_1 g_2 g_mk C_d1")
+EQ_TIME = (C_1 + C_c) / g_1 + (C_2 + C_c) / g_2 + g_mk * C_c / (g_1 * g_2) + C_d1 / (2 * g_mn)
+t_1 = sym("a_1")
+EQ_ENBW = 1 / (4 * t_1)
+S_w, B_n, P_f = sym("S_white B P_flicker")
+EQ_CONVERT = sympy.sqrt(S_w * B_n + P_f) / a_t
+EQ_WHITE = 8 * k_B * T_K * (gamma_p * g_mp + gamma_n * g_mn) / g_mp ** 2
+K_p, K_n, A_fp, A_fn, W_p, L_p, W_n, L_n, f_1, f_2 = sym("K_p K_n af_p af_n W_p L_p W_n L_n f_1 f_2")
+EQ_FLICKER = 2 * (K_p / (W_p * L_p) * (f_2 ** (1 - A_fp) - f_1 ** (1 - A_fp)) / (1 - A_fp)
+                  + K_n / (W_n * L_n) * (g_mn / g_mp) ** 2 * (f_2 ** (1 - A_fn) - f_1 ** (1 - A_fn)) / (1 - A_fn))
+v_c, v_h = sym("v_convert v_held")
+EQ_ROOT_SUM = sympy.sqrt(v_c ** 2 + v_h ** 2)
+EQ_PREAMP = g_mp / g_1
+A_VTp, A_VTn, W_s, L_s, W_t, L_t, G_s, G_k, G_m, G_p, A_pre = sym(
+    "A_VTp A_VTn W_s L_s W_t L_t G_s G_k G_m G_p A_pre")
+# G_x is g_m/I_D of a device: the source against the tail, the sink and the mirror against the diode.
+EQ_SOURCE = G_s * A_VTp * sympy.sqrt(1 / (W_s * L_s) + 1 / (W_t * L_t))
+W_k = sym("W_k")
+EQ_MIRROR = A_VTn * sympy.sqrt(1 / (W_k * L_n) + 1 / (W_n * L_n))
+e_s, e_k, e_m = sym("epsilon_s epsilon_k epsilon_m")
+EQ_D2 = sympy.sqrt((e_s ** 2 + (G_k * e_k) ** 2 + (G_m * e_m) ** 2 / 4) / G_k ** 2
+                   + 2 * A_VTp ** 2 / (W_p * L_p) + (G_m * e_m / G_p) ** 2)
+s_d2, W_z, L_z, C_ox, V_ov = sym("sigma_d2 W_az L_az C_ox V_ov")
+EQ_INJECTION = sympy.sqrt(2) * W_z * L_z * C_ox * A_VTp / sympy.sqrt(W_z * L_z) / 2 / C_h
+s_i = sym("sigma_inj")
+EQ_OFFSET = sympy.sqrt((s_d2 / A_pre) ** 2 + s_i ** 2) / a_t
+V_dd, V_gsn, V_sgp = sym("V_dd V_GSn V_SGp")
+EQ_TAIL_ROOM = V_dd - V_gsn - V_sgp - sym("V_body")
+
+V_EB, I_r, R_sq, R_e, W_R, R_r = sym("V_EB I_ref R_sheet R_end W_R R")
+EQ_RESISTOR = V_EB / I_r
+EQ_RESISTOR_LENGTH = (R_r - 2 * R_e) * W_R / R_sq
+T_hot, v_n = sym("T_max v_reset")
+EQ_RAMP_CAP = k_B * T_hot / v_n ** 2
+C_r, S_r = sym("C_ramp S")
+EQ_RAMP_CURRENT = C_r * S_r
+D_V, I_ramp, L_inl = sym("Delta_V I_ramp INL")
+EQ_OUTPUT_RESISTANCE = D_V ** 2 / (8 * I_ramp * L_inl)
+step, ratio = sym("step ratio")
+EQ_TRIM_OFFSET = sympy.ceiling(1 / step)
+
+tau, C_cc, C_bus, n_ch, C_ch, C_wb = sym("tau C_c C_bus N_ch C_ch C_wire")
+EQ_BUS = n_ch * C_ch + C_wb
+EQ_FIRST_STAGE = C_cc / tau
+EQ_SECOND_STAGE = sym("r_pm") * C_bus / tau
+T_c, t_d = sym("T_clk t_d")
+EQ_LEAD = sympy.ceiling((t_d + sym("n_tau") * tau) / T_c)
+V_s, R_c, L_c = sym("V_start R L")
+EQ_SLOPE = (V_max - V_s) / (R_c * T_c)
+EQ_RAMP_END = V_s + S_r * (L_c + 2 ** N_bits) * T_c
+t_min, s_start = sym("t_dmin sigma_start")
+EQ_FIRST_TRANSITION = V_s + S_r * (L_c * T_c - t_min - tau)
+EQ_LOW_MARGIN = V_min - sym("V_01") - 3 * s_start
+q_d, N_dec = sym("q_decision N_decide")
+EQ_DECISION_CHARGE = sym("e_bus") * C_bus * sympy.exp(T_c / tau) / N_dec
+EQ_DECISION_LOAD = sym("e_bus") * C_bus / (N_dec * S_r * tau)
+
+
+@dataclass(frozen=True)
+class Budget:
+    noise_lsb: float
+    offset_lsb: float
+    delay_ns: float
+    v_az_min: float
+    reset_noise_lsb: float
+    ramp_inl_lsb: float
+    trim_step_pct: float
+    trim_margin_pct: float
+    vstart_error_mv: float
+    bus_error_lsb: float
+    generator_ua: float
+    spare_cycles: int
+    hold_cycles: int
+    reset_cycles: int
+    sample_ns: float
+
+
+def budget_of(config):
+    return Budget(**config.budget)
+
+
+class Design:
+    """The kit study together with the sheet the predictions go to."""
+
+    def __init__(self, config, passives=None, mos=None, table=None):
+        self.config = config
+        self.budget = budget_of(config)
+        self.passives = passives or kitdata.passives(config.kit)
+        self.mos = mos or kitdata.mos(config.kit)
+        self.table = table or kitdata.table(config.kit)
+        self.sheet = Sheet()
+
+    # A device at its trip-point V_DS: g_m/I_D, V_A, V_GS, V_DSsat and gate capacitance.
+    def point(self, role, kind, corner, width, length, current):
+        vds = TRIP_VDS[role]
+        density = current / width * 1e6
+        table = self.table
+        return {
+            "gm": current * table.gm_id(kind, corner, length, density, vds),
+            "gm_id": table.gm_id(kind, corner, length, density, vds),
+            "gds": current / table.early(kind, corner, length, density, vds),
+            "vgs": table.vgs(kind, corner, length, density, vds),
+            "vdsat": table.vdsat(kind, corner, length, density, vds),
+            "cgg": table.gate(kind, corner, length, density, vds) * width * length,
+            "cgd": table.overlap(kind, corner, length, density, vds) * width,
+        }
+
+
+# CONVERTER
+
+def converter(design):
+    config, sheet = design.config, design.sheet
+    period = sheet.evaluate("converter", "period_s", "Count period", "T_clk", EQ_PERIOD, "s",
+                            {"f_clk": (config.count_clock_mhz * 1e6, "Hz")})
+    lsb = sheet.evaluate("converter", "lsb_v", "LSB", "V_LSB", EQ_LSB, "V",
+                         {"V_max": (config.input_max_v, "V"), "V_min": (config.input_min_v, "V"),
+                          "N": (config.bits, "")})
+    return period, lsb
+
+
+# COMPARATOR
+
+@dataclass(frozen=True)
+class Front:
+    """The comparator's operating choices: tail current, densities, lengths and the hold capacitor."""
+    tail_a: float
+    pair_density: float
+    load_density: float
+    tail_density: float
+    tail_length: float
+    hold_side: float
+    second_copies: int = 1   # parallel copies of the second stage, for the offset study of design review R15
+
+    def widths(self):
+        side = self.tail_a / 2
+        return {"pair": side / self.pair_density * 1e6, "load": side / self.load_density * 1e6,
+                "sink": self.second_copies * side / self.load_density * 1e6,
+                "tail": self.tail_a / self.tail_density * 1e6,
+                "source": self.second_copies * self.tail_a / self.tail_density / 2 * 1e6}
+
+
+def hold_capacitance(design, corner, side):
+    return design.passives.mim(corner, side, side) + WIRING["top_bot"]
+
+
+def comparator_state(design, front, corner):
+    """Small-signal picture of the comparator at its trip point and in auto-zero."""
+    widths = front.widths()
+    side = front.tail_a / 2
+    second = front.second_copies * front.tail_a / 2
+    fixed = design.config.front
+    pair = design.point("pair", PAIR, corner, widths["pair"], PAIR_LENGTH, side)
+    load = design.point("load", NMOS, corner, widths["load"], LOAD_LENGTH, side)
+    sink = design.point("sink", NMOS, corner, widths["sink"], LOAD_LENGTH, second)
+    source = design.point("source", PAIR, corner, widths["source"], front.tail_length, second)
+    tail = design.point("tail", PAIR, corner, widths["tail"], front.tail_length, front.tail_a)
+    mos = design.mos
+    pair_fingers = fingers_for(widths["pair"])
+    switch = fixed["az_switch"]
+    logic_n, logic_p = fixed["logic_n"], fixed["logic_p"]
+    inverter = (design.table.gate(logic_n.device, corner, logic_n.l, INVERTER_DENSITY, 0.9) * logic_n.w * logic_n.l
+                + design.table.gate(logic_p.device, corner, logic_p.l, INVERTER_DENSITY, 0.9) * logic_p.w * logic_p.l)
+    c_d2 = (mos.junction(PAIR, corner, widths["pair"], pair_fingers) + mos.junction(NMOS, corner, widths["load"])
+            + load["cgd"] + sink["cgg"] + mos.junction(switch.device, corner, switch.w) + WIRING["d2"])
+    c_o2 = (mos.junction(NMOS, corner, widths["sink"]) + mos.junction(PAIR, corner, widths["source"])
+            + source["cgd"] + inverter + WIRING["o2"] + COUPLING["o2_out"] * (1 + INVERTER_GAIN))
+    c_d1 = (2 * load["cgg"] + mos.junction(PAIR, corner, widths["pair"], pair_fingers)
+            + mos.junction(NMOS, corner, widths["load"]) + mos.junction(switch.device, corner, switch.w) + WIRING["d1"])
+    c_top = pair["cgg"] + mos.junction(switch.device, corner, switch.w) + WIRING["top"]
+    return {"pair": pair, "load": load, "sink": sink, "source": source, "tail": tail, "widths": widths,
+            "C_1": c_d2, "C_2": c_o2, "C_c": sink["cgd"] + COUPLING["d2_o2"], "C_d1": c_d1, "C_top": c_top,
+            "g_1": pair["gds"] + load["gds"], "g_2": sink["gds"] + source["gds"],
+            "C_hold": hold_capacitance(design, corner, front.hold_side)}
+
+
+def comparator_figures(design, front, corner, record=False):
+    """Delay, noise and offset of the comparator at one corner; recorded on the sheet if asked."""
+    sheet = design.sheet if record else Sheet()
+    state = comparator_state(design, front, corner)
+    pair, load, sink = state["pair"], state["load"], state["sink"]
+    widths = state["widths"]
+    temp = kitdata.kelvin(EVERY[corner].temp)
+    lsb = design.config.lsb_v
+    section = "comparator"
+    inputs = {"k": (BOLTZMANN, "J/K"), "T": (temp, "K"), "C_hold": (state["C_hold"], "F"),
+              "C_top": (state["C_top"], "F")}
+    atten = sheet.evaluate(section, "attenuation", "Top-plate attenuation", "a", EQ_ATTENUATION, "", inputs, corner)
+    preamp = sheet.evaluate(section, "preamp_gain", "Preamplifier gain at the trip point", "A_pre", EQ_PREAMP, "",
+                            {"g_mp": (pair["gm"], "S"), "g_1": (state["g_1"], "S")}, corner)
+    time = sheet.evaluate(section, "delay_s", "Comparator time constant (ramp delay)", "a_1", EQ_TIME, "s",
+                          {"C_1": (state["C_1"], "F"), "C_2": (state["C_2"], "F"), "C_c": (state["C_c"], "F"),
+                           "g_1": (state["g_1"], "S"), "g_2": (state["g_2"], "S"), "g_mk": (sink["gm"], "S"),
+                           "C_d1": (state["C_d1"], "F"), "g_mn": (load["gm"], "S")}, corner)
+    band = sheet.evaluate(section, "noise_band_hz", "Convert-state noise bandwidth", "B", EQ_ENBW, "Hz",
+                          {"a_1": (time, "s")}, corner)
+    gamma_pair = design.mos.gamma(PAIR, corner, widths["pair"], PAIR_LENGTH)
+    gamma_load = design.mos.gamma(NMOS, corner, widths["load"], LOAD_LENGTH)
+    noise_inputs = {"k": (BOLTZMANN, "J/K"), "T": (temp, "K"), "gamma_p": (gamma_pair, ""),
+                    "gamma_n": (gamma_load, ""), "g_mp": (pair["gm"], "S"), "g_mn": (load["gm"], "S")}
+    white = sheet.evaluate(section, "white_v2_hz", "Input-referred white density", "S_white", EQ_WHITE, "V^2/Hz",
+                           noise_inputs, corner)
+    kf_pair, af_pair = design.mos.flicker(PAIR, corner, widths["pair"], PAIR_LENGTH)
+    kf_load, af_load = design.mos.flicker(NMOS, corner, widths["load"], LOAD_LENGTH)
+    flicker = sheet.evaluate(section, "flicker_v2", "Input-referred flicker power in the band", "P_flicker",
+                             EQ_FLICKER, "V^2",
+                             {"K_p": (kf_pair * 1e-12, "V^2 m^2"), "K_n": (kf_load * 1e-12, "V^2 m^2"),
+                              "af_p": (af_pair, ""), "af_n": (af_load, ""), "W_p": (widths["pair"] * 1e-6, "m"),
+                              "L_p": (PAIR_LENGTH * 1e-6, "m"), "W_n": (widths["load"] * 1e-6, "m"),
+                              "L_n": (LOAD_LENGTH * 1e-6, "m"), "g_mp": (pair["gm"], "S"), "g_mn": (load["gm"], "S"),
+                              "f_1": (BANDS[0], "Hz"), "f_2": (2 * band / math.pi, "Hz")}, corner)
+    convert = sheet.evaluate(section, "noise_convert_v", "Convert-state noise at the bottom plate", "v_convert",
+                             EQ_CONVERT, "V", {"S_white": (white, "V^2/Hz"), "B": (band, "Hz"),
+                                               "P_flicker": (flicker, "V^2"), "a": (atten, "")}, corner)
+    held = sheet.evaluate(section, "noise_held_v", "Held auto-zero noise at the bottom plate", "v_held", EQ_HELD, "V",
+                          dict(noise_inputs, C_hold=(state["C_hold"], "F"), C_top=(state["C_top"], "F"),
+                               a=(atten, "")), corner)
+    total = sheet.evaluate(section, "noise_v", "Comparator noise, root sum", "v_n", EQ_ROOT_SUM, "V",
+                           {"v_convert": (convert, "V"), "v_held": (held, "V")}, corner)
+    figures = {"attenuation": atten, "preamp_gain": preamp, "delay_s": time, "noise_convert_lsb": convert / lsb,
+               "noise_held_lsb": held / lsb, "noise_lsb": total / lsb, "state": state}
+    return figures
+
+
+def offset_figure(design, front, corner="tt", record=False):
+    """Residual offset sigma after auto-zero, at the bottom plate, in V."""
+    sheet = design.sheet if record else Sheet()
+    state = comparator_state(design, front, corner)
+    widths = state["widths"]
+    section = "comparator"
+    avt_p, avt_n = design.mos.avt(PAIR), design.mos.avt(NMOS)
+    source_mismatch = sheet.evaluate(
+        section, "source_mismatch", "Second-stage current error, source against tail (sigma)", "epsilon_s", EQ_SOURCE, "",
+        {"G_s": (state["source"]["gm_id"], "1/V"), "A_VTp": (avt_p, "V um"), "W_s": (widths["source"], "um"),
+         "L_s": (front.tail_length, "um"), "W_t": (widths["tail"], "um"), "L_t": (front.tail_length, "um")}, corner)
+    sink = sheet.evaluate(section, "sink_mismatch", "Threshold difference of the sink against the diode (sigma)",
+                          "epsilon_k", EQ_MIRROR, "V",
+                          {"A_VTn": (avt_n, "V um"), "W_k": (widths["sink"], "um"), "W_n": (widths["load"], "um"),
+                           "L_n": (LOAD_LENGTH, "um")}, corner)
+    mirror = sheet.evaluate(section, "mirror_mismatch", "Threshold difference of the mirror against the diode (sigma)",
+                            "epsilon_m", EQ_MIRROR, "V",
+                            {"A_VTn": (avt_n, "V um"), "W_k": (widths["load"], "um"), "W_n": (widths["load"], "um"),
+                             "L_n": (LOAD_LENGTH, "um")}, corner)
+    d2 = sheet.evaluate(
+        section, "d2_error_v", "Trip error at d2 (sigma)", "sigma_d2", EQ_D2, "V",
+        {"epsilon_s": (source_mismatch, ""), "epsilon_k": (sink, "V"), "epsilon_m": (mirror, "V"),
+         "G_k": (state["sink"]["gm_id"], "1/V"), "G_m": (state["load"]["gm_id"], "1/V"),
+         "G_p": (state["pair"]["gm_id"], "1/V"), "A_VTp": (avt_p, "V um"), "W_p": (widths["pair"], "um"),
+         "L_p": (PAIR_LENGTH, "um")}, corner)
+    switch = design.config.front["az_switch"]
+    injection = sheet.evaluate(
+        section, "injection_v", "Auto-zero charge-injection mismatch at the top plate (sigma)", "sigma_inj",
+        EQ_INJECTION, "V", {"W_az": (switch.w * 1e-6, "m"), "L_az": (switch.l * 1e-6, "m"),
+                            "C_ox": (kitdata.OXIDE_F_PER_UM2 * 1e12, "F/m^2"), "A_VTp": (avt_p * 1e-6, "V m"),
+                            "C_hold": (state["C_hold"], "F")}, corner)
+    atten = EQ_ATTENUATION.subs({sympy.Symbol("C_hold"): state["C_hold"], sympy.Symbol("C_top"): state["C_top"]})
+    preamp = state["pair"]["gm"] / state["g_1"]
+    return sheet.evaluate(section, "offset_v", "Channel offset sigma at the bottom plate", "sigma_off", EQ_OFFSET, "V",
+                          {"sigma_d2": (d2, "V"), "A_pre": (preamp, ""), "sigma_inj": (injection, "V"),
+                           "a": (float(atten), "")}, corner)
+
+
+def search(function, low, high, what):
+    """The root of function between low and high, or a SizingError that names what was sought."""
+    try:
+        return optimize.brentq(function, low, high, xtol=1e-12 * max(abs(low), abs(high), 1e-30), rtol=1e-10)
+    except ValueError:
+        raise SizingError(f"{what}: no solution between {low:.4g} and {high:.4g}") from None
+
+
+def choose_front(design):
+    """Densities from the rules, the tail current from the delay budget, the hold capacitor from
+    what the noise budget leaves, and the tail length from the offset budget."""
+    config, budget, table = design.config, design.budget, design.table
+    lsb = config.lsb_v
+    weak = table.gm_id(PAIR, "tt", PAIR_LENGTH, table.least_density(PAIR), TRIP_VDS["pair"])
+    pair_density = table.density_at(PAIR, "tt", PAIR_LENGTH, TRIP_VDS["pair"], "gm_id", PAIR_WEAK_SHARE * weak)
+    load_density = least_load_density(design)
+    corner = "slow_cold"
+    room = tail_room(design, pair_density, load_density)
+    target = room - HEADROOM - HEADROOM_GUARD
+    if target <= 0:
+        raise SizingError(f"tail: the stack leaves {room * 1e3:.0f} mV at slow_cold, less than "
+                          f"{(HEADROOM + HEADROOM_GUARD) * 1e3:.0f} mV of headroom")
+
+    def tail_density(length):
+        return table.density_at(PAIR, corner, length, TRIP_VDS["tail"], "vdsat", target)
+
+    front = Front(5e-6, pair_density, load_density, tail_density(1.0), 1.0, 22.0)
+    delay = budget.delay_ns * 1e-9
+    for _ in range(6):
+        for_delay = search(lambda value: comparator_figures(design, replace(front, tail_a=value), "slow_hot")["delay_s"]
+                           - delay, 0.5e-6, 50e-6, f"tail current for a {budget.delay_ns} ns comparator at slow_hot")
+        for_noise = search(lambda value: comparator_figures(design, replace(front, tail_a=value), "slow_hot")
+                           ["noise_convert_lsb"] - CONVERT_SHARE * budget.noise_lsb, 0.5e-6, 200e-6,
+                           "tail current for the convert-state noise")
+        front = replace(front, tail_a=max(for_delay, for_noise))
+        convert = comparator_figures(design, front, "slow_hot")["noise_convert_lsb"]
+        held = math.sqrt(budget.noise_lsb ** 2 - convert ** 2)
+        side = search(lambda value: comparator_figures(design, replace(front, hold_side=value), "slow_hot")
+                      ["noise_held_lsb"] - held, 3.0, 80.0, "hold capacitor for the held noise")
+        front = replace(front, hold_side=grid(side))
+        for length in TAIL_LENGTHS:
+            trial = replace(front, tail_length=length, tail_density=tail_density(length))
+            if offset_figure(design, trial) <= budget.offset_lsb * lsb:
+                front = trial
+                break
+        else:
+            raise SizingError(f"tail length: no length up to {TAIL_LENGTHS[-1]} um keeps the offset within "
+                              f"{budget.offset_lsb} LSB")
+    return front, room
+
+
+def least_load_density(design):
+    """The density that keeps V_AZ above its floor at the corner where the load's V_GS is lowest."""
+    floor = design.budget.v_az_min + AZ_MARGIN
+    return max(design.table.density_at(NMOS, corner, LOAD_LENGTH, TRIP_VDS["load"], "vgs", floor)
+               for corner in LOCKED)
+
+
+def tail_room(design, pair_density, load_density):
+    """V_SD left for the tail at slow_cold: the supply less V_AZ and the pair's V_SG, whose n-well
+    sits on vdda, above its source."""
+    table = design.table
+    return (CORNERS["slow_cold"].vdd - table.vgs(NMOS, "slow_cold", LOAD_LENGTH, load_density, TRIP_VDS["load"])
+            - table.vgs(PAIR, "slow_cold", PAIR_LENGTH, pair_density, TRIP_VDS["pair"]) - BODY_SHIFT)
+
+
+def record_front(design, front, room):
+    sheet = design.sheet
+    sheet.record("comparator", "pair_density", "Pair current density", front.pair_density, "uA/um",
+                 f"g_m/I_D = {PAIR_WEAK_SHARE} x its weak-inversion value at tt, L = {PAIR_LENGTH} um (kit table)")
+    sheet.record("comparator", "load_density", "Load current density", front.load_density, "uA/um",
+                 f"least density with V_GS >= V_AZ,min + {AZ_MARGIN} V at every corner, L = {LOAD_LENGTH} um (kit table)")
+    sheet.evaluate("comparator", "tail_room_v", "Tail V_SD at the trip point", "V_SD,tail", EQ_TAIL_ROOM, "V",
+                   {"V_dd": (CORNERS["slow_cold"].vdd, "V"),
+                    "V_GSn": (design.table.vgs(NMOS, "slow_cold", LOAD_LENGTH, front.load_density, 0.9), "V"),
+                    "V_SGp": (design.table.vgs(PAIR, "slow_cold", PAIR_LENGTH, front.pair_density, 0.45), "V"),
+                    "V_body": (BODY_SHIFT, "V")}, "slow_cold")
+    sheet.record("comparator", "tail_density", "Tail current density", front.tail_density, "uA/um",
+                 f"V_DSsat = V_SD,tail - {HEADROOM} - {HEADROOM_GUARD} V at slow_cold (kit table)")
+    sheet.record("comparator", "tail_current", "Tail current", front.tail_a, "A",
+                 f"a_1 = {design.budget.delay_ns} ns at slow_hot, or more where the convert-state noise "
+                 f"would pass {CONVERT_SHARE} x the noise budget")
+    sheet.record("comparator", "hold_side_um", "Hold capacitor side", front.hold_side, "um",
+                 "held noise = what the noise budget leaves beside the convert-state term at slow_hot")
+    sheet.record("comparator", "tail_length_um", "Tail and source length", front.tail_length, "um",
+                 f"shortest of {', '.join(map(str, TAIL_LENGTHS))} um with the offset within budget at tt")
+    for corner in LOCKED:
+        comparator_figures(design, front, corner, record=True)
+    offset_figure(design, front, "tt", record=True)
+
+
+def front_devices(design, front):
+    fixed = design.config.front
+    widths = front.widths()
+    sizes = {
+        "pair": device(fixed["pair"].device, widths["pair"], PAIR_LENGTH,
+                       f"{front.pair_density:.3g} uA/um, g_m/I_D at {PAIR_WEAK_SHARE:.0%} of weak inversion"),
+        "tail": device(fixed["tail"].device, widths["tail"], front.tail_length,
+                       f"{front.tail_a * 1e6:.3g} uA from the delay budget; density from the slow_cold headroom"),
+        "load": device(fixed["load"].device, widths["load"], LOAD_LENGTH,
+                       f"V_AZ at least {design.budget.v_az_min + AZ_MARGIN:.3g} V at every corner"),
+        "source": device(fixed["source"].device, widths["source"], front.tail_length, "half the tail"),
+    }
+    hold = Device("cap_mim_m3_1", front.hold_side, front.hold_side, 1,
+                  f"root-sum noise within the {design.budget.noise_lsb} LSB budget at slow_hot")
+    return dict(fixed, hold=hold, **sizes)
+
+
+# REFERENCE
+
+def reference(design):
+    sheet, passives, config = design.sheet, design.passives, design.config
+    current = config.generator["reference_ua"] * 1e-6
+    veb = passives.veb("tt", current)
+    resistance = sheet.evaluate("reference", "resistor_ohm", "Reference resistor", "R", EQ_RESISTOR, "Ohm",
+                                {"V_EB": (veb, "V"), "I_ref": (current, "A")})
+    length = sheet.evaluate("reference", "resistor_length_um", "Resistor length, res_xhigh_po", "L_R",
+                            EQ_RESISTOR_LENGTH, "um",
+                            {"R": (resistance, "Ohm"), "R_end": (passives.end("tt"), "Ohm"),
+                             "W_R": (passives.resistor_width(), "um"), "R_sheet": (passives.sheet("tt"), "Ohm")})
+    length = grid(length)
+    currents = {}
+    for corner in EVERY:
+        value = passives.reference_current(corner, passives.resistance(corner, length))
+        currents[corner] = sheet.record("reference", "reference_a", "Reference current, V_EB(I) = I R", value, "A",
+                                        f"V_EB from the pnp fit with ideality {passives.ideality(corner):.4f}, "
+                                        f"R = {passives.resistance(corner, length):.5g} Ohm", corner)
+    return length, currents
+
+
+# RAMP CAPACITOR AND TRIM
+
+def hottest_corner(corners):
+    return max(corners, key=lambda corner: corner.temp)
+
+
+def ramp_capacitor(design, lsb):
+    sheet, passives, budget = design.sheet, design.passives, design.budget
+    hottest = hottest_corner(EVERY.values())
+    needed = sheet.evaluate("ramp", "ramp_cap_needed_f", "Least C_ramp for the reset noise", "C_ramp", EQ_RAMP_CAP, "F",
+                            {"k": (BOLTZMANN, "J/K"), "T_max": (kitdata.kelvin(hottest.temp), "K"),
+                             "v_reset": (budget.reset_noise_lsb * lsb, "V")})
+    units = max(1, math.ceil(needed / passives.mim("tt", MIM_UNIT_SIDE, MIM_UNIT_SIDE)))
+    side = search(lambda value: units * passives.mim("tt", value, value) - needed, 2.0, MIM_UNIT_SIDE + 1,
+                  "ramp capacitor side")
+    side = grid(side)
+    capacitance = {corner: units * passives.mim(corner, side, side) for corner in EVERY}
+    sheet.record("ramp", "ramp_cap_f", "C_ramp as drawn", capacitance["tt"], "F",
+                 f"{units} cap_mim_m3_1 of {side} x {side} um at tt")
+    return units, side, capacitance
+
+
+def trim(design, currents, capacitance):
+    """Trim factors that bring every corner's slope to the tt slope, and the code law k = (a + code) / (a + c_tt)."""
+    sheet, budget, bits = design.sheet, design.budget, design.config.generator["trim_bits"]
+    factors = {}
+    for corner in EVERY:
+        factors[corner] = sheet.record(
+            "trim", "trim_factor", "Trim factor needed", (currents["tt"] / capacitance["tt"])
+            / (currents[corner] / capacitance[corner]), "",
+            "k = (I_ref,tt / C_ramp,tt) / (I_ref / C_ramp)", corner)
+    least, most = min(factors.values()), max(factors.values())
+    margin = 1 + budget.trim_margin_pct / 100
+    offset = int(sheet.evaluate("trim", "trim_offset_units", "Units always on", "a", EQ_TRIM_OFFSET, "",
+                                {"step": (budget.trim_step_pct / 100, "")}))
+    codes = 2 ** bits - 1
+    span = (offset + codes) / offset
+    needed = most * margin / (least / margin)
+    sheet.record("trim", "trim_span_needed", "Trim span needed, largest over least factor", needed, "",
+                 f"with {budget.trim_margin_pct}% inside both ends")
+    sheet.record("trim", "trim_span", "Trim span of the code law", span, "", f"(a + {codes}) / a")
+    if needed > span:
+        raise SizingError(f"trim: the corners need a span of {needed:.3f}, more than the {span:.3f} that {bits} bits "
+                          f"with steps of {budget.trim_step_pct}% give")
+    # The tt code sits where both ends keep the same share of the spare span.
+    tt_units = math.sqrt((offset + codes) / (most * margin) * offset / (least / margin))
+    tt_units = min(max(tt_units, offset / (least / margin)), (offset + codes) / (most * margin))
+    default = round(tt_units - offset)
+    codes_at = {}
+    for corner, factor in factors.items():
+        code = round(factor * (offset + default) - offset)
+        if not (0 <= code <= codes):
+            raise SizingError(f"trim: {corner} needs code {code}, outside 0 to {codes}")
+        units = offset + code
+        if units * margin > offset + codes + 1e-9 or units / margin < offset - 1e-9:
+            raise SizingError(f"trim: the {corner} code {code} lies within {budget.trim_margin_pct}% of an end")
+        codes_at[corner] = sheet.record("trim", "trim_code", "Trim code", code, "", "round(k (a + c_tt) - a)", corner)
+    worst_step = 1 / offset
+    sheet.record("trim", "trim_step", "Largest trim step", worst_step * 100, "%", "1 / a")
+    sheet.record("trim", "trim_residual", "Largest calibrated slope error", worst_step / 2 * 100, "%", "half a step")
+    return offset, default, codes_at, factors
+
+
+# RAMP BUFFER
+
+BUFFER_MILLER = 0.5e-12   # F; ten times the first stage's own output capacitance
+BUFFER_LENGTHS = (0.5, 1.0, 2.0, 4.0)
+BUFFER_GAIN = 2000.0
+TAU_RANGE = (2e-9, 40e-9)
+BIAS_RATIO = 0.25         # the bias diode runs at a quarter of a tail current, a quarter as wide
+
+
+def ramp_buffer(design, period, lsb, slope, ramp_current, reference_current, tail_current):
+    sheet, config, table, budget = design.sheet, design.config, design.table, design.budget
+    section = "ramp buffer"
+    channels = max(config.channels)
+    bus = sheet.evaluate(section, "bus_f", "Ramp-bus load", "C_bus", EQ_BUS, "F",
+                         {"N_ch": (channels, ""), "C_ch": (config.generator["channel_bus_ff"] * 1e-15, "F"),
+                          "C_wire": (config.generator["bus_wire_pf"] * 1e-12, "F")})
+    weak = table.gm_id(PAIR, "tt", 1.0, table.least_density(PAIR), 0.45)
+    first_gm_id = PAIR_WEAK_SHARE * weak
+    second_gm_id = table.gm_id(NMOS, "tt", 1.0, RAMP_BUFFER_MIRROR_DENSITY, 0.9)
+
+    def buffer_current(time):
+        return 2 * BUFFER_MILLER / time / first_gm_id + PHASE_MARGIN_RATIO * bus / time / second_gm_id
+
+    # Both reference branches, the comparator bias diode, the ramp source and the V_start buffer's
+    # first stage stand beside the ramp buffer in the generator's current.
+    others = (2 * reference_current + BIAS_RATIO * tail_current + ramp_current
+              + 2 * BUFFER_MILLER / TAU_RANGE[1] / first_gm_id)
+    target = budget.generator_ua * 1e-6
+    if others + buffer_current(TAU_RANGE[1]) > target:
+        time = TAU_RANGE[1]
+        how = f"the longest allowed; the {budget.generator_ua} uA target can't be met"
+    elif others + buffer_current(TAU_RANGE[0]) <= target:
+        time = TAU_RANGE[0]
+        how = "the shortest allowed"
+    else:
+        time = search(lambda value: others + buffer_current(value) - target, *TAU_RANGE, "ramp buffer time constant")
+        how = f"generator current = {budget.generator_ua} uA"
+    sheet.record(section, "tau_s", "Ramp buffer closed-loop time constant", time, "s", how)
+    for trial in (TAU_RANGE[0], 4e-9, 8e-9, 16e-9, 32e-9):
+        sheet.record(section, "tau_trade_a", f"Generator current at tau = {trial * 1e9:.0f} ns",
+                     others + buffer_current(trial), "A", "trade of tau against current")
+    first = sheet.evaluate(section, "first_gm_s", "First-stage g_m", "g_m1", EQ_FIRST_STAGE, "S",
+                           {"C_c": (BUFFER_MILLER, "F"), "tau": (time, "s")})
+    second = sheet.evaluate(section, "second_gm_s", "Second-stage g_m", "g_m6", EQ_SECOND_STAGE, "S",
+                            {"r_pm": (PHASE_MARGIN_RATIO, ""), "C_bus": (bus, "F"), "tau": (time, "s")})
+    current = sheet.record(section, "buffer_a", "Ramp buffer current", 2 * first / first_gm_id + second / second_gm_id,
+                           "A", "g_m1 and g_m6 over their g_m/I_D (kit table)")
+    generator = sheet.record(section, "generator_a", "Generator current", others + current, "A",
+                             "2 I_ref + I_tail/4 + I_ramp + V_start buffer + ramp buffer")
+    for length in BUFFER_LENGTHS:
+        gain = 1.0
+        for kind, density, vds in ((PAIR, table.least_density(PAIR) * 4, 0.45), (NMOS, RAMP_BUFFER_MIRROR_DENSITY, 0.9)):
+            other = NMOS if kind == PAIR else PAIR
+            va, va_other = table.early(kind, "slow_cold", length, density, vds), table.early(other, "slow_cold", length,
+                                                                                             density, vds)
+            gain *= table.gm_id(kind, "slow_cold", length, density, vds) * va * va_other / (va + va_other)
+        if gain >= BUFFER_GAIN:
+            break
+    else:
+        raise SizingError(f"ramp buffer: no length up to {BUFFER_LENGTHS[-1]} um gives a gain of {BUFFER_GAIN:.0f}")
+    sheet.record(section, "buffer_gain", "Ramp buffer open-loop gain at slow_cold", gain, "",
+                 f"product of g_m/I_D x V_A || V_A of both stages, L = {length} um (kit table)")
+    sheet.record(section, "buffer_length_um", "Ramp buffer device length", length, "um", f"shortest with gain >= {BUFFER_GAIN:.0f}")
+    deciders = channels - 1
+    charge = sheet.evaluate(section, "decision_charge_c", "Allowed charge per decision", "q_decision",
+                            EQ_DECISION_CHARGE, "C",
+                            {"e_bus": (budget.bus_error_lsb * lsb, "V"), "C_bus": (bus, "F"), "T_clk": (period, "s"),
+                             "tau": (time, "s"), "N_decide": (deciders, "")})
+    load = sheet.evaluate(section, "decision_load_f", "Allowed load step per decision", "Delta_C",
+                          EQ_DECISION_LOAD, "F",
+                          {"e_bus": (budget.bus_error_lsb * lsb, "V"), "C_bus": (bus, "F"), "N_decide": (deciders, ""),
+                           "S": (slope, "V/s"), "tau": (time, "s")})
+    return {"tau_s": time, "bus_f": bus, "current_a": current, "generator_a": generator, "length_um": length,
+            "miller_f": BUFFER_MILLER, "decision_charge_c": charge, "decision_load_f": load}
+
+
+# CYCLE BUDGET
+
+def start_error_sigma(design, delays):
+    """Offset sigma of the bus at release: the V_start buffer, the ramp buffer and the channel."""
+    budget = design.budget
+    buffer = budget.vstart_error_mv * 1e-3 / 3
+    return buffer, math.hypot(math.hypot(buffer, buffer), delays["offset_v"])
+
+
+def cycle_budget(design, period, lsb, delays, tau, residual):
+    sheet, config, budget = design.sheet, design.config, design.budget
+    section = "cycle budget"
+    codes = 2 ** config.bits
+    slowest = max(delays["delay_s"].values())
+    fastest = min(delays["delay_s"].values())
+    lead = int(sheet.evaluate(section, "lead_cycles", "Lead", "L", EQ_LEAD, "cycles",
+                              {"t_d": (delays["delay_s"]["slow_hot"], "s"), "n_tau": (SETTLE_TIME_CONSTANTS, ""),
+                               "tau": (tau, "s"), "T_clk": (period, "s")}))
+    buffer_sigma, start_sigma = start_error_sigma(design, delays)
+    ramp = 980
+    for _ in range(8):
+        slope = (config.input_max_v - config.vstart_v) / (ramp * period)
+        step = slope * period
+        items = {
+            "lead": lead,
+            "delay spread": math.ceil((slowest - fastest) / period - 1e-9),
+            "trim residual": math.ceil(ramp * residual - 1e-9),
+            "done flag and latch": 1,
+            "V_start buffer error, 3 sigma": math.ceil(budget.vstart_error_mv * 1e-3 / step - 1e-9),
+            "ramp buffer offset, 3 sigma": math.ceil(3 * buffer_sigma / step - 1e-9),
+            "channel offset, 3 sigma": math.ceil(3 * delays["offset_v"] / step - 1e-9),
+            "spare": budget.spare_cycles,
+        }
+        new = codes - sum(items.values())
+        if new == ramp:
+            break
+        ramp = new
+    if ramp < codes // 2:
+        raise SizingError(f"cycle budget: only {ramp} of {codes} cycles are left for the ramp")
+    for name, cycles in items.items():
+        sheet.record(section, "budget_" + name.split(",")[0].replace(" ", "_"), f"Budget: {name}", cycles, "cycles",
+                     "from the figures above")
+    sheet.record(section, "ramp_cycles", "Budget: ramp from V_start to V_max", ramp, "cycles", f"{codes} less the items above")
+    slope = sheet.evaluate(section, "slope_v_per_s", "Calibrated ramp slope", "S", EQ_SLOPE, "V/s",
+                           {"V_max": (config.input_max_v, "V"), "V_start": (config.vstart_v, "V"), "R": (ramp, "cycles"),
+                            "T_clk": (period, "s")})
+    end = sheet.evaluate(section, "ramp_end_v", "Ramp at the end of the count", "V_end", EQ_RAMP_END, "V",
+                         {"V_start": (config.vstart_v, "V"), "S": (slope, "V/s"), "L": (lead, "cycles"),
+                          "N": (config.bits, ""), "T_clk": (period, "s")})
+    first = sheet.evaluate(section, "first_transition_v", "Code 0 to 1 transition, fastest comparator", "V_01",
+                           EQ_FIRST_TRANSITION, "V",
+                           {"V_start": (config.vstart_v, "V"), "S": (slope, "V/s"), "L": (lead, "cycles"),
+                            "T_clk": (period, "s"), "t_dmin": (fastest, "s"), "tau": (tau, "s")})
+    margin = sheet.evaluate(section, "low_margin_v", "Margin of V_min above the first transition, less 3 sigma",
+                            "m_low", EQ_LOW_MARGIN, "V",
+                            {"V_min": (config.input_min_v, "V"), "V_01": (first, "V"),
+                             "sigma_start": (start_sigma, "V")})
+    if margin < 0:
+        raise SizingError(f"cycle budget: V_start = {config.vstart_v} V puts the first transition {first:.4f} V, "
+                          f"within 3 sigma ({3 * start_sigma * 1e3:.1f} mV) of V_min; lower vstart_v")
+    cycle = (budget.hold_cycles + lead + codes + budget.reset_cycles) * period + budget.sample_ns * 1e-9
+    rate = sheet.record(section, "event_rate_hz", "Highest event rate per channel", 1 / cycle, "Hz",
+                        "1 / (sample + (hold + lead + count + reset) T_clk)")
+    if rate < config.event_rate_khz * 1e3:
+        raise SizingError(f"event rate: a conversion takes {cycle * 1e6:.2f} us, so at most {rate / 1e3:.1f} kHz "
+                          f"per channel, below the {config.event_rate_khz} kHz asked")
+    return {"lead_cycles": lead, "ramp_cycles": ramp, "slope_v_per_s": slope, "ramp_end_v": end,
+            "first_transition_v": first, "low_margin_v": margin, "items": items, "buffer_sigma_v": buffer_sigma}
+
+
+# WHOLE SIZING
+
+@dataclass
+class Result:
+    sheet: Sheet
+    choice: Front
+    front: dict
+    tail_ua: float
+    generator: dict
+    budget: dict
+    predictions: dict
+
+
+def size(config, passives=None, mos=None, table=None):
+    """Sizes the product; a SizingError carries the sheet as far as it got."""
+    design = Design(config, passives, mos, table)
+    try:
+        return sized(design)
+    except SizingError as error:
+        error.sheet = design.sheet
+        raise
+
+
+def sized(design):
+    config, sheet = design.config, design.sheet
+    period, lsb = converter(design)
+
+    front, room = choose_front(design)
+    record_front(design, front, room)
+    delays = {"delay_s": {corner: sheet.value("delay_s", corner) for corner in LOCKED},
+              "offset_v": sheet.value("offset_v", "tt")}
+
+    length, currents = reference(design)
+    units, side, capacitance = ramp_capacitor(design, lsb)
+    offset_units, default_code, codes, factors = trim(design, currents, capacitance)
+    residual = 1 / offset_units / 2
+
+    # The buffer's time constant sets the lead, and the lead the slope, so the two are solved
+    # in turn until the slope stops moving.
+    slope = (config.input_max_v - config.vstart_v) / (980 * period)
+    for _ in range(4):
+        ramp_current = capacitance["tt"] * slope
+        buffer = ramp_buffer(design, period, lsb, slope, ramp_current, currents["tt"], front.tail_a)
+        budget = cycle_budget(design, period, lsb, delays, buffer["tau_s"], residual)
+        if abs(budget["slope_v_per_s"] - slope) < 1e-6 * slope:
+            break
+        slope = budget["slope_v_per_s"]
+        design.sheet = sheet = Sheet(sheet.entries[:first_index(sheet, "ramp buffer")])
+    ramp_current = sheet.evaluate("ramp", "ramp_current_a", "Ramp current at tt", "I_ramp", EQ_RAMP_CURRENT, "A",
+                                  {"C_ramp": (capacitance["tt"], "F"), "S": (slope, "V/s")})
+    swing = budget["ramp_end_v"] - config.vstart_v
+    sheet.evaluate("ramp", "ramp_output_ohm", "Least output resistance of the ramp source", "R_out",
+                   EQ_OUTPUT_RESISTANCE, "Ohm", {"Delta_V": (swing, "V"), "I_ramp": (ramp_current, "A"),
+                                                 "INL": (design.budget.ramp_inl_lsb * lsb, "V")})
+
+    predictions = {
+        "slope_mv_per_us": slope * 1e-3,
+        "offset_sigma_lsb": sheet.value("offset_v", "tt") / lsb,
+        "noise_lsb": sheet.value("noise_v", "tt") / lsb,
+        "noise_convert_lsb": sheet.value("noise_convert_v", "tt") / lsb,
+        "noise_held_lsb": sheet.value("noise_held_v", "tt") / lsb,
+        "delay_ns": {corner: value * 1e9 for corner, value in delays["delay_s"].items()},
+    }
+    generator = {
+        "reference_ua": config.generator["reference_ua"], "resistor_length_um": length,
+        "reference_ua_by_corner": {corner: value * 1e6 for corner, value in currents.items()},
+        "ramp_cap_units": units, "ramp_cap_side_um": side, "ramp_current_ua": ramp_current * 1e6,
+        "trim_offset_units": offset_units, "trim_default_code": default_code, "trim_codes": codes,
+        "trim_factors": factors, "buffer": buffer,
+    }
+    return Result(sheet, front, front_devices(design, front), front.tail_a * 1e6, generator, budget, predictions)
+
+
+def first_index(sheet, section):
+    for index, item in enumerate(sheet.entries):
+        if item.section == section:
+            return index
+    return len(sheet.entries)
+
+
+def write(result, config, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    data = {
+        "generated": f"Generated by menwil size from {config.path.as_posix()}. Do not edit.",
+        "product": config.name,
+        "front": {role: asdict(item) for role, item in result.front.items()},
+        "tail_ua": result.tail_ua,
+        "generator": result.generator,
+        "cycle_budget": result.budget,
+        "predictions": result.predictions,
+        "sheet": result.sheet.table(),
+    }
+    path.write_text(json.dumps(data, indent=1, sort_keys=False) + "\n")
+    return path
+
+
+def read(path):
+    """The front-end devices and tail current that the netlister and the layout draw."""
+    path = Path(path)
+    try:
+        data = json.loads(path.read_text())
+    except OSError:
+        raise SizingError(f"{path} is missing; run menwil size first") from None
+    except json.JSONDecodeError as error:
+        raise SizingError(f"{path} is not JSON ({error})") from None
+    try:
+        front = {role: Device(**item) for role, item in data["front"].items()}
+        tail = float(data["tail_ua"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise SizingError(f"{path} lacks the front end or the tail current ({error})") from None
+    return front, tail

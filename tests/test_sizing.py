@@ -1,0 +1,244 @@
+"""Sizing equations against hand calculations, corner choices in both orders, and impossible products."""
+
+import math
+import re
+import types
+
+import numpy as np
+import pytest
+import sympy
+from scipy import integrate
+
+from menwil import config, sizing, spice
+from menwil.sheet import Sheet, SizingError
+from menwil.spice import CORNERS, Corner
+
+K = 1.380649e-23
+
+
+def value(expression, **inputs):
+    return Sheet().evaluate("test", "x", "x", "x", expression, "", {name: (number, "") for name, number in inputs.items()})
+
+
+# HAND CALCULATIONS, ONE POINT EACH
+
+HAND = [
+    ("period", sizing.EQ_PERIOD, dict(f_clk=160e6), 6.25e-9),
+    ("lsb", sizing.EQ_LSB, dict(V_max=1.0, V_min=0.2, N=10), 0.8 / 1024),
+    ("attenuation", sizing.EQ_ATTENUATION, dict(C_hold=1e-12, C_top=0.1e-12), 1 / 1.1),
+    # With only the pair and gamma 1/2, the held variance is kT/C.
+    ("held", sizing.EQ_HELD, dict(k=K, T=300, gamma_p=0.5, gamma_n=0, g_mp=50e-6, g_mn=10e-6, C_hold=1e-12,
+                                  C_top=0, a=1), math.sqrt(K * 300 / 1e-12)),
+    ("white", sizing.EQ_WHITE, dict(k=K, T=300, gamma_p=0.5, gamma_n=2, g_mp=50e-6, g_mn=10e-6),
+     8 * K * 300 * (0.5 * 50e-6 + 2 * 10e-6) / 50e-6 ** 2),
+    ("preamp", sizing.EQ_PREAMP, dict(g_mp=48e-6, g_1=2.4e-6), 20.0),
+    ("enbw", sizing.EQ_ENBW, dict(a_1=50e-9), 5e6),
+    ("root sum", sizing.EQ_ROOT_SUM, dict(v_convert=3.0, v_held=4.0), 5.0),
+    ("source", sizing.EQ_SOURCE, dict(G_s=10, A_VTp=0.01, W_s=4, L_s=1, W_t=4, L_t=1), 10 * 0.01 * math.sqrt(0.5)),
+    ("mirror", sizing.EQ_MIRROR, dict(A_VTn=0.004, W_k=1, W_n=1, L_n=4), 0.004 * math.sqrt(0.5)),
+    # Only the second-stage source term: 60 mA/A of current error over g_m/I_D 5 is 12 mV.
+    ("d2", sizing.EQ_D2, dict(epsilon_s=0.06, epsilon_k=0, epsilon_m=0, G_k=5, G_m=5, G_p=18, A_VTp=0,
+                              W_p=1, L_p=1), 0.012),
+    ("injection", sizing.EQ_INJECTION, dict(W_az=1e-6, L_az=0.35e-6, C_ox=8.3e-3, A_VTp=9.26e-9, C_hold=1e-12),
+     0.35e-12 * 8.3e-3 * (9.26e-9 / math.sqrt(0.35e-12)) * math.sqrt(2) / 2 / 1e-12),
+    ("offset", sizing.EQ_OFFSET, dict(sigma_d2=12e-3, A_pre=16, sigma_inj=0, a=0.9), 12e-3 / 16 / 0.9),
+    ("tail room", sizing.EQ_TAIL_ROOM, dict(V_dd=1.71, V_GSn=0.88, V_SGp=0.47, V_body=0.1), 0.26),
+    ("resistor", sizing.EQ_RESISTOR, dict(V_EB=0.72, I_ref=5e-6), 144e3),
+    ("resistor length", sizing.EQ_RESISTOR_LENGTH, dict(R=144e3, R_end=0, W_R=0.69, R_sheet=2177), 45.64),
+    ("ramp cap", sizing.EQ_RAMP_CAP, dict(k=K, T_max=373.15, v_reset=0.05 * 0.78125e-3), 3.376e-12),
+    ("ramp current", sizing.EQ_RAMP_CURRENT, dict(C_ramp=3e-12, S=132e3), 0.396e-6),
+    # A bow of Delta_V^2 / (8 R I) from a current falling as V / R across the swing.
+    ("output resistance", sizing.EQ_OUTPUT_RESISTANCE, dict(Delta_V=0.84, I_ramp=0.4e-6, INL=0.3 * 0.78125e-3),
+     0.84 ** 2 / (8 * 0.4e-6 * 0.3 * 0.78125e-3)),
+    ("trim offset", sizing.EQ_TRIM_OFFSET, dict(step=0.006), 167),
+    ("bus", sizing.EQ_BUS, dict(N_ch=16, C_ch=150e-15, C_wire=0.5e-12), 2.9e-12),
+    ("first stage", sizing.EQ_FIRST_STAGE, dict(C_c=0.5e-12, tau=10e-9), 50e-6),
+    ("second stage", sizing.EQ_SECOND_STAGE, dict(r_pm=2.2, C_bus=2.9e-12, tau=10e-9), 638e-6),
+    ("lead", sizing.EQ_LEAD, dict(t_d=60e-9, n_tau=4, tau=18e-9, T_clk=6.25e-9), 22),
+    ("slope", sizing.EQ_SLOPE, dict(V_max=1.0, V_start=0.19, R=980, T_clk=6.25e-9), 132.2e3),
+    ("ramp end", sizing.EQ_RAMP_END, dict(V_start=0.19, S=132e3, L=9, N=10, T_clk=6.25e-9), 0.19 + 132e3 * 1033 * 6.25e-9),
+    ("first transition", sizing.EQ_FIRST_TRANSITION, dict(V_start=0.19, S=132e3, L=10, T_clk=6.25e-9, t_dmin=28e-9,
+                                                          tau=0), 0.1946),
+    ("low margin", sizing.EQ_LOW_MARGIN, dict(V_min=0.2, V_01=0.1946, sigma_start=1e-3), 2.4e-3),
+    ("decision charge", sizing.EQ_DECISION_CHARGE, dict(e_bus=78e-6, C_bus=3e-12, T_clk=6.25e-9, tau=8e-9,
+                                                        N_decide=15), 78e-6 * 3e-12 / 15 / math.exp(-6.25 / 8)),
+    ("decision load", sizing.EQ_DECISION_LOAD, dict(e_bus=78e-6, C_bus=3e-12, N_decide=15, S=132e3, tau=8e-9),
+     78e-6 * 3e-12 / (15 * 132e3 * 8e-9)),
+]
+
+
+@pytest.mark.parametrize("name, expression, inputs, hand", HAND, ids=[item[0] for item in HAND])
+def test_equation_against_hand(name, expression, inputs, hand):
+    assert value(expression, **inputs) == pytest.approx(hand, rel=3e-3)
+
+
+def test_flicker_power_against_numerical_integration():
+    inputs = dict(K_p=5e-23, K_n=4e-22, af_p=0.88, af_n=0.84, W_p=30e-6, L_p=0.5e-6, W_n=0.8e-6, L_n=4e-6,
+                  g_mp=48e-6, g_mn=15e-6, f_1=100.0, f_2=3e6)
+
+    def density(f):
+        return 2 * (inputs["K_p"] / (inputs["W_p"] * inputs["L_p"]) / f ** inputs["af_p"]
+                    + inputs["K_n"] / (inputs["W_n"] * inputs["L_n"]) * (inputs["g_mn"] / inputs["g_mp"]) ** 2
+                    / f ** inputs["af_n"])
+
+    numeric = integrate.quad(lambda x: density(math.exp(x)) * math.exp(x), math.log(100), math.log(3e6))[0]
+    assert value(sizing.EQ_FLICKER, **inputs) == pytest.approx(numeric, rel=1e-4)
+
+
+def test_missing_input_names_the_symbol():
+    with pytest.raises(SizingError, match="V_min"):
+        Sheet().evaluate("test", "lsb", "LSB", "V_LSB", sizing.EQ_LSB, "V", {"V_max": (1, "V"), "N": (10, "")})
+
+
+# SECOND SIMULATION: THE TWO-NODE COMPARATOR
+
+TWO_NODE = """* two-node amplifier with Miller coupling
+Vin in 0 dc 0 ac 1 pwl(0 0 1u 0 3u 0.01)
+Rn in inr 1k
+G1 d2 0 inr 0 {g_m1}
+R1 d2 0 {r_1} noisy=0
+C1 d2 0 {c_1}
+Cc d2 o2 {c_c}
+G2 o2 0 d2 0 {g_mk}
+R2 o2 0 {r_2} noisy=0
+C2 o2 0 {c_2}
+.control
+set num_threads=1
+noise v(o2) vin dec 40 1 1e11
+let enbw = onoise_total^2 / (4 * 1.380649e-23 * 300.15 * 1k * {gain}^2)
+echo "enbw = $&enbw"
+tran 0.5n 3u 0 0.5n
+meas tran t_in when v(in)=0.005
+meas tran t_out when v(o2)={gain_half}
+let lag = t_out - t_in
+echo "lag = $&lag"
+.endc
+.end
+"""
+
+
+def test_time_constant_against_a_two_node_circuit(tmp_path):
+    parts = dict(C_1=50e-15, C_2=12e-15, C_c=0.5e-15, g_1=2.5e-6, g_2=0.45e-6, g_mk=15e-6, C_d1=0.0, g_mn=15e-6)
+    a_1 = value(sizing.EQ_TIME, **parts)
+    g_m1 = 48e-6
+    gain = g_m1 / parts["g_1"] * parts["g_mk"] / parts["g_2"]
+    deck = TWO_NODE.format(g_m1=g_m1, r_1=1 / parts["g_1"], c_1=parts["C_1"], c_c=parts["C_c"], g_mk=parts["g_mk"],
+                           r_2=1 / parts["g_2"], c_2=parts["C_2"], gain=gain, gain_half=gain * 0.005)
+    output = spice.run(deck, tmp_path, "two_node")
+    found = {name: float(number) for name, number in re.findall(r"^(enbw|lag) = (\S+)", output, re.M)}
+    assert found["enbw"] == pytest.approx(value(sizing.EQ_ENBW, a_1=a_1), rel=0.1)
+    assert found["lag"] == pytest.approx(a_1, rel=0.1)
+
+
+# CORNER CHOICES IN BOTH ORDERS
+
+def fake_design(product, **parts):
+    return types.SimpleNamespace(config=product, budget=sizing.budget_of(product), sheet=Sheet(), **parts)
+
+
+@pytest.fixture(scope="module")
+def product():
+    from pathlib import Path
+    return config.load(Path(__file__).resolve().parents[1] / "configs" / "adc10.toml")
+
+
+@pytest.mark.parametrize("weak", ["slow_hot", "fast_cold"])
+def test_load_density_follows_the_weakest_corner(product, weak):
+    class Table:
+        def density_at(self, kind, corner, length, vds, quantity, target):
+            return 4.0 if corner == weak else 2.0 + 0.1 * list(CORNERS).index(corner)
+    assert sizing.least_load_density(fake_design(product, table=Table())) == 4.0
+
+
+@pytest.mark.parametrize("temps", [(100, 0), (0, 100)])
+def test_hottest_corner_in_both_orders(temps):
+    first, second = Corner("a", "tt", 1.8, temps[0]), Corner("b", "tt", 1.8, temps[1])
+    assert sizing.hottest_corner([first, second]).temp == 100
+
+
+@pytest.mark.parametrize("slow, fast", [("slow_hot", "fast_cold"), ("fast_cold", "slow_hot")])
+def test_trim_takes_both_extremes(product, slow, fast):
+    currents = {corner: 5e-6 for corner in sizing.EVERY}
+    capacitance = {corner: 3e-12 for corner in sizing.EVERY}
+    currents[slow], currents[fast] = 5e-6 / 1.5, 5e-6 / 0.75
+    offset, default, codes, factors = sizing.trim(fake_design(product), currents, capacitance)
+    assert factors[slow] == pytest.approx(1.5) and factors[fast] == pytest.approx(0.75)
+    assert codes[slow] == max(codes.values()) and codes[fast] == min(codes.values())
+    assert (offset + codes[slow]) / (offset + codes["tt"]) == pytest.approx(1.5, rel=0.005)
+
+
+@pytest.mark.parametrize("fast", ["fast_cold", "slow_cold"])
+def test_cycle_budget_uses_the_fastest_comparator_for_the_first_code(product, fast):
+    delays = {corner: 50e-9 for corner in CORNERS}
+    delays[fast] = 30e-9
+    design = fake_design(product)
+    budget = sizing.cycle_budget(design, 6.25e-9, product.lsb_v, {"delay_s": delays, "offset_v": 0.7e-3}, 10e-9,
+                                 0.003)
+    assert design.sheet.value("first_transition_v") == pytest.approx(
+        product.vstart_v + budget["slope_v_per_s"] * (budget["lead_cycles"] * 6.25e-9 - 30e-9 - 10e-9))
+    assert budget["items"]["delay spread"] == math.ceil(20 / 6.25)
+
+
+def test_lead_follows_slow_hot_not_the_longest_delay(product):
+    delays = {corner: 40e-9 for corner in CORNERS}
+    delays["slow_cold"] = 70e-9
+    budget = sizing.cycle_budget(fake_design(product), 6.25e-9, product.lsb_v,
+                                 {"delay_s": delays, "offset_v": 0.7e-3}, 10e-9, 0.003)
+    assert budget["lead_cycles"] == math.ceil((40e-9 + 40e-9) / 6.25e-9)
+
+
+# IMPOSSIBLE PRODUCTS
+
+@pytest.mark.parametrize("case, message", [
+    ("event_rate_high", "event rate"),
+    ("trim_short", "trim: the corners need a span"),
+    ("vstart_high", "lower vstart_v"),
+])
+def test_impossible_product_fails_clearly(cases, case, message):
+    with pytest.raises(SizingError, match=message):
+        sizing.size(config.load(cases / f"{case}.toml"))
+
+
+def test_trim_span_just_past_its_limit(product):
+    currents = {corner: 5e-6 for corner in sizing.EVERY}
+    capacitance = {corner: 3e-12 for corner in sizing.EVERY}
+    span = (167 + 255) / 167 / 1.03 ** 2
+    currents["fast_cold"] = 5e-6 * 1.2
+    currents["slow_hot"] = 5e-6 / (span * 0.99 / 1.2)
+    sizing.trim(fake_design(product), currents, capacitance)
+    currents["slow_hot"] = 5e-6 / (span * 1.001 / 1.2)
+    with pytest.raises(SizingError, match="span"):
+        sizing.trim(fake_design(product), currents, capacitance)
+
+
+# THE PRODUCT
+
+def test_product_meets_its_budgets(sized):
+    product, result = sized
+    predictions = result.predictions
+    assert predictions["noise_lsb"] <= product.budget["noise_lsb"]
+    assert predictions["offset_sigma_lsb"] <= product.budget["offset_lsb"]
+    assert result.budget["low_margin_v"] >= 0
+    assert result.budget["ramp_cycles"] + sum(result.budget["items"].values()) == 2 ** product.bits
+    assert all(0 <= code < 2 ** product.generator["trim_bits"] for code in result.generator["trim_codes"].values())
+    assert not any(device.w == 0 for device in result.front.values())
+
+
+def test_decision_rows_sit_within_the_sizing_allowance(sized, root):
+    import tomllib
+    product, result = sized
+    rows = {row["name"]: row for row in tomllib.loads((root / "signoff" / "adc10.toml").read_text())["spec"]}
+    assert rows["decision_charge"]["max"] * 1e-15 <= result.generator["buffer"]["decision_charge_c"]
+    assert rows["decision_load"]["max"] * 1e-15 <= result.generator["buffer"]["decision_load_f"]
+
+
+def test_sizing_output_round_trips(sized, tmp_path):
+    product, result = sized
+    path = sizing.write(result, product, tmp_path / "adc10.json")
+    front, tail = sizing.read(path)
+    assert front == result.front and tail == pytest.approx(result.tail_ua)
+    path.write_text(path.read_text()[:-40])
+    with pytest.raises(SizingError, match="not JSON"):
+        sizing.read(path)
+    with pytest.raises(SizingError, match="missing"):
+        sizing.read(tmp_path / "absent.json")
