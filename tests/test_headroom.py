@@ -56,9 +56,9 @@ def test_least_margin_is_the_tail_at_slow_cold(slow_cold):
     assert figures["margin_mv"] == pytest.approx(hand * 1e3, abs=30)
 
 
-def test_lowest_top_plate_follows_the_attenuated_step(slow_cold):
+def test_lowest_top_plate_follows_the_attenuated_step(slow_cold, sized):
     figures, _, second = slow_cold
-    step = 1.0 - 0.19
+    step = 1.0 - sized[0].vstart_v
     assert second["v_az"] - step < figures["top_min_v"] < second["v_az"] - 0.9 * step
 
 

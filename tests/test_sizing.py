@@ -53,11 +53,15 @@ HAND = [
     ("trim offset", sizing.EQ_TRIM_OFFSET, dict(step=0.006), 167),
     ("bus", sizing.EQ_BUS, dict(N_ch=16, C_ch=150e-15, C_wire=0.5e-12), 2.9e-12),
     ("first stage", sizing.EQ_FIRST_STAGE, dict(C_c=0.5e-12, tau=10e-9), 50e-6),
-    ("second stage", sizing.EQ_SECOND_STAGE, dict(r_pm=2.2, C_bus=2.9e-12, tau=10e-9), 638e-6),
+    ("second stage, no gate", sizing.EQ_SECOND_STAGE, dict(r_pm=2.2, C_bus=2.9e-12, tau=10e-9, C_1=0, C_c=0.5e-12),
+     638e-6),
+    # Second pole g_m6 C_c / (C_1 C_bus + C_c (C_1 + C_bus)) at 2.2 / tau.
+    ("second stage", sizing.EQ_SECOND_STAGE, dict(r_pm=2.2, C_bus=2.9e-12, tau=10e-9, C_1=0.2e-12, C_c=0.5e-12),
+     2.2 / 10e-9 * (0.2 * 2.9 + 0.5 * 3.1) * 1e-24 / 0.5e-12),
     ("lead", sizing.EQ_LEAD, dict(t_d=60e-9, n_tau=4, tau=18e-9, T_clk=6.25e-9), 22),
     ("slope", sizing.EQ_SLOPE, dict(V_max=1.0, V_start=0.19, R=980, T_clk=6.25e-9), 132.2e3),
     ("ramp end", sizing.EQ_RAMP_END, dict(V_start=0.19, S=132e3, L=9, N=10, T_clk=6.25e-9), 0.19 + 132e3 * 1033 * 6.25e-9),
-    ("first transition", sizing.EQ_FIRST_TRANSITION, dict(V_start=0.19, S=132e3, L=10, T_clk=6.25e-9, t_dmin=28e-9,
+    ("first transition", sizing.EQ_FIRST_TRANSITION, dict(V_start=0.19, S=132e3, L=10, T_clk=6.25e-9, t_d=28e-9,
                                                           tau=0), 0.1946),
     ("low margin", sizing.EQ_LOW_MARGIN, dict(V_min=0.2, V_01=0.1946, sigma_start=1e-3), 2.4e-3),
     ("decision charge", sizing.EQ_DECISION_CHARGE, dict(e_bus=78e-6, C_bus=3e-12, T_clk=6.25e-9, tau=8e-9,
@@ -167,23 +171,25 @@ def test_trim_takes_both_extremes(product, slow, fast):
     assert (offset + codes[slow]) / (offset + codes["tt"]) == pytest.approx(1.5, rel=0.005)
 
 
-@pytest.mark.parametrize("fast", ["fast_cold", "slow_cold"])
-def test_cycle_budget_uses_the_fastest_comparator_for_the_first_code(product, fast):
+@pytest.mark.parametrize("quick, settled", [("fast_cold", "slow_cold"), ("slow_cold", "fast_cold")])
+def test_first_transition_takes_the_corner_with_the_least_delay_and_tau(product, quick, settled):
     delays = {corner: 50e-9 for corner in CORNERS}
-    delays[fast] = 30e-9
+    taus = {corner: 20e-9 for corner in CORNERS}
+    delays[quick], taus[settled] = 30e-9, 12e-9
     design = fake_design(product)
-    budget = sizing.cycle_budget(design, 6.25e-9, product.lsb_v, {"delay_s": delays, "offset_v": 0.7e-3}, 10e-9,
-                                 0.003)
-    assert design.sheet.value("first_transition_v") == pytest.approx(
-        product.vstart_v + budget["slope_v_per_s"] * (budget["lead_cycles"] * 6.25e-9 - 30e-9 - 10e-9))
+    budget = sizing.cycle_budget(design, 6.25e-9, product.lsb_v, {"delay_s": delays, "offset_v": 0.7e-3}, taus, 0.003)
+    lead = budget["lead_cycles"] * 6.25e-9
+    assert budget["first_transition_v"] == pytest.approx(
+        product.vstart_v + budget["slope_v_per_s"] * (lead - 30e-9 - 20e-9))
     assert budget["items"]["delay spread"] == math.ceil(20 / 6.25)
 
 
 def test_lead_follows_slow_hot_not_the_longest_delay(product):
     delays = {corner: 40e-9 for corner in CORNERS}
-    delays["slow_cold"] = 70e-9
+    taus = {corner: 10e-9 for corner in CORNERS}
+    delays["slow_cold"], taus["fast_cold"] = 70e-9, 30e-9
     budget = sizing.cycle_budget(fake_design(product), 6.25e-9, product.lsb_v,
-                                 {"delay_s": delays, "offset_v": 0.7e-3}, 10e-9, 0.003)
+                                 {"delay_s": delays, "offset_v": 0.7e-3}, taus, 0.003)
     assert budget["lead_cycles"] == math.ceil((40e-9 + 40e-9) / 6.25e-9)
 
 

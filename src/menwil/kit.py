@@ -127,20 +127,12 @@ def _interpolate(table, x):
 
 
 class Mos:
-    """EKV-style equations with the fitted n, I_spec and V_T0 of each type, corner and length."""
+    """Mismatch, noise and junction coefficients of each type from the fitted kit study."""
 
     def __init__(self, data):
         self.data = data
         for kind in TYPES:
             entry(data, kind)
-
-    def _ekv(self, kind, corner, length):
-        lengths = entry(self.data, kind, "ekv", corner, "lengths")
-        table = {key: value for key, value in lengths.items()}
-        n = _interpolate({key: value["n"] for key, value in table.items()}, length)
-        ispec = _interpolate({key: value["ispec_a"] for key, value in table.items()}, length)
-        vt0 = _interpolate({key: value["vt0_v"] for key, value in table.items()}, length)
-        return n, ispec, vt0
 
     def temp(self, corner):
         from .spice import CORNERS, CROSSINGS
@@ -149,39 +141,6 @@ class Mos:
             raise KitError(f"unknown corner {corner}")
         return every[corner].temp
 
-    def slope(self, kind, corner, length):
-        return self._ekv(kind, corner, length)[0]
-
-    def ispec(self, kind, corner, length):
-        return self._ekv(kind, corner, length)[1]
-
-    def inversion(self, kind, corner, w, l, current):
-        return current / (self.ispec(kind, corner, l) * w / l)
-
-    def gm_over_id(self, kind, corner, l, ic):
-        n = self.slope(kind, corner, l)
-        return 2 / (n * thermal_voltage(self.temp(corner)) * (1 + math.sqrt(1 + 4 * ic)))
-
-    def vgs(self, kind, corner, l, ic):
-        n, _, vt0 = self._ekv(kind, corner, l)
-        return vt0 + 2 * n * thermal_voltage(self.temp(corner)) * math.log(math.expm1(math.sqrt(ic)))
-
-    def inversion_at(self, kind, corner, l, vgs):
-        """The IC at which a device of length l has the given V_GS."""
-        n, _, vt0 = self._ekv(kind, corner, l)
-        x = (vgs - vt0) / (2 * n * thermal_voltage(self.temp(corner)))
-        return math.log1p(math.exp(x)) ** 2
-
-    def vdsat(self, corner, ic):
-        ut = thermal_voltage(self.temp(corner))
-        return 2 * ut * math.sqrt(ic + 0.25) + 3 * ut
-
-    def early(self, kind, corner, l, density):
-        """V_A at a current density in uA per um of width, from the two fitted densities."""
-        tables = entry(self.data, kind, "early", corner, "va_v")
-        by_density = {key: _interpolate(table, l) for key, table in tables.items()}
-        return _interpolate(by_density, density)
-
     def avt(self, kind):
         """Per-device threshold mismatch, V um."""
         return entry(self.data, kind, "mismatch", "avt_mv_um") * 1e-3
@@ -189,21 +148,9 @@ class Mos:
     def _caps(self, kind, corner):
         corners = entry(self.data, kind, "capacitance")
         if corner not in corners:
-            corner = min((name for name in corners if isinstance(corners[name], dict) and "cgg_ff_um2" in corners[name]),
+            corner = min((name for name in corners if isinstance(corners[name], dict) and "cdb_area_ff_um2" in corners[name]),
                          key=lambda name: abs(self.temp(name) - self.temp(corner)))
         return corners[corner]
-
-    def gate(self, kind, corner, w, l, ic):
-        """Gate capacitance to everything, F: the fitted weak-inversion value, rising toward
-        2/3 of the oxide as the channel inverts."""
-        caps = self._caps(kind, corner)
-        weak = caps["cgg_ff_um2"] * 1e-15 * w * l + caps["cgg_ff_um"] * 1e-15 * w
-        charge = (math.sqrt(1 + 4 * ic) - 1) / 2
-        strong = OXIDE_F_PER_UM2 * w * l * 2 / 3
-        return weak + max(strong - caps["cgg_ff_um2"] * 1e-15 * w * l, 0) * charge / (1 + charge)
-
-    def overlap(self, kind, corner, w):
-        return self._caps(kind, corner)["cgd_ff_um"] * 1e-15 * w
 
     def junction(self, kind, corner, w, fingers=1):
         """Drain junction of a device drawn by the kit's generator: ad = 0.29 W per outer

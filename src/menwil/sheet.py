@@ -61,9 +61,17 @@ class Sheet:
         self.entries.append(Entry(section, key, title, how, [], value, unit, corner))
         return value
 
+    def note(self, section, key, title, text, corner=""):
+        """A finding with no figure, such as a requirement the equations can't meet."""
+        self.entries.append(Entry(section, key, title, text, [], None, "", corner))
+
+    def notes(self):
+        return [f"{item.title}{' at ' + item.corner if item.corner else ''}: {item.equation}"
+                for item in self.entries if item.value is None]
+
     def value(self, key, corner=""):
         for item in self.entries:
-            if item.key == key and item.corner == corner:
+            if item.key == key and item.corner == corner and item.value is not None:
                 return item.value
         raise KeyError(f"{key} {corner}".strip())
 
@@ -82,10 +90,12 @@ class Sheet:
                     lines.append(f"    {item.equation}")
                     previous = (item.key, item.equation)
                 where = f"{item.corner}: " if item.corner else ""
+                if item.value is None:
+                    continue
                 used = ", ".join(f"{name} = {quantity(value, unit)}" for name, value, unit in item.inputs)
                 lines.append(f"    {where}{quantity(item.value, item.unit)}" + (f"    with {used}" if used else ""))
         return "\n".join(lines).lstrip("\n") + "\n"
 
     def table(self):
         return {(f"{item.key}@{item.corner}" if item.corner else item.key): {"value": item.value, "unit": item.unit}
-                for item in self.entries}
+                for item in self.entries if item.value is not None}

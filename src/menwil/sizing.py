@@ -118,14 +118,16 @@ EQ_TRIM_OFFSET = sympy.ceiling(1 / step)
 tau, C_cc, C_bus, n_ch, C_ch, C_wb = sym("tau C_c C_bus N_ch C_ch C_wire")
 EQ_BUS = n_ch * C_ch + C_wb
 EQ_FIRST_STAGE = C_cc / tau
-EQ_SECOND_STAGE = sym("r_pm") * C_bus / tau
+C_g1 = sym("C_1")
+EQ_SECOND_STAGE = sym("r_pm") * (C_g1 * C_bus + C_cc * (C_g1 + C_bus)) / (tau * C_cc)
+EQ_PAIR_ROOM = V_dd - sympy.Symbol("V_top") - sympy.Symbol("V_DSsat,tail") - sympy.Symbol("m")
 T_c, t_d = sym("T_clk t_d")
 EQ_LEAD = sympy.ceiling((t_d + sym("n_tau") * tau) / T_c)
 V_s, R_c, L_c = sym("V_start R L")
 EQ_SLOPE = (V_max - V_s) / (R_c * T_c)
 EQ_RAMP_END = V_s + S_r * (L_c + 2 ** N_bits) * T_c
 t_min, s_start = sym("t_dmin sigma_start")
-EQ_FIRST_TRANSITION = V_s + S_r * (L_c * T_c - t_min - tau)
+EQ_FIRST_TRANSITION = V_s + S_r * (L_c * T_c - t_d - tau)
 EQ_LOW_MARGIN = V_min - sym("V_01") - 3 * s_start
 q_d, N_dec = sym("q_decision N_decide")
 EQ_DECISION_CHARGE = sym("e_bus") * C_bus * sympy.exp(T_c / tau) / N_dec
@@ -534,49 +536,37 @@ BUFFER_MILLER = 0.5e-12   # F; ten times the first stage's own output capacitanc
 BUFFER_LENGTHS = (0.5, 1.0, 2.0, 4.0)
 BUFFER_GAIN = 2000.0
 TAU_RANGE = (2e-9, 40e-9)
+BUFFER_TAIL_DENSITY = 0.1  # uA/um, a wide tail for a low V_DSsat at the top of the ramp
 BIAS_RATIO = 0.25         # the bias diode runs at a quarter of a tail current, a quarter as wide
 
 
-def ramp_buffer(design, period, lsb, slope, ramp_current, reference_current, tail_current):
+def second_stage(design, time, bus, length):
+    """The least-current output stage whose second pole, with its own gate on the first stage's
+    output, stays PHASE_MARGIN_RATIO above the unity-gain frequency; searched over the density."""
+    table = design.table
+    best = None
+    for density in table.data["density_ua_um"]:
+        try:
+            gm_id = table.gm_id(NMOS, "tt", length, density, 0.9)
+            per_gm = table.gate(NMOS, "tt", length, density, 0.9) * length / (gm_id * density * 1e-6)
+        except kitdata.KitError:
+            continue
+        room = 1 - PHASE_MARGIN_RATIO * per_gm * (bus + BUFFER_MILLER) / (time * BUFFER_MILLER)
+        if room <= 0:
+            continue
+        gm = PHASE_MARGIN_RATIO * bus / time / room
+        if best is None or gm / gm_id < best[0]:
+            best = (gm / gm_id, gm, density, per_gm * gm)
+    return best
+
+
+def ramp_buffer(design, period, lsb, slope, ramp_current, currents, tail_current, capacitance):
     sheet, config, table, budget = design.sheet, design.config, design.table, design.budget
     section = "ramp buffer"
     channels = max(config.channels)
     bus = sheet.evaluate(section, "bus_f", "Ramp-bus load", "C_bus", EQ_BUS, "F",
                          {"N_ch": (channels, ""), "C_ch": (config.generator["channel_bus_ff"] * 1e-15, "F"),
                           "C_wire": (config.generator["bus_wire_pf"] * 1e-12, "F")})
-    weak = table.gm_id(PAIR, "tt", 1.0, table.least_density(PAIR), 0.45)
-    first_gm_id = PAIR_WEAK_SHARE * weak
-    second_gm_id = table.gm_id(NMOS, "tt", 1.0, RAMP_BUFFER_MIRROR_DENSITY, 0.9)
-
-    def buffer_current(time):
-        return 2 * BUFFER_MILLER / time / first_gm_id + PHASE_MARGIN_RATIO * bus / time / second_gm_id
-
-    # Both reference branches, the comparator bias diode, the ramp source and the V_start buffer's
-    # first stage stand beside the ramp buffer in the generator's current.
-    others = (2 * reference_current + BIAS_RATIO * tail_current + ramp_current
-              + 2 * BUFFER_MILLER / TAU_RANGE[1] / first_gm_id)
-    target = budget.generator_ua * 1e-6
-    if others + buffer_current(TAU_RANGE[1]) > target:
-        time = TAU_RANGE[1]
-        how = f"the longest allowed; the {budget.generator_ua} uA target can't be met"
-    elif others + buffer_current(TAU_RANGE[0]) <= target:
-        time = TAU_RANGE[0]
-        how = "the shortest allowed"
-    else:
-        time = search(lambda value: others + buffer_current(value) - target, *TAU_RANGE, "ramp buffer time constant")
-        how = f"generator current = {budget.generator_ua} uA"
-    sheet.record(section, "tau_s", "Ramp buffer closed-loop time constant", time, "s", how)
-    for trial in (TAU_RANGE[0], 4e-9, 8e-9, 16e-9, 32e-9):
-        sheet.record(section, "tau_trade_a", f"Generator current at tau = {trial * 1e9:.0f} ns",
-                     others + buffer_current(trial), "A", "trade of tau against current")
-    first = sheet.evaluate(section, "first_gm_s", "First-stage g_m", "g_m1", EQ_FIRST_STAGE, "S",
-                           {"C_c": (BUFFER_MILLER, "F"), "tau": (time, "s")})
-    second = sheet.evaluate(section, "second_gm_s", "Second-stage g_m", "g_m6", EQ_SECOND_STAGE, "S",
-                            {"r_pm": (PHASE_MARGIN_RATIO, ""), "C_bus": (bus, "F"), "tau": (time, "s")})
-    current = sheet.record(section, "buffer_a", "Ramp buffer current", 2 * first / first_gm_id + second / second_gm_id,
-                           "A", "g_m1 and g_m6 over their g_m/I_D (kit table)")
-    generator = sheet.record(section, "generator_a", "Generator current", others + current, "A",
-                             "2 I_ref + I_tail/4 + I_ramp + V_start buffer + ramp buffer")
     for length in BUFFER_LENGTHS:
         gain = 1.0
         for kind, density, vds in ((PAIR, table.least_density(PAIR) * 4, 0.45), (NMOS, RAMP_BUFFER_MIRROR_DENSITY, 0.9)):
@@ -590,18 +580,92 @@ def ramp_buffer(design, period, lsb, slope, ramp_current, reference_current, tai
         raise SizingError(f"ramp buffer: no length up to {BUFFER_LENGTHS[-1]} um gives a gain of {BUFFER_GAIN:.0f}")
     sheet.record(section, "buffer_gain", "Ramp buffer open-loop gain at slow_cold", gain, "",
                  f"product of g_m/I_D x V_A || V_A of both stages, L = {length} um (kit table)")
-    sheet.record(section, "buffer_length_um", "Ramp buffer device length", length, "um", f"shortest with gain >= {BUFFER_GAIN:.0f}")
+    sheet.record(section, "buffer_length_um", "Ramp buffer device length", length, "um",
+                 f"shortest with gain >= {BUFFER_GAIN:.0f}")
+    weak = table.gm_id(PAIR, "tt", length, table.least_density(PAIR), 0.45)
+    first_gm_id = PAIR_WEAK_SHARE * weak
+
+    def buffer_current(time):
+        second = second_stage(design, time, bus, length)
+        return float("inf") if second is None else 2 * BUFFER_MILLER / time / first_gm_id + second[0]
+
+    # Both reference branches, the comparator bias diode, the ramp source and the V_start buffer's
+    # first stage stand beside the ramp buffer in the generator's current.
+    reference_current = currents["tt"]
+    others = (2 * reference_current + BIAS_RATIO * tail_current + ramp_current
+              + 2 * BUFFER_MILLER / TAU_RANGE[1] / first_gm_id)
+    target = budget.generator_ua * 1e-6
+    if others + buffer_current(TAU_RANGE[1]) > target:
+        time = TAU_RANGE[1]
+        how = f"the longest allowed; the {budget.generator_ua} uA target can't be met"
+    elif others + buffer_current(TAU_RANGE[0]) <= target:
+        time = TAU_RANGE[0]
+        how = "the shortest allowed"
+    else:
+        time = search(lambda value: others + buffer_current(value) - target, *TAU_RANGE, "ramp buffer time constant")
+        how = f"generator current = {budget.generator_ua} uA at tt"
+    sheet.record(section, "tau_s", "Ramp buffer closed-loop time constant at tt", time, "s", how)
+    for trial in (4e-9, 8e-9, 16e-9, 32e-9):
+        sheet.record(section, "tau_trade_a", f"Generator current at tau = {trial * 1e9:.0f} ns",
+                     others + buffer_current(trial), "A", "trade of tau against current at tt")
+    first = sheet.evaluate(section, "first_gm_s", "First-stage g_m", "g_m1", EQ_FIRST_STAGE, "S",
+                           {"C_c": (BUFFER_MILLER, "F"), "tau": (time, "s")})
+    current, second, density, gate = second_stage(design, time, bus, length)
+    sheet.evaluate(section, "second_gm_s", "Second-stage g_m", "g_m6", EQ_SECOND_STAGE, "S",
+                   {"r_pm": (PHASE_MARGIN_RATIO, ""), "C_bus": (bus, "F"), "tau": (time, "s"), "C_1": (gate, "F"),
+                    "C_c": (BUFFER_MILLER, "F")})
+    sheet.record(section, "second_density", "Second-stage current density", density, "uA/um",
+                 "least current over the kit table's densities")
+    buffer = sheet.record(section, "buffer_a", "Ramp buffer current at tt", 2 * first / first_gm_id + current, "A",
+                          "g_m1 and g_m6 over their g_m/I_D (kit table)")
+    # The buffers and the bias run from copies of I_ref, so they follow it over the corners, and
+    # C_c is a MiM, which follows the capacitor corner.
+    taus, generator = {}, {}
+    for corner in EVERY:
+        scale = currents[corner] / reference_current
+        taus[corner] = sheet.record(section, "tau_s", "Ramp buffer time constant", time / scale
+                                    * capacitance[corner] / capacitance["tt"], "s",
+                                    "tau_tt (I_ref,tt / I_ref) (C / C_tt)", corner)
+        generator[corner] = sheet.record(
+            section, "generator_a", "Generator current", (others - ramp_current + buffer) * scale
+            + capacitance[corner] / capacitance["tt"] * ramp_current, "A",
+            "(2 I_ref + I_tail/4 + buffers) scaled with I_ref, plus I_ramp", corner)
     deciders = channels - 1
     charge = sheet.evaluate(section, "decision_charge_c", "Allowed charge per decision", "q_decision",
                             EQ_DECISION_CHARGE, "C",
                             {"e_bus": (budget.bus_error_lsb * lsb, "V"), "C_bus": (bus, "F"), "T_clk": (period, "s"),
-                             "tau": (time, "s"), "N_decide": (deciders, "")})
+                             "tau": (max(taus.values()), "s"), "N_decide": (deciders, "")})
     load = sheet.evaluate(section, "decision_load_f", "Allowed load step per decision", "Delta_C",
                           EQ_DECISION_LOAD, "F",
                           {"e_bus": (budget.bus_error_lsb * lsb, "V"), "C_bus": (bus, "F"), "N_decide": (deciders, ""),
-                           "S": (slope, "V/s"), "tau": (time, "s")})
-    return {"tau_s": time, "bus_f": bus, "current_a": current, "generator_a": generator, "length_um": length,
-            "miller_f": BUFFER_MILLER, "decision_charge_c": charge, "decision_load_f": load}
+                           "S": (slope, "V/s"), "tau": (max(taus.values()), "s")})
+    return {"tau_s": time, "tau_by_corner_s": taus, "bus_f": bus, "current_a": buffer,
+            "generator_a": generator, "length_um": length, "first_gm_id": first_gm_id,
+            "first_current_a": 2 * first / first_gm_id, "miller_f": BUFFER_MILLER, "decision_charge_c": charge,
+            "decision_load_f": load}
+
+
+def buffer_headroom(design, top, buffer):
+    """The input pair's density that keeps its tail 50 mV out of triode with the ramp at its top,
+    at slow_cold; the width follows from the first-stage current. None where no density can."""
+    table, sheet = design.table, design.sheet
+    length = buffer["length_um"]
+    corner = "slow_cold"
+    tail = table.vdsat(PAIR, corner, length, BUFFER_TAIL_DENSITY, 0.45)
+    room = sheet.evaluate("ramp buffer", "pair_room_v", "Input pair V_SG allowed with the ramp at its top",
+                          "V_SG,max", EQ_PAIR_ROOM, "V",
+                          {"V_dd": (CORNERS[corner].vdd, "V"), "V_top": (top, "V"), "V_DSsat,tail": (tail, "V"),
+                           "m": (HEADROOM, "V")}, corner)
+    try:
+        density = table.density_at(PAIR, corner, length, 0.45, "vgs", room)
+    except kitdata.KitError:
+        sheet.note("ramp buffer", "pair_width_um", "Input pair width for that headroom",
+                   f"NOT MET: no density down to {table.least_density(PAIR)} uA/um gives V_SG <= {room * 1e3:.0f} mV",
+                   corner)
+        return None
+    width = buffer["first_current_a"] / 2 / (density * 1e-6)
+    return sheet.record("ramp buffer", "pair_width_um", "Input pair width for that headroom", width, "um",
+                        f"first-stage current / 2 at {density:.3g} uA/um (kit table)", corner)
 
 
 # CYCLE BUDGET
@@ -613,7 +677,7 @@ def start_error_sigma(design, delays):
     return buffer, math.hypot(math.hypot(buffer, buffer), delays["offset_v"])
 
 
-def cycle_budget(design, period, lsb, delays, tau, residual):
+def cycle_budget(design, period, lsb, delays, taus, residual):
     sheet, config, budget = design.sheet, design.config, design.budget
     section = "cycle budget"
     codes = 2 ** config.bits
@@ -621,7 +685,7 @@ def cycle_budget(design, period, lsb, delays, tau, residual):
     fastest = min(delays["delay_s"].values())
     lead = int(sheet.evaluate(section, "lead_cycles", "Lead", "L", EQ_LEAD, "cycles",
                               {"t_d": (delays["delay_s"]["slow_hot"], "s"), "n_tau": (SETTLE_TIME_CONSTANTS, ""),
-                               "tau": (tau, "s"), "T_clk": (period, "s")}))
+                               "tau": (taus["slow_hot"], "s"), "T_clk": (period, "s")}, "slow_hot"))
     buffer_sigma, start_sigma = start_error_sigma(design, delays)
     ramp = 980
     for _ in range(8):
@@ -653,10 +717,11 @@ def cycle_budget(design, period, lsb, delays, tau, residual):
     end = sheet.evaluate(section, "ramp_end_v", "Ramp at the end of the count", "V_end", EQ_RAMP_END, "V",
                          {"V_start": (config.vstart_v, "V"), "S": (slope, "V/s"), "L": (lead, "cycles"),
                           "N": (config.bits, ""), "T_clk": (period, "s")})
-    first = sheet.evaluate(section, "first_transition_v", "Code 0 to 1 transition, fastest comparator", "V_01",
-                           EQ_FIRST_TRANSITION, "V",
-                           {"V_start": (config.vstart_v, "V"), "S": (slope, "V/s"), "L": (lead, "cycles"),
-                            "T_clk": (period, "s"), "t_dmin": (fastest, "s"), "tau": (tau, "s")})
+    first = max(sheet.evaluate(section, "first_transition_v", "Code 0 to 1 transition", "V_01", EQ_FIRST_TRANSITION,
+                               "V", {"V_start": (config.vstart_v, "V"), "S": (slope, "V/s"), "L": (lead, "cycles"),
+                                     "T_clk": (period, "s"), "t_d": (delays["delay_s"][corner], "s"),
+                                     "tau": (taus[corner], "s")}, corner)
+                for corner in delays["delay_s"])
     margin = sheet.evaluate(section, "low_margin_v", "Margin of V_min above the first transition, less 3 sigma",
                             "m_low", EQ_LOW_MARGIN, "V",
                             {"V_min": (config.input_min_v, "V"), "V_01": (first, "V"),
@@ -716,12 +781,13 @@ def sized(design):
     slope = (config.input_max_v - config.vstart_v) / (980 * period)
     for _ in range(4):
         ramp_current = capacitance["tt"] * slope
-        buffer = ramp_buffer(design, period, lsb, slope, ramp_current, currents["tt"], front.tail_a)
-        budget = cycle_budget(design, period, lsb, delays, buffer["tau_s"], residual)
+        buffer = ramp_buffer(design, period, lsb, slope, ramp_current, currents, front.tail_a, capacitance)
+        budget = cycle_budget(design, period, lsb, delays, buffer["tau_by_corner_s"], residual)
         if abs(budget["slope_v_per_s"] - slope) < 1e-6 * slope:
             break
         slope = budget["slope_v_per_s"]
         design.sheet = sheet = Sheet(sheet.entries[:first_index(sheet, "ramp buffer")])
+    buffer["pair_width_um"] = buffer_headroom(design, budget["ramp_end_v"], buffer)
     ramp_current = sheet.evaluate("ramp", "ramp_current_a", "Ramp current at tt", "I_ramp", EQ_RAMP_CURRENT, "A",
                                   {"C_ramp": (capacitance["tt"], "F"), "S": (slope, "V/s")})
     swing = budget["ramp_end_v"] - config.vstart_v
@@ -765,6 +831,7 @@ def write(result, config, path):
         "generator": result.generator,
         "cycle_budget": result.budget,
         "predictions": result.predictions,
+        "findings": result.sheet.notes(),
         "sheet": result.sheet.table(),
     }
     path.write_text(json.dumps(data, indent=1, sort_keys=False) + "\n")
