@@ -2,9 +2,12 @@ Design review
 =============
 
 The plan was reviewed before any design work (findings R1 to R10), and the parts that
-the fixes changed were reviewed once more (R11 to R15). The table keeps each finding
-with the test or run that covers it, and whether that test exists in the project yet.
-Figures quoted in the failing cases come from the review's own runs, not from ours.
+the fixes changed were reviewed once more (R11 to R15). Figures quoted in the failing cases
+of R1 to R15 come from the review's own runs, not from ours. R16 to R19 are the cases of a
+second reading of the plan, each checked here with the shortest run that could show it.
+R20 to R25 come from a review of the plan changes that the sizing step made, by a reviewer
+given only the plan, the specification and the change. The table keeps each finding with
+the test or run that covers it, and whether that test exists in the project yet.
 
 .. list-table::
    :header-rows: 1
@@ -24,8 +27,9 @@ Figures quoted in the failing cases come from the review's own runs, not from ou
      - Trim span at least 0.65 to 1.75 in steps of at most 0.6 %; the sizing model fits
        what ngspice does.
      - Calibration at the four corners and three crossings, chosen code 3 % inside both
-       ends; full-scale rows at slow_hot.
-     - no
+       ends; full-scale rows at slow_hot. The sizing step already works the span and the
+       codes out at all seven corners from the kit study (``tests/test_sizing.py``).
+     - partly
    * - R2
      - A decided channel loads the ramp with its gate capacitance, so the slope depends on
        the other channels' inputs (INL 3 to 25 LSB on 8 channels).
@@ -60,8 +64,8 @@ Figures quoted in the failing cases come from the review's own runs, not from ou
      - serious
      - V_start is a buffered reference pin; a written cycle budget with spare cycles.
      - Calibrated 1.0 V conversion at slow_hot and at ff, 100 C, 1.71 V; a 0.200 V input
-       at slow_cold reads its predicted code.
-     - no
+       at slow_cold reads its predicted code. The sizing step writes the cycle budget.
+     - partly
    * - R7
      - The 200 ns reset can't be met by followers that sink only their bias.
      - minor
@@ -102,8 +106,9 @@ Figures quoted in the failing cases come from the review's own runs, not from ou
        tau = 8 ns, 8.9 LSB at 70 ns).
      - serious
      - The sizing step sets tau; the lead is the comparator delay plus 4 tau at slow_hot.
-     - Settle bench: loop code widths over codes 0 to 30 at slow_hot.
-     - no
+     - Settle bench: loop code widths over codes 0 to 30 at slow_hot. The sizing step sets
+       the lead from the delay and tau at slow_hot.
+     - partly
    * - R13
      - Overrange and codes 1020 to 1022 never appeared.
      - serious
@@ -125,6 +130,104 @@ Figures quoted in the failing cases come from the review's own runs, not from ou
      - major
      - The model holds the pair, the load, the second stage, the switch charge and the
        attenuation.
-     - A 40-sample run with a second stage four times larger moves prediction and
-       Monte Carlo together (``model`` bench, with the sizing step).
+     - ``tests/test_offset_study.py``: 40 samples with the second stage repeated four
+       times; prediction and Monte Carlo both fall to 0.76 of their base. ``model`` bench
+       and the goal offset_model_error_pct.
+     - yes
+   * - R16
+     - The count returns to 0 on the edge where ``run`` falls. Gray 1023 and 0 differ in one
+       bit, so an overrange channel whose latches are still open can close on 0, an error
+       of 1023 codes, depending on whether ``run`` or the count arrives first. The sizing
+       review found the same case.
+     - serious
+     - The count stays at 1023 for at least one full cycle after ``run`` falls, a rule of the
+       array's pin table (``doc/pins.rst``).
+     - A project row at every corner on adc10_array16 with the ``run`` and count edges
+       placed together (pending ``menwil:row:count_hold``).
      - no
+   * - R17
+     - A decision was said to push about 1 fC through C_hold onto the bus, so 15 channels
+       deciding one code before a victim would move it about 3 LSB. The decision bench on
+       the extracted front end measured 0.004 fC net and a load step below 0.5 fF, about a
+       hundredth of the case, so the case does not hold for this front end.
+     - minor
+     - Rows ``decision_charge`` and ``decision_load`` hold the front end to what the sizing
+       step allows (0.015 fC and 2.5 fF). The crosstalk bench also gets cases with the
+       other channels 1, 2 and 4 LSB below the victim.
+     - ``decision`` bench at four corners; crosstalk cases (pending ``menwil:bench:crosstalk``).
+     - partly
+   * - R18
+     - The ramp buffer's offset was in no budget, so a 0.2 V input could read code 0. It
+       held: with V_start at 0.19 V the sizing step put the first transition within three
+       sigma of 0.2 V. The channel's own offset eats the same margin.
+     - serious
+     - The sizing step budgets three sigma of the V_start buffer, the ramp buffer and the
+       channel offset at the low end, corner by corner, and at the top in cycles. V_start
+       is 0.173 V, which leaves 2.4 mV.
+     - ``tests/test_sizing.py`` (first transition in both orders, the 0.19 V case fails);
+       a seeded generator row for the bus at ``run`` (pending ``menwil:row:bus_at_run``).
+     - partly
+   * - R19
+     - No bench starts the reference from an unpowered state, so a start-up branch that is
+       too weak or turns off too early would pass every row.
+     - serious
+     - A project row at every corner: vddg ramped from 0 V, fast and slow, all nodes
+       discharged; I_ref reaches its running value and the start-up branch turns off.
+     - Pending ``menwil:row:reference_start``; the reference is not built.
+     - no
+   * - R20
+     - At slow_cold the ramp buffer's pfet_01v8_lvt input pair has no headroom at the top
+       of the ramp. The reviewer found -34 mV for W 20 and +16 mV for W 100 at 1.063 V;
+       the sizing now puts the top at 1.087 V, where no density keeps 50 mV.
+     - serious
+     - The sizing step checks the pair at the top and prints NOT MET. The generator needs
+       another input stage or a lower top of the ramp, for example by releasing the count
+       from a replica comparator on the bus, which removes the corner spread of delay and
+       tau from the lead.
+     - Headroom rows of the ramp buffer at the top of the ramp (pending
+       ``menwil:bench:headroom_generator``).
+     - partly
+   * - R21
+     - The second-stage g_m of the ramp buffer ignored its own gate on the first stage's
+       output. With it, 0.57 to 1.95 pF there cost 13 to 28 degrees of phase margin and up
+       to 0.34 LSB of first-code DNL, and the current was not budgeted at fast_cold.
+     - major
+     - The sizing step takes the gate from the kit table, searches the density for the
+       least current and prints the generator current at every corner: 50 uA at tt and
+       62.6 uA at fast_cold, past the 50 uA stretch row.
+     - ``tests/test_sizing.py`` (second-stage equation); ``conversion.generator_ua``
+       (pending).
+     - partly
+   * - R22
+     - The ramp reset misses 200 ns: the first stage slews at I_tail / C_c, and the reset
+       took 218 to 273 ns in the reviewer's model at a tau of 18 ns.
+     - major (stretch row)
+     - Raise the first-stage tails of both buffers during reset, or switch the bus to the
+       V_start buffer while ``run`` is low.
+     - ``conversion.reset_ns`` at slow_hot (pending ``menwil:stretch:ramp_reset``).
+     - no
+   * - R23
+     - The settle row compares the bus with C_ramp, but a follower lags a ramp by S tau,
+       about 3 LSB, so the row would fail on a sound buffer.
+     - minor
+     - The settle bench compares the bus with C_ramp delayed by its settled lag.
+     - Settle bench (pending ``menwil:bench:settle``).
+     - no
+   * - R24
+     - The first-transition margin mixed corners: tau from one, the comparator delay from
+       another. At fast_cold tau is shorter, and the margin fell from 2.0 to 0.5 mV.
+     - minor
+     - The sizing step works the transition out at every corner with that corner's delay
+       and tau.
+     - ``tests/test_sizing.py`` (first transition in both orders).
+     - yes
+   * - R25
+     - Found while sizing: the comparator's ramp delay is 49 to 60 ns, not 20 ns, and the
+       buffers' bias follows V_EB/R, which ngspice lowers to 0.70 of tt at slow_hot. The
+       lead grows from 9 to 35 cycles, and the ramp ends at 1.087 V instead of 1.03 V.
+     - serious
+     - The budget absorbs it (spare 16 cycles, 958 for the ramp). The generator should bias
+       its buffers from a source that does not follow V_EB/R, or release the count from a
+       replica comparator (R20).
+     - ``menwil size`` prints the cycle budget; ``tests/test_sizing.py``.
+     - partly

@@ -48,20 +48,23 @@ V_AZ + a (V_ramp - V_in), where a is the attenuation from the bottom plate to th
      - supply
      - analog supply and the one ground
 
-The preamplifier is a pfet_01v8_lvt pair (W 40, L 0.5 in eight fingers) with its n-well on
-vdda, on a 5 uA tail and a mirror load of long nfet_01v8 devices (W 0.8, L 4). The second
-stage is a copy of the mirror device on half the tail current, so it trips when the mirror
-output returns to V_AZ. An inverter buffers its output.
+The preamplifier is a pfet_01v8_lvt pair (W 27.5, L 0.5 in six fingers per side) with its
+n-well on vdda, on a 4.6 uA tail (W 9.2, L 1) and a mirror load of long nfet_01v8 devices
+(W 0.73, L 4). The second stage is a copy of the mirror device on half the tail current, so
+it trips when the mirror output returns to V_AZ. An inverter buffers its output. The hold and
+reference capacitors are 19.37 um squares of cap_mim_m3_1 (0.77 pF). These sizes come from
+the sizing step (``doc/sizing.rst``); the switches and the logic keep the sizes of the
+configuration.
 
 Design choices
 --------------
 
-- V_AZ is one long NMOS diode near its zero-temperature point. It stays between 0.87 and
-  0.95 V over the corners, so the top plate keeps above 0 V when a 1.0 V input moves to
+- V_AZ is one long NMOS diode near its zero-temperature point, sized to stay at 0.85 V or
+  more at every corner, so the top plate keeps above 0 V when a 1.0 V input moves to
   V_start, and the tail keeps its headroom at slow_cold. A stacked diode load gave 1.2 to
   1.5 V and left the tail no room at 1.71 V.
-- The pair runs in weak inversion. Its V_SG at slow_cold is 0.52 V with W 40, L 0.5, against
-  0.65 V with W 20, L 1.
+- The pair runs near weak inversion, where its g_m/I_D is 80% of the weak-inversion value.
+  A longer pair (W 20, L 1 in the first trials) needed 0.65 V of V_SG at slow_cold.
 - The bottom-plate gates use lvt devices. With a regular pfet_01v8 both halves of the gate
   were weak near 0.9 V at slow_cold, the bottom plate lagged the ramp, and the trip-curve INL
   reached 0.40 LSB.
@@ -78,8 +81,8 @@ Measured
 --------
 
 The figures below come from the sign-off run inside ``.ci/run`` on a clean clone of commit
-e8a7702, on the extracted cell (Magic, capacitance only).
-Rows with samples ran at tt only; the other rows ran at the four locked corners.
+41e1638, on the extracted cell (Magic, capacitance only). Rows with samples ran at tt only;
+the other rows ran at the four locked corners.
 
 .. list-table::
    :header-rows: 1
@@ -90,38 +93,41 @@ Rows with samples ran at tt only; the other rows ran at the four locked corners.
      - Where
    * - Noise, root sum of convert-state and held terms
      - at most 0.3 LSB
-     - 0.182 LSB
-     - slow_hot (0.169 LSB at tt: 0.111 convert-state, 0.127 held)
+     - 0.200 LSB
+     - slow_hot (0.186 LSB at tt: 0.117 convert-state, 0.145 held)
    * - Offset sigma at 0.2, 0.6 and 1.0 V
      - at most 3 LSB
-     - 1.03 LSB
+     - 0.932 LSB
      - tt, 40 samples
    * - Trip-curve INL, nine inputs
      - at most 0.25 LSB
-     - 0.023 LSB
+     - 0.022 LSB
      - slow_cold
    * - Least V_DS - V_DSsat of the comparator
      - at least 50 mV
-     - 119 mV
+     - 102 mV
      - slow_cold, tail device
    * - Lowest top plate, 1.0 V input
      - at least 0 V
-     - 0.107 V
+     - 0.097 V
      - fast_cold
+   * - Net charge of one decision on the ramp bus
+     - at most 0.015 fC
+     - 0.0036 fC
+     - slow_hot
+   * - Load step of one decision on the ramp bus
+     - at most 2.5 fF
+     - 0.21 fF
+     - tt
 
-The cell is 52.5 um by 41.2 um (2165 um2) with 249 fF of extracted wiring capacitance. The
-trip error itself, a fixed shift of 5.7 to 7.6 LSB from the comparator delay on the 131 mV/us
-bench ramp, was read from the trip bench's logs of the same run; it moves with the corner, not
-with the input.
-
-On the schematic, which carries no junction areas, the convert-state term reads about
-0.157 LSB at tt (``signoff sim signoff/adc10.toml noise --schematic --corner tt``) instead of
-0.111 LSB. The extracted netlist adds junction and wiring capacitance on the comparator's
-internal nodes, which should narrow its bandwidth; no run has isolated that cause.
+The cell is 1801 um2 with 210 fF of extracted wiring capacitance. The trip error itself, a
+fixed shift of 5.7 to 7.0 LSB from the comparator delay on the 131 mV/us bench ramp, was read
+from the trip bench's logs of the same run; it moves with the corner, not with the input.
 
 Bench wall times
 ----------------
 
 Wall times of the benches in the same CI run (8 cores, printed by
-``python3 -m menwil.walltime build/signoff/adc10``): headroom 2.5 s, noise 0.8 s, offset 14.2 s
-(98.6 s summed over its 40 runs) and trip 14.3 s. The whole ``make test`` took 32 s.
+``python3 -m menwil.walltime build/signoff/adc10``): decision 4.2 s, headroom 3.4 s, model
+0.5 s, noise 0.9 s, offset 15.3 s (106 s summed over its 40 runs) and trip 19.9 s. The whole
+``make test`` took 113 s, of which pytest took 61 s.
