@@ -194,7 +194,8 @@ clone of commit 41e1638, on the extracted cell.
      - waits for the conversion bench
 
 ``tests/test_offset_study.py`` repeats the 40-sample offset run on the schematic with the
-second stage repeated four times in parallel (design review R15). On commit 24b67f2 the
-Monte Carlo sigma fell from 1.086 to 0.827 LSB (ratio 0.76) and the prediction from 0.898 to
-0.683 LSB (ratio 0.76). The test asks for both ratios below 0.9, within 0.15 of each other,
+second stage repeated four times in parallel (design review R15). Run with the test's own
+functions on commit 5fa1162, the Monte Carlo sigma fell from 1.083 to 0.828 LSB (ratio 0.76)
+and the prediction from 0.898 to 0.683 LSB (ratio 0.76). On the schematic the prediction is
+17% below the Monte Carlo, against 3.6% on the extracted cell. The test asks for both ratios below 0.9, within 0.15 of each other,
 and each prediction within 25% of its Monte Carlo.
