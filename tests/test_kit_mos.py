@@ -211,7 +211,7 @@ def test_a_failed_run_fails_the_study(root, monkeypatch, capsys, tmp_path):
 
     monkeypatch.chdir(root)
     monkeypatch.setattr(kit_mos.spice, "run", failing)
-    monkeypatch.setattr(kit_mos, "simulator", lambda: "ngspice-45")
+    monkeypatch.setattr(kit_mos.spice, "version", lambda: "ngspice-45")
     assert kit_mos.main(["--output", str(tmp_path / "mos.json"), "--jobs", "2"]) == 1
     assert "ekv_pfet_01v8_lvt_tt: exit 1" in capsys.readouterr().err
     assert not (tmp_path / "mos.json").exists()

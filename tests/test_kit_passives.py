@@ -197,7 +197,7 @@ def test_failed_runs_fail_the_study(cases, root, monkeypatch, tmp_path, capsys):
     monkeypatch.chdir(root)
     monkeypatch.setattr(spice, "header", lambda corner: f".temp {corner.temp}\n")
     monkeypatch.setattr(spice, "run", run)
-    monkeypatch.setattr(passives, "simulator", lambda: "ngspice-45")
+    monkeypatch.setattr(passives.spice, "version", lambda: "ngspice-45")
     monkeypatch.setattr(passives, "card", lambda corner: (-2.47e-3, "expression"))
     output = tmp_path / "passives.json"
     assert passives.main(["--output", str(output), "--jobs", "2"]) == 1

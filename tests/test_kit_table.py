@@ -159,7 +159,7 @@ def test_a_failed_run_fails_the_study(root, monkeypatch, capsys, tmp_path):
     monkeypatch.chdir(root)
     monkeypatch.setattr(kit_table, "BUILD", tmp_path / "build")
     monkeypatch.setattr(kit_table.spice, "run", failing)
-    monkeypatch.setattr(kit_table.kit_mos, "simulator", lambda: "ngspice-45")
+    monkeypatch.setattr(kit_table.spice, "version", lambda: "ngspice-45")
     assert kit_table.main(["--output", str(tmp_path / "table.json"), "--jobs", "2"]) == 1
     assert "pfet_01v8_lvt_tt: exit 1" in capsys.readouterr().err
     assert not (tmp_path / "table.json").exists()
@@ -172,7 +172,7 @@ def test_a_run_without_its_sweep_fails(root, monkeypatch, capsys, tmp_path):
     monkeypatch.chdir(root)
     monkeypatch.setattr(kit_table, "BUILD", tmp_path / "build")
     monkeypatch.setattr(kit_table.spice, "run", silent)
-    monkeypatch.setattr(kit_table.kit_mos, "simulator", lambda: "ngspice-45")
+    monkeypatch.setattr(kit_table.spice, "version", lambda: "ngspice-45")
     assert kit_table.main(["--output", str(tmp_path / "table.json")]) == 1
     assert "nfet_01v8_slow_hot: ngspice wrote no sweep_l0d0.txt" in capsys.readouterr().err
 

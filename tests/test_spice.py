@@ -27,3 +27,10 @@ def test_a_deck_with_an_error_fails(tmp_path):
     assert "mid = 0.5" in spice.run(good, tmp_path, "good")
     with pytest.raises(spice.SpiceError):
         spice.run(good.replace("v(b)", "v(nowhere)"), tmp_path, "bad")
+
+
+def test_version_names_ngspice_or_fails(monkeypatch):
+    assert spice.version().startswith("ngspice-")
+    monkeypatch.setenv("PATH", "")
+    with pytest.raises(spice.SpiceError, match="ngspice -v failed"):
+        spice.version()

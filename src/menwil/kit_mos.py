@@ -1,8 +1,6 @@
 import argparse
 import json
 import math
-import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -531,17 +529,6 @@ def simulate(plan, jobs, build=BUILD):
     return results
 
 
-def simulator():
-    try:
-        result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, timeout=60)
-    except (FileNotFoundError, subprocess.TimeoutExpired) as error:
-        raise KitError(f"ngspice -v failed: {error}") from None
-    version = re.search(r"ngspice-\S+", result.stdout)
-    if not version:
-        raise KitError("ngspice -v printed no version")
-    return version[0]
-
-
 def fit(results, version):
     def run(name):
         if name not in results:
@@ -608,7 +595,7 @@ def main(argv=None):
 
     plan = runs()
     try:
-        version = simulator()
+        version = spice.version()
         record = fit(simulate(plan, arguments.jobs), version)
     except (OSError, spice.SpiceError, KitError) as error:
         print(f"kit_mos: {error}", file=sys.stderr)

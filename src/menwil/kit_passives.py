@@ -3,7 +3,6 @@ import ast
 import json
 import math
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -284,17 +283,6 @@ def card(passives):
     return card_tc1(models[0].read_text(), parameters[0].read_text(), evaluate(factor[1], {}))
 
 
-def simulator():
-    try:
-        result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, timeout=60)
-    except (FileNotFoundError, subprocess.TimeoutExpired) as error:
-        raise PassiveError(f"ngspice -v failed: {error}") from None
-    version = re.search(r"ngspice-\S+", result.stdout)
-    if not version:
-        raise PassiveError("ngspice -v printed no version")
-    return version[0]
-
-
 # STUDY
 
 def fit(results, cards, version):
@@ -387,7 +375,7 @@ def main(argv=None):
         parser.error("--jobs must be at least 1")
 
     try:
-        version = simulator()
+        version = spice.version()
         cards = {passives: card(passives) for passives in PASSIVES}
         record = fit(simulate(arguments.jobs), cards, version)
     except (OSError, spice.SpiceError, PassiveError) as error:

@@ -323,7 +323,7 @@ def main(argv=None):
 
     plan = runs()
     try:
-        version = kit_mos.simulator()
+        version = spice.version()
         record = assemble(simulate(plan, arguments.jobs, BUILD), version)
     except (OSError, spice.SpiceError, kit_mos.KitError, TableError) as error:
         print(f"kit_table: {error}", file=sys.stderr)

@@ -34,13 +34,13 @@ CONVERT_SHARE = 0.8       # most of the noise budget, in amplitude, the convert-
 # source, which raised V_SG from 0.33 V (table) to 0.43 V at the tt trip point of the first layout.
 BODY_SHIFT = 0.1          # V
 TRIP_VDS = {"pair": 0.45, "tail": 0.45, "load": 0.9, "sink": 0.9, "source": 0.9}
-BANDS = (100.0, 25e3)     # Hz; low ends of the convert-state and held bands, as in the noise bench
+CONVERT_BAND_LOW = 100.0  # Hz, the low end of the noise bench's convert-state band
 SETTLE_TIME_CONSTANTS = 4
 PHASE_MARGIN_RATIO = 2.2  # second pole over unity-gain frequency, about 65 degrees
 MIM_UNIT_SIDE = 30.0      # um, the largest square the ramp and buffer capacitors are cut into
 RAMP_BUFFER_MIRROR_DENSITY = 0.5  # uA/um of the buffer's load and output devices
 
-# Wiring of the first front-end layout, read off its extraction (sign-off run of commit e8a7702),
+# Wiring of the first front-end layout, read off its extraction (sign-off run of commit 259df3f),
 # each net to everything else, in F. The comparator's slow nodes see it beside their devices.
 WIRING = {"d1": 12.4e-15, "d2": 11.7e-15, "o2": 3.4e-15, "top": 9.0e-15, "top_bot": 43.3e-15}
 # Couplings that swing against their node: d2 to o2 (second-stage gain) and o2 to out
@@ -126,10 +126,10 @@ EQ_LEAD = sympy.ceiling((t_d + sym("n_tau") * tau) / T_c)
 V_s, R_c, L_c = sym("V_start R L")
 EQ_SLOPE = (V_max - V_s) / (R_c * T_c)
 EQ_RAMP_END = V_s + S_r * (L_c + 2 ** N_bits) * T_c
-t_min, s_start = sym("t_dmin sigma_start")
+s_start = sym("sigma_start")
 EQ_FIRST_TRANSITION = V_s + S_r * (L_c * T_c - t_d - tau)
 EQ_LOW_MARGIN = V_min - sym("V_01") - 3 * s_start
-q_d, N_dec = sym("q_decision N_decide")
+N_dec = sym("N_decide")
 EQ_DECISION_CHARGE = sym("e_bus") * C_bus * sympy.exp(T_c / tau) / N_dec
 EQ_DECISION_LOAD = sym("e_bus") * C_bus / (N_dec * S_r * tau)
 
@@ -285,7 +285,7 @@ def comparator_figures(design, front, corner, record=False):
                               "af_p": (af_pair, ""), "af_n": (af_load, ""), "W_p": (widths["pair"] * 1e-6, "m"),
                               "L_p": (PAIR_LENGTH * 1e-6, "m"), "W_n": (widths["load"] * 1e-6, "m"),
                               "L_n": (LOAD_LENGTH * 1e-6, "m"), "g_mp": (pair["gm"], "S"), "g_mn": (load["gm"], "S"),
-                              "f_1": (BANDS[0], "Hz"), "f_2": (2 * band / math.pi, "Hz")}, corner)
+                              "f_1": (CONVERT_BAND_LOW, "Hz"), "f_2": (2 * band / math.pi, "Hz")}, corner)
     convert = sheet.evaluate(section, "noise_convert_v", "Convert-state noise at the bottom plate", "v_convert",
                              EQ_CONVERT, "V", {"S_white": (white, "V^2/Hz"), "B": (band, "Hz"),
                                                "P_flicker": (flicker, "V^2"), "a": (atten, "")}, corner)

@@ -93,3 +93,15 @@ def run(deck, folder, name="deck", timeout=900):
     if result.returncode != 0 or error:
         raise SpiceError(f"ngspice failed on {path}: {error[0] if error else f'exit {result.returncode}'}")
     return output
+
+
+def version():
+    """The simulator's version line, which the kit study records beside its figures."""
+    try:
+        result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, timeout=60)
+    except (FileNotFoundError, subprocess.TimeoutExpired) as error:
+        raise SpiceError(f"ngspice -v failed: {error}") from None
+    found = re.search(r"ngspice-\S+", result.stdout)
+    if not found:
+        raise SpiceError("ngspice -v printed no version")
+    return found[0]
