@@ -6,7 +6,9 @@ the fixes changed were reviewed once more (R11 to R15). Figures quoted in the fa
 of R1 to R15 come from the review's own runs, not from ours. R16 to R19 are the cases of a
 second reading of the plan, each checked here with the shortest run that could show it.
 R20 to R25 come from a review of the plan changes that the sizing step made, by a reviewer
-given only the plan, the specification and the change. The table keeps each finding with
+given only the plan, the specification and the change; its numbers come from its own runs.
+Our figures in R16 to R25 come from ``menwil size`` on commit fe96df0 and from the sign-off
+run inside ``.ci/run`` on a clean clone of commit 41e1638. The table keeps each finding with
 the test or run that covers it, and whether that test exists in the project yet.
 
 .. list-table::

@@ -3,7 +3,8 @@ Array pins and timing
 
 An array of N channels shares one generator. This note holds the pins of adc10_array4,
 adc10_array8 and adc10_array16 and the timing that the chip's digital core must keep. The
-arrays are not built yet; the rules below are what their benches will check.
+arrays are not built yet; the rules below are what their benches will check. V_start, the
+trim law and the lead are the sizing step's (``menwil size`` on commit fe96df0).
 
 .. list-table::
    :header-rows: 1

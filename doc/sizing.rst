@@ -6,7 +6,9 @@ from the converter's figures, the budgets of the configuration and a committed s
 kit. It prints every prediction with its equation and the values put into it, and writes
 ``build/sizing/adc10.json``, from which ``menwil netlist`` and ``menwil layout`` draw
 ``adc10_front``. The equations are held in sympy, so the printout shows them as used; numpy and
-scipy solve.
+scipy solve. The sizes, currents and cycles in this note are what ``menwil size
+configs/adc10.toml`` printed on commit fe96df0; the kit figures are read from the committed
+study files of the same commit.
 
 Kit study
 ---------

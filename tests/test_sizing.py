@@ -1,5 +1,6 @@
 """Sizing equations against hand calculations, corner choices in both orders, and impossible products."""
 
+import dataclasses
 import math
 import re
 import types
@@ -248,3 +249,32 @@ def test_sizing_output_round_trips(sized, tmp_path):
         sizing.read(path)
     with pytest.raises(SizingError, match="missing"):
         sizing.read(tmp_path / "absent.json")
+
+
+# SEARCHES THAT MUST AGREE OR FAIL
+
+def test_front_passes_settle_within_a_part_in_a_thousand():
+    base = sizing.Front(5e-6, 0.08, 3.0, 0.5, 1.0, 19.37)
+    assert sizing.settled(base, dataclasses.replace(base, tail_a=5e-6 * 1.0009))
+    assert not sizing.settled(base, dataclasses.replace(base, tail_a=5e-6 * 1.0011))
+    assert not sizing.settled(base, dataclasses.replace(base, hold_side=19.38))
+    assert not sizing.settled(dataclasses.replace(base, tail_length=1.5), base)
+
+
+def test_second_stage_that_cannot_keep_its_pole_is_none(product):
+    design = sizing.Design(product)
+    assert sizing.second_stage(design, 20e-9, 2.9e-12, 2.0) is not None
+    assert sizing.second_stage(design, 0.05e-9, 2.9e-12, 2.0) is None
+
+
+@pytest.mark.parametrize("top, met", [(1.0, True), (1.087, False)])
+def test_buffer_headroom_at_the_top_of_the_ramp(product, top, met):
+    design = sizing.Design(product)
+    width = sizing.buffer_headroom(design, top, {"length_um": 2.0, "first_current_a": 3e-6})
+    assert (width is not None) == met
+    assert any("NOT MET" in note for note in design.sheet.notes()) != met
+
+
+def test_a_figure_that_is_not_finite_fails():
+    with pytest.raises(SizingError, match="not finite"):
+        value(sizing.EQ_ENBW, a_1=0)

@@ -198,7 +198,7 @@ class Table:
         self.data = data
         self.drain = tuple(entry(data, "vds_v"))
 
-    def _row(self, kind, corner, length, vds, quantity):
+    def _rows(self, kind, corner, length):
         rows = entry(self.data, kind, corner)
         lengths = sorted(float(key) for key in rows)
         if not lengths[0] - 1e-9 <= length <= lengths[-1] + 1e-9:
@@ -206,7 +206,7 @@ class Table:
         return rows, lengths
 
     def _at(self, kind, corner, length, vds, density, quantity):
-        rows, lengths = self._row(kind, corner, length, vds, quantity)
+        rows, lengths = self._rows(kind, corner, length)
         name = QUANTITIES[quantity]
 
         def along_density(row):

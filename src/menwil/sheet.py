@@ -46,7 +46,10 @@ class Sheet:
         if missing:
             raise SizingError(f"{key}: no value for {', '.join(sorted(missing))}")
         values = {sympy.Symbol(name): inputs[name][0] for name in names}
-        value = float(expression.subs(values).evalf())
+        try:
+            value = float(expression.subs(values).evalf())
+        except TypeError:
+            value = math.nan
         if not math.isfinite(value):
             raise SizingError(f"{key}{' at ' + corner if corner else ''}: {symbol} is not finite")
         used = [(name, *inputs[name]) for name in sorted(names)]

@@ -27,6 +27,7 @@ AZ_MARGIN = 0.05          # V of V_AZ above its floor at the weakest corner
 HEADROOM = 0.05           # V, the least V_DS - V_DSsat of the headroom row
 HEADROOM_GUARD = 0.05     # V kept beyond it when the tail density is chosen
 TAIL_LENGTHS = (0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0)
+PASSES = 8                # rounds of the searches that depend on each other before they must agree
 FINGER_WIDTH = 5.0        # um; the widest finger the floorplan rows take
 GRID = 0.01               # um
 CONVERT_SHARE = 0.8       # most of the noise budget, in amplitude, the convert-state term may take
@@ -365,7 +366,8 @@ def choose_front(design):
 
     front = Front(5e-6, pair_density, load_density, tail_density(1.0), 1.0, 22.0)
     delay = budget.delay_ns * 1e-9
-    for _ in range(6):
+    for _ in range(PASSES):
+        before = front
         for_delay = search(lambda value: comparator_figures(design, replace(front, tail_a=value), "slow_hot")["delay_s"]
                            - delay, 0.5e-6, 50e-6, f"tail current for a {budget.delay_ns} ns comparator at slow_hot")
         for_noise = search(lambda value: comparator_figures(design, replace(front, tail_a=value), "slow_hot")
@@ -385,7 +387,15 @@ def choose_front(design):
         else:
             raise SizingError(f"tail length: no length up to {TAIL_LENGTHS[-1]} um keeps the offset within "
                               f"{budget.offset_lsb} LSB")
-    return front, room
+        if settled(before, front):
+            return front, room
+    raise SizingError(f"comparator: tail current, hold capacitor and tail length still move after {PASSES} passes")
+
+
+def settled(before, after):
+    """Two passes of the front-end search agree to a part in a thousand and on the grid."""
+    return (abs(after.tail_a - before.tail_a) <= 1e-3 * after.tail_a and after.hold_side == before.hold_side
+            and after.tail_length == before.tail_length)
 
 
 def least_load_density(design):
@@ -610,7 +620,11 @@ def ramp_buffer(design, period, lsb, slope, ramp_current, currents, tail_current
                      others + buffer_current(trial), "A", "trade of tau against current at tt")
     first = sheet.evaluate(section, "first_gm_s", "First-stage g_m", "g_m1", EQ_FIRST_STAGE, "S",
                            {"C_c": (BUFFER_MILLER, "F"), "tau": (time, "s")})
-    current, second, density, gate = second_stage(design, time, bus, length)
+    chosen = second_stage(design, time, bus, length)
+    if chosen is None:
+        raise SizingError(f"ramp buffer: at tau = {time * 1e9:.3g} ns no output-stage density keeps its own gate "
+                          f"from pulling the second pole below {PHASE_MARGIN_RATIO} x the unity-gain frequency")
+    current, second, density, gate = chosen
     sheet.evaluate(section, "second_gm_s", "Second-stage g_m", "g_m6", EQ_SECOND_STAGE, "S",
                    {"r_pm": (PHASE_MARGIN_RATIO, ""), "C_bus": (bus, "F"), "tau": (time, "s"), "C_1": (gate, "F"),
                     "C_c": (BUFFER_MILLER, "F")})
@@ -688,7 +702,7 @@ def cycle_budget(design, period, lsb, delays, taus, residual):
                                "tau": (taus["slow_hot"], "s"), "T_clk": (period, "s")}, "slow_hot"))
     buffer_sigma, start_sigma = start_error_sigma(design, delays)
     ramp = 980
-    for _ in range(8):
+    for _ in range(PASSES):
         slope = (config.input_max_v - config.vstart_v) / (ramp * period)
         step = slope * period
         items = {
@@ -705,6 +719,8 @@ def cycle_budget(design, period, lsb, delays, taus, residual):
         if new == ramp:
             break
         ramp = new
+    else:
+        raise SizingError(f"cycle budget: the ramp's cycles still move after {PASSES} passes")
     if ramp < codes // 2:
         raise SizingError(f"cycle budget: only {ramp} of {codes} cycles are left for the ramp")
     for name, cycles in items.items():
@@ -779,7 +795,7 @@ def sized(design):
     # The buffer's time constant sets the lead, and the lead the slope, so the two are solved
     # in turn until the slope stops moving.
     slope = (config.input_max_v - config.vstart_v) / (980 * period)
-    for _ in range(4):
+    for _ in range(PASSES):
         ramp_current = capacitance["tt"] * slope
         buffer = ramp_buffer(design, period, lsb, slope, ramp_current, currents, front.tail_a, capacitance)
         budget = cycle_budget(design, period, lsb, delays, buffer["tau_by_corner_s"], residual)
@@ -787,6 +803,8 @@ def sized(design):
             break
         slope = budget["slope_v_per_s"]
         design.sheet = sheet = Sheet(sheet.entries[:first_index(sheet, "ramp buffer")])
+    else:
+        raise SizingError(f"ramp buffer and cycle budget: the slope still moves after {PASSES} passes")
     buffer["pair_width_um"] = buffer_headroom(design, budget["ramp_end_v"], buffer)
     ramp_current = sheet.evaluate("ramp", "ramp_current_a", "Ramp current at tt", "I_ramp", EQ_RAMP_CURRENT, "A",
                                   {"C_ramp": (capacitance["tt"], "F"), "S": (slope, "V/s")})
