@@ -7,7 +7,7 @@ TEMPLATES := $(wildcard src/menwil/templates/*.j2)
 SOURCES := $(wildcard src/menwil/*.py)
 KIT := $(wildcard src/menwil/data/*.json)
 SIZING := $(BUILD)/sizing/$(PRODUCT).json
-NETLISTS := $(BUILD)/spice/$(PRODUCT)_front.spice $(BUILD)/spice/$(PRODUCT)_params.spice
+NETLISTS := $(foreach cell,front params channel dummy ramp array4 array8 array16,$(BUILD)/spice/$(PRODUCT)_$(cell).spice)
 LAYOUTS := $(BUILD)/gds/$(PRODUCT)_front.gds
 
 .PHONY: all size netlist layout test pytest signoff kit clean

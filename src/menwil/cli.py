@@ -36,9 +36,9 @@ def main(argv=None):
             print(result.sheet.text(), end="")
             print(sizing.write(result, config, path))
             return 0
-        front, tail_ua = sizing.read(path)
+        sized, front, tail_ua = sizing.load(path)
         if arguments.command == "netlist":
-            for written in netlist.write(config, f"{arguments.build}/spice", front, tail_ua):
+            for written in netlist.write_all(config, f"{arguments.build}/spice", front, tail_ua, sized):
                 print(written)
         else:
             print(layout.write(config, f"{config.name}_front", f"{arguments.build}/layout", f"{arguments.build}/gds",

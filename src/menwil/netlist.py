@@ -4,6 +4,9 @@ from pathlib import Path
 
 import jinja2
 
+from . import generator
+from .config import ConfigError
+
 TEMPLATES = Path(__file__).parent / "templates"
 
 
@@ -25,5 +28,38 @@ def write(config, folder, front, tail_ua):
     for name in (f"{config.name}_front", f"{config.name}_params"):
         path = folder / f"{name}.spice"
         path.write_text(render(config, f"{name}.spice.j2", front, tail_ua))
+        paths.append(path)
+    return paths
+
+
+def ramp(config, sized):
+    """The generator netlist; sized is the whole sizing output."""
+    return environment().get_template(f"{config.name}_ramp.spice.j2").render(
+        config=config, config_path=config.path.as_posix(), **generator.devices(config, sized))
+
+
+def array(config, count):
+    """The netlist of an array of count channels, one of the configuration's channel counts."""
+    if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+        raise ConfigError("converter.channels", f"an array needs a whole number of channels above 0, not {count!r}")
+    if count not in config.channels:
+        listed = ", ".join(str(listed) for listed in config.channels)
+        raise ConfigError("converter.channels", f"no array of {count} channels; the configuration lists {listed}")
+    return environment().get_template(f"{config.name}_array.spice.j2").render(
+        config=config, config_path=config.path.as_posix(), count=count,
+        trim_bits=int(config.generator["trim_bits"]))
+
+
+def write_all(config, folder, front, tail_ua, sized):
+    """Writes every netlist of the product, the front end first and the arrays last; returns their paths."""
+    folder = Path(folder)
+    paths = write(config, folder, front, tail_ua)
+    texts = {f"{config.name}_{cell}": render(config, f"{config.name}_{cell}.spice.j2", front, tail_ua)
+             for cell in ("channel", "dummy")}
+    texts[f"{config.name}_ramp"] = ramp(config, sized)
+    texts |= {f"{config.name}_array{count}": array(config, count) for count in config.channels}
+    for name, text in texts.items():
+        path = folder / f"{name}.spice"
+        path.write_text(text)
         paths.append(path)
     return paths

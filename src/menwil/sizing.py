@@ -856,8 +856,8 @@ def write(result, config, path):
     return path
 
 
-def read(path):
-    """The front-end devices and tail current that the netlister and the layout draw."""
+def load(path):
+    """The whole sizing output, with the front-end devices and the tail current taken from it."""
     path = Path(path)
     try:
         data = json.loads(path.read_text())
@@ -870,4 +870,10 @@ def read(path):
         tail = float(data["tail_ua"])
     except (KeyError, TypeError, ValueError) as error:
         raise SizingError(f"{path} lacks the front end or the tail current ({error})") from None
+    return data, front, tail
+
+
+def read(path):
+    """The front-end devices and tail current that the netlister and the layout draw."""
+    _, front, tail = load(path)
     return front, tail

@@ -39,7 +39,8 @@ pytest, all installed from PyPI by `pip install -e ".[test]"`.
 
 ```sh
 python3 -m menwil size configs/adc10.toml      # every prediction with its equation; build/sizing/adc10.json
-python3 -m menwil netlist configs/adc10.toml   # build/spice/adc10_front.spice, adc10_params.spice
+python3 -m menwil netlist configs/adc10.toml   # build/spice/adc10_front.spice, adc10_params.spice,
+                                               # adc10_channel, adc10_dummy, adc10_ramp, adc10_array4/8/16.spice
 python3 -m menwil layout configs/adc10.toml    # build/gds/adc10_front.gds
 make kit                                       # reruns the kit study into src/menwil/data (not in CI)
 signoff sim signoff/adc10.toml noise --schematic --corner tt   # one bench while designing
