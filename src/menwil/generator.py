@@ -16,15 +16,12 @@ BIAS_UA = 1.0                # branch that makes the n-side bias line
 DAC_REFERENCE_UA = 0.5       # current of the trim DAC's diode
 # The DAC reference mirror sits at a V_SD near 1.4 V against 0.6 V in the reference diode, and
 # the lvt device's drain-induced barrier lowering adds this factor at tt (schematic, code 83).
-DAC_REFERENCE_GAIN = 1.49
+DAC_REFERENCE_GAIN = 1.43
 UNIT = {"device": "nfet_01v8", "w": 1.0, "l": 4.0}  # weak inversion at a few nA
-CASCODE_BIAS_UNITS = 100     # sink of the ramp cascode's bias diode, in DAC units
 
-# BUFFERS
+# INTEGRATOR
 LOAD_DENSITY = 0.65          # uA/um of the second-stage sink and its mirror loads, L = 2 um
-VSTART_TAIL_UA = 1.0
-VSTART_SECOND_UA = 6.0
-VSTART_MILLER_F = 0.5e-12
+BOOST = 2                    # extra first-stage tails while run is low (design review R22)
 
 
 def mim_side(passives, capacitance):
@@ -62,7 +59,6 @@ def sizes(config, sized, passives):
     first_ua = buffer["first_current_a"] * 1e6
     second_ua = buffer["current_a"] * 1e6 - first_ua
     second_width = second_ua / LOAD_DENSITY
-    vstart_width = VSTART_SECOND_UA / LOAD_DENSITY
 
     def on_line(current_ua):
         return fet("pfet_01v8_lvt", current_ua / CORE_DENSITY, CORE_LENGTH)
@@ -87,23 +83,15 @@ def sizes(config, sized, passives):
         "dac_bits": [fet(UNIT["device"], UNIT["w"], UNIT["l"], 2 ** bit)
                      for bit in range(int(config.generator["trim_bits"]))],
         "dac_switch": fet("nfet_01v8", 0.42, 0.15),
-        "ramp_mirror": fet("pfet_01v8", 2.0, 4.0),
-        "ramp_cascode": fet("pfet_01v8", 20.0, 0.5),
-        "cascode_sink": fet(UNIT["device"], UNIT["w"], UNIT["l"], CASCODE_BIAS_UNITS),
-        "cascode_diode": fet("pfet_01v8", 0.42, 8.0),
         "ramp_cap": {"model": "sky130_fd_pr__cap_mim_m3_1", "side": generator["ramp_cap_side_um"],
                      "units": generator["ramp_cap_units"]},
-        "reset_switch": fet("nfet_01v8", 0.42, 0.15),
+        "reset_switch": fet("nfet_01v8", 2.0, 0.15),
+        "boost_switch": fet("pfet_01v8", 1.0, 0.15),
         "buffer_tail": on_line(first_ua),
+        "buffer_boost": on_line(first_ua * BOOST),
         "buffer_pair": fet("pfet_01v8_lvt", 8.0, CORE_LENGTH),
         "buffer_load": fet("nfet_01v8_lvt", second_width * first_ua / 2 / second_ua, CORE_LENGTH),
         "buffer_sink": fet("nfet_01v8_lvt", second_width, CORE_LENGTH),
         "buffer_source": on_line(second_ua),
         "buffer_miller": mim_side(passives, buffer["miller_f"]),
-        "vstart_tail": on_line(VSTART_TAIL_UA),
-        "vstart_pair": fet("pfet_01v8_lvt", 4.0, CORE_LENGTH),
-        "vstart_load": fet("nfet_01v8_lvt", vstart_width * VSTART_TAIL_UA / 2 / VSTART_SECOND_UA, CORE_LENGTH),
-        "vstart_sink": fet("nfet_01v8_lvt", vstart_width, CORE_LENGTH),
-        "vstart_source": on_line(VSTART_SECOND_UA),
-        "vstart_miller": mim_side(passives, VSTART_MILLER_F),
     }

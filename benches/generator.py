@@ -1,0 +1,293 @@
+"""Generator bench: reference start-up from an unpowered state, the reference and integrator loop
+margins, and the headroom of the ramp source and the integrator amplifier."""
+
+import json
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy
+
+from menwil import analysis, spice
+from menwil import config as configuration
+
+CELL = "adc10_ramp"
+SIZING = Path("build/sizing/adc10.json")
+CONFIG = "configs/adc10.toml"
+CHANNELS = (8, 16)
+SUPPLY_RAMPS = {"fast": 100e-9, "slow": 100e-6}
+FREQUENCIES = "dec 40 1 10g"
+# While run is high the only DC path at x is the DAC's output resistance, so the loop through
+# C_ramp has its gain below a few hundred hertz; the sweep starts above.
+AMPLIFIER_FREQUENCIES = "dec 40 1k 10g"
+
+# Devices judged for headroom, by role: the DAC units that sink from x, and the amplifier
+# devices that carry current while run is high.
+SOURCE = re.compile(r"^xdac_(fixed|bit\d+)$", re.I)
+AMPLIFIER = re.compile(r"^xbuffer_(tail|minus|plus|diode|mirror|sink|source)$", re.I)
+
+COMMON = """\
+.include {header}
+.include {netlist}
+Vddg vddg 0 {supply}
+Vddd vddd 0 {supply}
+Vstart vstart 0 {vstart}
+Vrun run 0 {run}
+{trim}
+Xdut vstart run {trim_pins} {count_pins} {bus_pins} ramp vbp vddg vddd 0 {cell}
+Cbus ramp 0 {bus}
+"""
+
+START = """\
+* reference start-up, supply ramped from 0 V in {rise:g} s
+{common}
+.control
+set num_threads=1
+tran {step:g} {stop:g} 0 {step:g} uic
+meas tran resistor_v find v(xdut.r) at={stop:g}
+meas tran startup_v find v(xdut.su) at={stop:g}
+.endc
+.end
+"""
+
+OPERATING = """\
+* reference at its operating point
+{common}
+.control
+set num_threads=1
+op
+echo "op_resistor_v = $&v(xdut.r)"
+.endc
+.end
+"""
+
+LOOP = """\
+* {name} loop broken at a gate
+{common}
+{extra}
+.control
+set num_threads=1
+op
+ac {frequencies}
+let ratio = v({returned}) / v({injected})
+wrdata {data} real(ratio) imag(ratio)
+.endc
+.end
+"""
+
+HEADROOM = """\
+* headroom with the bus held at {level:g} V
+{common}
+Vhold ramp xdut.x dc {shift:g}
+.control
+set num_threads=1
+op
+{measures}
+.endc
+.end
+"""
+
+
+def sizing():
+    try:
+        data = json.loads(SIZING.read_text())
+        return data["generator"], data["cycle_budget"]
+    except (OSError, json.JSONDecodeError, KeyError, TypeError) as error:
+        raise analysis.MeasurementError(f"{SIZING}: {error}") from None
+
+
+def run(name, text, folder):
+    try:
+        return spice.run(text, folder, name)
+    except spice.SpiceError as error:
+        raise analysis.MeasurementError(str(error)) from None
+
+
+def ports(netlist):
+    header = re.search(rf"^\.subckt\s+{CELL}\s+((?:.*\n\+.*)*.*)$", netlist, re.M | re.I)
+    if not header:
+        raise analysis.MeasurementError(f"no subcircuit {CELL} in the netlist")
+    return header[1].replace("\n+", " ").split()
+
+
+def common(netlist_path, names, generator, config, bus, supply="{vdd}", run_level="0"):
+    trim_pins = [name for name in names if re.fullmatch(r"trim\d+", name, re.I)]
+    count_pins = [name for name in names if re.fullmatch(r"count\d+", name, re.I)]
+    bus_pins = [name for name in names if re.fullmatch(r"cbus\d+", name, re.I)]
+    code = generator["trim_default_code"]
+    trim = "\n".join(f"Vtrim{index} trim{index} 0 {{{{vdd}}}}" if code >> index & 1 else f"Vtrim{index} trim{index} 0 0"
+                     for index in range(len(trim_pins)))
+    for index in range(len(count_pins)):
+        trim += f"\nVcount{index} count{index} 0 0"
+    return COMMON.format(header=os.environ["SIGNOFF_HEADER"], netlist=netlist_path, supply=supply,
+                         vstart=config["vstart_v"], run=run_level, trim=trim.replace("{{", "{").replace("}}", "}"),
+                         trim_pins=" ".join(f"trim{index}" for index in range(len(trim_pins))),
+                         count_pins=" ".join(f"count{index}" for index in range(len(count_pins))),
+                         bus_pins=" ".join(f"cbus{index}" for index in range(len(bus_pins))),
+                         cell=CELL, bus=f"{bus:.4g}")
+
+
+def start_up(folder, netlist_path, names, generator, config, bus):
+    """Largest error of the reference after a supply ramp from 0 V, and the start-up gate voltage."""
+    text = OPERATING.format(common=common(netlist_path, names, generator, config, bus))
+    operating = analysis.figures(run("operating", text, folder)).get("op_resistor_v")
+    if operating is None or operating <= 0:
+        raise analysis.MeasurementError(f"the reference has no operating point (V_R = {operating})")
+    errors, gates = [], []
+    for label, rise in SUPPLY_RAMPS.items():
+        supply = f"pwl(0 0 {rise:g} {{vdd}})"
+        stop = rise + 20e-6
+        text = START.format(rise=rise, step=min(rise / 20, 10e-9), stop=stop,
+                            common=common(netlist_path, names, generator, config, bus, supply))
+        values = analysis.figures(run(f"start_{label}", text, folder))
+        for name in ("resistor_v", "startup_v"):
+            if name not in values:
+                raise analysis.MeasurementError(f"start-up ({label}): {name} was not measured")
+        errors.append(abs(values["resistor_v"] / operating - 1) * 100)
+        gates.append(values["startup_v"] * 1e3)
+        print(f"start-up {label}: V_R {values['resistor_v']:.5g} V against {operating:.5g} V "
+              f"at the operating point, start-up gate {values['startup_v'] * 1e3:.3g} mV")
+    return max(errors), max(gates)
+
+
+def broken(netlist, device, gate, injected):
+    """A copy of the netlist with one device's gate moved to a new net, fed from the old one by
+    an AC source in series."""
+    pattern = re.compile(rf"^(X{device}\s+\S+\s+){gate}(\s)", re.M | re.I)
+    text, count = pattern.subn(rf"\g<1>{injected}\2", netlist)
+    if count != 1:
+        raise analysis.MeasurementError(f"no single device X{device} with its gate on {gate}")
+    return re.sub(rf"^(\.ends\s+{CELL})", f"Vloop_{device} {injected} {gate} dc 0 ac 1\n\\1", text,
+                  count=1, flags=re.M | re.I)
+
+
+def response(path):
+    try:
+        data = numpy.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise analysis.MeasurementError(f"{path}: {error}") from None
+    if data.shape[1] < 4 or len(data) < 10:
+        raise analysis.MeasurementError(f"{path}: no AC response")
+    return data[:, 0], data[:, 1] + 1j * data[:, 3]
+
+
+def reference_margin(folder, netlist, names, generator, config, bus):
+    """-20 log |T| at its largest: the reference is a positive-feedback loop of gain below one."""
+    path = folder / "reference_loop.spice"
+    path.write_text(broken(netlist, "core_mirror", "pb", "pb_loop"))
+    data = folder / "reference_loop.dat"
+    run("reference_loop", LOOP.format(name="reference", common=common(path, names, generator, config, bus),
+                                      extra="", frequencies=FREQUENCIES, returned="xdut.pb",
+                                      injected="xdut.pb_loop", data=data.name), folder)
+    _, ratio = response(data)
+    largest = numpy.abs(ratio).max()
+    print(f"reference loop gain: {abs(ratio[0]):.3g} at 1 Hz, largest {largest:.3g}")
+    return -20 * math.log10(largest)
+
+
+def phase_margin(loop):
+    """180 degrees plus the phase of a negative-feedback loop gain at its first unity crossing."""
+    magnitude = numpy.abs(loop)
+    if magnitude[0] <= 1 or loop[0].real <= 0:
+        raise analysis.MeasurementError(f"the loop gain at the lowest frequency is {loop[0]:.3g}, not above +1")
+    below = numpy.nonzero(magnitude < 1)[0]
+    if not len(below):
+        raise analysis.MeasurementError("the loop gain never falls below one")
+    index = below[0]
+    phase = numpy.degrees(numpy.unwrap(numpy.angle(loop)))
+    fraction = math.log(magnitude[index - 1]) / (math.log(magnitude[index - 1]) - math.log(magnitude[index]))
+    return 180 + phase[index - 1] + fraction * (phase[index] - phase[index - 1])
+
+
+def integrator_margin(folder, netlist, names, generator, config, loads):
+    """Least phase margin of the amplifier loop, run low (follower) and high (integrator), at
+    the bus loads of each channel count."""
+    path = folder / "integrator_loop.spice"
+    path.write_text(broken(netlist, "buffer_minus", "x", "x_loop"))
+    margins = []
+    for count, bus in loads.items():
+        for label, level, extra in (("follower", "0", ""),
+                                    # 1 TH closes the loop at DC only, for the operating point.
+                                    ("integrator", "{vdd}", "Lhold ramp xdut.x 1t")):
+            name = f"integrator_{label}_{count}"
+            data = folder / f"{name}.dat"
+            run(name, LOOP.format(name=label, common=common(path, names, generator, config, bus, run_level=level),
+                                  extra=extra, frequencies=AMPLIFIER_FREQUENCIES, returned="xdut.x",
+                                  injected="xdut.x_loop", data=data.name), folder)
+            _, ratio = response(data)
+            margin = phase_margin(-ratio)
+            print(f"amplifier loop, {label}, {count} channels ({bus * 1e12:.3g} pF): phase margin {margin:.3g} deg")
+            margins.append(margin)
+    return min(margins)
+
+
+def headroom(folder, netlist_path, netlist, names, generator, config, bus, levels):
+    devices = analysis.transistors(netlist, CELL)
+    code = generator["trim_default_code"]
+    chosen = []
+    for device in devices:
+        name = device[0]
+        bit = re.fullmatch(r"xdac_bit(\d+)", name, re.I)
+        if AMPLIFIER.match(name) or (SOURCE.match(name) and (not bit or code >> int(bit[1]) & 1)):
+            chosen.append(device)
+    source = [device for device in chosen if SOURCE.match(device[0])]
+    amplifier = [device for device in chosen if AMPLIFIER.match(device[0])]
+    if not source or len(amplifier) != 7:
+        raise analysis.MeasurementError(f"expected the DAC units and 7 amplifier devices, found "
+                                        f"{len(source)} and {len(amplifier)}")
+    results = {}
+    for level in levels:
+        measures = []
+        for index, (name, drain, gate, source_net, bulk, model) in enumerate(chosen):
+            device = f"@m.xdut.{name.lower()}.m{model.lower()}"
+            measures.append(f'echo "vds_{index} = $&{device}[vds]"')
+            measures.append(f'echo "vdsat_{index} = $&{device}[vdsat]"')
+        text = HEADROOM.format(level=level, shift=level - config["vstart_v"],
+                               common=common(netlist_path, names, generator, config, bus, run_level="{vdd}"),
+                               measures="\n".join(measures))
+        values = analysis.figures(run(f"headroom_{level:g}", text, folder))
+        margins = {}
+        for index, device in enumerate(chosen):
+            if f"vds_{index}" not in values or f"vdsat_{index}" not in values:
+                raise analysis.MeasurementError(f"no operating point for {device[0]} at {level:g} V")
+            margins[device[0]] = (values[f"vds_{index}"], values[f"vdsat_{index}"])
+        for group, members in (("source", source), ("amplifier", amplifier)):
+            worst, margin = analysis.least_margin([(device[0], *margins[device[0]]) for device in members])
+            print(f"headroom at {level:g} V: least {group} margin {margin * 1e3:.4g} mV in {worst}")
+            results.setdefault(group, []).append(margin)
+    return min(results["source"]) * 1e3, min(results["amplifier"]) * 1e3
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    netlist_path = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+    netlist = netlist_path.read_text()
+    names = ports(netlist)
+    generator, budget = sizing()
+    product = configuration.load(CONFIG)
+    config = {"vstart_v": product.vstart_v}
+    loads = {count: product.generator["channel_bus_ff"] * 1e-15 * count + product.generator["bus_wire_pf"] * 1e-12
+             for count in CHANNELS}
+
+    start_error, gate = start_up(folder, netlist_path, names, generator, config, loads[16])
+    reference = reference_margin(folder, netlist, names, generator, config, loads[16])
+    amplifier = integrator_margin(folder, netlist, names, generator, config, loads)
+    levels = (config["vstart_v"], 1.03, budget["ramp_end_v"])
+    source, buffer = headroom(folder, netlist_path, netlist, names, generator, config, loads[16], levels)
+
+    print(f"start_error_pct = {start_error:.4g}")
+    print(f"startup_gate_mv = {gate:.4g}")
+    print(f"reference_margin_db = {reference:.4g}")
+    print(f"amplifier_margin_deg = {amplifier:.4g}")
+    print(f"source_margin_mv = {source:.4g}")
+    print(f"amplifier_headroom_mv = {buffer:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (OSError, KeyError, ValueError, configuration.ConfigError, analysis.MeasurementError) as error:
+        print(f"generator: {error}", file=sys.stderr)
+        sys.exit(1)
