@@ -48,9 +48,10 @@ HAND = [
     ("resistor length", sizing.EQ_RESISTOR_LENGTH, dict(R=144e3, R_end=0, W_R=0.69, R_sheet=2177), 45.64),
     ("ramp cap", sizing.EQ_RAMP_CAP, dict(k=K, T_max=373.15, v_reset=0.05 * 0.78125e-3), 3.376e-12),
     ("ramp current", sizing.EQ_RAMP_CURRENT, dict(C_ramp=3e-12, S=132e3), 0.396e-6),
-    # A bow of Delta_V^2 / (8 R I) from a current falling as V / R across the swing.
-    ("output resistance", sizing.EQ_OUTPUT_RESISTANCE, dict(Delta_V=0.84, I_ramp=0.4e-6, INL=0.3 * 0.78125e-3),
-     0.84 ** 2 / (8 * 0.4e-6 * 0.3 * 0.78125e-3)),
+    # A bow of Delta_V^2 / (8 R I) from a current falling as V / R, with x moving Delta_V / A_0.
+    ("output resistance", sizing.EQ_OUTPUT_RESISTANCE,
+     dict(Delta_V=0.84, I_ramp=0.4e-6, INL=0.3 * 0.78125e-3, A_0=2000),
+     0.84 ** 2 / (8 * 0.4e-6 * 0.3 * 0.78125e-3 * 2000)),
     ("trim offset", sizing.EQ_TRIM_OFFSET, dict(step=0.006), 167),
     ("bus", sizing.EQ_BUS, dict(N_ch=16, C_ch=150e-15, C_wire=0.5e-12), 2.9e-12),
     ("first stage", sizing.EQ_FIRST_STAGE, dict(C_c=0.5e-12, tau=10e-9), 50e-6),
@@ -267,11 +268,12 @@ def test_second_stage_that_cannot_keep_its_pole_is_none(product):
     assert sizing.second_stage(design, 0.05e-9, 2.9e-12, 2.0) is None
 
 
-@pytest.mark.parametrize("top, met", [(1.0, True), (1.087, False)])
-def test_buffer_headroom_at_the_top_of_the_ramp(product, top, met):
+# The output sink's V_DSsat is 89 mV at 0.65 uA/um (kit table), so V_start must stay 139 mV up.
+@pytest.mark.parametrize("start, met", [(0.173, True), (0.141, True), (0.137, False)])
+def test_integrator_headroom_at_vstart(product, start, met):
     design = sizing.Design(product)
-    width = sizing.buffer_headroom(design, top, {"length_um": 2.0, "first_current_a": 3e-6})
-    assert (width is not None) == met
+    width = sizing.buffer_headroom(design, start, {"length_um": 2.0, "first_current_a": 2.8e-6})
+    assert width == sizing.BUFFER_PAIR_WIDTH
     assert any("NOT MET" in note for note in design.sheet.notes()) != met
 
 

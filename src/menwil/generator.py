@@ -20,7 +20,6 @@ DAC_REFERENCE_GAIN = 1.43
 UNIT = {"device": "nfet_01v8", "w": 1.0, "l": 4.0}  # weak inversion at a few nA
 
 # INTEGRATOR
-LOAD_DENSITY = 0.65          # uA/um of the second-stage sink and its mirror loads, L = 2 um
 BOOST = 2                    # extra first-stage tails while run is low (design review R22)
 
 
@@ -58,7 +57,7 @@ def sizes(config, sized, passives):
 
     first_ua = buffer["first_current_a"] * 1e6
     second_ua = buffer["current_a"] * 1e6 - first_ua
-    second_width = second_ua / LOAD_DENSITY
+    second_width = second_ua / buffer["sink_density_ua_um"]
 
     def on_line(current_ua):
         return fet("pfet_01v8_lvt", current_ua / CORE_DENSITY, CORE_LENGTH)
@@ -89,7 +88,7 @@ def sizes(config, sized, passives):
         "boost_switch": fet("pfet_01v8", 1.0, 0.15),
         "buffer_tail": on_line(first_ua),
         "buffer_boost": on_line(first_ua * BOOST),
-        "buffer_pair": fet("pfet_01v8_lvt", 8.0, CORE_LENGTH),
+        "buffer_pair": fet("pfet_01v8_lvt", buffer["pair_width_um"], CORE_LENGTH),
         "buffer_load": fet("nfet_01v8_lvt", second_width * first_ua / 2 / second_ua, CORE_LENGTH),
         "buffer_sink": fet("nfet_01v8_lvt", second_width, CORE_LENGTH),
         "buffer_source": on_line(second_ua),

@@ -111,8 +111,10 @@ T_hot, v_n = sym("T_max v_reset")
 EQ_RAMP_CAP = k_B * T_hot / v_n ** 2
 C_r, S_r = sym("C_ramp S")
 EQ_RAMP_CURRENT = C_r * S_r
-D_V, I_ramp, L_inl = sym("Delta_V I_ramp INL")
-EQ_OUTPUT_RESISTANCE = D_V ** 2 / (8 * I_ramp * L_inl)
+D_V, I_ramp, L_inl, A_0 = sym("Delta_V I_ramp INL A_0")
+# The integrator holds x within Delta_V / A_0 of vstart, so the DAC's output resistance only
+# needs to be A_0 times smaller than a plain current source's.
+EQ_OUTPUT_RESISTANCE = D_V ** 2 / (8 * I_ramp * L_inl * A_0)
 step, ratio = sym("step ratio")
 EQ_TRIM_OFFSET = sympy.ceiling(1 / step)
 
@@ -121,7 +123,9 @@ EQ_BUS = n_ch * C_ch + C_wb
 EQ_FIRST_STAGE = C_cc / tau
 C_g1 = sym("C_1")
 EQ_SECOND_STAGE = sym("r_pm") * (C_g1 * C_bus + C_cc * (C_g1 + C_bus)) / (tau * C_cc)
-EQ_PAIR_ROOM = V_dd - sympy.Symbol("V_top") - sympy.Symbol("V_DSsat,tail") - sympy.Symbol("m")
+EQ_PAIR_MARGIN = (sympy.Symbol("V_start") + sympy.Symbol("V_SG") + sym("V_body") - sympy.Symbol("V_GS,load")
+                  - sympy.Symbol("V_DSsat"))
+EQ_SINK_MARGIN = sympy.Symbol("V_start") - sympy.Symbol("V_DSsat")
 T_c, t_d = sym("T_clk t_d")
 EQ_LEAD = sympy.ceiling((t_d + sym("n_tau") * tau) / T_c)
 V_s, R_c, L_c = sym("V_start R L")
@@ -546,7 +550,11 @@ BUFFER_MILLER = 0.5e-12   # F; ten times the first stage's own output capacitanc
 BUFFER_LENGTHS = (0.5, 1.0, 2.0, 4.0)
 BUFFER_GAIN = 2000.0
 TAU_RANGE = (2e-9, 40e-9)
-BUFFER_TAIL_DENSITY = 0.1  # uA/um, a wide tail for a low V_DSsat at the top of the ramp
+# The integrator holds its inputs at V_start, so its pair sees one common mode; the mirror loads
+# and the output sink are lvt devices at a low density to fit below it.
+BUFFER_PAIR_WIDTH = 8.0    # um
+BUFFER_NMOS = "nfet_01v8_lvt"
+BUFFER_SINK_DENSITY = 0.65  # uA/um
 BIAS_RATIO = 0.25         # the bias diode runs at a quarter of a tail current, a quarter as wide
 
 
@@ -599,8 +607,9 @@ def ramp_buffer(design, period, lsb, slope, ramp_current, currents, tail_current
         second = second_stage(design, time, bus, length)
         return float("inf") if second is None else 2 * BUFFER_MILLER / time / first_gm_id + second[0]
 
-    # Both reference branches, the comparator bias diode, the ramp source and the V_start buffer's
-    # first stage stand beside the ramp buffer in the generator's current.
+    # Both reference branches, the comparator bias diode and the ramp current stand beside the
+    # ramp buffer in the generator's current. The last term is a second first stage: it bounds the
+    # integrator's reset boost (two more tails for the sixth of a cycle that run is low).
     reference_current = currents["tt"]
     others = (2 * reference_current + BIAS_RATIO * tail_current + ramp_current
               + 2 * BUFFER_MILLER / TAU_RANGE[1] / first_gm_id)
@@ -659,27 +668,36 @@ def ramp_buffer(design, period, lsb, slope, ramp_current, currents, tail_current
             "decision_load_f": load}
 
 
-def buffer_headroom(design, top, buffer):
-    """The input pair's density that keeps its tail 50 mV out of triode with the ramp at its top,
-    at slow_cold; the width follows from the first-stage current. None where no density can."""
+def buffer_headroom(design, start, buffer):
+    """The integrator's input pair and output sink at V_start, where its inputs always sit and the
+    bus starts; worst of slow_cold and fast_cold. The pair keeps V_SD - V_DSsat above the row's
+    margin over the mirror load's V_GS, and the sink keeps its V_DSsat that far below V_start.
+    The pair's n-well is on vddg, so its V_SG carries the same body shift as the comparator's."""
     table, sheet = design.table, design.sheet
+    section = "ramp buffer"
     length = buffer["length_um"]
-    corner = "slow_cold"
-    tail = table.vdsat(PAIR, corner, length, BUFFER_TAIL_DENSITY, 0.45)
-    room = sheet.evaluate("ramp buffer", "pair_room_v", "Input pair V_SG allowed with the ramp at its top",
-                          "V_SG,max", EQ_PAIR_ROOM, "V",
-                          {"V_dd": (CORNERS[corner].vdd, "V"), "V_top": (top, "V"), "V_DSsat,tail": (tail, "V"),
-                           "m": (HEADROOM, "V")}, corner)
-    try:
-        density = table.density_at(PAIR, corner, length, 0.45, "vgs", room)
-    except kitdata.KitError:
-        sheet.note("ramp buffer", "pair_width_um", "Input pair width for that headroom",
-                   f"NOT MET: no density down to {table.least_density(PAIR)} uA/um gives V_SG <= {room * 1e3:.0f} mV",
-                   corner)
-        return None
-    width = buffer["first_current_a"] / 2 / (density * 1e-6)
-    return sheet.record("ramp buffer", "pair_width_um", "Input pair width for that headroom", width, "um",
-                        f"first-stage current / 2 at {density:.3g} uA/um (kit table)", corner)
+    pair_density = buffer["first_current_a"] * 1e6 / 2 / BUFFER_PAIR_WIDTH
+    load_density = BUFFER_SINK_DENSITY
+    least = {}
+    for corner in ("slow_cold", "fast_cold"):
+        pair = table.vgs(PAIR, corner, length, pair_density, 0.45)
+        load = table.vgs(BUFFER_NMOS, corner, length, load_density, 0.45)
+        saturation = table.vdsat(PAIR, corner, length, pair_density, 0.45)
+        least[corner] = sheet.evaluate(section, "pair_margin_v", "Input pair V_SD - V_DSsat at V_start", "m_pair",
+                                       EQ_PAIR_MARGIN, "V",
+                                       {"V_start": (start, "V"), "V_SG": (pair, "V"), "V_GS,load": (load, "V"),
+                                        "V_DSsat": (saturation, "V"), "V_body": (BODY_SHIFT, "V")}, corner)
+        sink = sheet.evaluate(section, "sink_margin_v", "Output sink V_DS - V_DSsat with the bus at V_start",
+                              "m_sink", EQ_SINK_MARGIN, "V",
+                              {"V_start": (start, "V"),
+                               "V_DSsat": (table.vdsat(BUFFER_NMOS, corner, length, load_density, 0.45), "V")},
+                              corner)
+        least[corner] = min(least[corner], sink)
+    worst = min(least, key=least.get)
+    if least[worst] < HEADROOM:
+        sheet.note(section, "integrator_headroom", "Integrator headroom at V_start",
+                   f"NOT MET: {least[worst] * 1e3:.0f} mV at {worst}, below {HEADROOM * 1e3:.0f} mV", worst)
+    return BUFFER_PAIR_WIDTH
 
 
 # CYCLE BUDGET
@@ -805,13 +823,15 @@ def sized(design):
         design.sheet = sheet = Sheet(sheet.entries[:first_index(sheet, "ramp buffer")])
     else:
         raise SizingError(f"ramp buffer and cycle budget: the slope still moves after {PASSES} passes")
-    buffer["pair_width_um"] = buffer_headroom(design, budget["ramp_end_v"], buffer)
+    buffer["pair_width_um"] = buffer_headroom(design, config.vstart_v, buffer)
+    buffer["sink_density_ua_um"] = BUFFER_SINK_DENSITY
     ramp_current = sheet.evaluate("ramp", "ramp_current_a", "Ramp current at tt", "I_ramp", EQ_RAMP_CURRENT, "A",
                                   {"C_ramp": (capacitance["tt"], "F"), "S": (slope, "V/s")})
     swing = budget["ramp_end_v"] - config.vstart_v
-    sheet.evaluate("ramp", "ramp_output_ohm", "Least output resistance of the ramp source", "R_out",
+    sheet.evaluate("ramp", "ramp_output_ohm", "Least output resistance of the DAC at x", "R_out",
                    EQ_OUTPUT_RESISTANCE, "Ohm", {"Delta_V": (swing, "V"), "I_ramp": (ramp_current, "A"),
-                                                 "INL": (design.budget.ramp_inl_lsb * lsb, "V")})
+                                                 "INL": (design.budget.ramp_inl_lsb * lsb, "V"),
+                                                 "A_0": (sheet.value("buffer_gain"), "")})
 
     predictions = {
         "slope_mv_per_us": slope * 1e-3,
