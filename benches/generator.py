@@ -27,6 +27,7 @@ AMPLIFIER_FREQUENCIES = "dec 40 1k 10g"
 # devices that carry current while run is high.
 SOURCE = re.compile(r"^xdac_(fixed|bit\d+)$", re.I)
 AMPLIFIER = re.compile(r"^xbuffer_(tail|minus|plus|diode|mirror|sink|source)$", re.I)
+BOOSTED = re.compile(r"^xbuffer_boost$", re.I)
 
 COMMON = """\
 .include {header}
@@ -78,9 +79,9 @@ wrdata {data} real(ratio) imag(ratio)
 """
 
 HEADROOM = """\
-* headroom with the bus held at {level:g} V
+* headroom {state}
 {common}
-Vhold ramp xdut.x dc {shift:g}
+{hold}
 .control
 set num_threads=1
 op
@@ -224,38 +225,48 @@ def integrator_margin(folder, netlist, names, generator, config, loads):
 
 
 def headroom(folder, netlist_path, netlist, names, generator, config, bus, levels):
+    """Least V_DS - V_DSsat of the DAC units on x and of the amplifier, integrating with the bus
+    held at each level, and following vstart with the reset boost on."""
     devices = analysis.transistors(netlist, CELL)
     code = generator["trim_default_code"]
-    chosen = []
+    source, amplifier, boost = [], [], []
     for device in devices:
         name = device[0]
         bit = re.fullmatch(r"xdac_bit(\d+)", name, re.I)
-        if AMPLIFIER.match(name) or (SOURCE.match(name) and (not bit or code >> int(bit[1]) & 1)):
-            chosen.append(device)
-    source = [device for device in chosen if SOURCE.match(device[0])]
-    amplifier = [device for device in chosen if AMPLIFIER.match(device[0])]
-    if not source or len(amplifier) != 7:
-        raise analysis.MeasurementError(f"expected the DAC units and 7 amplifier devices, found "
-                                        f"{len(source)} and {len(amplifier)}")
+        if SOURCE.match(name) and (not bit or code >> int(bit[1]) & 1):
+            source.append(device)
+        elif AMPLIFIER.match(name):
+            amplifier.append(device)
+        elif BOOSTED.match(name):
+            boost.append(device)
+    if not source or len(amplifier) != 7 or len(boost) != 1:
+        raise analysis.MeasurementError(f"expected the DAC units, 7 amplifier devices and the boost tail, found "
+                                        f"{len(source)}, {len(amplifier)} and {len(boost)}")
+    # The bus is held by a source across C_ramp, so the amplifier keeps x at vstart as it does
+    # while integrating.
+    states = [(f"integrating at {level:g} V", "{vdd}", f"Vhold ramp xdut.x dc {level - config['vstart_v']:g}",
+               {"source": source, "amplifier": amplifier}) for level in levels]
+    states.append(("following vstart", "0", "", {"source": source, "amplifier": amplifier + boost}))
     results = {}
-    for level in levels:
+    for index, (state, run_level, hold, groups) in enumerate(states):
+        chosen = [device for members in groups.values() for device in members]
         measures = []
-        for index, (name, drain, gate, source_net, bulk, model) in enumerate(chosen):
+        for number, (name, drain, gate, source_net, bulk, model) in enumerate(chosen):
             device = f"@m.xdut.{name.lower()}.m{model.lower()}"
-            measures.append(f'echo "vds_{index} = $&{device}[vds]"')
-            measures.append(f'echo "vdsat_{index} = $&{device}[vdsat]"')
-        text = HEADROOM.format(level=level, shift=level - config["vstart_v"],
-                               common=common(netlist_path, names, generator, config, bus, run_level="{vdd}"),
+            measures.append(f'echo "vds_{number} = $&{device}[vds]"')
+            measures.append(f'echo "vdsat_{number} = $&{device}[vdsat]"')
+        text = HEADROOM.format(state=state, hold=hold,
+                               common=common(netlist_path, names, generator, config, bus, run_level=run_level),
                                measures="\n".join(measures))
-        values = analysis.figures(run(f"headroom_{level:g}", text, folder))
+        values = analysis.figures(run(f"headroom_{index}", text, folder))
         margins = {}
-        for index, device in enumerate(chosen):
-            if f"vds_{index}" not in values or f"vdsat_{index}" not in values:
-                raise analysis.MeasurementError(f"no operating point for {device[0]} at {level:g} V")
-            margins[device[0]] = (values[f"vds_{index}"], values[f"vdsat_{index}"])
-        for group, members in (("source", source), ("amplifier", amplifier)):
+        for number, device in enumerate(chosen):
+            if f"vds_{number}" not in values or f"vdsat_{number}" not in values:
+                raise analysis.MeasurementError(f"no operating point for {device[0]} {state}")
+            margins[device[0]] = (values[f"vds_{number}"], values[f"vdsat_{number}"])
+        for group, members in groups.items():
             worst, margin = analysis.least_margin([(device[0], *margins[device[0]]) for device in members])
-            print(f"headroom at {level:g} V: least {group} margin {margin * 1e3:.4g} mV in {worst}")
+            print(f"headroom {state}: least {group} margin {margin * 1e3:.4g} mV in {worst}")
             results.setdefault(group, []).append(margin)
     return min(results["source"]) * 1e3, min(results["amplifier"]) * 1e3
 

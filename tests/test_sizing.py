@@ -61,6 +61,8 @@ HAND = [
     ("second stage", sizing.EQ_SECOND_STAGE, dict(r_pm=2.2, C_bus=2.9e-12, tau=10e-9, C_1=0.2e-12, C_c=0.5e-12),
      2.2 / 10e-9 * (0.2 * 2.9 + 0.5 * 3.1) * 1e-24 / 0.5e-12),
     ("lead", sizing.EQ_LEAD, dict(t_d=60e-9, n_tau=4, tau=18e-9, T_clk=6.25e-9), 22),
+    # A start transient of twice the lag S tau, decayed to 0.1 LSB.
+    ("settle", sizing.EQ_SETTLE, dict(k_start=2, S=138e3, tau=38.5e-9, e_bus=78.125e-6), 4.9127),
     ("slope", sizing.EQ_SLOPE, dict(V_max=1.0, V_start=0.19, R=980, T_clk=6.25e-9), 132.2e3),
     ("ramp end", sizing.EQ_RAMP_END, dict(V_start=0.19, S=132e3, L=9, N=10, T_clk=6.25e-9), 0.19 + 132e3 * 1033 * 6.25e-9),
     ("first transition", sizing.EQ_FIRST_TRANSITION, dict(V_start=0.19, S=132e3, L=10, T_clk=6.25e-9, t_d=28e-9,
@@ -179,7 +181,8 @@ def test_first_transition_takes_the_corner_with_the_least_delay_and_tau(product,
     taus = {corner: 20e-9 for corner in CORNERS}
     delays[quick], taus[settled] = 30e-9, 12e-9
     design = fake_design(product)
-    budget = sizing.cycle_budget(design, 6.25e-9, product.lsb_v, {"delay_s": delays, "offset_v": 0.7e-3}, taus, 0.003)
+    budget = sizing.cycle_budget(design, 6.25e-9, product.lsb_v, {"delay_s": delays, "offset_v": 0.7e-3}, taus, 0.003,
+                                 138e3)
     lead = budget["lead_cycles"] * 6.25e-9
     assert budget["first_transition_v"] == pytest.approx(
         product.vstart_v + budget["slope_v_per_s"] * (lead - 30e-9 - 20e-9))
@@ -191,8 +194,9 @@ def test_lead_follows_slow_hot_not_the_longest_delay(product):
     taus = {corner: 10e-9 for corner in CORNERS}
     delays["slow_cold"], taus["fast_cold"] = 70e-9, 30e-9
     budget = sizing.cycle_budget(fake_design(product), 6.25e-9, product.lsb_v,
-                                 {"delay_s": delays, "offset_v": 0.7e-3}, taus, 0.003)
-    assert budget["lead_cycles"] == math.ceil((40e-9 + 40e-9) / 6.25e-9)
+                                 {"delay_s": delays, "offset_v": 0.7e-3}, taus, 0.003, 138e3)
+    settle = math.log(2 * 138e3 * 10e-9 / (0.1 * product.lsb_v))
+    assert budget["lead_cycles"] == math.ceil((40e-9 + settle * 10e-9) / 6.25e-9)
 
 
 # IMPOSSIBLE PRODUCTS

@@ -16,8 +16,8 @@ BIAS_UA = 1.0                # branch that makes the n-side bias line
 DAC_REFERENCE_UA = 0.5       # current of the trim DAC's diode
 # The DAC reference mirror sits at a V_SD near 1.4 V against 0.6 V in the reference diode, and
 # the lvt device's drain-induced barrier lowering adds this factor at tt (schematic, code 83).
-DAC_REFERENCE_GAIN = 1.43
-UNIT = {"device": "nfet_01v8", "w": 1.0, "l": 4.0}  # weak inversion at a few nA
+DAC_REFERENCE_GAIN = 1.45
+UNIT = {"device": "nfet_01v8", "w": 2.5, "l": 8.0}  # weak inversion at a few nA; 20 um2 for the trim step
 
 # INTEGRATOR
 BOOST = 2                    # extra first-stage tails while run is low (design review R22)

@@ -36,7 +36,9 @@ CONVERT_SHARE = 0.8       # most of the noise budget, in amplitude, the convert-
 BODY_SHIFT = 0.1          # V
 TRIP_VDS = {"pair": 0.45, "tail": 0.45, "load": 0.9, "sink": 0.9, "source": 0.9}
 CONVERT_BAND_LOW = 100.0  # Hz, the low end of the noise bench's convert-state band
-SETTLE_TIME_CONSTANTS = 4
+# The bus leaves its settled line by about twice the lag S tau when run rises, because the
+# integrator's reset boost turns off on the same edge (settle bench at slow_hot).
+START_TRANSIENT = 2.0
 PHASE_MARGIN_RATIO = 2.2  # second pole over unity-gain frequency, about 65 degrees
 MIM_UNIT_SIDE = 30.0      # um, the largest square the ramp and buffer capacitors are cut into
 RAMP_BUFFER_MIRROR_DENSITY = 0.5  # uA/um of the buffer's load and output devices
@@ -127,6 +129,7 @@ EQ_PAIR_MARGIN = (sympy.Symbol("V_start") + sympy.Symbol("V_SG") + sym("V_body")
                   - sympy.Symbol("V_DSsat"))
 EQ_SINK_MARGIN = sympy.Symbol("V_start") - sympy.Symbol("V_DSsat")
 T_c, t_d = sym("T_clk t_d")
+EQ_SETTLE = sympy.log(sym("k_start") * S_r * tau / sym("e_bus"))
 EQ_LEAD = sympy.ceiling((t_d + sym("n_tau") * tau) / T_c)
 V_s, R_c, L_c = sym("V_start R L")
 EQ_SLOPE = (V_max - V_s) / (R_c * T_c)
@@ -709,14 +712,18 @@ def start_error_sigma(design, delays):
     return buffer, math.hypot(math.hypot(buffer, buffer), delays["offset_v"])
 
 
-def cycle_budget(design, period, lsb, delays, taus, residual):
+def cycle_budget(design, period, lsb, delays, taus, residual, slope):
     sheet, config, budget = design.sheet, design.config, design.budget
     section = "cycle budget"
     codes = 2 ** config.bits
     slowest = max(delays["delay_s"].values())
     fastest = min(delays["delay_s"].values())
+    settle = sheet.evaluate(section, "settle_taus", "Time constants for the start of the ramp to settle", "n_tau",
+                            EQ_SETTLE, "",
+                            {"k_start": (START_TRANSIENT, ""), "S": (slope, "V/s"), "tau": (taus["slow_hot"], "s"),
+                             "e_bus": (budget.bus_error_lsb * lsb, "V")}, "slow_hot")
     lead = int(sheet.evaluate(section, "lead_cycles", "Lead", "L", EQ_LEAD, "cycles",
-                              {"t_d": (delays["delay_s"]["slow_hot"], "s"), "n_tau": (SETTLE_TIME_CONSTANTS, ""),
+                              {"t_d": (delays["delay_s"]["slow_hot"], "s"), "n_tau": (settle, ""),
                                "tau": (taus["slow_hot"], "s"), "T_clk": (period, "s")}, "slow_hot"))
     buffer_sigma, start_sigma = start_error_sigma(design, delays)
     ramp = 980
@@ -816,7 +823,7 @@ def sized(design):
     for _ in range(PASSES):
         ramp_current = capacitance["tt"] * slope
         buffer = ramp_buffer(design, period, lsb, slope, ramp_current, currents, front.tail_a, capacitance)
-        budget = cycle_budget(design, period, lsb, delays, buffer["tau_by_corner_s"], residual)
+        budget = cycle_budget(design, period, lsb, delays, buffer["tau_by_corner_s"], residual, slope)
         if abs(budget["slope_v_per_s"] - slope) < 1e-6 * slope:
             break
         slope = budget["slope_v_per_s"]

@@ -10,7 +10,7 @@ bits = 10
 count_clock_mhz = 160.0
 input_min_v = 0.2
 input_max_v = 1.0
-vstart_v = 0.173
+vstart_v = 0.168
 supply_v = 1.8
 event_rate_khz = 60.0
 channels = [4, 8, 16]
@@ -92,6 +92,6 @@ vstart_error_mv = 2.0    # V_start buffer error, 3 sigma
 bus_error_lsb = 0.1      # ramp bus error from decisions of the other channels
 generator_ua = 50.0      # generator current at tt; the buffers follow I_ref, so it rises at fast_cold
 spare_cycles = 16        # count cycles kept free in the full-scale budget
-hold_cycles = 8
+hold_cycles = 32       # the kick of the bottom plates settles to 0.1 LSB and the comparators recover
 reset_cycles = 32
 sample_ns = 1000.0       # sample and auto-zero time the system gives each event

@@ -1,0 +1,111 @@
+"""Settle bench: the ramp bus of the 8-channel array through the hold, the lead and the first codes,
+with every input at 1.0 V, which kicks the bus hardest when the bottom plates move onto it."""
+
+import json
+import os
+import re
+import sys
+from pathlib import Path
+
+from menwil import analysis, conversion, spice
+from menwil import config as configuration
+
+CELL = "adc10_array8"
+CHANNELS = 8
+CONFIG = "configs/adc10.toml"
+SIZING = Path("build/sizing/adc10.json")
+INPUT_V = 1.0
+FIT_CODES = (10, 60)     # the settled line is fitted between these count edges
+FIRST_CODES = 31         # code widths judged over codes 0 to 30
+OPTIONS = "method=gear"
+MAXIMUM_STEP = "0.5n"
+
+DECK = """\
+* settling of the ramp bus of {cell}
+.include {header}
+.include {netlist}
+Vddg vddg 0 {{vdd}}
+Vdda vdda 0 {{vdd}}
+Vddd vddd 0 {{vdd}}
+Vstart vstart 0 {vstart}
+{sources}
+Xdut {ports} {cell}
+.option {options}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(xdut.ramp)
+tran 0.1n {stop:.6g} 0 {maximum}
+wrdata settle.dat v(xdut.ramp)
+.endc
+.end
+"""
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    netlist_path = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+    corner = os.environ["SIGNOFF_CORNER"]
+    high = float(os.environ["SIGNOFF_VDD"])
+    product = configuration.load(CONFIG)
+    try:
+        sized = json.loads(SIZING.read_text())
+        code = sized["generator"]["trim_codes"][corner]
+        budget = sized["cycle_budget"]
+    except (OSError, json.JSONDecodeError, KeyError, TypeError) as error:
+        raise analysis.MeasurementError(f"{SIZING}: no trim code or cycle budget for {corner} ({error})") from None
+    timing = conversion.timing(product, budget)
+    lsb = product.lsb_v
+
+    header = re.search(rf"^\.subckt\s+{CELL}\s+((?:.*\n\+.*)*.*)$", netlist_path.read_text(), re.M | re.I)
+    if not header:
+        raise analysis.MeasurementError(f"no subcircuit {CELL} in {netlist_path}")
+    ports = header[1].replace("\n+", " ").split()
+    bits = sum(1 for name in ports if re.fullmatch(r"trim\d+", name))
+    sources = [f"Vin{index} vin{index} 0 {INPUT_V}" for index in range(CHANNELS)]
+    sources += conversion.trim_sources(code, bits, high)
+    sources += conversion.phase_sources(timing, high) + conversion.count_sources(timing, high)
+    stop = timing.count_edge(FIT_CODES[1]) + timing.period
+    deck = DECK.format(cell=CELL, header=os.environ["SIGNOFF_HEADER"], netlist=netlist_path,
+                       vstart=product.vstart_v, sources="\n".join(sources),
+                       ports=" ".join("0" if name.lower() == "vss" else name for name in ports),
+                       options=OPTIONS, stop=stop, maximum=MAXIMUM_STEP)
+    try:
+        spice.run(deck, folder, "settle", timeout=1800)
+    except spice.SpiceError as error:
+        raise analysis.MeasurementError(str(error)) from None
+    waves = conversion.waveforms((folder / "settle.dat").read_text(), ["v(xdut.ramp)"])
+    times, bus = waves["time"], waves["v(xdut.ramp)"]
+
+    # HOLD
+    before = conversion.value_at(times, bus, timing.sample_fall - 1e-9)
+    kick = max(conversion.value_at(times, bus, timing.sample_fall + step * 1e-9) for step in range(0, 50))
+    held = conversion.value_at(times, bus, timing.clear_fall)
+    print(f"bus {before:.6g} V before the hold, kicked to {kick:.6g} V, {held:.6g} V when clear falls")
+
+    # LEAD AND FIRST CODES
+    edges = [timing.count_edge(index) for index in range(FIT_CODES[0], FIT_CODES[1] + 1)]
+    slope, intercept = conversion.line_fit(edges, [conversion.value_at(times, bus, edge) for edge in edges])
+    first = timing.count_edge(0)
+    first_error = conversion.value_at(times, bus, first) - (intercept + slope * first)
+    start = intercept + slope * timing.run_rise
+    step = slope * timing.period
+    widths = [(conversion.value_at(times, bus, timing.count_edge(index + 1))
+               - conversion.value_at(times, bus, timing.count_edge(index))) / step for index in range(FIRST_CODES)]
+    narrowest = min(range(FIRST_CODES), key=lambda index: widths[index])
+    print(f"trim code {code}, settled slope {slope * 1e-3:.5g} mV/us, line at run rising {start:.6g} V")
+    print(f"narrowest of codes 0 to {FIRST_CODES - 1}: code {narrowest}, {widths[narrowest]:.4g} of a settled step")
+
+    print(f"hold_error_lsb = {abs(held - before) / lsb:.4g}")
+    print(f"first_edge_error_lsb = {abs(first_error) / lsb:.4g}")
+    print(f"first_width = {widths[narrowest]:.4g}")
+    print(f"line_start_mv = {(start - product.vstart_v) * 1e3:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (OSError, KeyError, ValueError, configuration.ConfigError, analysis.MeasurementError) as error:
+        print(f"settle: {error}", file=sys.stderr)
+        sys.exit(1)
