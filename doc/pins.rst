@@ -3,8 +3,11 @@ Array pins and timing
 
 An array of N channels shares one generator. This note holds the pins of adc10_array4,
 adc10_array8 and adc10_array16 and the timing that the chip's digital core must keep. The
-arrays are not built yet; the rules below are what their benches will check. V_start, the
-trim law and the lead are the sizing step's (``menwil size`` on commit fe96df0).
+netlists of the arrays exist; their layouts do not yet. V_start, the trim law, the hold
+and the lead are the sizing step's and the configuration's (``menwil size`` on the commit of
+this note). In the SPICE netlists a bus bit is a separate pin, for example ``count3``,
+``trim7``, ``vin5``, ``done5`` and ``code5_9`` for bit 9 of channel 5, and the pins come in
+the order of the table.
 
 .. list-table::
    :header-rows: 1
@@ -17,7 +20,7 @@ trim law and the lead are the sizing step's (``menwil size`` on commit fe96df0).
      - channel inputs, 0.2 to 1.0 V
    * - vstart
      - analog in
-     - ramp start reference, 0.173 V (the sizing step's low-end margin)
+     - ramp start reference, 0.168 V (the sizing step's low-end margin)
    * - sample, az
      - in
      - sample and auto-zero, shared
@@ -49,9 +52,22 @@ trim law and the lead are the sizing step's (``menwil size`` on commit fe96df0).
 Conversion timing
 -----------------
 
-After ``sample`` and ``az`` fall (``az`` first), the hold lasts 8 cycles and ``clear`` is
+After ``sample`` and ``az`` fall (``az`` first), the hold lasts 32 cycles and ``clear`` is
 released once the bus is within 0.1 LSB of V_start. ``run`` then rises. The count stays at
-0 for the lead of 35 cycles and then runs from 0 to 1023, one Gray step per cycle.
+0 for the lead of 40 cycles and then runs from 0 to 1023, one Gray step per cycle.
+
+The hold is longer than the plan's 8 cycles because the generator's amplifier, not a
+separate sink, takes back the charge of the bottom plates. With every input at 1.0 V the
+bus of the 8-channel array is kicked up by about 160 mV and needs 100 to 150 ns to return
+within 0.1 LSB, and a comparator that the kick has tripped needs its own delay to recover.
+The settle bench checks the bus when ``clear`` falls.
+
+vstart sits in the signal path for the whole ramp, because the amplifier holds C_ramp's
+other plate at vstart while it integrates. The pin must be driven from a low-impedance
+reference and kept quiet through the conversion. A design review found 0.62 LSB of INL at
+slow_hot with vstart fed through 20 kOhm and 10 pF (design review R29). The trim
+calibration must start at least 10 us after the supplies and the reference are up, because
+the DAC's gate line needs about 6.4 us to settle to 0.1 % (R32).
 
 The count must stay at 1023 for at least one full cycle after ``run`` falls, and only then
 return to 0. A channel whose input lies above the top of the ramp never fires, so its

@@ -1,0 +1,259 @@
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+from menwil import analysis, conversion
+
+TIMING = conversion.Timing(period=6.25e-9, sample=1e-6, hold_cycles=8, lead_cycles=35, reset_cycles=32, bits=10)
+HIGH = 1.8
+NAMES = ["v(bus)", "v(ramp)", "v(done0)"]
+STOP = TIMING.run_rise + 250 * TIMING.period
+
+
+def points(source):
+    words = re.search(r"pwl\((.*)\)", source.replace("\n+", " "), re.S)[1].split()
+    values = [float(word) for word in words]
+    return values[0::2], values[1::2]
+
+
+def level(source, time):
+    times, values = points(source)
+    return values[-1] if time > times[-1] else conversion.value_at(times, values, time)
+
+
+def count_at(sources, time):
+    return conversion.binary(sum(1 << bit for bit, source in enumerate(sources) if level(source, time) > HIGH / 2))
+
+
+def test_gray_round_trip_one_bit_a_step():
+    for value in range(1024):
+        assert conversion.binary(conversion.gray(value)) == value
+        if value:
+            assert bin(conversion.gray(value) ^ conversion.gray(value - 1)).count("1") == 1
+    assert conversion.gray(1023) == 0b1000000000
+    assert conversion.latched_code([HIGH] + [0.0] * 8 + [HIGH], HIGH) == 1022
+    with pytest.raises(analysis.MeasurementError):
+        conversion.latched_code([0.9] + [0.0] * 9, HIGH)
+
+
+def test_count_sources():
+    sources = conversion.count_sources(TIMING, HIGH)
+    assert len(sources) == 10
+    middle = TIMING.period / 2
+    lead = [TIMING.run_rise + cycle * TIMING.period + middle for cycle in range(TIMING.lead_cycles)]
+    assert {count_at(sources, time) for time in [0.0, TIMING.run_rise - middle] + lead} == {0}
+    shown = [count_at(sources, TIMING.count_edge(code) + middle) for code in range(1024)]
+    assert shown == list(range(1024))
+    # every edge moves one bit, and each within 50 ps
+    edges = sorted(time for source in sources for time in points(source)[0][1::2])
+    assert len(edges) == 1024
+    assert all(later - earlier > 6e-9 for earlier, later in zip(edges, edges[1:]))
+    assert TIMING.run_fall == pytest.approx(TIMING.count_edge(1023) + TIMING.period)
+    assert count_at(sources, TIMING.run_fall + middle) == 1023
+    assert count_at(sources, TIMING.count_return + middle) == 0
+    assert count_at(sources, TIMING.end) == 0
+
+
+def test_phase_sources():
+    sample, az, clear, run = conversion.phase_sources(TIMING, HIGH)
+    assert level(az, 0.999e-6) == HIGH and level(az, 1.001e-6) == 0
+    assert level(sample, 1.019e-6) == HIGH and level(sample, 1.021e-6) == 0
+    assert TIMING.clear_fall == pytest.approx(1.02e-6 + 8 * 6.25e-9)
+    assert TIMING.run_rise == pytest.approx(TIMING.clear_fall + 6.25e-9)
+    assert level(run, TIMING.run_rise - 1e-10) == 0 and level(run, TIMING.run_rise + 1e-10) == HIGH
+    assert level(run, TIMING.run_fall + 1e-10) == 0
+    assert TIMING.end == pytest.approx(TIMING.run_fall + 32 * 6.25e-9)
+    assert conversion.trim_sources(83, 8, HIGH)[0] == "Vtrim0 trim0 0 1.8"
+    assert [line.split()[-1] for line in conversion.trim_sources(83, 8, HIGH)] == \
+        ["1.8", "1.8", "0", "0", "1.8", "0", "1.8", "0"]
+
+
+def test_calibration_code_for_slow_and_fast_ramps():
+    # (167 + 83) 138.121 / 100 - 167 = 178.30 and (167 + 83) 138.121 / 180 - 167 = 24.83
+    assert conversion.trim_code(100e3, 138.121e3, 83, 167, 8, 3.0) == 178
+    assert conversion.trim_code(180e3, 138.121e3, 83, 167, 8, 3.0) == 25
+    assert conversion.trim_code(138.121e3, 138.121e3, 83, 167, 8, 3.0) == 83
+
+
+@pytest.mark.parametrize("units, passes", [(174, False), (175, True), (414, True), (415, False)])
+def test_code_just_outside_the_margin_fails(units, passes):
+    # 3% of 255 leaves codes 8 to 247
+    slope = 25000 / units
+    if passes:
+        assert conversion.trim_code(slope, 100, 83, 167, 8, 3.0) == units - 167
+    else:
+        with pytest.raises(analysis.MeasurementError, match="outside 8 to 247"):
+            conversion.trim_code(slope, 100, 83, 167, 8, 3.0)
+
+
+@pytest.fixture
+def waves(cases):
+    return (cases / "calibration_waves.txt").read_text()
+
+
+def test_calibration_from_waveforms(waves):
+    calibration = conversion.calibrate(conversion.waveforms(waves, NAMES), TIMING, 83, 0.26, HIGH, STOP,
+                                       bus="v(bus)", ramp="v(ramp)", done="v(done0)")
+    assert calibration.slope == pytest.approx(1e5, rel=1e-6)
+    assert calibration.ramp_slope == pytest.approx(1e5, rel=1e-6)
+    assert calibration.start == pytest.approx(0.173)
+    assert calibration.intercept == pytest.approx(0.173 - 1e5 * 24e-9, abs=1e-6)
+    assert calibration.delay == pytest.approx(50e-9, abs=0.05e-9)
+
+
+def test_garbled_or_missing_measurement_fails(waves):
+    def calibrate(text, known=0.26, stop=STOP):
+        return conversion.calibrate(conversion.waveforms(text, NAMES), TIMING, 83, known, HIGH, stop,
+                                    bus="v(bus)", ramp="v(ramp)", done="v(done0)")
+
+    lines = waves.splitlines()
+    broken = {
+        "garbled": "\n".join(lines[:50] + [lines[50].replace("e-01", "e-0x", 1)] + lines[51:]),
+        "short line": "\n".join(lines[:50] + [lines[50].rsplit(" ", 1)[0]] + lines[51:]),
+        "no column": waves.replace("v(ramp)", "v(other)", 1),
+        "cut": "\n".join(lines[:150]),
+        "empty": "",
+        "not finite": "\n".join(lines[:50] + [lines[50].replace(lines[50].split()[1], "nan")] + lines[51:]),
+    }
+    for name, text in broken.items():
+        with pytest.raises(analysis.MeasurementError):
+            calibrate(text)
+    # the bus never reaches the input, and a channel that never fires
+    with pytest.raises(analysis.MeasurementError, match="never reached"):
+        calibrate(waves, known=0.5)
+    silent = "\n".join(line.rsplit(" ", 1)[0] + " 0" if index else line for index, line in enumerate(lines))
+    with pytest.raises(analysis.MeasurementError, match="never fired"):
+        calibrate(silent)
+    with pytest.raises(analysis.MeasurementError):
+        conversion.trim_code(math.nan, 138e3, 83, 167, 8, 3.0)
+    with pytest.raises(analysis.MeasurementError):
+        conversion.trim_code(-1e5, 138e3, 83, 167, 8, 3.0)
+
+
+def test_input_for_a_code_against_the_calibrated_slope(waves):
+    calibration = conversion.calibrate(conversion.waveforms(waves, NAMES), TIMING, 83, 0.26, HIGH, STOP,
+                                       bus="v(bus)", ramp="v(ramp)", done="v(done0)")
+    code = conversion.trim_code(calibration.slope, 138.121e3, 83, 167, 8, 3.0)
+    assert code == 178
+    # The bus rises at 1.38 x 100 = 138 mV/us from 0.173 V after a 24 ns lag, and the middle of
+    # count 512 lies (35 + 512.5) x 6.25 = 3421.875 ns after run; 50 ns earlier the bus is at
+    # 0.173 + 0.138 x (3.371875 - 0.024) = 0.635007 V.
+    vin = conversion.code_input(calibration, TIMING, 512, code, 167)
+    assert vin == pytest.approx(0.63500675, abs=2e-6)
+    fired = 24e-9 + (vin - 0.173) / 138e3 + 50e-9
+    cycles = fired / TIMING.period - TIMING.lead_cycles
+    assert math.floor(cycles) == 512 and cycles % 1 == pytest.approx(0.5, abs=0.01)
+
+
+def staircase(levels):
+    return conversion.linearity([level * 1e-3 for level in levels], 3)
+
+
+def test_dnl_and_inl_on_a_staircase_with_a_wide_code():
+    # code 3 is 1.6 mV wide in an average of 1.1 mV
+    forward = staircase([1, 2, 3, 4.6, 5.6, 6.6, 7.6])
+    assert forward.width == pytest.approx(1.1e-3)
+    assert forward.dnl == pytest.approx([-1 / 11, -1 / 11, 5 / 11, -1 / 11, -1 / 11, -1 / 11])
+    assert forward.inl[3] == pytest.approx(3.6 / 1.1 - 3)
+    assert conversion.largest(forward.dnl) == pytest.approx(5 / 11)
+    assert conversion.largest(forward.inl) == pytest.approx(3 / 11)
+    # mirrored, the wide code is code 4 and the INL bows the other way
+    backward = staircase([1, 2, 3, 4, 5.6, 6.6, 7.6])
+    assert conversion.largest(backward.dnl) == pytest.approx(5 / 11)
+    assert conversion.largest(backward.inl) == pytest.approx(-3 / 11)
+    narrow = staircase([1, 2, 3, 3.5, 4.5, 5.5, 6.5])
+    assert conversion.largest(narrow.dnl) == pytest.approx(0.5 / (5.5 / 6) - 1)
+    assert conversion.loop_code([level * 1e-3 for level in [1, 2, 3, 4.6, 5.6, 6.6, 7.6]], 4.7e-3) == 4
+
+
+def test_missing_transition_fails():
+    with pytest.raises(analysis.MeasurementError):
+        staircase([1, 2, 3, math.nan, 5, 6, 7])
+    with pytest.raises(analysis.MeasurementError):
+        conversion.linearity([1e-3, 2e-3, None, 4e-3, 5e-3, 6e-3, 7e-3], 3)
+    with pytest.raises(analysis.MeasurementError):
+        staircase([1, 2, 3, 5, 6, 7])
+    with pytest.raises(analysis.MeasurementError):
+        conversion.transitions({"time": [0.0, 2e-6], "bus": [0.2, 0.4]}, TIMING, 50e-9)
+
+
+def test_loop_on_a_straight_bus():
+    # 0.8 mV a cycle from run rising; 50 ns of delay shifts every transition by 8 cycles
+    times = [0.0, TIMING.run_rise, TIMING.run_fall, TIMING.end]
+    bus = [0.173, 0.173, 0.173 + 0.8e-3 * (TIMING.lead_cycles + 1024), 0.173]
+    waves = {"time": times, "bus": bus}
+    levels = conversion.transitions(waves, TIMING, 50e-9)
+    assert levels[0] == pytest.approx(0.173 + 0.8e-3 * (TIMING.lead_cycles + 1 - 8))
+    result = conversion.linearity(levels, 10)
+    assert result.width == pytest.approx(0.8e-3)
+    assert max(map(abs, result.dnl + result.inl)) < 1e-6
+    assert conversion.loop_code(levels, levels[510] + 0.4e-3) == 511
+    assert conversion.loop_code(levels, 0.1) == 0 and conversion.loop_code(levels, 1.5) == 1023
+
+
+def test_full_scale_from_run_to_done():
+    rise = TIMING.run_rise + 958.5 * TIMING.period
+    waves = {"time": [0.0, rise - 25e-12, rise + 25e-12, TIMING.end], "done": [0.0, 0.0, HIGH, HIGH]}
+    cycles, seconds = conversion.full_scale(waves, TIMING, HIGH)
+    assert cycles == pytest.approx(958.5) and seconds == pytest.approx(958.5 * 6.25e-9)
+    with pytest.raises(analysis.MeasurementError, match="never rose"):
+        conversion.full_scale({"time": waves["time"], "done": [0.0] * 4}, TIMING, HIGH)
+
+
+def test_reset_time():
+    fall = TIMING.run_fall
+    times = [0.0, TIMING.run_rise, fall, fall + 100e-9, fall + 150e-9, TIMING.end]
+    waves = {"time": times, "bus": [0.173, 0.173, 1.0, 0.173 + 1e-3, 0.173 + 1e-6, 0.173]}
+    # 0.1 LSB band of 78 uV crossed between 100 and 150 ns
+    expected = 100e-9 + 50e-9 * (1e-3 - 78.125e-6) / (1e-3 - 1e-6)
+    assert conversion.reset_time(waves, TIMING, 78.125e-6) == pytest.approx(expected)
+    waves["bus"][-1] = 0.174
+    with pytest.raises(analysis.MeasurementError, match="end of the run"):
+        conversion.reset_time(waves, TIMING, 78.125e-6)
+
+
+def test_probe_in_hierarchical_and_flat_netlists():
+    hierarchical = ".subckt array a b\nXramp a b ramp adc10_ramp\n.ends\n"
+    flat = ".subckt array a b\nC1 xramp_cramp 0 1p\n.ends\n"
+    assert conversion.probe(hierarchical, "array", "xramp.cramp") == "xdut.xramp.cramp"
+    assert conversion.probe(flat, "array", "xramp.cramp") == "xdut.xramp_cramp"
+    assert conversion.probe(hierarchical, "array", "ramp") == "xdut.ramp"
+    with pytest.raises(analysis.MeasurementError, match="no net ramp"):
+        conversion.probe(flat, "array", "ramp")
+    with pytest.raises(analysis.MeasurementError):
+        conversion.probe(".subckt array a b\nR1 a b 1\n.ends\n", "array", "xramp.cramp")
+
+
+def run_bench(root, folder, netlist, sizing):
+    (folder / "configs").mkdir(parents=True)
+    shutil.copy(root / "configs" / "adc10.toml", folder / "configs")
+    (folder / "build" / "sizing").mkdir(parents=True)
+    (folder / "build" / "sizing" / "adc10.json").write_text(sizing)
+    (folder / "cells.spice").write_text(netlist)
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder / "run"), SIGNOFF_NETLIST=str(folder / "cells.spice"),
+                       SIGNOFF_HEADER=str(folder / "header.spice"), SIGNOFF_CORNER="tt", SIGNOFF_VDD="1.8")
+    return subprocess.run([sys.executable, str(root / "benches" / "conversion.py")], cwd=folder, env=environment,
+                          capture_output=True, text=True, timeout=60)
+
+
+def test_bench_fails_before_simulating_a_wrong_netlist_or_sizing(root, cases, tmp_path):
+    netlist = (cases / "conversion_array.spice").read_text()
+    sizing = (cases / "conversion_sizing.json").read_text()
+    short = json.loads(sizing)
+    del short["cycle_budget"]["slope_v_per_s"]
+    broken = {
+        "ports": (netlist.replace(" done7 ", " "), sizing),
+        "no subcircuit": (netlist.replace("adc10_array8", "adc10_array4"), sizing),
+        "no net ramp": (re.sub(r"\bramp\b(?!_)", "bus", netlist), sizing),
+        "target slope": (netlist, json.dumps(short)),
+    }
+    for index, (message, (text, data)) in enumerate(broken.items()):
+        result = run_bench(root, tmp_path / str(index), text, data)
+        assert result.returncode == 1 and message in result.stderr, result.stderr
+        assert not list((tmp_path / str(index)).rglob("*.sp"))
