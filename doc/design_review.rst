@@ -8,8 +8,15 @@ second reading of the plan, each checked here with the shortest run that could s
 R20 to R25 come from a review of the plan changes that the sizing step made, by a reviewer
 given only the plan, the specification and the change; its numbers come from its own runs.
 Our figures in R16 to R25 come from ``menwil size`` on commit fe96df0 and from the sign-off
-run inside ``.ci/run`` on a clean clone of commit 41e1638. The table keeps each finding with
-the test or run that covers it, and whether that test exists in the project yet.
+run inside ``.ci/run`` on a clean clone of commit 41e1638. R26 to R32 come from a review of
+the change of the ramp buffer into an integrator, by a reviewer given only the plan, the
+specification and a description of the change. The reviewer built its own stand-in
+generator, since the change gave no sizes, so its numbers are for that circuit. The review
+ran while the integrator was first put into the netlist. R33 was found here while the
+conversion bench was built. Our figures in R26 to R32 come from
+the generator, settle and schematic_conversion benches in the sign-off run inside
+``.ci/run`` on a clean clone of commit bae8253. The table keeps each finding with the test
+or run that covers it, and whether that test exists in the project yet.
 
 .. list-table::
    :header-rows: 1
@@ -51,9 +58,10 @@ the test or run that covers it, and whether that test exists in the project yet.
      - The comparator stack needs about 1.85 V at slow_cold against 1.71 V.
      - serious
      - Auto-zero fixes the comparator common mode near V_AZ; the pair n-well is on vdda.
-     - ``headroom`` bench, row ``comparator_headroom`` (comparator part); ramp source and
-       buffer parts come with the generator.
-     - partly
+     - ``headroom`` bench, row ``comparator_headroom`` (comparator part); ``generator``
+       bench, rows ``ramp_source_headroom`` and ``ramp_amplifier_headroom``, on the
+       schematic of the generator at four corners.
+     - yes
    * - R5
      - Codes 0 to 3 have no crossing, and an input below V_start fires during hold.
      - serious
@@ -175,20 +183,21 @@ the test or run that covers it, and whether that test exists in the project yet.
      - serious
      - A project row at every corner: vddg ramped from 0 V, fast and slow, all nodes
        discharged; I_ref reaches its running value and the start-up branch turns off.
-     - Pending ``menwil:row:reference_start``; the reference is not built.
-     - no
+     - ``generator`` bench, rows ``reference_start`` and ``startup_off``, on the schematic
+       at four corners, with vddg and vddd ramped in 100 ns and in 100 us.
+     - yes
    * - R20
      - At slow_cold the ramp buffer's pfet_01v8_lvt input pair has no headroom at the top
        of the ramp. The reviewer found -34 mV for W 20 and +16 mV for W 100 at 1.063 V;
-       the sizing now puts the top at 1.087 V, where no density keeps 50 mV.
+       the sizing now puts the top at 1.087 V, where no density keeps 50 mV. A schematic of
+       the planned follower gave -81 mV at 1.03 V and -103 mV at 1.087 V at slow_cold.
      - serious
-     - The sizing step checks the pair at the top and prints NOT MET. The generator needs
-       another input stage or a lower top of the ramp, for example by releasing the count
-       from a replica comparator on the bus, which removes the corner spread of delay and
-       tau from the lead.
-     - Headroom rows of the ramp buffer at the top of the ramp (pending
-       ``menwil:bench:headroom_generator``).
-     - partly
+     - The ramp buffer is an integrator whose inputs stay at V_start, with the trim DAC
+       sinking the ramp current from its virtual ground (generator note). The sizing step
+       checks the pair and the output sink at V_start.
+     - ``generator`` bench, row ``ramp_amplifier_headroom`` at V_start, 1.03 V and the top
+       of the ramp, integrating and following.
+     - yes
    * - R21
      - The second-stage g_m of the ramp buffer ignored its own gate on the first stage's
        output. With it, 0.57 to 1.95 pF there cost 13 to 28 degrees of phase margin and up
@@ -204,17 +213,19 @@ the test or run that covers it, and whether that test exists in the project yet.
      - The ramp reset misses 200 ns: the first stage slews at I_tail / C_c, and the reset
        took 218 to 273 ns in the reviewer's model at a tau of 18 ns.
      - major (stretch row)
-     - Raise the first-stage tails of both buffers during reset, or switch the bus to the
-       V_start buffer while ``run`` is low.
-     - ``conversion.reset_ns`` at slow_hot (pending ``menwil:stretch:ramp_reset``).
-     - no
+     - Two more first-stage tails are switched in while ``run`` is low.
+     - ``schematic_conversion.reset_ns`` at tt; ``conversion.reset_ns`` at slow_hot waits
+       for the extracted array (pending ``menwil:stretch:ramp_reset``).
+     - partly
    * - R23
      - The settle row compares the bus with C_ramp, but a follower lags a ramp by S tau,
        about 3 LSB, so the row would fail on a sound buffer.
      - minor
-     - The settle bench compares the bus with C_ramp delayed by its settled lag.
-     - Settle bench (pending ``menwil:bench:settle``).
-     - no
+     - With the integrator, C_ramp floats between x and the bus, so the settle bench
+       compares the bus with its own settled line, fitted over codes 10 to 60.
+     - ``settle`` bench, rows ``lead_settle`` and ``first_codes``, on the schematic at four
+       corners.
+     - yes
    * - R24
      - The first-transition margin mixed corners: tau from one, the comparator delay from
        another. At fast_cold tau is shorter, and the margin fell from 2.0 to 0.5 mV.
@@ -233,3 +244,86 @@ the test or run that covers it, and whether that test exists in the project yet.
        replica comparator (R20).
      - ``menwil size`` prints the cycle budget; ``tests/test_sizing.py``.
      - partly
+   * - R26
+     - The bottom plates kick the bus by 364 to 377 mV on 8 channels and 498 to 515 mV on
+       16 when they leave 1.0 V inputs. The follower needs 114 to 181 ns (8 channels) and
+       184 to 263 ns (16 channels) to return within 0.1 LSB, against an 8-cycle hold, and
+       the residue becomes a ramp offset that depends on the other channels' inputs (+2.8
+       LSB on 8 channels at slow_hot).
+     - serious
+     - A 32-cycle (200 ns) hold. Our settle bench on 8 channels finds at most 0.024 LSB left
+       when ``clear`` falls, at slow_hot.
+     - ``settle`` bench, row ``hold_settle``; 16 channels outside CI (pending
+       ``menwil:run:settle16``); the crosstalk bench (pending).
+     - partly
+   * - R27
+     - The reset misses 200 ns on 16 channels (229 to 305 ns with the tail raised four
+       times and a 20 uA output stage), raising the tail lowers the follower's phase margin
+       to 41 to 45 degrees, and the bus undershoots vstart by 19 to 35 mV, which could take
+       a top plate below 0 V.
+     - major
+     - The tail is raised three times and the output stage carries 34 uA. The generator
+       bench finds at least 47 degrees of follower phase margin with 16 channels of bus.
+     - ``generator`` bench, row ``integrator_loop``; ``schematic_conversion.reset_ns`` at
+       tt; the top plate during the reset and 16 channels are pending
+       (``menwil:row:reset_top_plate``, ``menwil:stretch:ramp_reset``).
+     - partly
+   * - R28
+     - With the common mode fixed at V_start the input pair's drain sits at the mirror
+       load's V_GS. The pair keeps -67 to -76 mV at fast_cold and slow_hot with an
+       nfet_01v8 W 2, L 2 load, and the raised tail makes it worse.
+     - major
+     - nfet_01v8_lvt mirror loads. The sizing step checks the pair and the sink at V_start,
+       and the generator bench judges both amplifier states. The least is in the output
+       sink, 61 to 80 mV over the four corners.
+     - ``generator`` bench, row ``ramp_amplifier_headroom``, integrating and following.
+     - yes
+   * - R29
+     - vstart is in the signal path for the whole ramp. The tail step at ``run`` rising left
+       0.12 to 0.27 LSB at code 0, and vstart fed through 20 kOhm and 10 pF gave 0.62 LSB
+       of INL at slow_hot.
+     - major
+     - The lead now covers a start transient of twice the lag (the sizing step's
+       ``n_tau``). The pin rules ask for a low-impedance, quiet vstart.
+     - ``settle`` bench, row ``lead_settle``; the source-impedance case is pending
+       (``menwil:row:vstart_source``).
+     - partly
+   * - R30
+     - The trim DAC units (W 1, L 4) have 5.2 % current sigma; 2000 modelled DACs give a
+       median largest step of 0.73 % against 0.6 %, and 17 % are not monotonic.
+     - major
+     - Units of W 2.5, L 8, five times the area.
+     - A seeded trim bench (pending ``menwil:row:trim_mismatch``).
+     - no
+   * - R31
+     - Plan items the change breaks: the cascode fault has no target; the 1 GOhm line
+       becomes a gain requirement; the two buffer offsets become one amplifier offset,
+       3.4 to 6.5 mV sigma over 40 seeds in the reviewer's sizes; the reset switch adds a
+       pedestal of 0.44 to 0.68 mV; the settle figure against C_ramp has no meaning.
+     - minor
+     - The sizing step divides the DAC's output resistance requirement by the amplifier's
+       gain; the settle bench fits the bus's own line (R23). The fault and the offset are
+       open.
+     - ``tests/test_sizing.py``; pending ``menwil:fault:ramp_cascode_bypassed`` and
+       ``menwil:row:bus_at_run``.
+     - partly
+   * - R32
+     - The DAC's gate line needs 5.4 us to settle to 1 % and 6.4 us to 0.1 % after power-on,
+       so an early calibration picks the wrong code.
+     - minor
+     - The pin rules start the calibration at least 10 us after the supplies.
+     - A power-up calibration bench (not written).
+     - no
+   * - R33
+     - Found while building the conversion bench: at slow_hot the default-code slope of the
+       schematic asks for trim code 250, outside the 8 to 247 that the 3 % margin leaves, so
+       the calibration stops (the sizing predicted 234). The bench also counts the margin in
+       codes, the sizing as a current ratio. The inputs for the six code channels scale the
+       whole settled rise, including a fixed step at ``run`` rising, so they land 1 to 1.4
+       codes low at fast_cold, and at tt the 1022 input reads 1023.
+     - major
+     - Open. The trim span needs more room at slow_hot (for example a ninth bit or a larger
+       offset with a finer step), and the code inputs need a second calibration run at the
+       chosen code or a fit that keeps the fixed step apart.
+     - Pending ``menwil:row:trim_span``; listed miss ``menwil:miss:code_inputs``.
+     - no

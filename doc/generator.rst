@@ -58,6 +58,69 @@ line by about twice that lag when ``run`` rises, because the boost turns off on 
 edge. The sizing step makes the lead long enough for that transient to decay to 0.1 LSB at
 slow_hot.
 
+Figures
+-------
+
+The figures below come from the sign-off run inside ``.ci/run`` on a clean clone of commit
+bae8253, on the schematics (neither the generator nor the arrays has a layout yet).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - Reference after a supply ramp, error against its operating point
+     - 0.0004 %
+     - 0.0004 %
+     - 0.0001 %
+     - 0.0001 %
+   * - Reference loop gain margin
+     - 18.8 dB
+     - 17.7 dB
+     - 18.7 dB
+     - 18.9 dB
+   * - Amplifier phase margin, least of both states and 8 or 16 channels
+     - 48.4 deg
+     - 52.1 deg
+     - 50.3 deg
+     - 45.5 deg
+   * - Least V_DS - V_DSsat of the DAC units on x
+     - 127 mV
+     - 118 mV
+     - 131 mV
+     - 131 mV
+   * - Least V_DS - V_DSsat of the amplifier (the output sink)
+     - 67 mV
+     - 59 mV
+     - 79 mV
+     - 68 mV
+   * - Bus against its start when ``clear`` falls, 8 inputs at 1.0 V
+     - 0.002 LSB
+     - 0.042 LSB
+     - 0.001 LSB
+     - 0.001 LSB
+   * - Bus against its settled line at the first count edge
+     - 0.045 LSB
+     - 0.108 LSB
+     - 0.034 LSB
+     - 0.036 LSB
+
+The first-edge figure at slow_hot misses its 0.1 LSB row. The lead was set from a settle
+run made before the trim units grew fivefold, which added capacitance at x, and it is listed
+as pending.
+
+The calibrated conversion of the 8-channel array at tt, on the same run, measured 139.8
+mV/us at the default trim code 83 against 139.7 mV/us predicted, and kept code 83. Every
+channel read the code that the behavioural loop predicts for its input (0, 1, 3, 511, 920,
+512, 1023 and 1023). The DNL was 0.018 LSB and the INL 0.30 LSB, a 1.0 V input was done
+after 960.5 cycles (6.00 us), each channel drew 12.8 uW with the count buffers included, the
+generator drew 53.2 uA averaged over the conversion cycle, above the 50 uA stretch row, and
+the bus was back within 0.1 LSB 135 ns after ``run`` fell. That run takes about 33 minutes
+of one thread, so the other corners wait for the extracted array.
+
 Count bus
 ---------
 

@@ -7,8 +7,8 @@ kit. It prints every prediction with its equation and the values put into it, an
 ``build/sizing/adc10.json``, from which ``menwil netlist`` and ``menwil layout`` draw
 ``adc10_front``. The equations are held in sympy, so the printout shows them as used; numpy and
 scipy solve. The sizes, currents and cycles in this note are what ``menwil size
-configs/adc10.toml`` printed on commit fe96df0; the kit figures are read from the committed
-study files of the same commit.
+configs/adc10.toml`` printed on the commit of this note; the kit figures are read from the
+committed study files of the same commit.
 
 Kit study
 ---------
@@ -106,38 +106,46 @@ slow node, and the Miller share of the d2-to-o2 and o2-to-out couplings.
 Generator
 ---------
 
-The generator is not built yet. The sizing step already sets what the plan asks of it, and
-prints the trades so that the generator design starts from numbers.
+The sizing step sets what the plan asks of the generator and prints the trades. The netlist
+of the generator is described in the generator note.
 
 - Reference: 5 uA in each branch through 144.3 kOhm of res_xhigh_po (0.69 x 45.76 um).
   Solving V_EB(I) = I R gives 3.50 to 6.28 uA over the corners and crossings.
 - Ramp: C_ramp from kT/C within 0.05 LSB at 100 C, two MiM squares of 28.91 um (3.38 pF),
-  and 0.467 uA at tt. The ramp source needs 0.96 GOhm of output resistance for 0.3 LSB of bow.
+  and 0.472 uA at tt. The ramp is an integrator, so the trim DAC at x sees only the swing of
+  the bus divided by the amplifier's gain (6035 at slow_cold), and 162 kOhm of output
+  resistance keeps the bow within 0.3 LSB.
 - Trim: I_ramp = I_unit (167 + code) with an 8-bit code, steps of at most 0.6% and a span of
   2.53 against the 2.42 the corners need. The codes are 83 at tt, 234 at slow_hot and 9 at
   fast_cold, each at least 3% inside both ends.
-- Ramp buffer: a two-stage Miller OTA with C_c = 0.5 pF on a 2.9 pF bus. The second-stage
+- Ramp amplifier: a two-stage Miller OTA with C_c = 0.5 pF on a 2.9 pF bus. The second-stage
   g_m keeps the second pole 2.2 times above the unity-gain frequency, with the output
   device's own gate on the first stage's output. Its density is searched for the least
   current. The time constant is 24 ns at tt, where the generator draws 50 uA. Its bias and
   the reference follow V_EB/R, so the time constant is 38.5 ns and the current 35 uA at
   slow_hot, and 16.9 ns and 62.6 uA at fast_cold.
+- Amplifier headroom: the inputs always sit at V_start, so the sizing checks the input pair
+  over its mirror load and the output sink at V_start, at slow_cold and fast_cold. The least
+  is 79 mV, in the sink.
 
 Cycle budget
 ------------
 
-The lead is the comparator delay plus four buffer time constants at slow_hot. The ramp
-takes what the other items leave of 1024 cycles.
+The lead is the comparator delay plus the time for the start of the ramp to settle within
+0.1 LSB at slow_hot. When ``run`` rises the bus leaves its settled line by about twice the
+lag S tau, because the amplifier's reset boost turns off on that edge, so the lead holds
+ln(2 S tau / 0.1 LSB) = 4.9 time constants. The ramp takes what the other items leave of
+1024 cycles.
 
 .. list-table::
    :header-rows: 1
 
    * - Item
      - Cycles
-   * - Lead (60 ns + 4 x 38.5 ns)
-     - 35
-   * - Ramp from V_start (0.173 V) to 1.0 V
-     - 958
+   * - Lead (60 ns + 4.9 x 38.5 ns)
+     - 40
+   * - Ramp from V_start (0.168 V) to 1.0 V
+     - 953
    * - Comparator delay spread
      - 2
    * - Trim residual (0.3%)
@@ -153,23 +161,25 @@ takes what the other items leave of 1024 cycles.
    * - Spare
      - 16
 
-The calibrated slope is 138.1 mV/us and the ramp ends at 1.087 V. The code 0 to 1
+The calibrated slope is 139.7 mV/us and the ramp ends at 1.097 V. The code 0 to 1
 transition is worked out at every corner with that corner's delay and time constant. It
-lies at 0.194 V at worst, 2.4 mV below 0.2 V after three sigma of the bus error at release
-(V_start buffer, ramp buffer and channel offset together, 1.18 mV). A conversion cycle of
-1 us sampling plus 8 + 35 + 1024 + 32 cycles serves 127 kHz per channel.
+lies at 0.194 V at worst, 2.8 mV below 0.2 V after three sigma of the bus error at release
+(the two amplifier items and the channel offset together, 1.18 mV). A conversion cycle of
+1 us sampling plus 32 + 40 + 1024 + 32 cycles serves 124 kHz per channel.
 
-One requirement is not met: with the ramp at 1.087 V, no density of the pfet_01v8_lvt input
-pair keeps the buffer's tail 50 mV out of triode at slow_cold. The sizing prints it as NOT
-MET and the generator issue must change the input stage or the top of the ramp (design
-review R20).
+The two amplifier items of the budget date from the plan's two buffers and hold 2 mV at
+three sigma each. The integrator has one amplifier, but a review found 3.4 to 6.5 mV of
+offset sigma for amplifiers of its size (design review R31), so the budget is not yet
+shown to hold. The seeded row that would show it is pending.
 
 Against ngspice
 ---------------
 
 The model bench prints the predictions at tt, and the sign-off run compares them with the
-measured rows. The figures below come from the sign-off run inside ``.ci/run`` on a clean
-clone of commit 41e1638, on the extracted cell.
+measured rows. The front-end figures below come from the sign-off run inside ``.ci/run`` on
+a clean clone of commit 41e1638, on the extracted cell. The slope comes from the calibration
+of the schematic conversion at tt in the run on commit bae8253; the goal itself waits for the
+extracted array.
 
 .. list-table::
    :header-rows: 1
@@ -191,9 +201,9 @@ clone of commit 41e1638, on the extracted cell.
      - 0.200 LSB
      -
    * - Slope at tt, default trim
-     - 138.1 mV/us
-     - not measured
-     - waits for the conversion bench
+     - 139.7 mV/us
+     - 139.8 mV/us on the schematic
+     - 0.07 % (schematic, not the goal)
 
 ``tests/test_offset_study.py`` repeats the 40-sample offset run on the schematic with the
 second stage repeated four times in parallel (design review R15). Run with the test's own

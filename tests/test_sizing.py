@@ -66,7 +66,7 @@ HAND = [
     ("slope", sizing.EQ_SLOPE, dict(V_max=1.0, V_start=0.19, R=980, T_clk=6.25e-9), 132.2e3),
     ("ramp end", sizing.EQ_RAMP_END, dict(V_start=0.19, S=132e3, L=9, N=10, T_clk=6.25e-9), 0.19 + 132e3 * 1033 * 6.25e-9),
     ("first transition", sizing.EQ_FIRST_TRANSITION, dict(V_start=0.19, S=132e3, L=10, T_clk=6.25e-9, t_d=28e-9,
-                                                          tau=0), 0.1946),
+                                                          tau=0), 0.19 + 132e3 * (11 * 6.25e-9 - 28e-9)),
     ("low margin", sizing.EQ_LOW_MARGIN, dict(V_min=0.2, V_01=0.1946, sigma_start=1e-3), 2.4e-3),
     ("decision charge", sizing.EQ_DECISION_CHARGE, dict(e_bus=78e-6, C_bus=3e-12, T_clk=6.25e-9, tau=8e-9,
                                                         N_decide=15), 78e-6 * 3e-12 / 15 / math.exp(-6.25 / 8)),
@@ -185,7 +185,7 @@ def test_first_transition_takes_the_corner_with_the_least_delay_and_tau(product,
                                  138e3)
     lead = budget["lead_cycles"] * 6.25e-9
     assert budget["first_transition_v"] == pytest.approx(
-        product.vstart_v + budget["slope_v_per_s"] * (lead - 30e-9 - 20e-9))
+        product.vstart_v + budget["slope_v_per_s"] * (lead + 6.25e-9 - 30e-9 - 20e-9))
     assert budget["items"]["delay spread"] == math.ceil(20 / 6.25)
 
 

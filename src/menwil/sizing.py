@@ -135,7 +135,8 @@ V_s, R_c, L_c = sym("V_start R L")
 EQ_SLOPE = (V_max - V_s) / (R_c * T_c)
 EQ_RAMP_END = V_s + S_r * (L_c + 2 ** N_bits) * T_c
 s_start = sym("sigma_start")
-EQ_FIRST_TRANSITION = V_s + S_r * (L_c * T_c - t_d - tau)
+# The count shows 0 through the lead and for one more cycle, so code 1 starts at edge L + 1.
+EQ_FIRST_TRANSITION = V_s + S_r * ((L_c + 1) * T_c - t_d - tau)
 EQ_LOW_MARGIN = V_min - sym("V_01") - 3 * s_start
 N_dec = sym("N_decide")
 EQ_DECISION_CHARGE = sym("e_bus") * C_bus * sympy.exp(T_c / tau) / N_dec
