@@ -162,8 +162,9 @@ ln(2 S tau / 0.1 LSB) = 4.9 time constants. The ramp takes what the other items 
      - 16
 
 The calibrated slope is 139.7 mV/us and the ramp ends at 1.097 V. The code 0 to 1
-transition is worked out at every corner with that corner's delay and time constant. It
-lies at 0.194 V at worst, 2.8 mV below 0.2 V after three sigma of the bus error at release
+transition is worked out at every corner with that corner's delay and time constant, one
+cycle after the lead, where code 1 first shows. It lies at 0.195 V at worst, 1.9 mV below
+0.2 V after three sigma of the bus error at release
 (the two amplifier items and the channel offset together, 1.18 mV). A conversion cycle of
 1 us sampling plus 32 + 40 + 1024 + 32 cycles serves 124 kHz per channel.
 
