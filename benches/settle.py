@@ -78,29 +78,30 @@ def main():
     waves = conversion.waveforms((folder / "settle.dat").read_text(), ["v(xdut.ramp)"])
     times, bus = waves["time"], waves["v(xdut.ramp)"]
 
-    # HOLD
-    before = conversion.value_at(times, bus, timing.sample_fall - 1e-9)
-    kick = max(conversion.value_at(times, bus, timing.sample_fall + step * 1e-9) for step in range(0, 50))
-    held = conversion.value_at(times, bus, timing.clear_fall)
-    print(f"bus {before:.6g} V before the hold, kicked to {kick:.6g} V, {held:.6g} V when clear falls")
+    figures = measure(times, bus, timing, lsb, product.vstart_v)
+    print(f"trim code {code}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
 
-    # LEAD AND FIRST CODES
+
+def measure(times, bus, timing, lsb, vstart):
+    """Hold error, first-edge error, narrowest first code and the start of the settled line."""
+    before = conversion.value_at(times, bus, timing.sample_fall - 1e-9)
+    held = conversion.value_at(times, bus, timing.clear_fall)
     edges = [timing.count_edge(index) for index in range(FIT_CODES[0], FIT_CODES[1] + 1)]
     slope, intercept = conversion.line_fit(edges, [conversion.value_at(times, bus, edge) for edge in edges])
+    if slope <= 0:
+        raise analysis.MeasurementError(f"the bus does not rise over codes {FIT_CODES[0]} to {FIT_CODES[1]}")
     first = timing.count_edge(0)
     first_error = conversion.value_at(times, bus, first) - (intercept + slope * first)
-    start = intercept + slope * timing.run_rise
     step = slope * timing.period
     widths = [(conversion.value_at(times, bus, timing.count_edge(index + 1))
                - conversion.value_at(times, bus, timing.count_edge(index))) / step for index in range(FIRST_CODES)]
     narrowest = min(range(FIRST_CODES), key=lambda index: widths[index])
-    print(f"trim code {code}, settled slope {slope * 1e-3:.5g} mV/us, line at run rising {start:.6g} V")
-    print(f"narrowest of codes 0 to {FIRST_CODES - 1}: code {narrowest}, {widths[narrowest]:.4g} of a settled step")
-
-    print(f"hold_error_lsb = {abs(held - before) / lsb:.4g}")
-    print(f"first_edge_error_lsb = {abs(first_error) / lsb:.4g}")
-    print(f"first_width = {widths[narrowest]:.4g}")
-    print(f"line_start_mv = {(start - product.vstart_v) * 1e3:.4g}")
+    print(f"bus {before:.6g} V before the hold, {held:.6g} V when clear falls; settled slope "
+          f"{slope * 1e-3:.5g} mV/us; narrowest of codes 0 to {FIRST_CODES - 1} is code {narrowest}")
+    return {"hold_error_lsb": abs(held - before) / lsb, "first_edge_error_lsb": abs(first_error) / lsb,
+            "first_width": widths[narrowest], "line_start_mv": (intercept + slope * timing.run_rise - vstart) * 1e3}
 
 
 if __name__ == "__main__":
