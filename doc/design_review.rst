@@ -189,8 +189,9 @@ or run that covers it, and whether that test exists in the project yet.
    * - R20
      - At slow_cold the ramp buffer's pfet_01v8_lvt input pair has no headroom at the top
        of the ramp. The reviewer found -34 mV for W 20 and +16 mV for W 100 at 1.063 V;
-       the sizing now puts the top at 1.087 V, where no density keeps 50 mV. A schematic of
-       the planned follower gave -81 mV at 1.03 V and -103 mV at 1.087 V at slow_cold.
+       the sizing now puts the top at 1.087 V, where no density keeps 50 mV. A one-off run of
+       our own, on a schematic of the planned follower that the project does not keep, gave
+       -81 mV at 1.03 V and -103 mV at 1.087 V at slow_cold.
      - serious
      - The ramp buffer is an integrator whose inputs stay at V_start, with the trim DAC
        sinking the ramp current from its virtual ground (generator note). The sizing step
@@ -251,7 +252,7 @@ or run that covers it, and whether that test exists in the project yet.
        the residue becomes a ramp offset that depends on the other channels' inputs (+2.8
        LSB on 8 channels at slow_hot).
      - serious
-     - A 32-cycle (200 ns) hold. Our settle bench on 8 channels finds at most 0.024 LSB left
+     - A 32-cycle (200 ns) hold. Our settle bench on 8 channels finds at most 0.042 LSB left
        when ``clear`` falls, at slow_hot.
      - ``settle`` bench, row ``hold_settle``; 16 channels outside CI (pending
        ``menwil:run:settle16``); the crosstalk bench (pending).
@@ -263,7 +264,8 @@ or run that covers it, and whether that test exists in the project yet.
        a top plate below 0 V.
      - major
      - The tail is raised three times and the output stage carries 34 uA. The generator
-       bench finds at least 47 degrees of follower phase margin with 16 channels of bus.
+       bench finds at least 45.5 degrees of follower phase margin with 16 channels of bus,
+       at fast_cold.
      - ``generator`` bench, row ``integrator_loop``; ``schematic_conversion.reset_ns`` at
        tt; the top plate during the reset and 16 channels are pending
        (``menwil:row:reset_top_plate``, ``menwil:stretch:ramp_reset``).
@@ -275,7 +277,7 @@ or run that covers it, and whether that test exists in the project yet.
      - major
      - nfet_01v8_lvt mirror loads. The sizing step checks the pair and the sink at V_start,
        and the generator bench judges both amplifier states. The least is in the output
-       sink, 61 to 80 mV over the four corners.
+       sink, 59 to 79 mV over the four corners.
      - ``generator`` bench, row ``ramp_amplifier_headroom``, integrating and following.
      - yes
    * - R29

@@ -13,14 +13,14 @@ Two equal nfet_01v8_lvt devices (W 10, L 2) share one gate. One has the pnp_05v5
 its source, the other the res_xhigh_po resistor (0.69 x 45.76 um, 144 kOhm), and a
 pfet_01v8_lvt mirror (W 20, L 2) forces equal currents into both. With equal V_GS the
 resistor carries V_EB, so I_ref = V_EB / R, 5 uA at tt. The loop is a positive-feedback loop
-whose gain stays near 0.1. It is stable as long as that gain stays below one at every
-frequency, so the generator bench breaks it at the mirror gate and reports the margin of
-the largest gain below one.
+whose gain stayed at 0.13 or less at every corner and frequency in the run of the figures
+below. It is stable as long as that gain stays below one at every frequency, so the
+generator bench breaks it at the mirror gate and reports the margin of the largest gain
+below one.
 
 The start-up device pulls the reference line down while its gate is high. A stack of four
 long pfet_01v8 (0.42 x 15 um) pulls that gate up, and an nfet on the loop's gate node pulls
-it to ground once the loop runs, so the branch then carries about 0.15 uA and the start-up
-device is off.
+it to ground once the loop runs, so the start-up device is then off.
 
 Every current of the generator is a copy of I_ref on the reference line (pfet_01v8_lvt,
 L 2, 0.25 uA/um). A 1 uA branch makes the n-side line that sinks a quarter of a comparator

@@ -57,10 +57,11 @@ released once the bus is within 0.1 LSB of V_start. ``run`` then rises. The coun
 0 for the lead of 40 cycles and then runs from 0 to 1023, one Gray step per cycle.
 
 The hold is longer than the plan's 8 cycles because the generator's amplifier, not a
-separate sink, takes back the charge of the bottom plates. With every input at 1.0 V the
-bus of the 8-channel array is kicked up by about 160 mV and needs 100 to 150 ns to return
-within 0.1 LSB, and a comparator that the kick has tripped needs its own delay to recover.
-The settle bench checks the bus when ``clear`` falls.
+separate sink, takes back the charge of the bottom plates, and a comparator that the kick
+has tripped needs its own delay to recover. The review of the integrator found 114 to 181 ns
+of settling on 8 channels and 184 to 263 ns on 16 in its own circuit (design review R26).
+The settle bench checks the bus when ``clear`` falls; in the sign-off run on a clean clone of
+commit bae8253 it was at most 0.042 LSB from its start on 8 channels, at slow_hot.
 
 vstart sits in the signal path for the whole ramp, because the amplifier holds C_ramp's
 other plate at vstart while it integrates. The pin must be driven from a low-impedance

@@ -133,7 +133,8 @@ Cycle budget
 
 The lead is the comparator delay plus the time for the start of the ramp to settle within
 0.1 LSB at slow_hot. When ``run`` rises the bus leaves its settled line by about twice the
-lag S tau, because the amplifier's reset boost turns off on that edge, so the lead holds
+lag S tau, because the amplifier's reset boost turns off on that edge (a settle run at
+slow_hot on the netlists just before commit 82cbbe7, with a 35-cycle lead), so the lead holds
 ln(2 S tau / 0.1 LSB) = 4.9 time constants. The ramp takes what the other items leave of
 1024 cycles.
 

@@ -15,7 +15,9 @@ PNP = "pnp_05v5_W3p40L3p40"
 BIAS_UA = 1.0                # branch that makes the n-side bias line
 DAC_REFERENCE_UA = 0.5       # current of the trim DAC's diode
 # The DAC reference mirror sits at a V_SD near 1.4 V against 0.6 V in the reference diode, and
-# the lvt device's drain-induced barrier lowering adds this factor at tt (schematic, code 83).
+# the lvt device's drain-induced barrier lowering adds this factor at tt. It was set by hand on
+# the schematic so that code 83 gives the sizing's slope; the sign-off run of bae8253 measured
+# 139.8 mV/us against 139.7 predicted.
 DAC_REFERENCE_GAIN = 1.45
 UNIT = {"device": "nfet_01v8", "w": 2.5, "l": 8.0}  # weak inversion at a few nA; 20 um2 for the trim step
 

@@ -37,7 +37,9 @@ BODY_SHIFT = 0.1          # V
 TRIP_VDS = {"pair": 0.45, "tail": 0.45, "load": 0.9, "sink": 0.9, "source": 0.9}
 CONVERT_BAND_LOW = 100.0  # Hz, the low end of the noise bench's convert-state band
 # The bus leaves its settled line by about twice the lag S tau when run rises, because the
-# integrator's reset boost turns off on the same edge (settle bench at slow_hot).
+# integrator's reset boost turns off on the same edge (settle bench at slow_hot on the netlists
+# just before commit 82cbbe7). After the trim units grew, the sign-off run of bae8253 left
+# 0.1075 LSB at the first edge, so the factor is low.
 START_TRANSIENT = 2.0
 PHASE_MARGIN_RATIO = 2.2  # second pole over unity-gain frequency, about 65 degrees
 MIM_UNIT_SIDE = 30.0      # um, the largest square the ramp and buffer capacitors are cut into
