@@ -10,7 +10,7 @@ SIZING := $(BUILD)/sizing/$(PRODUCT).json
 NETLISTS := $(foreach cell,front params channel dummy ramp array4 array8 array16,$(BUILD)/spice/$(PRODUCT)_$(cell).spice)
 LAYOUTS := $(BUILD)/gds/$(PRODUCT)_front.gds
 
-.PHONY: all size netlist layout test pytest signoff kit clean
+.PHONY: all size netlist layout test pytest signoff crossings fullcount kit clean
 
 all: netlist layout
 
@@ -36,6 +36,19 @@ pytest: all
 
 signoff: all
 	signoff run signoff/$(PRODUCT).toml
+
+# Runs outside CI: the generator, settle, bow and conversion benches at the three crossings, and
+# the conversion with the whole count running at the four corners.
+CROSSINGS := fast_hot_low_supply slow_cold_low_passives fast_hot_high_passives
+
+crossings: all
+	for corner in $(CROSSINGS); do \
+	  signoff sim signoff/$(PRODUCT)-crossings.toml generator settle bow schematic_conversion --schematic \
+	    --corner $$corner --out $(BUILD)/crossings/$$corner || exit 1; \
+	done
+
+fullcount: all
+	MENWIL_COUNT=full signoff sim signoff/$(PRODUCT).toml schematic_conversion --schematic --out $(BUILD)/fullcount
 
 # The kit study, run by hand when the kit or the study changes; its output is committed.
 kit:

@@ -1,4 +1,5 @@
 import json
+import math
 import os
 import re
 import sys
@@ -8,31 +9,48 @@ from pathlib import Path
 from menwil import analysis, config, conversion, spice
 
 CELL = "adc10_array8"
+GENERATOR = "adc10_ramp"
 CHANNELS = 8
 CONFIG = Path("configs/adc10.toml")
 SIZING = Path("build/sizing/adc10.json")
+COUNTS = ("short", "full")
 
-# CHANNELS OF THE FULL RUN
+# CHANNELS OF THE CONVERSION
 # Channel 5 holds a mid-scale input, the one the swapped-comparator fault plants.
 CODE_CHANNELS = {0: 0, 1: 1, 3: 511, 5: 512, 6: 1022, 7: 1023}
 VOLTAGE_CHANNELS = {2: 0.2, 4: 1.0}
 FULL_SCALE = 4
 
 # CALIBRATION
-# Channel 0 at 0.26 V fires by cycle 190 even at slow_hot on the default code. The other
-# channels sit at 1.0 V, which the short ramp never reaches.
-CALIBRATION_CYCLES = 250
-CALIBRATION_INPUT_V = 0.26
+# Channel 0 at 0.26 V gives the comparator delay. Channel 7 at 0.15 V is below the bus when clear
+# falls, so it must latch code 0 with done high (underflow). Its latches start on a stale code, as
+# a previous event would leave them; a channel whose latches never open keeps it. The rest sit at
+# 1.0 V.
+DELAY_CHANNEL, DELAY_INPUT_V = 0, 0.26
+UNDERFLOW_CHANNEL, UNDERFLOW_INPUT_V = 7, 0.15
+STALE_CODE = 682             # Gray all ones
+LATCH_NODES = ("a_560_47#", "a_713_21#")   # the dlxtp_1's stored level and its inverse
 IDLE_INPUT_V = 1.0
 
-# The full run goes on for 64 cycles past the 32 of the reset, so that a slow reset still gives a
+# TRIM SEARCH
+# The slope is I_ramp / C_ramp whatever the bus load, so the generator alone on a bus of eight
+# channels' load finds the code.
+SEARCH_CYCLES = 300
+
+# SHORT FORM
+# Each window opens at least one comparator delay plus five time constants of the integrator
+# before its code, and never less than the plan's 41 cycles.
+WINDOW_TAUS = 5
+WINDOW_CYCLES = 41
+
+# The run goes on for 64 cycles past the 32 of the reset, so that a slow reset still gives a
 # figure; the supply averages stop at the end of the reset.
 RESET_BAND_LSB = 0.1
 OBSERVED_CYCLES = 64
 BUS = "ramp"
 
 DECK = """\
-* conversion of {cell}: {title}
+* {title}
 .include {header}
 .include {netlist}
 
@@ -43,15 +61,17 @@ Vddd vddd 0 {{vdd}}
 Vstart vstart 0 {vstart}
 {trim}
 
-* INPUTS
+* INPUTS AND LOAD
 {inputs}
 
 * PHASES AND COUNT
 {sources}
 
 Xdut {ports} {cell}
-
-.option method=gear
+{initial}
+* A latch enable that falls inside one long step can flip a holding latch under the default
+* truncation control (a code-511 input read 480 at fast_cold), so the steps are held tighter.
+.option method=gear klu trtol=1
 .control
 set num_threads=1
 set wr_singlescale
@@ -67,25 +87,54 @@ wrdata {data} {written}
 """
 
 
-def ports(netlist, bits, trim_bits):
+class Setting:
+    """What every deck of one corner shares."""
+
+    def __init__(self, product, timing, high, header, netlist_path, trim_bits):
+        self.product, self.timing, self.high = product, timing, high
+        self.header, self.netlist_path, self.trim_bits = header, netlist_path, trim_bits
+        self.text = netlist_path.read_text()
+
+    def deck(self, title, cell, ports, code, inputs, sources, stop, data, written, measures=(), initial=""):
+        saved = written + [word for line in measures for word in re.findall(r"v\(code\d+_\d+\)", line)]
+        return DECK.format(title=title, header=self.header, netlist=self.netlist_path, cell=cell, ports=ports,
+                           initial=initial,
+                           vstart=f"{self.product.vstart_v:.10g}",
+                           trim="\n".join(conversion.trim_sources(code, self.trim_bits, self.high)),
+                           inputs="\n".join(inputs), sources="\n".join(sources), stop=f"{stop:.10g}", data=data,
+                           saved=" ".join(saved), written=" ".join(written), measures="\n".join(measures))
+
+
+def subcircuit_ports(netlist, cell):
+    header = re.search(rf"^\.subckt\s+{cell}\s+(.*(?:\n\+.*)*)", netlist, re.M | re.I)
+    if not header:
+        raise analysis.MeasurementError(f"no subcircuit {cell} in the netlist")
+    return [name.lower() for name in header[1].replace("\n+", " ").split() if "=" not in name]
+
+
+def array_ports(netlist, bits, trim_bits):
     expected = ([f"vin{index}" for index in range(CHANNELS)] + ["vstart", "sample", "az", "clear", "run"]
                 + [f"trim{bit}" for bit in range(trim_bits)] + [f"count{bit}" for bit in range(bits)]
                 + [f"code{index}_{bit}" for index in range(CHANNELS) for bit in range(bits)]
                 + [f"done{index}" for index in range(CHANNELS)] + ["vddg", "vdda", "vddd", "vss"])
-    header = re.search(rf"^\.subckt\s+{CELL}\s+(.*(?:\n\+.*)*)", netlist, re.M | re.I)
-    if not header:
-        raise analysis.MeasurementError(f"no subcircuit {CELL} in the netlist")
-    found = [name.lower() for name in header[1].replace("\n+", " ").split() if "=" not in name]
+    found = subcircuit_ports(netlist, CELL)
     if found != expected:
         raise analysis.MeasurementError(f"{CELL} has the ports {' '.join(found)}, not {' '.join(expected)}")
     return " ".join("0" if name == "vss" else name for name in found)
 
 
-def deck(title, setting, trim, inputs, stop, data, written, measures=()):
-    saved = written + [word for line in measures for word in re.findall(r"v\(code\d+_\d+\)", line)]
-    return DECK.format(cell=CELL, title=title, trim="\n".join(trim), stop=f"{stop:.10g}", data=data,
-                       inputs="\n".join(f"Vin{index} vin{index} 0 {value:.10g}" for index, value in enumerate(inputs)),
-                       saved=" ".join(saved), written=" ".join(written), measures="\n".join(measures), **setting)
+def generator_ports(netlist, bits, trim_bits):
+    expected = (["vstart", "run", "sample"] + [f"trim{bit}" for bit in range(trim_bits)]
+                + [f"count{bit}" for bit in range(bits)] + [f"cbus{bit}" for bit in range(bits)]
+                + ["ramp", "vbp", "vddg", "vddd", "vss"])
+    found = subcircuit_ports(netlist, GENERATOR)
+    if found != expected:
+        raise analysis.MeasurementError(f"{GENERATOR} has the ports {' '.join(found)}, not {' '.join(expected)}")
+    return " ".join("0" if name == "vss" else name for name in found)
+
+
+def input_sources(levels):
+    return [f"Vin{index} vin{index} 0 {level:.10g}" for index, level in enumerate(levels)]
 
 
 def simulate(text, folder, name, timeout):
@@ -98,107 +147,180 @@ def simulate(text, folder, name, timeout):
     return output
 
 
+def sizing_figures(corner):
+    """Trim law, target slope and the sizing's predictions for one corner."""
+    try:
+        sized = json.loads(SIZING.read_text())
+        generator, budget = sized["generator"], sized["cycle_budget"]
+        figures = {
+            "offset": int(generator["trim_offset_units"]), "default": int(generator["trim_default_code"]),
+            "target": float(budget["slope_v_per_s"]), "predicted_code": int(generator["trim_codes"][corner]),
+            "predicted_first": float(budget["first_transition_by_corner_v"][corner]),
+            "start_sigma": float(budget["start_sigma_v"]), "tau": float(generator["buffer"]["tau_by_corner_s"][corner]),
+            "bus": float(generator["buffer"]["bus_f"]), "budget": budget,
+        }
+    except OSError as error:
+        raise analysis.MeasurementError(f"{SIZING} cannot be read ({error})") from None
+    except json.JSONDecodeError as error:
+        raise analysis.MeasurementError(f"{SIZING} is not JSON ({error})") from None
+    except (KeyError, TypeError, ValueError) as error:
+        raise analysis.MeasurementError(f"{SIZING} lacks the trim law, the target slope or a prediction for "
+                                        f"{corner} ({error})") from None
+    return figures
+
+
+def latched(output, prefix, index, bits, high):
+    levels = analysis.figures(output, prefix)
+    names = [f"{prefix}{index}_{bit}" for bit in range(bits)]
+    missing = [name for name in names if name not in levels]
+    if missing:
+        raise analysis.MeasurementError(f"no level for {', '.join(missing)}")
+    return conversion.latched_code([levels[name] for name in names], high)
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     netlist_path = Path(os.environ["SIGNOFF_NETLIST"])
     high = float(os.environ["SIGNOFF_VDD"])
+    corner = os.environ["SIGNOFF_CORNER"]
+    count = os.environ.get("MENWIL_COUNT", "short")
+    if count not in COUNTS:
+        raise analysis.MeasurementError(f"MENWIL_COUNT must be one of {', '.join(COUNTS)}, not {count!r}")
     product = config.load(CONFIG)
-    try:
-        sized = json.loads(SIZING.read_text())
-        generator, budget = sized["generator"], sized["cycle_budget"]
-        offset, default = int(generator["trim_offset_units"]), int(generator["trim_default_code"])
-        target = float(budget["slope_v_per_s"])
-    except json.JSONDecodeError as error:
-        raise analysis.MeasurementError(f"{SIZING} is not JSON ({error})") from None
-    except (KeyError, TypeError, ValueError) as error:
-        raise analysis.MeasurementError(f"{SIZING} lacks the trim law or the target slope ({error})") from None
     if product.bits != 10:
         raise analysis.MeasurementError(f"this bench converts 10 bits, not {product.bits}")
-    timing = conversion.timing(product, budget)
+    sized = sizing_figures(corner)
+    timing = conversion.timing(product, sized["budget"])
     trim_bits = int(product.generator["trim_bits"])
     lsb = product.lsb_v
-
-    text = netlist_path.read_text()
-    # The integrator's C_ramp floats between x and the bus, so the bus is the ramp.
-    bus = ramp = f"v({conversion.probe(text, CELL, BUS)})"
-    setting = {"header": os.environ["SIGNOFF_HEADER"], "netlist": netlist_path, "vstart": f"{product.vstart_v:.10g}",
-               "ports": ports(text, product.bits, trim_bits),
-               "sources": "\n".join(conversion.phase_sources(timing, high) + conversion.count_sources(timing, high))}
+    setting = Setting(product, timing, high, os.environ["SIGNOFF_HEADER"], netlist_path, trim_bits)
+    ports = array_ports(setting.text, product.bits, trim_bits)
+    bus = f"v({conversion.probe(setting.text, CELL, BUS)})"
+    phases = conversion.phase_sources(timing, high)
+    still = [f"Vcount{bit} count{bit} 0 0" for bit in range(product.bits)]
     dones = [f"v(done{index})" for index in range(CHANNELS)]
 
-    # CALIBRATION RUN
-    stop = timing.run_rise + CALIBRATION_CYCLES * timing.period
-    inputs = [CALIBRATION_INPUT_V] + [IDLE_INPUT_V] * (CHANNELS - 1)
-    written = [bus, dones[0]]
-    simulate(deck("calibration at the default trim", setting, conversion.trim_sources(default, trim_bits, high),
-                  inputs, stop, "calibration.txt", written), folder, "calibration", 1800)
-    waves = conversion.waveforms((folder / "calibration.txt").read_text(), written)
-    calibration = conversion.calibrate(waves, timing, default, CALIBRATION_INPUT_V, high, stop,
-                                       bus=bus, ramp=ramp, done=dones[0])
-    print(f"slope_mv_per_us = {calibration.slope * 1e-3:.6g}")
-    print(f"delay_ns = {calibration.delay * 1e9:.6g}")
-    code = conversion.trim_code(calibration.slope, target, default, offset, trim_bits,
+    # TRIM SEARCH
+    stop = timing.count_edge(0) + SEARCH_CYCLES * timing.period
+    load = [f"Cbus ramp 0 {sized['bus'] * CHANNELS / max(product.channels):.6g}"]
+    text = setting.deck("trim search on the generator at the default code", GENERATOR,
+                        generator_ports(setting.text, product.bits, trim_bits), sized["default"], load,
+                        [line for line in phases if line.split()[0] in ("Vsample", "Vrun")] + still, stop,
+                        "search.txt", ["v(ramp)"])
+    simulate(text, folder, "search", 600)
+    waves = conversion.waveforms((folder / "search.txt").read_text(), ["v(ramp)"])
+    slope, _ = conversion.settled_line(waves, timing, stop, "v(ramp)")
+    code = conversion.trim_code(slope, sized["target"], sized["default"], sized["offset"], trim_bits,
                                 product.budget["trim_margin_pct"])
+    top = 2 ** trim_bits - 1
+    print(f"slope_mv_per_us = {slope * 1e-3:.6g}")
     print(f"trim_code = {code}")
+    print(f"predicted_trim_code = {sized['predicted_code']}")
+    print(f"trim_model_error_pct = {abs(code - sized['predicted_code']) / top * 100:.4g}")
+    print(f"trim_margin_pct = {min(code, top - code) / top * 100:.4g}")
 
-    # FULL RUN
+    # CALIBRATION
+    # The count stays at 0 through the whole ramp, at the chosen code.
+    inputs = [IDLE_INPUT_V] * CHANNELS
+    inputs[DELAY_CHANNEL], inputs[UNDERFLOW_CHANNEL] = DELAY_INPUT_V, UNDERFLOW_INPUT_V
+    stop = timing.run_fall - timing.period
+    written = [bus, dones[DELAY_CHANNEL], dones[UNDERFLOW_CHANNEL]]
+    measures = [f"meas tran start_{UNDERFLOW_CHANNEL}_{bit} find v(code{UNDERFLOW_CHANNEL}_{bit}) at=1n"
+                for bit in range(product.bits)]
+    measures += [f"meas tran under_{UNDERFLOW_CHANNEL}_{bit} find v(code{UNDERFLOW_CHANNEL}_{bit}) at={stop:.10g}"
+                 for bit in range(product.bits)]
+    measures.append(f"meas tran under_done find v(done{UNDERFLOW_CHANNEL}) at={stop:.10g}")
+    stale = conversion.gray(STALE_CODE)
+    initial = []
+    for bit in range(product.bits):
+        level = high if stale >> bit & 1 else 0.0
+        stored, inverse = (conversion.probe(setting.text, CELL, f"xch{UNDERFLOW_CHANNEL}.xlatch{bit}.{node}")
+                           for node in LATCH_NODES)
+        initial.append(f".ic v({stored})={level:g} v({inverse})={high - level:g}")
+    text = setting.deck(f"calibration of {CELL} at trim code {code}, count still", CELL, ports, code,
+                        input_sources(inputs), phases + still, stop, "calibration.txt", written, measures,
+                        "\n".join(initial))
+    output = simulate(text, folder, "calibration", 1800)
+    waves = conversion.waveforms((folder / "calibration.txt").read_text(), written)
+    calibration = conversion.calibrate(waves, timing, code, DELAY_INPUT_V, high, stop, bus=bus,
+                                       done=dones[DELAY_CHANNEL])
+    levels = conversion.transitions(waves, timing, calibration.delay, bus=bus)
+    linearity = conversion.linearity(levels, product.bits)
+    first = levels[0]
+    margin = product.input_min_v - first - 3 * sized["start_sigma"]
+    under_done = analysis.figures(output, "under_done").get("under_done")
+    if under_done is None:
+        raise analysis.MeasurementError("the underflow channel's done was not measured")
+    print(f"calibrated_slope_mv_per_us = {calibration.slope * 1e-3:.6g}")
+    print(f"slope_error_pct = {abs(calibration.slope / sized['target'] - 1) * 100:.4g}")
+    print(f"delay_ns = {calibration.delay * 1e9:.6g}")
+    print(f"first_transition_v = {first:.6g}")
+    print(f"predicted_first_transition_v = {sized['predicted_first']:.6g}")
+    print(f"low_margin_mv = {margin * 1e3:.4g}")
+    print(f"code_width_lsb = {linearity.width / lsb:.6g}")
+    print(f"dnl_lsb = {abs(conversion.largest(linearity.dnl)):.6g}")
+    print(f"inl_lsb = {abs(conversion.largest(linearity.inl)):.6g}")
+    start = latched(output, "start_", UNDERFLOW_CHANNEL, product.bits, high)
+    if start != STALE_CODE:
+        raise analysis.MeasurementError(f"the underflow channel started on code {start}, not the stale {STALE_CODE}")
+    print(f"underflow_start_code = {start}")
+    print(f"underflow_code = {latched(output, 'under_', UNDERFLOW_CHANNEL, product.bits, high)}")
+    print(f"underflow_done = {1 if under_done > high / 2 else 0}")
+
+    # CONVERSION
     inputs = [0.0] * CHANNELS
-    for channel, target_code in CODE_CHANNELS.items():
-        inputs[channel] = conversion.code_input(calibration, timing, target_code, code, offset)
+    for channel, target in CODE_CHANNELS.items():
+        inputs[channel] = conversion.code_input(waves, timing, target, calibration.delay, bus=bus)
     for channel, value in VOLTAGE_CHANNELS.items():
         inputs[channel] = value
+    expected = [conversion.loop_code(levels, value) for value in inputs]
     for channel, value in enumerate(inputs):
         aim = f"code {CODE_CHANNELS[channel]}" if channel in CODE_CHANNELS else f"{value} V"
-        print(f"channel {channel}: {value:.6f} V ({aim})")
+        print(f"channel {channel}: {value:.6f} V ({aim}, code {expected[channel]} on the calibration ramp)")
+    windows = None
+    if count == "short":
+        opening = max(WINDOW_CYCLES, math.ceil((calibration.delay + WINDOW_TAUS * sized["tau"]) / timing.period))
+        windows = conversion.windows_for(expected, opening, timing)
+        print("count windows: " + ", ".join(f"{first} to {last}" for first, last in windows))
+    entries = conversion.entry_codes(timing, windows)
     currents = [f"i(v{supply})" for supply in ("ddg", "dda", "ddd")]
     written = [bus, *dones, *currents]
     latest = timing.end - 1e-9
     measures = [f"meas tran bit_{index}_{bit} find v(code{index}_{bit}) at={latest:.10g}"
                 for index in range(CHANNELS) for bit in range(product.bits)]
-    output = simulate(deck(f"full run at trim code {code}", setting, conversion.trim_sources(code, trim_bits, high),
-                           inputs, timing.end + OBSERVED_CYCLES * timing.period, "conversion.txt", written, measures),
-                      folder, "conversion", 3600)
+    text = setting.deck(f"conversion of {CELL} at trim code {code}, {count} count", CELL, ports, code,
+                        input_sources(inputs), phases + conversion.count_sources(timing, high, windows),
+                        timing.end + OBSERVED_CYCLES * timing.period, "conversion.txt", written, measures)
+    output = simulate(text, folder, "conversion", 3600)
     waves = conversion.waveforms((folder / "conversion.txt").read_text(), written)
 
     # CODES AND LOOP
-    levels = analysis.figures(output, "bit_")
-    codes = []
-    for index in range(CHANNELS):
-        names = [f"bit_{index}_{bit}" for bit in range(product.bits)]
-        missing = [name for name in names if name not in levels]
-        if missing:
-            raise analysis.MeasurementError(f"no level for {', '.join(missing)}")
-        codes.append(conversion.latched_code([levels[name] for name in names], high))
+    codes = [latched(output, "bit_", index, product.bits, high) for index in range(CHANNELS)]
     steps = conversion.transitions(waves, timing, calibration.delay, bus=bus)
-    linearity = conversion.linearity(steps, product.bits)
+    # The loop leaves out the code whose width holds a multi-bit entry edge of a short run.
+    skipped = [code + int(calibration.delay / timing.period) for code in entries]
+    run_linearity = conversion.linearity(steps, product.bits, excluded=skipped)
     predicted = [conversion.loop_code(steps, value) for value in inputs]
-    errors = [abs(found - expected) for found, expected in zip(codes, predicted)]
-
-    # FULL SCALE AND POWER
-    cycles, seconds = conversion.full_scale(waves, timing, high, done=dones[FULL_SCALE])
-
-    def supply(name):
-        return -conversion.average(waves["time"], waves[name], 0.0, timing.end)
-
-    # vddd also feeds the count bus buffers at the generator end.
-    channel_power = (supply("i(vdda)") + supply("i(vddd)")) * high / CHANNELS
-
+    errors = [abs(found - wanted) for found, wanted in zip(codes, predicted)]
     for index in range(CHANNELS):
         print(f"code_{index} = {codes[index]}")
         print(f"loop_code_{index} = {predicted[index]}")
         print(f"code_error_{index} = {errors[index]}")
     print(f"loop_error_lsb = {max(errors[channel] for channel in CODE_CHANNELS)}")
-    print(f"code_width_lsb = {linearity.width / lsb:.6g}")
-    print(f"dnl_lsb = {abs(conversion.largest(linearity.dnl)):.6g}")
-    print(f"inl_lsb = {abs(conversion.largest(linearity.inl)):.6g}")
+    print(f"run_dnl_lsb = {abs(conversion.largest(run_linearity.dnl)):.6g}")
+    print(f"run_inl_lsb = {abs(conversion.largest(run_linearity.inl)):.6g}")
+
+    # FULL SCALE, POWER AND RESET
+    cycles, seconds = conversion.full_scale(waves, timing, high, done=dones[FULL_SCALE])
     print(f"fullscale_cycles = {cycles:.6g}")
     print(f"fullscale_us = {seconds * 1e6:.6g}")
-    print(f"channel_uw = {channel_power * 1e6:.6g}")
-    print(f"generator_ua = {supply('i(vddg)') * 1e6:.6g}")
-
-    # RESET
-    reset = conversion.reset_time(waves, timing, RESET_BAND_LSB * lsb, bus=bus)
+    power = conversion.channel_power(waves, timing, high, CHANNELS, windows)
+    print(f"channel_uw = {power * 1e6:.6g}")
+    generator = -conversion.average(waves["time"], waves["i(vddg)"], 0.0, timing.end)
+    print(f"generator_ua = {generator * 1e6:.6g}")
+    reset, rest = conversion.reset_time(waves, timing, RESET_BAND_LSB * lsb, bus=bus)
     print(f"reset_ns = {reset * 1e9:.6g}")
+    print(f"reset_rest_mv = {rest * 1e3:.4g}")
 
 
 if __name__ == "__main__":

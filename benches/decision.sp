@@ -23,6 +23,7 @@ Vramp_high ramp_high 0 pwl(0 {vstart} {t_ramp} {vstart} {t_end} {vstart+slope*1e
 Vin_high vin_high 0 {vin_max}
 Xhigh vin_high ramp_high vbp sample az convert out_high vdda 0 adc10_front
 
+.option klu
 .control
 set num_threads=1
 tran 0.5n 7.9u 0 1n

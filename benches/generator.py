@@ -1,6 +1,3 @@
-"""Generator bench: reference start-up from an unpowered state, the reference and integrator loop
-margins, and the headroom of the ramp source and the integrator amplifier."""
-
 import json
 import math
 import os
@@ -27,7 +24,8 @@ AMPLIFIER_FREQUENCIES = "dec 40 1k 10g"
 # devices that carry current while run is high.
 SOURCE = re.compile(r"^xdac_(fixed|bit\d+)$", re.I)
 AMPLIFIER = re.compile(r"^xbuffer_(tail|minus|plus|diode|mirror|sink|source)$", re.I)
-BOOSTED = re.compile(r"^xbuffer_boost$", re.I)
+BOOSTED = re.compile(r"^xbuffer_(boost|diode_boost|mirror_boost)$", re.I)
+BOOST_ON_V = 0.1             # least V_SD of the boost tail when its switch conducts
 
 COMMON = """\
 .include {header}
@@ -36,14 +34,16 @@ Vddg vddg 0 {supply}
 Vddd vddd 0 {supply}
 Vstart vstart 0 {vstart}
 Vrun run 0 {run}
+Vsample sample 0 {sample}
 {trim}
-Xdut vstart run {trim_pins} {count_pins} {bus_pins} ramp vbp vddg vddd 0 {cell}
+Xdut vstart run sample {trim_pins} {count_pins} {bus_pins} ramp vbp vddg vddd 0 {cell}
 Cbus ramp 0 {bus}
 """
 
 START = """\
 * reference start-up, supply ramped from 0 V in {rise:g} s
 {common}
+.option klu
 .control
 set num_threads=1
 tran {step:g} {stop:g} 0 {step:g} uic
@@ -113,7 +113,14 @@ def ports(netlist):
     return header[1].replace("\n+", " ").split()
 
 
-def common(netlist_path, names, generator, config, bus, supply="{vdd}", run_level="0"):
+# STATES OF THE AMPLIFIER
+# run low with sample high is the follower of the sample phase and the hold, boost off. After a
+# conversion the latch holds the boost on until sample rises; an operating point can't reach that
+# state of the latch, so the reset runs on a copy with the latch's output tied high.
+STATES = {"integrating": ("{vdd}", "0"), "following": ("0", "{vdd}"), "resetting": ("0", "0")}
+
+
+def common(netlist_path, names, generator, config, bus, supply="{vdd}", state="following"):
     trim_pins = [name for name in names if re.fullmatch(r"trim\d+", name, re.I)]
     count_pins = [name for name in names if re.fullmatch(r"count\d+", name, re.I)]
     bus_pins = [name for name in names if re.fullmatch(r"cbus\d+", name, re.I)]
@@ -122,8 +129,10 @@ def common(netlist_path, names, generator, config, bus, supply="{vdd}", run_leve
                      for index in range(len(trim_pins)))
     for index in range(len(count_pins)):
         trim += f"\nVcount{index} count{index} 0 0"
+    run_level, sample_level = STATES[state]
     return COMMON.format(header=os.environ["SIGNOFF_HEADER"], netlist=netlist_path, supply=supply,
-                         vstart=config["vstart_v"], run=run_level, trim=trim.replace("{{", "{").replace("}}", "}"),
+                         vstart=config["vstart_v"], run=run_level, sample=sample_level,
+                         trim=trim.replace("{{", "{").replace("}}", "}"),
                          trim_pins=" ".join(f"trim{index}" for index in range(len(trim_pins))),
                          count_pins=" ".join(f"count{index}" for index in range(len(count_pins))),
                          bus_pins=" ".join(f"cbus{index}" for index in range(len(bus_pins))),
@@ -151,6 +160,14 @@ def start_up(folder, netlist_path, names, generator, config, bus):
         print(f"start-up {label}: V_R {values['resistor_v']:.5g} V against {operating:.5g} V "
               f"at the operating point, start-up gate {values['startup_v'] * 1e3:.3g} mV")
     return max(errors), max(gates)
+
+
+def latched_boost(netlist):
+    """A copy of the netlist with the boost latch's output tied high, as it is through a reset."""
+    text, count = re.subn(r"^(Xboost_gate\s+\S+\s+)phase(\s)", r"\g<1>vddd\2", netlist, flags=re.M | re.I)
+    if count != 1:
+        raise analysis.MeasurementError("no single boost gate Xboost_gate driven by the latch output phase")
+    return text
 
 
 def broken(netlist, device, gate, injected):
@@ -205,16 +222,18 @@ def phase_margin(loop):
 def integrator_margin(folder, netlist, names, generator, config, loads):
     """Least phase margin of the amplifier loop, run low (follower) and high (integrator), at
     the bus loads of each channel count."""
-    path = folder / "integrator_loop.spice"
-    path.write_text(broken(netlist, "buffer_minus", "x", "x_loop"))
+    paths = {"following": folder / "integrator_loop.spice", "resetting": folder / "integrator_loop_reset.spice"}
+    paths["integrating"] = paths["following"]
+    paths["following"].write_text(broken(netlist, "buffer_minus", "x", "x_loop"))
+    paths["resetting"].write_text(latched_boost(broken(netlist, "buffer_minus", "x", "x_loop")))
     margins = []
     for count, bus in loads.items():
-        for label, level, extra in (("follower", "0", ""),
-                                    # 1 TH closes the loop at DC only, for the operating point.
-                                    ("integrator", "{vdd}", "Lhold ramp xdut.x 1t")):
+        for label, extra in (("following", ""), ("resetting", ""),
+                             # 1 TH closes the loop at DC only, for the operating point.
+                             ("integrating", "Lhold ramp xdut.x 1t")):
             name = f"integrator_{label}_{count}"
             data = folder / f"{name}.dat"
-            run(name, LOOP.format(name=label, common=common(path, names, generator, config, bus, run_level=level),
+            run(name, LOOP.format(name=label, common=common(paths[label], names, generator, config, bus, state=label),
                                   extra=extra, frequencies=AMPLIFIER_FREQUENCIES, returned="xdut.x",
                                   injected="xdut.x_loop", data=data.name), folder)
             _, ratio = response(data)
@@ -226,7 +245,7 @@ def integrator_margin(folder, netlist, names, generator, config, loads):
 
 def headroom(folder, netlist_path, netlist, names, generator, config, bus, levels):
     """Least V_DS - V_DSsat of the DAC units on x and of the amplifier, integrating with the bus
-    held at each level, and following vstart with the reset boost on."""
+    held at each level, and following vstart with the reset boost off and on."""
     devices = analysis.transistors(netlist, CELL)
     code = generator["trim_default_code"]
     source, amplifier, boost = [], [], []
@@ -239,16 +258,20 @@ def headroom(folder, netlist_path, netlist, names, generator, config, bus, level
             amplifier.append(device)
         elif BOOSTED.match(name):
             boost.append(device)
-    if not source or len(amplifier) != 7 or len(boost) != 1:
-        raise analysis.MeasurementError(f"expected the DAC units, 7 amplifier devices and the boost tail, found "
-                                        f"{len(source)}, {len(amplifier)} and {len(boost)}")
+    if not source or len(amplifier) != 7 or len(boost) != 3:
+        raise analysis.MeasurementError(f"expected the DAC units, 7 amplifier devices and the boost tail and loads, "
+                                        f"found {len(source)}, {len(amplifier)} and {len(boost)}")
+    tail = next(device[0] for device in boost if device[0].lower() == "xbuffer_boost")
     # The bus is held by a source across C_ramp, so the amplifier keeps x at vstart as it does
     # while integrating.
-    states = [(f"integrating at {level:g} V", "{vdd}", f"Vhold ramp xdut.x dc {level - config['vstart_v']:g}",
+    states = [(f"integrating at {level:g} V", "integrating", f"Vhold ramp xdut.x dc {level - config['vstart_v']:g}",
                {"source": source, "amplifier": amplifier}) for level in levels]
-    states.append(("following vstart", "0", "", {"source": source, "amplifier": amplifier + boost}))
+    states.append(("following vstart", "following", "", {"source": source, "amplifier": amplifier}))
+    states.append(("resetting to vstart", "resetting", "", {"source": source, "amplifier": amplifier + boost}))
+    reset_path = folder / "reset.spice"
+    reset_path.write_text(latched_boost(netlist))
     results = {}
-    for index, (state, run_level, hold, groups) in enumerate(states):
+    for index, (state, mode, hold, groups) in enumerate(states):
         chosen = [device for members in groups.values() for device in members]
         measures = []
         for number, (name, drain, gate, source_net, bulk, model) in enumerate(chosen):
@@ -256,7 +279,8 @@ def headroom(folder, netlist_path, netlist, names, generator, config, bus, level
             measures.append(f'echo "vds_{number} = $&{device}[vds]"')
             measures.append(f'echo "vdsat_{number} = $&{device}[vdsat]"')
         text = HEADROOM.format(state=state, hold=hold,
-                               common=common(netlist_path, names, generator, config, bus, run_level=run_level),
+                               common=common(reset_path if mode == "resetting" else netlist_path, names,
+                                             generator, config, bus, state=mode),
                                measures="\n".join(measures))
         values = analysis.figures(run(f"headroom_{index}", text, folder))
         margins = {}
@@ -264,6 +288,9 @@ def headroom(folder, netlist_path, netlist, names, generator, config, bus, level
             if f"vds_{number}" not in values or f"vdsat_{number}" not in values:
                 raise analysis.MeasurementError(f"no operating point for {device[0]} {state}")
             margins[device[0]] = (values[f"vds_{number}"], values[f"vdsat_{number}"])
+        if mode == "resetting" and abs(margins[tail][0]) < BOOST_ON_V:
+            raise analysis.MeasurementError(f"the reset boost is off in the resetting state (V_SD "
+                                            f"{abs(margins[tail][0]) * 1e3:.3g} mV)")
         for group, members in groups.items():
             worst, margin = analysis.least_margin([(device[0], *margins[device[0]]) for device in members])
             print(f"headroom {state}: least {group} margin {margin * 1e3:.4g} mV in {worst}")

@@ -86,6 +86,7 @@ Vsample sample 0 pwl(0 {{vdd}} {{t_az+50n}} {{vdd}} {{t_az+52n}} 0)
 Vconvert convert 0 pwl(0 0 {{t_az+100n}} 0 {{t_az+102n}} {{vdd}})
 Vramp ramp 0 pwl(0 {{vstart}} {{t_ramp}} {{vstart}} {{t_end}} {{vstart+131e3*(t_end-t_ramp)}})
 
+.option klu
 .control
 set num_threads=1
 tran 0.5n 3u 0 1n

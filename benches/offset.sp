@@ -17,6 +17,7 @@ Vramp ramp 0 pwl(0 {vstart} {t_ramp} {vstart} {t_end} {vstart+slope*1e3*(t_end-t
 Vin vin 0 0.2
 Xdut vin ramp vbp sample az convert out vdda 0 adc10_front
 
+.option klu
 .control
 set num_threads=1
 

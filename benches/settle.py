@@ -1,6 +1,3 @@
-"""Settle bench: the ramp bus of the 8-channel array through the hold, the lead and the first codes,
-with every input at 1.0 V, which kicks the bus hardest when the bottom plates move onto it."""
-
 import json
 import os
 import re
@@ -17,7 +14,7 @@ SIZING = Path("build/sizing/adc10.json")
 INPUT_V = 1.0
 FIT_CODES = (10, 60)     # the settled line is fitted between these count edges
 FIRST_CODES = 31         # code widths judged over codes 0 to 30
-OPTIONS = "method=gear"
+OPTIONS = "method=gear klu"
 MAXIMUM_STEP = "0.5n"
 
 DECK = """\
@@ -35,9 +32,9 @@ Xdut {ports} {cell}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(xdut.ramp)
+save {saved}
 tran 0.1n {stop:.6g} 0 {maximum}
-wrdata settle.dat v(xdut.ramp)
+wrdata settle.dat {saved}
 .endc
 .end
 """
@@ -67,18 +64,22 @@ def main():
     sources += conversion.trim_sources(code, bits, high)
     sources += conversion.phase_sources(timing, high) + conversion.count_sources(timing, high)
     stop = timing.count_edge(FIT_CODES[1]) + timing.period
+    text = netlist_path.read_text()
+    bus = f"v({conversion.probe(text, CELL, 'ramp')})"
+    outputs = [f"v({conversion.probe(text, CELL, f'xch{index}.out')})" for index in range(CHANNELS)]
     deck = DECK.format(cell=CELL, header=os.environ["SIGNOFF_HEADER"], netlist=netlist_path,
                        vstart=product.vstart_v, sources="\n".join(sources),
                        ports=" ".join("0" if name.lower() == "vss" else name for name in ports),
-                       options=OPTIONS, stop=stop, maximum=MAXIMUM_STEP)
+                       options=OPTIONS, stop=stop, maximum=MAXIMUM_STEP, saved=" ".join([bus] + outputs))
     try:
         spice.run(deck, folder, "settle", timeout=1800)
     except spice.SpiceError as error:
         raise analysis.MeasurementError(str(error)) from None
-    waves = conversion.waveforms((folder / "settle.dat").read_text(), ["v(xdut.ramp)"])
-    times, bus = waves["time"], waves["v(xdut.ramp)"]
+    waves = conversion.waveforms((folder / "settle.dat").read_text(), [bus] + outputs)
+    times = waves["time"]
 
-    figures = measure(times, bus, timing, lsb, product.vstart_v)
+    figures = measure(times, waves[bus], timing, lsb, product.vstart_v)
+    figures.update(outputs_at_clear(times, [waves[name] for name in outputs], timing, high))
     print(f"trim code {code}")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
@@ -87,7 +88,7 @@ def main():
 def measure(times, bus, timing, lsb, vstart):
     """Hold error, first-edge error, narrowest first code and the start of the settled line."""
     before = conversion.value_at(times, bus, timing.sample_fall - 1e-9)
-    held = conversion.value_at(times, bus, timing.clear_fall)
+    held = conversion.value_at(times, bus, timing.run_rise - conversion.EDGE_S)
     edges = [timing.count_edge(index) for index in range(FIT_CODES[0], FIT_CODES[1] + 1)]
     slope, intercept = conversion.line_fit(edges, [conversion.value_at(times, bus, edge) for edge in edges])
     if slope <= 0:
@@ -98,10 +99,20 @@ def measure(times, bus, timing, lsb, vstart):
     widths = [(conversion.value_at(times, bus, timing.count_edge(index + 1))
                - conversion.value_at(times, bus, timing.count_edge(index))) / step for index in range(FIRST_CODES)]
     narrowest = min(range(FIRST_CODES), key=lambda index: widths[index])
-    print(f"bus {before:.6g} V before the hold, {held:.6g} V when clear falls; settled slope "
+    print(f"bus {before:.6g} V before the hold, {held:.6g} V when run rises; settled slope "
           f"{slope * 1e-3:.5g} mV/us; narrowest of codes 0 to {FIRST_CODES - 1} is code {narrowest}")
     return {"hold_error_lsb": abs(held - before) / lsb, "first_edge_error_lsb": abs(first_error) / lsb,
             "first_width": widths[narrowest], "line_start_mv": (intercept + slope * timing.run_rise - vstart) * 1e3}
+
+
+def outputs_at_clear(times, outputs, timing, high):
+    """Comparator outputs when clear falls: a channel still tripped by the kick of the bottom plates
+    would set done at once and keep a stale code (design review R37)."""
+    if not outputs:
+        raise analysis.MeasurementError("no comparator outputs to judge")
+    levels = [conversion.value_at(times, output, timing.clear_fall) for output in outputs]
+    return {"outputs_high_at_clear": sum(1 for level in levels if level > high / 2),
+            "highest_output_at_clear_mv": max(levels) * 1e3}
 
 
 if __name__ == "__main__":

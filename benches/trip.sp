@@ -36,6 +36,7 @@ Xdut7 vin7 ramp vbp sample az convert out7 vdda 0 adc10_front
 Vin8 vin8 0 {vin_min+8*(vin_max-vin_min)/8}
 Xdut8 vin8 ramp vbp sample az convert out8 vdda 0 adc10_front
 
+.option klu
 .control
 set num_threads=1
 tran 0.5n 7.9u 0 1n

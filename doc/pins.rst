@@ -6,7 +6,7 @@ adc10_array8 and adc10_array16 and the timing that the chip's digital core must 
 netlists of the arrays exist; their layouts do not yet. V_start, the trim law, the hold
 and the lead are the sizing step's and the configuration's (``menwil size`` on the commit of
 this note). In the SPICE netlists a bus bit is a separate pin, for example ``count3``,
-``trim7``, ``vin5``, ``done5`` and ``code5_9`` for bit 9 of channel 5, and the pins come in
+``trim8``, ``vin5``, ``done5`` and ``code5_9`` for bit 9 of channel 5, and the pins come in
 the order of the table.
 
 .. list-table::
@@ -20,7 +20,7 @@ the order of the table.
      - channel inputs, 0.2 to 1.0 V
    * - vstart
      - analog in
-     - ramp start reference, 0.168 V (the sizing step's low-end margin)
+     - ramp start reference, 0.150 V (the sizing step's low-end margin)
    * - sample, az
      - in
      - sample and auto-zero, shared
@@ -30,7 +30,7 @@ the order of the table.
    * - run
      - in
      - ramp runs when high, resets when low
-   * - trim[7:0]
+   * - trim[8:0]
      - in
      - ramp current trim, I_ramp = I_unit (167 + code)
    * - count[9:0]
@@ -52,27 +52,33 @@ the order of the table.
 Conversion timing
 -----------------
 
-After ``sample`` and ``az`` fall (``az`` first), the hold lasts 32 cycles and ``clear`` is
-released once the bus is within 0.1 LSB of V_start. ``run`` then rises. The count stays at
-0 for the lead of 40 cycles and then runs from 0 to 1023, one Gray step per cycle.
+After ``sample`` and ``az`` fall (``az`` first), the hold lasts 40 cycles and ``run`` rises. The
+count stays at 0 for the lead of 35 cycles and then runs from 0 to 1023, one Gray step per
+cycle. ``clear`` is released one cycle after ``run`` rises. By then ``run`` has opened every
+channel's latches onto the resting count, so an input that already lies below the bus sets done
+at once and latches code 0 (underflow). Released before ``run``, such a channel would set done
+with its latches still closed and keep the previous event's code (design review R37).
 
-The hold is longer than the plan's 8 cycles because the generator's amplifier, not a
-separate sink, takes back the charge of the bottom plates, and a comparator that the kick
-has tripped needs its own delay to recover. The review of the integrator found 114 to 181 ns
-of settling on 8 channels and 184 to 263 ns on 16 in its own circuit (design review R26).
-The settle bench checks the bus when ``clear`` falls; in the sign-off run on a clean clone of
-commit bae8253 it was at most 0.042 LSB from its start on 8 channels, at slow_hot.
+The hold covers the kick that the bottom plates give the bus when they leave their inputs. The
+generator's reset boost is off through the hold, and at slow_hot the bus needs more than 32
+cycles to return within 0.1 LSB of its start on 8 channels and 16 channels. Every ``run`` must be
+preceded by a ``sample``, because the boost that speeds up the reset stays on from ``run``
+falling until ``sample`` rises, and a ``run`` that found it on would start the ramp with its
+turn-off transient.
 
 vstart sits in the signal path for the whole ramp, because the amplifier holds C_ramp's
 other plate at vstart while it integrates. The pin must be driven from a low-impedance
 reference and kept quiet through the conversion. A design review found 0.62 LSB of INL at
-slow_hot with vstart fed through 20 kOhm and 10 pF (design review R29). The trim
-calibration must start at least 10 us after the supplies and the reference are up, because
-the DAC's gate line needs about 6.4 us to settle to 0.1 % (R32).
+slow_hot with vstart fed through 20 kOhm and 10 pF (design review R29). vddg must be as quiet:
+the DAC's reference mirror works at a V_SD that follows vddg, and a review of the 9-bit
+generator found the slope moving 0.09 % per 10 mV of vddg (R52). The trim calibration must
+start at least 10 us after the supplies and the reference are up, because the DAC's gate line
+of the 8-bit DAC needed about 6.4 us to settle to 0.1 % (R32). The 9-bit DAC hangs more gate
+area on that line, and the power-up bench that will measure it is not built yet.
 
 The count must stay at 1023 for at least one full cycle after ``run`` falls, and only then
 return to 0. A channel whose input lies above the top of the ramp never fires, so its
 latches are still open when ``run`` falls. Gray 1023 and Gray 0 differ in the top bit alone,
 so a count that returned to 0 on the same edge would race the latch enable. The latch would
-then close on 0, an error of 1023 codes (design review R16). The hold time is checked at
-every corner on adc10_array16 once the latches exist.
+then close on 0, an error of 1023 codes (design review R16). The hold of 1023 is not yet
+checked on adc10_array16 at every corner.

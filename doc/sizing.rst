@@ -27,7 +27,8 @@ three; they are not part of CI).
      - ``study/kit/passives``
      - V_EB of pnp_05v5 (3.40 um) at 5, 10 and 20 uA and its ideality, res_xhigh_po sheet
        and end resistance and its simulated temperature coefficient, cap_mim_m3_1 area and
-       perimeter density, at the four corners and the three crossings
+       perimeter density, and the gain of the trim DAC's mirror chain at 3 to 6.5 uA of
+       reference current, at the four corners and the three crossings
    * - ``python3 -m menwil.kit_mos``
      - ``study/kit/mos``
      - threshold mismatch A_VT from 80 seeds of 8 pairs per geometry, an EKV fit, Early
@@ -112,67 +113,108 @@ of the generator is described in the generator note.
 - Reference: 5 uA in each branch through 144.3 kOhm of res_xhigh_po (0.69 x 45.76 um).
   Solving V_EB(I) = I R gives 3.50 to 6.28 uA over the corners and crossings.
 - Ramp: C_ramp from kT/C within 0.05 LSB at 100 C, two MiM squares of 28.91 um (3.38 pF),
-  and 0.472 uA at tt. The ramp is an integrator, so the trim DAC at x sees only the swing of
-  the bus divided by the amplifier's gain (6035 at slow_cold), and 162 kOhm of output
-  resistance keeps the bow within 0.3 LSB.
-- Trim: I_ramp = I_unit (167 + code) with an 8-bit code, steps of at most 0.6% and a span of
-  2.53 against the 2.42 the corners need. The codes are 83 at tt, 234 at slow_hot and 9 at
-  fast_cold, each at least 3% inside both ends.
-- Ramp amplifier: a two-stage Miller OTA with C_c = 0.5 pF on a 2.9 pF bus. The second-stage
-  g_m keeps the second pole 2.2 times above the unity-gain frequency, with the output
-  device's own gate on the first stage's output. Its density is searched for the least
-  current. The time constant is 24 ns at tt, where the generator draws 50 uA. Its bias and
-  the reference follow V_EB/R, so the time constant is 38.5 ns and the current 35 uA at
-  slow_hot, and 16.9 ns and 62.6 uA at fast_cold.
+  and 0.476 uA at tt.
+- Trim: I_ramp = I_unit (167 + code) with a 9-bit code, steps of at most 0.6 % and a span of
+  4.06. The mirrors between the reference line and the units work at unequal drain voltages,
+  and the gain that this adds, 1.39 to 1.69 over the corners at their own reference current,
+  comes from the chain study. The corners then need a span of 2.50. The tt code sits where
+  both ends keep the same room, in codes: 190 at tt, 437 at slow_hot, 281 at slow_cold, 74 at
+  fast_cold, and 110 to 352 at the crossings, at least 14.5 % of the span from an end.
+- Ramp amplifier: a two-stage Miller OTA with C_c = 0.5 pF and a 20 kOhm res_xhigh_po in series
+  with it, 1/(2 g_m1), which puts a zero at twice the unity-gain frequency, where it props up the
+  phase of the reset state (its boost triples g_m1). The output sink is 0.75 um long; at 2 um
+  its gate-drain capacitance, which grows as the bus nears the sink's saturation edge at the
+  bottom of the ramp, bent the ramp (design review R42). The second-stage g_m keeps the second
+  pole 2.2 times above the unity-gain frequency on a 2.9 pF bus. Its bias and the reference
+  follow V_EB/R, so the current is sized at the corner with the largest I_ref
+  (slow_cold_low_passives), where the generator draws 50 uA. The time constant C_c/g_m1 is
+  20.1 ns at tt, 32.2 ns at slow_hot and 14.1 ns at fast_cold, and the generator draws 39.9 uA
+  at tt.
+- Amplifier offset: the pair (W 8, L 2) and the mirror loads (W 6.06, L 2) share an offset
+  budget of 15 mV at three sigma. The sum of the pair's Pelgrom term and the loads' term
+  through g_m3/g_m1 (1.72 at the loads' density) is 4.8 mV sigma. A first review measured
+  5.3 mV sigma over 40 seeds for its loads of W 3.5 (design review R49). The offset moves the whole ramp,
+  so it is a cycle budget item and part of the low-end margin.
 - Amplifier headroom: the inputs always sit at V_start, so the sizing checks the input pair
   over its mirror load and the output sink at V_start, at slow_cold and fast_cold. The least
-  is 79 mV, in the sink.
+  is 84 mV, in the sink.
 
 Cycle budget
 ------------
 
-The lead is the comparator delay plus the time for the start of the ramp to settle within
-0.1 LSB at slow_hot. When ``run`` rises the bus leaves its settled line by about twice the
-lag S tau, because the amplifier's reset boost turns off on that edge (a settle run at
-slow_hot on the netlists just before commit 82cbbe7, with a 35-cycle lead), so the lead holds
-ln(2 S tau / 0.1 LSB) = 4.9 time constants. The ramp takes what the other items leave of
-1024 cycles.
+The full-scale row counts from ``run`` rising, and the ramp leaves V_start on that edge, so
+the ramp from V_start to 1.0 V, the slowest comparator delay and the slowest integrator lag
+take the 1024 cycles with the margins. The lead is no item: the ramp climbs through it. The
+plan's budget counted it, which left about 40 cycles unused (design review R41).
 
 .. list-table::
    :header-rows: 1
 
    * - Item
      - Cycles
-   * - Lead (60 ns + 4.9 x 38.5 ns)
-     - 40
-   * - Ramp from V_start (0.168 V) to 1.0 V
-     - 953
-   * - Comparator delay spread
-     - 2
-   * - Trim residual (0.3%)
+   * - Ramp from V_start (0.150 V) to 1.0 V
+     - 965
+   * - Comparator delay, slowest (60 ns at slow_hot)
+     - 10
+   * - Integrator lag, slowest (C_c/g_m1 at slow_hot)
+     - 6
+   * - Trim residual (0.3 %)
      - 3
    * - Done flag and latch
      - 1
-   * - V_start buffer error, 3 sigma (2 mV)
+   * - V_start source error, 3 sigma (2 mV)
      - 3
-   * - Ramp buffer offset, 3 sigma
-     - 3
+   * - Ramp amplifier offset, 3 sigma (14.5 mV)
+     - 17
    * - Channel offset, 3 sigma
      - 3
    * - Spare
      - 16
 
-The calibrated slope is 139.7 mV/us and the ramp ends at 1.097 V. The code 0 to 1
-transition is worked out at every corner with that corner's delay and time constant, one
-cycle after the lead, where code 1 first shows. It lies at 0.195 V at worst, 1.9 mV below
-0.2 V after three sigma of the bus error at release
-(the two amplifier items and the channel offset together, 1.18 mV). A conversion cycle of
-1 us sampling plus 32 + 40 + 1024 + 32 cycles serves 124 kHz per channel.
+The calibrated slope is 140.9 mV/us, so a code is 0.881 mV wide, 1.127 nominal LSB, and the
+ramp ends at 1.083 V. The amplifier's offset budget costs 14 of those cycles against the 2 mV
+that the plan had carried for it.
 
-The two amplifier items of the budget date from the plan's two buffers and hold 2 mV at
-three sigma each. The integrator has one amplifier, but a review found 3.4 to 6.5 mV of
-offset sigma for amplifiers of its size (design review R31), so the budget is not yet
-shown to hold. The seeded row that would show it is pending.
+The lead sets where count 0 starts. It is the comparator delay plus the time for the start of
+the ramp to settle within 0.1 LSB at slow_hot. When ``run`` rises the amplifier takes up the
+integrator's lag S C_c/g_m1, and the bus leaves its settled line by about twice that lag in the
+tail of the transient (settle runs at slow_hot on the generator of this note), so the lead
+holds ln(2 S tau / 0.1 LSB) = 4.75 time constants: 35 cycles. The trade against generator
+current, at the corner of the largest I_ref:
+
+.. list-table::
+   :header-rows: 1
+
+   * - tau at tt
+     - Generator current
+     - Lead
+     - Highest first transition
+   * - 10 ns
+     - 94.9 uA
+     - 21 cycles
+     - 165.6 mV
+   * - 15 ns
+     - 63.5 uA
+     - 27 cycles
+     - 170.4 mV
+   * - 20 ns
+     - 50.1 uA
+     - 34 cycles
+     - 176.1 mV
+   * - 30 ns
+     - 37.8 uA
+     - 50 cycles
+     - 189.2 mV
+
+The code 0 to 1 transition is worked out at every corner with that corner's time constant, one
+cycle after the lead, where code 1 first shows. The delay that the calibration measures from the
+bus crossing an input to done rising is 0.42 to 0.61 of the comparator's a_1 on the schematic
+and about 0.7 on the extracted front end (trip bench), so the transition takes 0.4 a_1, which
+puts it highest. A crossing takes the shortest delay of the locked corners, since the kit table
+holds the comparator at those only. The transition lies at 176.9 mV at worst, 8.3 mV below
+0.2 V after three sigma of the offsets at release (the V_start source, the amplifier and the
+channel, 4.9 mV sigma together). A conversion cycle of 1 us sampling plus 40 + 35 + 1024 + 32
+cycles serves 124 kHz per channel.
 
 Against ngspice
 ---------------

@@ -11,7 +11,7 @@ def test_product_loads(root):
     assert product.front["pair"].model == "sky130_fd_pr__pfet_01v8_lvt"
     assert all(device.reason for device in product.front.values())
     assert product.front["az_switch"].l == 0.35 and product.front["pair"].w == 0
-    assert product.budget["spare_cycles"] == 16 and product.generator["trim_bits"] == 8
+    assert product.budget["spare_cycles"] == 16 and product.generator["trim_bits"] == 9
 
 
 @pytest.mark.parametrize("case, key", [

@@ -12,7 +12,7 @@ from menwil import analysis, conversion
 
 TIMING = conversion.Timing(period=6.25e-9, sample=1e-6, hold_cycles=8, lead_cycles=35, reset_cycles=32, bits=10)
 HIGH = 1.8
-NAMES = ["v(bus)", "v(ramp)", "v(done0)"]
+NAMES = ["v(bus)", "v(done0)"]
 STOP = TIMING.run_rise + 250 * TIMING.period
 
 
@@ -64,14 +64,20 @@ def test_phase_sources():
     sample, az, clear, run = conversion.phase_sources(TIMING, HIGH)
     assert level(az, 0.999e-6) == HIGH and level(az, 1.001e-6) == 0
     assert level(sample, 1.019e-6) == HIGH and level(sample, 1.021e-6) == 0
-    assert TIMING.clear_fall == pytest.approx(1.02e-6 + 8 * 6.25e-9)
-    assert TIMING.run_rise == pytest.approx(TIMING.clear_fall + 6.25e-9)
+    # run opens the latches onto the resting count a cycle before clear is released (design review R37)
+    assert TIMING.run_rise == pytest.approx(1.02e-6 + 8 * 6.25e-9)
+    assert TIMING.clear_fall == pytest.approx(TIMING.run_rise + 6.25e-9)
+    assert level(clear, TIMING.run_rise + 1e-10) == HIGH and level(clear, TIMING.clear_fall + 1e-10) == 0
     assert level(run, TIMING.run_rise - 1e-10) == 0 and level(run, TIMING.run_rise + 1e-10) == HIGH
     assert level(run, TIMING.run_fall + 1e-10) == 0
     assert TIMING.end == pytest.approx(TIMING.run_fall + 32 * 6.25e-9)
     assert conversion.trim_sources(83, 8, HIGH)[0] == "Vtrim0 trim0 0 1.8"
     assert [line.split()[-1] for line in conversion.trim_sources(83, 8, HIGH)] == \
         ["1.8", "1.8", "0", "0", "1.8", "0", "1.8", "0"]
+    assert [line.split()[-1] for line in conversion.trim_sources(300, 9, HIGH)] == \
+        ["0", "0", "1.8", "1.8", "0", "1.8", "0", "0", "1.8"]
+    with pytest.raises(ValueError):
+        conversion.trim_sources(512, 9, HIGH)
 
 
 def test_calibration_code_for_slow_and_fast_ramps():
@@ -92,31 +98,44 @@ def test_code_just_outside_the_margin_fails(units, passes):
             conversion.trim_code(slope, 100, 83, 167, 8, 3.0)
 
 
+def calibration_text(stop=STOP, lag=24e-9, slope=1e5, delay=50e-9, known=0.26):
+    """A count-still calibration run: the bus rests at 0.173 V, rises at slope one lag after run,
+    and the channel at known fires delay after the bus crosses it."""
+    fired = TIMING.run_rise + lag + (known - 0.173) / slope + delay
+    lines = [" ".join(NAMES[:1] + NAMES[1:2] + NAMES[2:]).join(["time ", ""])]
+    step = 2.5e-9
+    for index in range(int(stop / step) + 1):
+        time = index * step
+        bus = 0.173 + slope * max(0.0, time - TIMING.run_rise - lag)
+        done = HIGH if time >= fired else 0.0
+        lines.append(f"{time:.9e} {bus:.9e} {done:.9e}")
+    return "\n".join(lines) + "\n"
+
+
 @pytest.fixture
-def waves(cases):
-    return (cases / "calibration_waves.txt").read_text()
+def waves():
+    return calibration_text()
 
 
 def test_calibration_from_waveforms(waves):
     calibration = conversion.calibrate(conversion.waveforms(waves, NAMES), TIMING, 83, 0.26, HIGH, STOP,
-                                       bus="v(bus)", ramp="v(ramp)", done="v(done0)")
+                                       bus="v(bus)", done="v(done0)")
     assert calibration.slope == pytest.approx(1e5, rel=1e-6)
-    assert calibration.ramp_slope == pytest.approx(1e5, rel=1e-6)
     assert calibration.start == pytest.approx(0.173)
     assert calibration.intercept == pytest.approx(0.173 - 1e5 * 24e-9, abs=1e-6)
-    assert calibration.delay == pytest.approx(50e-9, abs=0.05e-9)
+    assert calibration.delay == pytest.approx(50e-9, abs=2.5e-9)
 
 
 def test_garbled_or_missing_measurement_fails(waves):
     def calibrate(text, known=0.26, stop=STOP):
         return conversion.calibrate(conversion.waveforms(text, NAMES), TIMING, 83, known, HIGH, stop,
-                                    bus="v(bus)", ramp="v(ramp)", done="v(done0)")
+                                    bus="v(bus)", done="v(done0)")
 
     lines = waves.splitlines()
     broken = {
         "garbled": "\n".join(lines[:50] + [lines[50].replace("e-01", "e-0x", 1)] + lines[51:]),
         "short line": "\n".join(lines[:50] + [lines[50].rsplit(" ", 1)[0]] + lines[51:]),
-        "no column": waves.replace("v(ramp)", "v(other)", 1),
+        "no column": waves.replace("v(done0)", "v(other)", 1),
         "cut": "\n".join(lines[:150]),
         "empty": "",
         "not finite": "\n".join(lines[:50] + [lines[50].replace(lines[50].split()[1], "nan")] + lines[51:]),
@@ -136,19 +155,34 @@ def test_garbled_or_missing_measurement_fails(waves):
         conversion.trim_code(-1e5, 138e3, 83, 167, 8, 3.0)
 
 
-def test_input_for_a_code_against_the_calibrated_slope(waves):
-    calibration = conversion.calibrate(conversion.waveforms(waves, NAMES), TIMING, 83, 0.26, HIGH, STOP,
-                                       bus="v(bus)", ramp="v(ramp)", done="v(done0)")
-    code = conversion.trim_code(calibration.slope, 138.121e3, 83, 167, 8, 3.0)
-    assert code == 178
-    # The bus rises at 1.38 x 100 = 138 mV/us from 0.173 V after a 24 ns lag, and the middle of
-    # count 512 lies (35 + 512.5) x 6.25 = 3421.875 ns after run; 50 ns earlier the bus is at
-    # 0.173 + 0.138 x (3.371875 - 0.024) = 0.635007 V.
-    vin = conversion.code_input(calibration, TIMING, 512, code, 167)
+def test_input_for_a_code_from_the_calibration_ramp():
+    # A calibration at the chosen code rising at 138 mV/us from 0.173 V after a 24 ns lag: the
+    # middle of count 512 lies (35 + 512.5) x 6.25 = 3421.875 ns after run; 50 ns earlier the bus
+    # is at 0.173 + 0.138 x (3.371875 - 0.024) = 0.635007 V.
+    stop = TIMING.run_fall
+    waves = conversion.waveforms(calibration_text(stop, slope=138e3), NAMES)
+    vin = conversion.code_input(waves, TIMING, 512, 50e-9, bus="v(bus)")
     assert vin == pytest.approx(0.63500675, abs=2e-6)
     fired = 24e-9 + (vin - 0.173) / 138e3 + 50e-9
     cycles = fired / TIMING.period - TIMING.lead_cycles
     assert math.floor(cycles) == 512 and cycles % 1 == pytest.approx(0.5, abs=0.01)
+    # the loop on the same ramp places it in code 512
+    assert conversion.loop_code(conversion.transitions(waves, TIMING, 50e-9, bus="v(bus)"), vin) == 512
+    short = conversion.waveforms(calibration_text(TIMING.count_edge(600), slope=138e3), NAMES)
+    with pytest.raises(analysis.MeasurementError, match="no sample"):
+        conversion.code_input(short, TIMING, 1000, 50e-9, bus="v(bus)")
+    with pytest.raises(ValueError):
+        conversion.code_input(waves, TIMING, 1024, 50e-9, bus="v(bus)")
+
+
+def test_delay_of_a_channel_done_before_clear_or_before_the_crossing_fails(waves):
+    columns = conversion.waveforms(waves, NAMES)
+    early = dict(columns, **{"v(done0)": [HIGH] * len(columns["time"])})
+    with pytest.raises(analysis.MeasurementError, match="done when clear fell"):
+        conversion.comparator_delay(early, TIMING, 0.26, HIGH, bus="v(bus)", done="v(done0)")
+    # a channel at 0.30 V that fired when the bus crossed 0.26 V fired before the bus reached it
+    with pytest.raises(analysis.MeasurementError, match="before the bus reached"):
+        conversion.comparator_delay(columns, TIMING, 0.30, HIGH, bus="v(bus)", done="v(done0)")
 
 
 def staircase(levels):
@@ -209,12 +243,19 @@ def test_full_scale_from_run_to_done():
 def test_reset_time():
     fall = TIMING.run_fall
     times = [0.0, TIMING.run_rise, fall, fall + 100e-9, fall + 150e-9, TIMING.end]
-    waves = {"time": times, "bus": [0.173, 0.173, 1.0, 0.173 + 1e-3, 0.173 + 1e-6, 0.173]}
+    waves = {"time": times, "bus": [0.173, 0.173, 1.0, 0.173 + 1e-3, 0.173, 0.173]}
     # 0.1 LSB band of 78 uV crossed between 100 and 150 ns
-    expected = 100e-9 + 50e-9 * (1e-3 - 78.125e-6) / (1e-3 - 1e-6)
-    assert conversion.reset_time(waves, TIMING, 78.125e-6) == pytest.approx(expected)
-    waves["bus"][-1] = 0.174
-    with pytest.raises(analysis.MeasurementError, match="end of the run"):
+    expected = 100e-9 + 50e-9 * (1e-3 - 78.125e-6) / 1e-3
+    reset, rest = conversion.reset_time(waves, TIMING, 78.125e-6)
+    assert reset == pytest.approx(expected) and rest == pytest.approx(0, abs=1e-9)
+    # a boost that holds the bus 0.25 mV below its start: the band is taken about that rest level
+    waves["bus"][-2:] = [0.17275, 0.17275]
+    reset, rest = conversion.reset_time(waves, TIMING, 78.125e-6)
+    assert rest == pytest.approx(-0.25e-3, abs=1e-9)
+    assert reset == pytest.approx(100e-9 + 50e-9 * (1.25e-3 - 78.125e-6) / 1.25e-3, rel=1e-6)
+    # still falling over the last eight cycles
+    waves["bus"][-1] = 0.172
+    with pytest.raises(analysis.MeasurementError, match="still moves"):
         conversion.reset_time(waves, TIMING, 78.125e-6)
 
 
@@ -230,7 +271,7 @@ def test_probe_in_hierarchical_and_flat_netlists():
         conversion.probe(".subckt array a b\nR1 a b 1\n.ends\n", "array", "xramp.cramp")
 
 
-def run_bench(root, folder, netlist, sizing):
+def run_bench(root, folder, netlist, sizing, count=None):
     (folder / "configs").mkdir(parents=True)
     shutil.copy(root / "configs" / "adc10.toml", folder / "configs")
     (folder / "build" / "sizing").mkdir(parents=True)
@@ -238,6 +279,9 @@ def run_bench(root, folder, netlist, sizing):
     (folder / "cells.spice").write_text(netlist)
     environment = dict(os.environ, SIGNOFF_DIR=str(folder / "run"), SIGNOFF_NETLIST=str(folder / "cells.spice"),
                        SIGNOFF_HEADER=str(folder / "header.spice"), SIGNOFF_CORNER="tt", SIGNOFF_VDD="1.8")
+    environment.pop("MENWIL_COUNT", None)
+    if count is not None:
+        environment["MENWIL_COUNT"] = count
     return subprocess.run([sys.executable, str(root / "benches" / "conversion.py")], cwd=folder, env=environment,
                           capture_output=True, text=True, timeout=60)
 
@@ -247,13 +291,106 @@ def test_bench_fails_before_simulating_a_wrong_netlist_or_sizing(root, cases, tm
     sizing = (cases / "conversion_sizing.json").read_text()
     short = json.loads(sizing)
     del short["cycle_budget"]["slope_v_per_s"]
+    no_prediction = json.loads(sizing)
+    del no_prediction["generator"]["trim_codes"]["tt"]
     broken = {
-        "ports": (netlist.replace(" done7 ", " "), sizing),
+        "ports": (re.sub(r"\bdone7\b", "", netlist, count=1), sizing),
         "no subcircuit": (netlist.replace("adc10_array8", "adc10_array4"), sizing),
         "no net ramp": (re.sub(r"\bramp\b(?!_)", "bus", netlist), sizing),
         "target slope": (netlist, json.dumps(short)),
+        "prediction for tt": (netlist, json.dumps(no_prediction)),
+        "is not JSON": (netlist, sizing[:-20]),
+        "adc10_ramp has the ports": (netlist.replace("vstart run sample trim0", "vstart run trim0", 1), sizing),
     }
     for index, (message, (text, data)) in enumerate(broken.items()):
         result = run_bench(root, tmp_path / str(index), text, data)
         assert result.returncode == 1 and message in result.stderr, result.stderr
         assert not list((tmp_path / str(index)).rglob("*.sp"))
+
+
+def test_bench_refuses_an_unknown_count_and_a_missing_sizing(root, cases, tmp_path):
+    netlist = (cases / "conversion_array.spice").read_text()
+    sizing = (cases / "conversion_sizing.json").read_text()
+    result = run_bench(root, tmp_path / "count", netlist, sizing, count="windows")
+    assert result.returncode == 1 and "MENWIL_COUNT must be one of short, full" in result.stderr
+    folder = tmp_path / "missing"
+    result = run_bench(root, folder, netlist, sizing)
+    (folder / "build" / "sizing" / "adc10.json").unlink()
+    result = subprocess.run(result.args, cwd=folder, env=dict(os.environ, SIGNOFF_DIR=str(folder / "run"),
+                            SIGNOFF_NETLIST=str(folder / "cells.spice"), SIGNOFF_HEADER="h", SIGNOFF_CORNER="tt",
+                            SIGNOFF_VDD="1.8"), capture_output=True, text=True, timeout=60)
+    assert result.returncode == 1 and "cannot be read" in result.stderr
+
+
+# SHORT FORM
+
+def test_windows_open_early_merge_and_cover_both_ends():
+    # codes given out of order; 511 and 512 share a window, 17 joins the first
+    windows = conversion.windows_for([1023, 512, 17, 0, 511, 944, 1], 41, TIMING)
+    assert windows == [(0, 18), (470, 513), (903, 945), (982, 1023)]
+    assert windows == conversion.windows_for([0, 1, 17, 511, 512, 944, 1023], 41, TIMING)
+    # a window that opens two codes past the end of the one before leaves one code held
+    assert conversion.windows_for([0, 44], 41, TIMING) == [(0, 1), (3, 1023)]
+    assert conversion.windows_for([0, 43], 41, TIMING) == [(0, 1023)]
+    with pytest.raises(ValueError):
+        conversion.windows_for([0, 511], 0, TIMING)
+
+
+def test_shown_codes_hold_between_windows():
+    shown = conversion.shown_codes(TIMING, [(0, 18), (470, 513), (982, 1023)])
+    assert shown[:19] == list(range(19)) and shown[19:470] == [18] * 451
+    assert shown[470:514] == list(range(470, 514)) and shown[514:982] == [513] * 468
+    assert shown[982:] == list(range(982, 1024))
+    assert conversion.shown_codes(TIMING) == list(range(1024))
+    for bad in ([(1, 1023)], [(0, 500)], [(0, 10), (10, 1023)], [(0, 10), (11, 1023)], [(0, 1024)], []):
+        with pytest.raises(ValueError):
+            conversion.shown_codes(TIMING, bad)
+
+
+def test_entry_edges_are_the_multi_bit_jumps():
+    windows = [(0, 18), (470, 513), (982, 1023)]
+    assert conversion.entry_codes(TIMING, windows) == [470, 982]
+    assert conversion.entry_codes(TIMING) == []
+    sources = conversion.count_sources(TIMING, HIGH, windows)
+    middle = TIMING.period / 2
+    assert count_at(sources, TIMING.count_edge(300) + middle) == 18
+    assert count_at(sources, TIMING.count_edge(470) + middle) == 470
+    assert count_at(sources, TIMING.count_edge(700) + middle) == 513
+    assert count_at(sources, TIMING.run_fall + middle) == 1023
+    assert count_at(sources, TIMING.count_return + middle) == 0
+
+
+def test_excluded_codes_leave_the_dnl_and_keep_the_inl():
+    # code 3 is 1.6 mV wide; leaving it out of the DNL leaves the narrow neighbours only
+    levels = [level * 1e-3 for level in [1, 2, 3, 4.6, 5.6, 6.6, 7.6]]
+    whole = conversion.linearity(levels, 3)
+    short = conversion.linearity(levels, 3, excluded=[3])
+    assert len(short.dnl) == len(whole.dnl) - 1
+    assert conversion.largest(short.dnl) == pytest.approx(-1 / 11)
+    assert short.inl == whole.inl
+
+
+def power_waves(windows, per_edge=10e-15, still=1e-6):
+    """vddd draws a steady current plus a charge at every count edge shown; vdda is quiet."""
+    shown = conversion.shown_codes(TIMING, windows)
+    edges = [TIMING.count_edge(code) for code in range(1, 1024) if shown[code] != shown[code - 1]]
+    times, vddd = [0.0], [-still]
+    for edge in edges:
+        times += [edge, edge + 0.1e-9, edge + 0.2e-9]
+        vddd += [-still, -still - 2 * per_edge / 0.2e-9, -still]
+    times.append(TIMING.end)
+    vddd.append(-still)
+    return {"time": times, "i(vddd)": vddd, "i(vdda)": [0.0] * len(times)}
+
+
+def test_short_run_power_matches_the_full_count():
+    # 1 uA steady plus 10 fC an edge over 1023 edges: (1e-6 T_end + 1023e-14) 1.8 / T_end / 8
+    windows = [(0, 18), (470, 513), (982, 1023)]
+    full = conversion.channel_power(power_waves(None), TIMING, HIGH, 8)
+    expected = (1e-6 * TIMING.end + 1023 * 10e-15) * HIGH / TIMING.end / 8
+    assert full == pytest.approx(expected, rel=1e-6)
+    assert conversion.channel_power(power_waves(windows), TIMING, HIGH, 8, windows) == pytest.approx(expected, rel=1e-3)
+    with pytest.raises(analysis.MeasurementError, match="second count window"):
+        conversion.channel_power(power_waves([(0, 1023)]), TIMING, HIGH, 8, [(0, 1023)])
+    with pytest.raises(analysis.MeasurementError, match="drew no charge"):
+        conversion.channel_power(power_waves(windows, per_edge=0.0), TIMING, HIGH, 8, windows)

@@ -34,12 +34,12 @@ def generator():
 # SETTLE BENCH
 
 def waveform(hold=0.0, first=0.0, dips=(), stop=None):
-    """A bus at START that ramps from run rising, with a step of hold LSB left when clear falls, a
+    """A bus at START that ramps from run rising, with a step of hold LSB left when run rises, a
     fast transient of first LSB at the first count edge and dips of (code, LSB) in single codes."""
     stop = stop or TIMING.count_edge(61)
     times = numpy.arange(0, stop, 0.1e-9)
     bus = START + SLOPE * numpy.clip(times - TIMING.run_rise, 0, None)
-    bus += hold * LSB * ((times >= TIMING.clear_fall - 1e-9) & (times < TIMING.run_rise))
+    bus += hold * LSB * ((times >= TIMING.run_rise - 1e-9) & (times < TIMING.run_rise + 0.5e-9))
     edge = TIMING.count_edge(0)
     bus += first * LSB * numpy.exp(-numpy.abs(times - edge) / 3e-9)
     for code, depth in dips:
@@ -63,6 +63,23 @@ def test_settle_takes_the_narrowest_code_in_both_orders(settle):
         deepest = max(depth for _, depth in dips)
         assert settle.measure(times, bus, TIMING, LSB, START)["first_width"] == pytest.approx(1 - deepest / step,
                                                                                             abs=1e-3)
+
+
+@pytest.mark.parametrize("levels, high", [((0.0, 0.91, 0.0), 1), ((0.91, 0.0, 0.89), 1), ((0.89, 0.0), 0),
+                                          ((0.0, 0.89), 0)])
+def test_outputs_high_when_clear_falls_in_either_order(settle, levels, high):
+    times = [0.0, TIMING.clear_fall - 1e-9, TIMING.clear_fall + 1e-9, TIMING.count_edge(61)]
+    outputs = [[0.0, level, level, level] for level in levels]
+    figures = settle.outputs_at_clear(times, outputs, TIMING, 1.8)
+    assert figures["outputs_high_at_clear"] == high
+    assert figures["highest_output_at_clear_mv"] == pytest.approx(max(levels) * 1e3)
+
+
+def test_outputs_at_clear_need_outputs_and_a_sample(settle):
+    with pytest.raises(analysis.MeasurementError, match="no comparator outputs"):
+        settle.outputs_at_clear([0.0, 1e-6], [], TIMING, 1.8)
+    with pytest.raises(analysis.MeasurementError, match="no sample"):
+        settle.outputs_at_clear([0.0, 1e-6], [[0.0, 0.0]], TIMING, 1.8)
 
 
 def test_settle_fails_on_a_short_or_falling_bus(settle):

@@ -72,3 +72,17 @@ def test_entry_names_the_missing_path():
         kit.entry({"a": {}}, "a", "b")
     with pytest.raises(kit.KitError, match="not finite"):
         kit.entry({"a": float("nan")}, "a")
+
+
+def test_chain_gain_between_and_beyond_its_currents():
+    record = {"dac_chain": {"gain": {"tt": {"3e-06": 1.7, "5e-06": 1.5}}}, "generated": "x"}
+    passives = kit.Passives({**record, "corners": {"tt": {}}})
+    # linear in ln I: 4 uA lies ln(4/3) / ln(5/3) = 0.5632 of the way from 3 to 5 uA
+    assert passives.chain_gain("tt", 4e-6) == pytest.approx(1.7 - 0.2 * math.log(4 / 3) / math.log(5 / 3))
+    assert passives.chain_gain("tt", 3e-6) == pytest.approx(1.7)
+    with pytest.raises(kit.KitError, match="spans 3 to 5 uA"):
+        passives.chain_gain("tt", 5.1e-6)
+    with pytest.raises(kit.KitError, match="spans"):
+        passives.chain_gain("tt", 2.9e-6)
+    with pytest.raises(kit.KitError, match="no dac_chain.gain.slow_hot"):
+        passives.chain_gain("slow_hot", 4e-6)

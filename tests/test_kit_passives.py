@@ -24,6 +24,7 @@ def test_simulated_output_parses(cases):
     assert veb == {"veb_5u": 0.72187183481, "veb_10u": 0.74029267918, "veb_20u": 0.75904849641}
     assert read(cases, "passives_res.out", "res")["r_l22p4"] == pytest.approx(70659.558554)
     assert read(cases, "passives_mim.out", "mim")["c_20x20"] == pytest.approx(8.12045e-13)
+    assert read(cases, "passives_chain.out", "chain")["chain_gain_5u"] == pytest.approx(1.5331217136)
 
 
 @pytest.mark.parametrize("name, deck, message", [
@@ -114,7 +115,7 @@ def test_card_tc1(cases):
 def synthetic(cases):
     """Every run of the study: the tt outputs of the resistor and capacitor, and a diode of
     ideality 1.04 at a fixed V_EB(5 uA) at each temperature."""
-    outputs = {deck: read(cases, f"passives_{deck}.out", deck) for deck in ("res", "mim")}
+    outputs = {deck: read(cases, f"passives_{deck}.out", deck) for deck in ("res", "mim", "chain")}
     results = {}
     for deck, corner in passives.runs():
         if deck == "pnp":
@@ -127,7 +128,7 @@ def synthetic(cases):
 
 def test_runs_cover_every_corner_once():
     names = [f"{deck}_{corner.name}" for deck, corner in passives.runs()]
-    assert len(names) == len(set(names)) == 3 * 7 + 9 + 9
+    assert len(names) == len(set(names)) == 4 * 7 + 9 + 9
     for deck in passives.FIGURES:
         assert {f"{deck}_{name}" for name in {**spice.CORNERS, **spice.CROSSINGS}} <= set(names)
 
@@ -138,6 +139,7 @@ def test_fit_fails_on_a_missing_run(cases):
     record = passives.fit(results, cards, "ngspice-45")
     assert record["pnp_05v5"]["ideality"]["slow_hot"] == pytest.approx(1.04)
     assert record["res_xhigh_po"]["tc1_simulated_per_k"]["high"] == pytest.approx(0, abs=1e-12)
+    assert record["dac_chain"]["gain"]["slow_hot"]["5e-06"] == pytest.approx(1.5331217136)
     del results["res_high_100c"]
     with pytest.raises(passives.PassiveError, match="res_high_100c: no result"):
         passives.fit(results, cards, "ngspice-45")
@@ -150,6 +152,15 @@ def test_decks(root):
         assert not re.search(r"/(opt|work|tmp|home)/|\.include|\.lib", text)
         composed = passives.compose(text, ".temp 27\n")
         assert composed.splitlines()[:2] == [text.splitlines()[0], ".temp 27"]
+
+
+def test_chain_deck_draws_the_recorded_devices(root):
+    text = (root / passives.DECKS / "chain.sp").read_text()
+    chain, unit = passives.CHAIN, passives.CHAIN["unit"]
+    assert f"sky130_fd_pr__{unit['device']} w={unit['w']:g} l={unit['l']:g} m={chain['diode_units']}" in text
+    assert f"Vx5 x5 0 {chain['drain_v']:g}" in text
+    core = re.search(r"^Xcore ref ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=(\S+) l=(\S+)", text, re.M)
+    assert float(core[2]) == chain["length_um"] and 5 / float(core[1]) == chain["core_density_ua_um"]
 
 
 def test_committed_record(root):

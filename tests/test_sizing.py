@@ -65,8 +65,11 @@ HAND = [
     ("settle", sizing.EQ_SETTLE, dict(k_start=2, S=138e3, tau=38.5e-9, e_bus=78.125e-6), 4.9127),
     ("slope", sizing.EQ_SLOPE, dict(V_max=1.0, V_start=0.19, R=980, T_clk=6.25e-9), 132.2e3),
     ("ramp end", sizing.EQ_RAMP_END, dict(V_start=0.19, S=132e3, L=9, N=10, T_clk=6.25e-9), 0.19 + 132e3 * 1033 * 6.25e-9),
-    ("first transition", sizing.EQ_FIRST_TRANSITION, dict(V_start=0.19, S=132e3, L=10, T_clk=6.25e-9, t_d=28e-9,
-                                                          tau=0), 0.19 + 132e3 * (11 * 6.25e-9 - 28e-9)),
+    ("first transition", sizing.EQ_FIRST_TRANSITION, dict(V_start=0.19, S=132e3, L=10, T_clk=6.25e-9, t_d=70e-9,
+                                                          k_d=0.4, tau=0), 0.19 + 132e3 * (11 * 6.25e-9 - 28e-9)),
+    ("amplifier offset", sizing.EQ_AMPLIFIER_OFFSET, dict(A_VTp=9e-3, A_VTn=5e-3, W_1=8, W_3=4, L=2, G_31=1.5),
+     math.sqrt(2 * 9e-3 ** 2 / 16 + 1.5 ** 2 * 2 * 5e-3 ** 2 / 8)),
+    ("zero resistor", sizing.EQ_ZERO, dict(g_m1=25e-6), 20e3),
     ("low margin", sizing.EQ_LOW_MARGIN, dict(V_min=0.2, V_01=0.1946, sigma_start=1e-3), 2.4e-3),
     ("decision charge", sizing.EQ_DECISION_CHARGE, dict(e_bus=78e-6, C_bus=3e-12, T_clk=6.25e-9, tau=8e-9,
                                                         N_decide=15), 78e-6 * 3e-12 / 15 / math.exp(-6.25 / 8)),
@@ -140,8 +143,23 @@ def test_time_constant_against_a_two_node_circuit(tmp_path):
 
 # CORNER CHOICES IN BOTH ORDERS
 
+class Chain:
+    """Passives whose DAC chain gain is 1.5 at every corner but those given."""
+
+    def __init__(self, **gains):
+        self.gains = gains
+
+    def chain_gain(self, corner, current):
+        return self.gains.get(corner, 1.5)
+
+
 def fake_design(product, **parts):
+    parts.setdefault("passives", Chain())
     return types.SimpleNamespace(config=product, budget=sizing.budget_of(product), sheet=Sheet(), **parts)
+
+
+def every(value, **others):
+    return {corner: others.get(corner, value) for corner in sizing.EVERY}
 
 
 @pytest.fixture(scope="module")
@@ -166,35 +184,66 @@ def test_hottest_corner_in_both_orders(temps):
 
 @pytest.mark.parametrize("slow, fast", [("slow_hot", "fast_cold"), ("fast_cold", "slow_hot")])
 def test_trim_takes_both_extremes(product, slow, fast):
-    currents = {corner: 5e-6 for corner in sizing.EVERY}
-    capacitance = {corner: 3e-12 for corner in sizing.EVERY}
+    currents, capacitance = every(5e-6), every(3e-12)
     currents[slow], currents[fast] = 5e-6 / 1.5, 5e-6 / 0.75
-    offset, default, codes, factors = sizing.trim(fake_design(product), currents, capacitance)
+    offset, default, codes, factors, gains = sizing.trim(fake_design(product), currents, capacitance)
     assert factors[slow] == pytest.approx(1.5) and factors[fast] == pytest.approx(0.75)
     assert codes[slow] == max(codes.values()) and codes[fast] == min(codes.values())
     assert (offset + codes[slow]) / (offset + codes["tt"]) == pytest.approx(1.5, rel=0.005)
+    # equal room at both ends: (511 + 2 x 167) / 2.25 - 167 = 208.6
+    assert default == 209 and codes[slow] == round(1.5 * 376 - 167) and codes[fast] == round(0.75 * 376 - 167)
+
+
+@pytest.mark.parametrize("slow, fast", [("slow_hot", "fast_cold"), ("fast_cold", "slow_hot")])
+def test_trim_factor_holds_the_chain_gain(product, slow, fast):
+    # a corner whose mirrors give 1.2 times the tt gain needs 1 / 1.2 of the code law's units
+    design = fake_design(product, passives=Chain(**{slow: 1.5 / 1.2, fast: 1.5 * 1.2}))
+    offset, default, codes, factors, gains = sizing.trim(design, every(5e-6), every(3e-12))
+    assert factors[slow] == pytest.approx(1.2) and factors[fast] == pytest.approx(1 / 1.2)
+    assert gains[fast] == pytest.approx(1.8)
+
+
+@pytest.mark.parametrize("first, second", [("slow_hot", "fast_cold"), ("fast_cold", "slow_hot")])
+def test_placed_codes_just_inside_and_past_the_margin(first, second):
+    # a = 167, 511 codes, 15.33 codes of margin: the widest ratio is (511 + 167 - 15.33) / (167 + 15.33) = 3.634,
+    # less up to two codes that the rounding of the tt code and the corner codes can take
+    widest = (511 + 167 - 511 * 0.03) / (167 + 511 * 0.03)
+    factors = every(1.0, **{first: 1.0, second: widest * 0.98})
+    default, codes = sizing.place_codes(factors, 167, 511, 511 * 0.03)
+    assert min(codes.values()) >= 16 and max(codes.values()) <= 495
+    factors[second] = widest * 1.01
+    with pytest.raises(SizingError, match="within 15.3 codes of an end"):
+        sizing.place_codes(factors, 167, 511, 511 * 0.03)
 
 
 @pytest.mark.parametrize("quick, settled", [("fast_cold", "slow_cold"), ("slow_cold", "fast_cold")])
 def test_first_transition_takes_the_corner_with_the_least_delay_and_tau(product, quick, settled):
+    # 0.4 of a 10 ns delay beside 20 ns of tau (4 + 20 = 24 ns, the crossings too, which take the
+    # shortest delay) against 0.4 of 50 ns beside 12 ns (20 + 12 = 32 ns): the first is highest
     delays = {corner: 50e-9 for corner in CORNERS}
-    taus = {corner: 20e-9 for corner in CORNERS}
-    delays[quick], taus[settled] = 30e-9, 12e-9
+    taus = every(20e-9)
+    delays[quick], taus[settled] = 10e-9, 12e-9
     design = fake_design(product)
     budget = sizing.cycle_budget(design, 6.25e-9, product.lsb_v, {"delay_s": delays, "offset_v": 0.7e-3}, taus, 0.003,
-                                 138e3)
+                                 138e3, 4.8e-3)
     lead = budget["lead_cycles"] * 6.25e-9
+    assert sizing.DELAY_SHARE == 0.4
     assert budget["first_transition_v"] == pytest.approx(
-        product.vstart_v + budget["slope_v_per_s"] * (lead + 6.25e-9 - 30e-9 - 20e-9))
-    assert budget["items"]["delay spread"] == math.ceil(20 / 6.25)
+        product.vstart_v + budget["slope_v_per_s"] * (lead + 6.25e-9 - 4e-9 - 20e-9))
+    assert budget["first_transition_by_corner_v"][quick] == pytest.approx(budget["first_transition_v"])
+    # the slowest delay and the slowest lag at a locked corner are budget items
+    assert budget["items"]["comparator delay, slowest"] == math.ceil(50 / 6.25)
+    assert budget["items"]["integrator lag, slowest"] == math.ceil(20 / 6.25)
+    assert "lead" not in budget["items"]
 
 
 def test_lead_follows_slow_hot_not_the_longest_delay(product):
     delays = {corner: 40e-9 for corner in CORNERS}
-    taus = {corner: 10e-9 for corner in CORNERS}
+    taus = every(10e-9)
     delays["slow_cold"], taus["fast_cold"] = 70e-9, 30e-9
     budget = sizing.cycle_budget(fake_design(product), 6.25e-9, product.lsb_v,
-                                 {"delay_s": delays, "offset_v": 0.7e-3}, taus, 0.003, 138e3)
+                                 {"delay_s": delays, "offset_v": 0.7e-3}, taus, 0.003, 138e3,
+                                 4.8e-3)
     settle = math.log(2 * 138e3 * 10e-9 / (0.1 * product.lsb_v))
     assert budget["lead_cycles"] == math.ceil((40e-9 + settle * 10e-9) / 6.25e-9)
 
@@ -203,7 +252,7 @@ def test_lead_follows_slow_hot_not_the_longest_delay(product):
 
 @pytest.mark.parametrize("case, message", [
     ("event_rate_high", "event rate"),
-    ("trim_short", "trim: the corners need a span"),
+    ("trim_short", "trim: .* is too narrow"),
     ("vstart_high", "lower vstart_v"),
 ])
 def test_impossible_product_fails_clearly(cases, case, message):
@@ -212,14 +261,13 @@ def test_impossible_product_fails_clearly(cases, case, message):
 
 
 def test_trim_span_just_past_its_limit(product):
-    currents = {corner: 5e-6 for corner in sizing.EVERY}
-    capacitance = {corner: 3e-12 for corner in sizing.EVERY}
-    span = (167 + 255) / 167 / 1.03 ** 2
+    widest = (511 + 167 - 511 * 0.03) / (167 + 511 * 0.03)
+    currents, capacitance = every(5e-6), every(3e-12)
     currents["fast_cold"] = 5e-6 * 1.2
-    currents["slow_hot"] = 5e-6 / (span * 0.99 / 1.2)
+    currents["slow_hot"] = 5e-6 / (widest * 0.98 / 1.2)
     sizing.trim(fake_design(product), currents, capacitance)
-    currents["slow_hot"] = 5e-6 / (span * 1.001 / 1.2)
-    with pytest.raises(SizingError, match="span"):
+    currents["slow_hot"] = 5e-6 / (widest * 1.01 / 1.2)
+    with pytest.raises(SizingError, match="too narrow"):
         sizing.trim(fake_design(product), currents, capacitance)
 
 
@@ -272,12 +320,13 @@ def test_second_stage_that_cannot_keep_its_pole_is_none(product):
     assert sizing.second_stage(design, 0.05e-9, 2.9e-12, 2.0) is None
 
 
-# The output sink's V_DSsat is 89 mV at 0.65 uA/um (kit table), so V_start must stay 139 mV up.
-@pytest.mark.parametrize("start, met", [(0.173, True), (0.141, True), (0.137, False)])
+# The output sink at L 0.75 has a V_DSsat of 66 mV at 0.65 uA/um at slow_cold (kit table), so V_start
+# must stay 116 mV up.
+@pytest.mark.parametrize("start, met", [(0.173, True), (0.118, True), (0.115, False)])
 def test_integrator_headroom_at_vstart(product, start, met):
     design = sizing.Design(product)
-    width = sizing.buffer_headroom(design, start, {"length_um": 2.0, "first_current_a": 2.8e-6})
-    assert width == sizing.BUFFER_PAIR_WIDTH
+    sizing.buffer_headroom(design, start, {"length_um": 2.0, "first_current_a": 2.8e-6, "pair_width_um": 8.0,
+                                           "load_width_um": 6.06})
     assert any("NOT MET" in note for note in design.sheet.notes()) != met
 
 

@@ -25,7 +25,8 @@ FIXED_ROLES = ("az_switch", "switch_n", "switch_p", "logic_n", "logic_p")
 
 GENERATOR_KEYS = ("reference_ua", "trim_bits", "channel_bus_ff", "bus_wire_pf")
 BUDGET_KEYS = ("noise_lsb", "offset_lsb", "delay_ns", "v_az_min", "reset_noise_lsb", "ramp_inl_lsb", "trim_step_pct",
-               "trim_margin_pct", "vstart_error_mv", "bus_error_lsb", "generator_ua", "spare_cycles",
+               "trim_margin_pct", "vstart_error_mv", "amplifier_offset_mv", "bus_error_lsb", "generator_ua",
+               "spare_cycles",
                "hold_cycles", "reset_cycles", "sample_ns")
 WHOLE_BUDGETS = ("spare_cycles", "hold_cycles", "reset_cycles")
 

@@ -65,12 +65,14 @@ class Timing:
         return self.sample + AZ_EARLY_S
 
     @property
-    def clear_fall(self):
+    def run_rise(self):
         return self.sample_fall + self.hold_cycles * self.period
 
     @property
-    def run_rise(self):
-        return self.clear_fall + self.period
+    def clear_fall(self):
+        """clear is released one cycle after run has opened the latches onto the resting count, so
+        an input already below the bus latches code 0 (design review R37)."""
+        return self.run_rise + self.period
 
     def count_edge(self, code):
         """The edge at which the count shows code; the count shows 0 through the lead before edge 0."""
@@ -129,16 +131,64 @@ def pwl(name, node, initial, changes, high):
     return "\n".join(lines)
 
 
-def count_sources(timing, high):
-    """One PWL source per count bit: Gray 0 through the lead, 0 to the top code one step a cycle,
+def shown_codes(timing, windows=None):
+    """The code the count shows from each count edge on: every code in turn, or with windows
+    [(first, last), ...] only the codes inside them, the count holding between windows."""
+    top = timing.codes - 1
+    if windows is None:
+        return list(range(timing.codes))
+    if not windows:
+        raise ValueError("no count windows")
+    shown, previous = [], None
+    for first, last in windows:
+        if not 0 <= first <= last <= top:
+            raise ValueError(f"count window {first} to {last} does not lie in 0 to {top}")
+        if previous is not None and first <= previous + 1:
+            raise ValueError(f"count window {first} to {last} overlaps or touches the one before")
+        previous = last
+    if windows[0][0] != 0 or windows[-1][1] != top:
+        raise ValueError(f"the count windows must start at 0 and end at {top}")
+    for code in range(timing.codes):
+        inside = [window for window in windows if window[0] <= code <= window[1]]
+        shown.append(code if inside else shown[-1])
+    return shown
+
+
+def entry_codes(timing, windows=None):
+    """Codes at whose edge the count jumps by more than one step into a window."""
+    shown = shown_codes(timing, windows)
+    return [code for code in range(1, timing.codes) if shown[code] != shown[code - 1]
+            and bin(gray(shown[code]) ^ gray(shown[code - 1])).count("1") > 1]
+
+
+def count_sources(timing, high, windows=None):
+    """One PWL source per count bit: Gray 0 through the lead, then the shown code of each edge,
     the top code held for a cycle after run falls, then 0."""
-    codes = timing.codes
+    shown = shown_codes(timing, windows)
     sources = []
     for bit in range(timing.bits):
-        changes = [(timing.count_edge(code), gray(code) >> bit & 1) for code in range(1, codes)]
+        changes = [(timing.count_edge(code), gray(shown[code]) >> bit & 1) for code in range(1, timing.codes)]
         changes.append((timing.count_return, 0))
         sources.append(pwl(f"Vcount{bit}", f"count{bit}", 0, changes, high))
     return sources
+
+
+def windows_for(codes, opening, timing):
+    """Count windows that open opening cycles before each code and close one code after it; the
+    first starts at 0 and the last ends at the top code. Windows that meet are merged."""
+    top = timing.codes - 1
+    if isinstance(opening, bool) or not isinstance(opening, int) or opening < 1:
+        raise ValueError(f"a window must open at least one cycle early, not {opening!r}")
+    spans = sorted((max(0, code - opening), min(top, code + 1)) for code in codes)
+    spans = [(0, spans[0][1])] + spans[1:] if spans else [(0, 0)]
+    spans[-1] = (spans[-1][0], top)
+    merged = [spans[0]]
+    for first, last in spans[1:]:
+        if first <= merged[-1][1] + 1:
+            merged[-1] = (merged[-1][0], max(merged[-1][1], last))
+        else:
+            merged.append((first, last))
+    return merged
 
 
 def phase_sources(timing, high):
@@ -236,43 +286,55 @@ class Calibration:
     start: float        # bus just before run rises, V
     intercept: float    # settled bus line at run rising, V
     slope: float        # settled bus slope, V/s
-    ramp_slope: float   # settled C_ramp slope, V/s
     delay: float        # comparator delay, s
 
 
-def calibrate(waves, timing, code, known, high, stop, bus="bus", ramp="ramp", done="done"):
-    """Settled slopes of the bus and C_ramp from the first count edge to stop, and the delay from the
-    bus crossing the known input to done rising."""
+def settled_line(waves, timing, stop, bus="bus"):
+    """Slope and value at run rising of the bus line fitted at the middle of every count cycle
+    from the first count edge to stop."""
     times = waves["time"]
     if times[-1] < stop - timing.period / 100:
-        raise MeasurementError(f"the calibration run ends at {times[-1]:.6g} s, before {stop:.6g} s")
+        raise MeasurementError(f"the run ends at {times[-1]:.6g} s, before {stop:.6g} s")
     first = timing.count_edge(0)
     cycles = int((stop - first) / timing.period)
     if cycles < 10:
         raise MeasurementError(f"only {cycles} settled cycles before {stop:.6g} s")
     instants = [first + (index + 0.5) * timing.period for index in range(cycles)]
-    relative = [instant - timing.run_rise for instant in instants]
-    slope, intercept = line_fit(relative, [value_at(times, waves[bus], instant) for instant in instants])
-    ramp_slope, _ = line_fit(relative, [value_at(times, waves[ramp], instant) for instant in instants])
-    if not (slope > 0 and ramp_slope > 0):
-        raise MeasurementError(f"the calibration ramp does not rise (bus {slope:.4g} V/s, C_ramp {ramp_slope:.4g} V/s)")
+    slope, intercept = line_fit([instant - timing.run_rise for instant in instants],
+                                [value_at(times, waves[bus], instant) for instant in instants])
+    if not slope > 0:
+        raise MeasurementError(f"the ramp does not rise ({slope:.4g} V/s)")
+    return slope, intercept
 
-    start = value_at(times, waves[bus], timing.run_rise - EDGE_S)
-    if value_at(times, waves[done], timing.run_rise) > high / 2:
-        raise MeasurementError("the calibration channel was done before run rose")
+
+def comparator_delay(waves, timing, known, high, bus="bus", done="done"):
+    """Time from the bus crossing a known input to that channel's done rising."""
+    times = waves["time"]
+    if value_at(times, waves[done], timing.clear_fall + timing.period / 2) > high / 2:
+        raise MeasurementError(f"the channel at {known} V was done when clear fell")
     crossed = crossing(times, waves[bus], known, timing.run_rise)
     if crossed is None:
         raise MeasurementError(f"the bus never reached the calibration input, {known} V")
-    fired = crossing(times, waves[done], high / 2, timing.run_rise)
+    fired = crossing(times, waves[done], high / 2, timing.clear_fall)
     if fired is None:
         raise MeasurementError(f"the calibration channel at {known} V never fired")
-    return Calibration(code=code, start=start, intercept=intercept, slope=slope, ramp_slope=ramp_slope,
-                       delay=fired - crossed)
+    if fired <= crossed:
+        raise MeasurementError(f"the channel at {known} V fired before the bus reached it")
+    return fired - crossed
+
+
+def calibrate(waves, timing, code, known, high, stop, bus="bus", done="done"):
+    """Settled bus line from the first count edge to stop, and the comparator delay of the channel
+    holding the known input."""
+    slope, intercept = settled_line(waves, timing, stop, bus)
+    start = value_at(waves["time"], waves[bus], timing.run_rise - EDGE_S)
+    delay = comparator_delay(waves, timing, known, high, bus, done)
+    return Calibration(code=code, start=start, intercept=intercept, slope=slope, delay=delay)
 
 
 def trim_code(slope, target, code, offset, bits, margin_pct):
     """Trim code for the target slope from a slope measured at code, with I_ramp = I_unit (offset + code).
-    The code must lie margin_pct of the span inside both ends."""
+    The code must lie margin_pct of the code span inside both ends, as the sizing step places it."""
     for name, value in (("measured slope", slope), ("target slope", target)):
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
             raise MeasurementError(f"the {name} must be a positive number, not {value!r}")
@@ -286,19 +348,13 @@ def trim_code(slope, target, code, offset, bits, margin_pct):
     return chosen
 
 
-def predicted_bus(calibration, timing, time, code, offset):
-    """The bus at a time of a run at code: the settled rise of the calibration scaled by the current."""
-    ratio = (offset + code) / (offset + calibration.code)
-    rise = calibration.intercept + calibration.slope * (time - timing.run_rise) - calibration.start
-    return calibration.start + ratio * rise
-
-
-def code_input(calibration, timing, target, code, offset):
-    """Input that fires in the middle of count target, one comparator delay after the bus crosses it."""
+def code_input(waves, timing, target, delay, bus="bus"):
+    """Input that fires in the middle of count target: the bus of a calibration run at the chosen
+    code one comparator delay before the middle of that count."""
     if not 0 <= target < timing.codes:
         raise ValueError(f"no code {target} in {timing.bits} bits")
     middle = timing.count_edge(target) + timing.period / 2
-    return predicted_bus(calibration, timing, middle - calibration.delay, code, offset)
+    return value_at(waves["time"], waves[bus], middle - delay)
 
 
 # BEHAVIOURAL LOOP
@@ -311,7 +367,7 @@ def transitions(waves, timing, delay, bus="bus"):
 @dataclass(frozen=True)
 class Linearity:
     width: float    # average code width, V
-    dnl: tuple      # codes 1 to the top but one, LSB
+    dnl: tuple      # codes 1 to the top but one, less any excluded, LSB
     inl: tuple      # transitions 1 to the top, LSB
 
 
@@ -322,8 +378,9 @@ def largest(values):
     return max(values, key=abs)
 
 
-def linearity(levels, bits):
-    """DNL and INL with an endpoint fit, both in the measured average code width."""
+def linearity(levels, bits, excluded=()):
+    """DNL and INL with an endpoint fit, both in the measured average code width. The DNL of the
+    codes in excluded is left out, where a short run enters a count window."""
     expected = 2 ** bits - 1
     if len(levels) != expected:
         raise MeasurementError(f"{len(levels)} transitions, not {expected}")
@@ -335,7 +392,8 @@ def linearity(levels, bits):
     width = (levels[-1] - levels[0]) / (expected - 1)
     if width <= 0:
         raise MeasurementError("the transitions do not rise from the first to the last")
-    dnl = tuple((later - earlier) / width - 1 for earlier, later in zip(levels, levels[1:]))
+    dnl = tuple((later - earlier) / width - 1 for code, (earlier, later) in enumerate(zip(levels, levels[1:]), 1)
+                if code not in excluded)
     inl = tuple((level - levels[0]) / width - index for index, level in enumerate(levels))
     return Linearity(width, dnl, inl)
 
@@ -348,22 +406,58 @@ def full_scale(waves, timing, high, done="done"):
     return (fired - timing.run_rise) / timing.period, fired - timing.run_rise
 
 
-def reset_time(waves, timing, band, bus="bus"):
-    """Time from run falling until the bus is back within band of its value before run rose, and stays."""
+def channel_power(waves, timing, high, channels, windows=None, sample_cycles=20):
+    """Power per channel from vdda and vddd (which also feeds the count bus buffers) averaged to the
+    end of the reset. A short run adds the vddd charge of the count edges it held still, each at
+    the charge per edge measured in its second window against the still cycles just before it."""
+    times = waves["time"]
+
+    def charge(name, start, stop):
+        return -average(times, waves[name], start, stop) * (stop - start)
+
+    total = charge("i(vdda)", 0.0, timing.end) + charge("i(vddd)", 0.0, timing.end)
+    if windows is not None:
+        if len(windows) < 2:
+            raise MeasurementError("a short run needs a second count window to weigh its count edges")
+        first, last = windows[1]
+        if last - first < sample_cycles + 4 or first < sample_cycles + 2:
+            raise MeasurementError(f"the count window {first} to {last} is too short to weigh a count edge")
+        start = timing.count_edge(first + 2)
+        running = charge("i(vddd)", start, start + sample_cycles * timing.period)
+        held = charge("i(vddd)", timing.count_edge(first - sample_cycles - 1), timing.count_edge(first - 1))
+        per_edge = (running - held) / sample_cycles
+        if not per_edge > 0:
+            raise MeasurementError(f"the count edges of window {first} to {last} drew no charge ({per_edge:.3g} C)")
+        shown = shown_codes(timing, windows)
+        simulated = sum(1 for code in range(1, timing.codes) if shown[code] != shown[code - 1])
+        total += per_edge * (timing.codes - 1 - simulated)
+    return total * high / timing.end / channels
+
+
+def reset_time(waves, timing, band, bus="bus", settled_cycles=8):
+    """Time from run falling until the bus stays within band of the level it rests at, and that
+    level against the bus before run rose. The reset boost holds the bus a fraction of a millivolt
+    off its start until the next sample turns it off, so the rest level is the one the run ends at,
+    over its last settled_cycles, which must lie within half the band of it."""
     times, values = waves["time"], waves[bus]
     start = value_at(times, values, timing.run_rise - EDGE_S)
+    last = times[-1] - settled_cycles * timing.period
+    if last <= timing.run_fall:
+        raise MeasurementError("the run ends before the bus could rest after run fell")
+    rest = average(times, values, last, times[-1])
+    tail = [value for time, value in zip(times, values) if time >= last]
+    if max(abs(value - rest) for value in tail) > band / 2:
+        raise MeasurementError(f"the bus still moves by {max(tail) - min(tail):.3g} V over the last "
+                               f"{settled_cycles} cycles of the run")
     first = bisect.bisect_left(times, timing.run_fall)
-    outside = [index for index in range(first, len(times)) if abs(values[index] - start) > band]
+    outside = [index for index in range(first, len(times)) if abs(values[index] - rest) > band]
     if not outside:
-        raise MeasurementError("the bus was already at its start value when run fell")
-    last = outside[-1]
-    if last == len(times) - 1:
-        raise MeasurementError(f"the bus is still {abs(values[last] - start) * 1e3:.3g} mV from its start value "
-                               f"at the end of the run")
-    before, after = values[last] - start, values[last + 1] - start
+        raise MeasurementError("the bus was already at its rest level when run fell")
+    index = outside[-1]
+    before, after = values[index] - rest, values[index + 1] - rest
     edge = math.copysign(band, before)
     fraction = (before - edge) / (before - after)
-    return times[last] + fraction * (times[last + 1] - times[last]) - timing.run_fall
+    return times[index] + fraction * (times[index + 1] - times[index]) - timing.run_fall, rest - start
 
 
 def loop_code(levels, vin):

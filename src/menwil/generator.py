@@ -13,12 +13,6 @@ PNP = "pnp_05v5_W3p40L3p40"
 
 # BIAS AND TRIM
 BIAS_UA = 1.0                # branch that makes the n-side bias line
-DAC_REFERENCE_UA = 0.5       # current of the trim DAC's diode
-# The DAC reference mirror sits at a V_SD near 1.4 V against 0.6 V in the reference diode, and
-# the lvt device's drain-induced barrier lowering adds this factor at tt. It was set by hand on
-# the schematic so that code 83 gives the sizing's slope; the sign-off run of bae8253 measured
-# 139.8 mV/us against 139.7 predicted.
-DAC_REFERENCE_GAIN = 1.45
 UNIT = {"device": "nfet_01v8", "w": 2.5, "l": 8.0}  # weak inversion at a few nA; 20 um2 for the trim step
 
 # INTEGRATOR
@@ -55,7 +49,13 @@ def sizes(config, sized, passives):
 
     units = generator["trim_offset_units"] + generator["trim_default_code"]
     unit_ua = generator["ramp_current_ua"] / units
-    diode_units = round(DAC_REFERENCE_UA / unit_ua)
+    # The DAC reference mirror sits at a V_SD near 1.4 V against 0.6 V in the reference diode,
+    # and the chain study's gain holds that; its diode and densities are the study's.
+    chain = passives.data["dac_chain"]
+    if chain["unit"] != UNIT or chain["core_density_ua_um"] != CORE_DENSITY or chain["length_um"] != CORE_LENGTH:
+        raise SizingError("the DAC chain study was run on other devices than the generator draws; run make kit")
+    diode_units = int(chain["diode_units"])
+    dac_reference_ua = diode_units * unit_ua / generator["chain_gain"]["tt"]
 
     first_ua = buffer["first_current_a"] * 1e6
     second_ua = buffer["current_a"] * 1e6 - first_ua
@@ -78,7 +78,7 @@ def sizes(config, sized, passives):
         "bias_diode": fet("nfet_01v8", 2.0, CORE_LENGTH),
         "tail_sink": fet("nfet_01v8", 2.0 * bias_ua / BIAS_UA, CORE_LENGTH),
         "tail_diode": fet(tail["device"], tail_width / 4, tail["l"]),
-        "dac_source": on_line(DAC_REFERENCE_UA / DAC_REFERENCE_GAIN),
+        "dac_source": on_line(dac_reference_ua),
         "dac_diode": fet(UNIT["device"], UNIT["w"], UNIT["l"], diode_units),
         "dac_fixed": fet(UNIT["device"], UNIT["w"], UNIT["l"], generator["trim_offset_units"]),
         "dac_bits": [fet(UNIT["device"], UNIT["w"], UNIT["l"], 2 ** bit)
@@ -91,8 +91,12 @@ def sizes(config, sized, passives):
         "buffer_tail": on_line(first_ua),
         "buffer_boost": on_line(first_ua * BOOST),
         "buffer_pair": fet("pfet_01v8_lvt", buffer["pair_width_um"], CORE_LENGTH),
-        "buffer_load": fet("nfet_01v8_lvt", second_width * first_ua / 2 / second_ua, CORE_LENGTH),
-        "buffer_sink": fet("nfet_01v8_lvt", second_width, CORE_LENGTH),
+        "buffer_load": fet("nfet_01v8_lvt", buffer["load_width_um"], CORE_LENGTH),
+        "buffer_load_boost": fet("nfet_01v8_lvt", BOOST * buffer["load_width_um"], CORE_LENGTH),
+        "load_switch": fet("nfet_01v8", 1.0, 0.15),
+        "buffer_sink": fet("nfet_01v8_lvt", second_width, buffer["sink_length_um"]),
         "buffer_source": on_line(second_ua),
         "buffer_miller": mim_side(passives, buffer["miller_f"]),
+        "buffer_zero": {"model": "sky130_fd_pr__res_xhigh_po", "w": passives.resistor_width(),
+                        "l": buffer["zero_length_um"]},
     }

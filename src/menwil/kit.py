@@ -91,6 +91,15 @@ class Passives:
     def mim(self, corner, w, l):
         return self.mim_area(corner) * w * l + self.mim_perimeter(corner) * 2 * (w + l)
 
+    def chain_gain(self, corner, current):
+        """Unit current of the trim DAC over what ideal mirrors give, at a reference current."""
+        table = entry(self.data, "dac_chain", "gain", corner)
+        points = sorted((float(key), value) for key, value in table.items())
+        if not points[0][0] * (1 - 1e-9) <= current <= points[-1][0] * (1 + 1e-9):
+            raise KitError(f"{corner}: the DAC chain study spans {points[0][0] * 1e6:g} to {points[-1][0] * 1e6:g} uA, "
+                           f"not {current * 1e6:.4g} uA")
+        return _interpolate(dict(table), current)
+
     def reference_current(self, corner, resistance):
         """The current at which V_EB(I) = I R, the operating point of a V_BE/R loop."""
         def balance(current):

@@ -33,6 +33,10 @@ BIAS = 0.1
 CAPACITOR = "sky130_fd_pr__cap_mim_m3_1"
 SIZES = ((10, 10), (20, 20), (30, 10), (40, 5))
 FREQUENCY = 1e6
+CHAIN_CURRENTS = {"chain_gain_3u": 3e-6, "chain_gain_4u": 4e-6, "chain_gain_5u": 5e-6, "chain_gain_6u5": 6.5e-6}
+# The chain deck's devices, which the generator's reference line, DAC mirror and units must keep.
+CHAIN = {"core_density_ua_um": 0.25, "length_um": 2.0, "unit": {"device": "nfet_01v8", "w": 2.5, "l": 8.0},
+         "diode_units": 288, "drain_v": 0.168}
 
 # FIT BOUNDS
 LOG_RESIDUAL = 1e-3  # V, V_EB at 10 uA off the line through 5 and 20 uA
@@ -60,6 +64,7 @@ FIGURES = {
     "pnp": tuple(CURRENTS),
     "res": tuple(f"r_l{label(length)}" for length in LENGTHS),
     "mim": tuple(f"c_{size_label(size)}" for size in SIZES),
+    "chain": tuple(CHAIN_CURRENTS),
 }
 
 
@@ -362,6 +367,15 @@ def fit(results, cards, version):
         capacitor["spread_vs_tt"][name] = {text: capacitor["capacitance_f"][name][text] / nominal[text] - 1
                                            for text in labels}
     record["cap_mim_m3_1"] = capacitor
+
+    # TRIM DAC CHAIN
+    chain = {"deck": "chain.sp", **CHAIN, "currents_a": list(CHAIN_CURRENTS.values()),
+             "model": "I_unit = chain_gain I_ref / (20 x 288) per unit, interpolated in ln I_ref",
+             "gain": {}}
+    for name in ALL_CORNERS:
+        values = run("chain", name)
+        chain["gain"][name] = {f"{current:g}": values[figure] for figure, current in CHAIN_CURRENTS.items()}
+    record["dac_chain"] = chain
     return record
 
 

@@ -10,6 +10,7 @@ from scipy import optimize
 
 from . import kit as kitdata
 from .config import Device
+from .generator import BIAS_UA
 from .sheet import Sheet, SizingError
 from .spice import CORNERS, CROSSINGS
 
@@ -41,6 +42,11 @@ CONVERT_BAND_LOW = 100.0  # Hz, the low end of the noise bench's convert-state b
 # just before commit 82cbbe7). After the trim units grew, the sign-off run of bae8253 left
 # 0.1075 LSB at the first edge, so the factor is low.
 START_TRANSIENT = 2.0
+# The delay that the calibration measures from the bus crossing an input to done rising is 0.42
+# to 0.61 of the comparator's time constant a_1 on the schematic (conversion runs at the four
+# corners on the commit of the generator repair) and about 0.7 on the extracted front end (trip
+# bench). The first transition takes the least share, which puts it highest.
+DELAY_SHARE = 0.4
 PHASE_MARGIN_RATIO = 2.2  # second pole over unity-gain frequency, about 65 degrees
 MIM_UNIT_SIDE = 30.0      # um, the largest square the ramp and buffer capacitors are cut into
 RAMP_BUFFER_MIRROR_DENSITY = 0.5  # uA/um of the buffer's load and output devices
@@ -125,11 +131,16 @@ EQ_TRIM_OFFSET = sympy.ceiling(1 / step)
 tau, C_cc, C_bus, n_ch, C_ch, C_wb = sym("tau C_c C_bus N_ch C_ch C_wire")
 EQ_BUS = n_ch * C_ch + C_wb
 EQ_FIRST_STAGE = C_cc / tau
+# A resistor in series with C_c puts a left-half-plane zero at twice the unity-gain frequency, where
+# it lifts the phase of the reset state, whose boost triples g_m1.
+EQ_ZERO = 1 / (2 * sym("g_m1"))
 C_g1 = sym("C_1")
 EQ_SECOND_STAGE = sym("r_pm") * (C_g1 * C_bus + C_cc * (C_g1 + C_bus)) / (tau * C_cc)
 EQ_PAIR_MARGIN = (sympy.Symbol("V_start") + sympy.Symbol("V_SG") + sym("V_body") - sympy.Symbol("V_GS,load")
                   - sympy.Symbol("V_DSsat"))
 EQ_SINK_MARGIN = sympy.Symbol("V_start") - sympy.Symbol("V_DSsat")
+A_p1, A_n1, W_1, W_3, L_1, G_31 = sym("A_VTp A_VTn W_1 W_3 L G_31")
+EQ_AMPLIFIER_OFFSET = sympy.sqrt(2 * A_p1 ** 2 / (W_1 * L_1) + G_31 ** 2 * 2 * A_n1 ** 2 / (W_3 * L_1))
 T_c, t_d = sym("T_clk t_d")
 EQ_SETTLE = sympy.log(sym("k_start") * S_r * tau / sym("e_bus"))
 EQ_LEAD = sympy.ceiling((t_d + sym("n_tau") * tau) / T_c)
@@ -138,7 +149,7 @@ EQ_SLOPE = (V_max - V_s) / (R_c * T_c)
 EQ_RAMP_END = V_s + S_r * (L_c + 2 ** N_bits) * T_c
 s_start = sym("sigma_start")
 # The count shows 0 through the lead and for one more cycle, so code 1 starts at edge L + 1.
-EQ_FIRST_TRANSITION = V_s + S_r * ((L_c + 1) * T_c - t_d - tau)
+EQ_FIRST_TRANSITION = V_s + S_r * ((L_c + 1) * T_c - sym("k_d") * t_d - tau)
 EQ_LOW_MARGIN = V_min - sym("V_01") - 3 * s_start
 N_dec = sym("N_decide")
 EQ_DECISION_CHARGE = sym("e_bus") * C_bus * sympy.exp(T_c / tau) / N_dec
@@ -156,6 +167,7 @@ class Budget:
     trim_step_pct: float
     trim_margin_pct: float
     vstart_error_mv: float
+    amplifier_offset_mv: float
     bus_error_lsb: float
     generator_ua: float
     spare_cycles: int
@@ -510,44 +522,49 @@ def ramp_capacitor(design, lsb):
 
 
 def trim(design, currents, capacitance):
-    """Trim factors that bring every corner's slope to the tt slope, and the code law k = (a + code) / (a + c_tt)."""
-    sheet, budget, bits = design.sheet, design.budget, design.config.generator["trim_bits"]
-    factors = {}
+    """Trim factors that bring every corner's slope to the tt slope, and the code law k = (a + code) / (a + c_tt).
+    The chosen code at each corner must lie the margin's share of the code span inside both ends."""
+    sheet, budget, passives = design.sheet, design.budget, design.passives
+    bits = design.config.generator["trim_bits"]
+    gains, factors = {}, {}
+    for corner in EVERY:
+        gains[corner] = sheet.record("trim", "chain_gain", "DAC chain gain", passives.chain_gain(corner, currents[corner]),
+                                     "", "reference mirror and unit diode at unequal drain voltages (kit study)", corner)
     for corner in EVERY:
         factors[corner] = sheet.record(
-            "trim", "trim_factor", "Trim factor needed", (currents["tt"] / capacitance["tt"])
-            / (currents[corner] / capacitance[corner]), "",
-            "k = (I_ref,tt / C_ramp,tt) / (I_ref / C_ramp)", corner)
-    least, most = min(factors.values()), max(factors.values())
-    margin = 1 + budget.trim_margin_pct / 100
+            "trim", "trim_factor", "Trim factor needed", (currents["tt"] * gains["tt"] / capacitance["tt"])
+            / (currents[corner] * gains[corner] / capacitance[corner]), "",
+            "k = (I_ref G / C_ramp) at tt over the same at the corner", corner)
     offset = int(sheet.evaluate("trim", "trim_offset_units", "Units always on", "a", EQ_TRIM_OFFSET, "",
                                 {"step": (budget.trim_step_pct / 100, "")}))
-    codes = 2 ** bits - 1
-    span = (offset + codes) / offset
-    needed = most * margin / (least / margin)
-    sheet.record("trim", "trim_span_needed", "Trim span needed, largest over least factor", needed, "",
-                 f"with {budget.trim_margin_pct}% inside both ends")
-    sheet.record("trim", "trim_span", "Trim span of the code law", span, "", f"(a + {codes}) / a")
-    if needed > span:
-        raise SizingError(f"trim: the corners need a span of {needed:.3f}, more than the {span:.3f} that {bits} bits "
-                          f"with steps of {budget.trim_step_pct}% give")
-    # The tt code sits where both ends keep the same share of the spare span.
-    tt_units = math.sqrt((offset + codes) / (most * margin) * offset / (least / margin))
-    tt_units = min(max(tt_units, offset / (least / margin)), (offset + codes) / (most * margin))
-    default = round(tt_units - offset)
-    codes_at = {}
-    for corner, factor in factors.items():
-        code = round(factor * (offset + default) - offset)
-        if not (0 <= code <= codes):
-            raise SizingError(f"trim: {corner} needs code {code}, outside 0 to {codes}")
-        units = offset + code
-        if units * margin > offset + codes + 1e-9 or units / margin < offset - 1e-9:
-            raise SizingError(f"trim: the {corner} code {code} lies within {budget.trim_margin_pct}% of an end")
-        codes_at[corner] = sheet.record("trim", "trim_code", "Trim code", code, "", "round(k (a + c_tt) - a)", corner)
+    top = 2 ** bits - 1
+    margin = budget.trim_margin_pct / 100 * top
+    default, codes_at = place_codes(factors, offset, top, margin)
+    least = min(min(code, top - code) for code in codes_at.values()) / top * 100
+    sheet.record("trim", "trim_span", "Trim span of the code law", (offset + top) / offset, "", f"(a + {top}) / a")
+    sheet.record("trim", "trim_span_needed", "Trim span needed, largest over least factor",
+                 max(factors.values()) / min(factors.values()), "", "before the margins")
+    for corner, code in codes_at.items():
+        sheet.record("trim", "trim_code", "Trim code", code, "", "round(k (a + c_tt) - a)", corner)
+    sheet.record("trim", "trim_margin_pct", "Least distance of a code from an end, share of the span", least, "%",
+                 f"at least {budget.trim_margin_pct} %")
     worst_step = 1 / offset
     sheet.record("trim", "trim_step", "Largest trim step", worst_step * 100, "%", "1 / a")
     sheet.record("trim", "trim_residual", "Largest calibrated slope error", worst_step / 2 * 100, "%", "half a step")
-    return offset, default, codes_at, factors
+    return offset, default, codes_at, factors, gains
+
+
+def place_codes(factors, offset, top, margin):
+    """The tt code that leaves equal room at both ends of the span, in codes, and the code of every
+    corner; a corner within margin codes of an end fails."""
+    least, most = min(factors.values()), max(factors.values())
+    default = round((top + 2 * offset) / (least + most) - offset)
+    codes = {corner: round(factor * (offset + default) - offset) for corner, factor in factors.items()}
+    for corner, code in codes.items():
+        if not margin <= code <= top - margin:
+            raise SizingError(f"trim: {corner} needs code {code}, within {margin:.1f} codes of an end of 0 to {top}; "
+                              f"the span (a + {top}) / a = {(offset + top) / offset:.3f} is too narrow")
+    return default, codes
 
 
 # RAMP BUFFER
@@ -555,6 +572,11 @@ def trim(design, currents, capacitance):
 BUFFER_MILLER = 0.5e-12   # F; ten times the first stage's own output capacitance
 BUFFER_LENGTHS = (0.5, 1.0, 2.0, 4.0)
 BUFFER_GAIN = 2000.0
+# The output sink works with the bus as its drain, near its saturation edge at the bottom of the
+# ramp, where its gate-drain capacitance grows and adds to the Miller capacitor. At L 2 that
+# change of the integrator's lag bowed the ramp by 0.54 LSB at ff, 100 C, 1.71 V; at L 0.75
+# the bow is a fifth of that, so the sink is kept short.
+SINK_LENGTH = 0.75         # um
 TAU_RANGE = (2e-9, 40e-9)
 # The integrator holds its inputs at V_start, so its pair sees one common mode; the mirror loads
 # and the output sink are lvt devices at a low density to fit below it.
@@ -584,7 +606,7 @@ def second_stage(design, time, bus, length):
     return best
 
 
-def ramp_buffer(design, period, lsb, slope, ramp_current, currents, tail_current, capacitance):
+def ramp_buffer(design, period, lsb, slope, ramp_current, currents, tail_current, capacitance, dac_branch):
     sheet, config, table, budget = design.sheet, design.config, design.table, design.budget
     section = "ramp buffer"
     channels = max(config.channels)
@@ -593,49 +615,71 @@ def ramp_buffer(design, period, lsb, slope, ramp_current, currents, tail_current
                           "C_wire": (config.generator["bus_wire_pf"] * 1e-12, "F")})
     for length in BUFFER_LENGTHS:
         gain = 1.0
-        for kind, density, vds in ((PAIR, table.least_density(PAIR) * 4, 0.45), (NMOS, RAMP_BUFFER_MIRROR_DENSITY, 0.9)):
+        stages = ((PAIR, table.least_density(PAIR) * 4, 0.45, length, length),
+                  (NMOS, RAMP_BUFFER_MIRROR_DENSITY, 0.9, SINK_LENGTH, length))
+        for kind, density, vds, own, other_length in stages:
             other = NMOS if kind == PAIR else PAIR
-            va, va_other = table.early(kind, "slow_cold", length, density, vds), table.early(other, "slow_cold", length,
-                                                                                             density, vds)
-            gain *= table.gm_id(kind, "slow_cold", length, density, vds) * va * va_other / (va + va_other)
+            va = table.early(kind, "slow_cold", own, density, vds)
+            va_other = table.early(other, "slow_cold", other_length, density, vds)
+            gain *= table.gm_id(kind, "slow_cold", own, density, vds) * va * va_other / (va + va_other)
         if gain >= BUFFER_GAIN:
             break
     else:
         raise SizingError(f"ramp buffer: no length up to {BUFFER_LENGTHS[-1]} um gives a gain of {BUFFER_GAIN:.0f}")
     sheet.record(section, "buffer_gain", "Ramp buffer open-loop gain at slow_cold", gain, "",
-                 f"product of g_m/I_D x V_A || V_A of both stages, L = {length} um (kit table)")
+                 f"product of g_m/I_D x V_A || V_A of both stages, L = {length} um, output sink "
+                 f"L = {SINK_LENGTH} um (kit table)")
     sheet.record(section, "buffer_length_um", "Ramp buffer device length", length, "um",
                  f"shortest with gain >= {BUFFER_GAIN:.0f}")
     weak = table.gm_id(PAIR, "tt", length, table.least_density(PAIR), 0.45)
     first_gm_id = PAIR_WEAK_SHARE * weak
 
     def buffer_current(time):
-        second = second_stage(design, time, bus, length)
+        second = second_stage(design, time, bus, SINK_LENGTH)
         return float("inf") if second is None else 2 * BUFFER_MILLER / time / first_gm_id + second[0]
 
-    # Both reference branches, the comparator bias diode and the ramp current stand beside the
-    # ramp buffer in the generator's current. The last term is a second first stage: it bounds the
-    # integrator's reset boost (two more tails for the sixth of a cycle that run is low).
+    # Both reference branches, the n-side bias branch, the comparator bias diode, the DAC's
+    # reference branch and the ramp current stand beside the ramp buffer in the generator's
+    # current. The last term is a second first stage: it bounds the integrator's reset boost
+    # (two more tails for the sixth of a cycle that run is low).
     reference_current = currents["tt"]
-    others = (2 * reference_current + BIAS_RATIO * tail_current + ramp_current
+    others = (2 * reference_current + BIAS_UA * 1e-6 + BIAS_RATIO * tail_current + dac_branch + ramp_current
               + 2 * BUFFER_MILLER / TAU_RANGE[1] / first_gm_id)
+    # Every branch but the ramp follows I_ref, so the corner with the largest I_ref draws the most,
+    # and the target holds there.
+    scales = {corner: currents[corner] / reference_current for corner in EVERY}
+    worst = max(EVERY, key=lambda corner: scales[corner] + capacitance[corner] / capacitance["tt"] * 1e-9)
+
+    def drawn(time, corner=worst):
+        return ((others - ramp_current + buffer_current(time)) * scales[corner]
+                + capacitance[corner] / capacitance["tt"] * ramp_current)
+
     target = budget.generator_ua * 1e-6
-    if others + buffer_current(TAU_RANGE[1]) > target:
+    if drawn(TAU_RANGE[1]) > target:
         time = TAU_RANGE[1]
-        how = f"the longest allowed; the {budget.generator_ua} uA target can't be met"
-    elif others + buffer_current(TAU_RANGE[0]) <= target:
+        how = f"the longest allowed; the {budget.generator_ua} uA target can't be met at {worst}"
+    elif drawn(TAU_RANGE[0]) <= target:
         time = TAU_RANGE[0]
         how = "the shortest allowed"
     else:
-        time = search(lambda value: others + buffer_current(value) - target, *TAU_RANGE, "ramp buffer time constant")
-        how = f"generator current = {budget.generator_ua} uA at tt"
+        time = search(lambda value: drawn(value) - target, *TAU_RANGE, "ramp buffer time constant")
+        how = f"generator current = {budget.generator_ua} uA at {worst}, the corner of the largest I_ref"
     sheet.record(section, "tau_s", "Ramp buffer closed-loop time constant at tt", time, "s", how)
     for trial in (4e-9, 8e-9, 16e-9, 32e-9):
         sheet.record(section, "tau_trade_a", f"Generator current at tau = {trial * 1e9:.0f} ns",
                      others + buffer_current(trial), "A", "trade of tau against current at tt")
+    trade = {"others_a": others, "ramp_a": ramp_current, "buffer": buffer_current}
     first = sheet.evaluate(section, "first_gm_s", "First-stage g_m", "g_m1", EQ_FIRST_STAGE, "S",
                            {"C_c": (BUFFER_MILLER, "F"), "tau": (time, "s")})
-    chosen = second_stage(design, time, bus, length)
+    passives = design.passives
+    zero = sheet.evaluate(section, "zero_ohm", "Resistor in series with C_c", "R_z", EQ_ZERO, "Ohm",
+                          {"g_m1": (first, "S")})
+    zero_length = grid(sheet.evaluate(section, "zero_length_um", "Zero resistor length, res_xhigh_po", "L_R",
+                                      EQ_RESISTOR_LENGTH, "um",
+                                      {"R": (zero, "Ohm"), "R_end": (passives.end("tt"), "Ohm"),
+                                       "W_R": (passives.resistor_width(), "um"),
+                                       "R_sheet": (passives.sheet("tt"), "Ohm")}))
+    chosen = second_stage(design, time, bus, SINK_LENGTH)
     if chosen is None:
         raise SizingError(f"ramp buffer: at tau = {time * 1e9:.3g} ns no output-stage density keeps its own gate "
                           f"from pulling the second pole below {PHASE_MARGIN_RATIO} x the unity-gain frequency")
@@ -658,7 +702,7 @@ def ramp_buffer(design, period, lsb, slope, ramp_current, currents, tail_current
         generator[corner] = sheet.record(
             section, "generator_a", "Generator current", (others - ramp_current + buffer) * scale
             + capacitance[corner] / capacitance["tt"] * ramp_current, "A",
-            "(2 I_ref + I_tail/4 + buffers) scaled with I_ref, plus I_ramp", corner)
+            "(2 I_ref + bias branches + DAC branch + buffers) scaled with I_ref, plus I_ramp", corner)
     deciders = channels - 1
     charge = sheet.evaluate(section, "decision_charge_c", "Allowed charge per decision", "q_decision",
                             EQ_DECISION_CHARGE, "C",
@@ -668,10 +712,42 @@ def ramp_buffer(design, period, lsb, slope, ramp_current, currents, tail_current
                           EQ_DECISION_LOAD, "F",
                           {"e_bus": (budget.bus_error_lsb * lsb, "V"), "C_bus": (bus, "F"), "N_decide": (deciders, ""),
                            "S": (slope, "V/s"), "tau": (max(taus.values()), "s")})
-    return {"tau_s": time, "tau_by_corner_s": taus, "bus_f": bus, "current_a": buffer,
-            "generator_a": generator, "length_um": length, "first_gm_id": first_gm_id,
+    pair, loads, sigma = amplifier_offset(design, length, 2 * first / first_gm_id)
+    trade = {"worst": worst, "drawn": drawn}
+    return trade, {"tau_s": time, "tau_by_corner_s": taus, "bus_f": bus, "current_a": buffer,
+            "generator_a": generator, "length_um": length, "sink_length_um": SINK_LENGTH, "first_gm_id": first_gm_id,
             "first_current_a": 2 * first / first_gm_id, "miller_f": BUFFER_MILLER, "decision_charge_c": charge,
-            "decision_load_f": load}
+            "decision_load_f": load, "pair_width_um": pair, "load_width_um": loads, "offset_sigma_v": sigma,
+            "zero_length_um": zero_length}
+
+
+def amplifier_offset(design, length, current):
+    """Widths of the amplifier's input pair and mirror loads that share its offset budget equally,
+    each at least the pair's old 8 um, and the offset sigma they give at tt."""
+    budget, table, mos, sheet = design.budget, design.table, design.mos, design.sheet
+    share = budget.amplifier_offset_mv * 1e-3 / 3 / math.sqrt(2)
+    avt_p, avt_n = mos.avt(PAIR), mos.avt(BUFFER_NMOS)
+    pair = max(BUFFER_PAIR_WIDTH, grid(2 * avt_p ** 2 / (share ** 2 * length)))
+    side = current * 1e6 / 2
+    load = BUFFER_PAIR_WIDTH
+    for _ in range(PASSES):
+        ratio = (table.gm_id(BUFFER_NMOS, "tt", length, side / load, 0.45)
+                 / table.gm_id(PAIR, "tt", length, side / pair, 0.45))
+        wider = max(BUFFER_PAIR_WIDTH / 4, grid(2 * (ratio * avt_n) ** 2 / (share ** 2 * length)))
+        if wider == load:
+            break
+        load = wider
+    else:
+        raise SizingError(f"amplifier offset: the load width still moves after {PASSES} passes")
+    sigma = sheet.evaluate("ramp buffer", "amplifier_offset_v", "Ramp amplifier offset sigma at tt", "sigma_amp",
+                           EQ_AMPLIFIER_OFFSET, "V",
+                           {"A_VTp": (avt_p, "V um"), "A_VTn": (avt_n, "V um"), "W_1": (pair, "um"),
+                            "W_3": (load, "um"), "L": (length, "um"), "G_31": (ratio, "")})
+    sheet.record("ramp buffer", "pair_width_um", "Ramp amplifier pair width", pair, "um",
+                 f"half of {budget.amplifier_offset_mv} mV (3 sigma) from the pair, L = {length} um")
+    sheet.record("ramp buffer", "load_width_um", "Ramp amplifier mirror load width", load, "um",
+                 f"half of {budget.amplifier_offset_mv} mV (3 sigma) from the loads, through g_m3 / g_m1")
+    return pair, load, sigma
 
 
 def buffer_headroom(design, start, buffer):
@@ -682,8 +758,8 @@ def buffer_headroom(design, start, buffer):
     table, sheet = design.table, design.sheet
     section = "ramp buffer"
     length = buffer["length_um"]
-    pair_density = buffer["first_current_a"] * 1e6 / 2 / BUFFER_PAIR_WIDTH
-    load_density = BUFFER_SINK_DENSITY
+    pair_density = buffer["first_current_a"] * 1e6 / 2 / buffer["pair_width_um"]
+    load_density = buffer["first_current_a"] * 1e6 / 2 / buffer["load_width_um"]
     least = {}
     for corner in ("slow_cold", "fast_cold"):
         pair = table.vgs(PAIR, corner, length, pair_density, 0.45)
@@ -696,50 +772,77 @@ def buffer_headroom(design, start, buffer):
         sink = sheet.evaluate(section, "sink_margin_v", "Output sink V_DS - V_DSsat with the bus at V_start",
                               "m_sink", EQ_SINK_MARGIN, "V",
                               {"V_start": (start, "V"),
-                               "V_DSsat": (table.vdsat(BUFFER_NMOS, corner, length, load_density, 0.45), "V")},
+                               "V_DSsat": (table.vdsat(BUFFER_NMOS, corner, SINK_LENGTH, BUFFER_SINK_DENSITY, 0.45),
+                                           "V")},
                               corner)
         least[corner] = min(least[corner], sink)
     worst = min(least, key=least.get)
     if least[worst] < HEADROOM:
         sheet.note(section, "integrator_headroom", "Integrator headroom at V_start",
                    f"NOT MET: {least[worst] * 1e3:.0f} mV at {worst}, below {HEADROOM * 1e3:.0f} mV", worst)
-    return BUFFER_PAIR_WIDTH
 
 
 # CYCLE BUDGET
 
-def start_error_sigma(design, delays):
-    """Offset sigma of the bus at release: the V_start buffer, the ramp buffer and the channel."""
-    budget = design.budget
-    buffer = budget.vstart_error_mv * 1e-3 / 3
-    return buffer, math.hypot(math.hypot(buffer, buffer), delays["offset_v"])
+def start_error_sigma(design, delays, amplifier):
+    """Offset sigma of the bus at release and of a channel against it: the V_start source, the
+    ramp amplifier and the channel."""
+    source = design.budget.vstart_error_mv * 1e-3 / 3
+    return math.sqrt(source ** 2 + amplifier ** 2 + delays["offset_v"] ** 2)
 
 
-def cycle_budget(design, period, lsb, delays, taus, residual, slope):
+def lead_cycles(design, period, lsb, delays, taus, slope, record=True):
+    """Lead: the slowest corner's comparator delay plus the time for twice the integrator's lag
+    to decay to the bus error allowance, in that corner's time constants."""
+    sheet = design.sheet if record else Sheet()
+    section = "cycle budget"
+    settle = sheet.evaluate(section, "settle_taus", "Time constants for the start of the ramp to settle", "n_tau",
+                            EQ_SETTLE, "",
+                            {"k_start": (START_TRANSIENT, ""), "S": (slope, "V/s"), "tau": (taus["slow_hot"], "s"),
+                             "e_bus": (design.budget.bus_error_lsb * lsb, "V")}, "slow_hot")
+    return int(sheet.evaluate(section, "lead_cycles", "Lead", "L", EQ_LEAD, "cycles",
+                              {"t_d": (delays["delay_s"]["slow_hot"], "s"), "n_tau": (settle, ""),
+                               "tau": (taus["slow_hot"], "s"), "T_clk": (period, "s")}, "slow_hot"))
+
+
+def first_transitions(design, period, delays, taus, slope, lead, record=True):
+    """The code 0 to 1 transition at every corner. The kit table holds the comparator at the
+    locked corners only, so a crossing takes the shortest of their delays, which puts its first
+    transition highest."""
+    sheet = design.sheet if record else Sheet()
+    fastest = min(delays["delay_s"].values())
+    transitions = {}
+    for corner in EVERY:
+        transitions[corner] = sheet.evaluate(
+            "cycle budget", "first_transition_v", "Code 0 to 1 transition", "V_01", EQ_FIRST_TRANSITION, "V",
+            {"V_start": (design.config.vstart_v, "V"), "S": (slope, "V/s"), "L": (lead, "cycles"),
+             "T_clk": (period, "s"), "t_d": (delays["delay_s"].get(corner, fastest), "s"),
+             "k_d": (DELAY_SHARE, ""), "tau": (taus[corner], "s")}, corner)
+    return transitions
+
+
+def cycle_budget(design, period, lsb, delays, taus, residual, slope, amplifier):
+    """The full-scale conversion: the ramp from V_start to V_max counts from run rising, so the
+    lead, which the ramp already climbs through, is no item; the slowest comparator delay and
+    the slowest integrator lag are."""
     sheet, config, budget = design.sheet, design.config, design.budget
     section = "cycle budget"
     codes = 2 ** config.bits
     slowest = max(delays["delay_s"].values())
-    fastest = min(delays["delay_s"].values())
-    settle = sheet.evaluate(section, "settle_taus", "Time constants for the start of the ramp to settle", "n_tau",
-                            EQ_SETTLE, "",
-                            {"k_start": (START_TRANSIENT, ""), "S": (slope, "V/s"), "tau": (taus["slow_hot"], "s"),
-                             "e_bus": (budget.bus_error_lsb * lsb, "V")}, "slow_hot")
-    lead = int(sheet.evaluate(section, "lead_cycles", "Lead", "L", EQ_LEAD, "cycles",
-                              {"t_d": (delays["delay_s"]["slow_hot"], "s"), "n_tau": (settle, ""),
-                               "tau": (taus["slow_hot"], "s"), "T_clk": (period, "s")}, "slow_hot"))
-    buffer_sigma, start_sigma = start_error_sigma(design, delays)
+    lag = max(taus[corner] for corner in delays["delay_s"])
+    lead = lead_cycles(design, period, lsb, delays, taus, slope)
+    start_sigma = start_error_sigma(design, delays, amplifier)
     ramp = 980
     for _ in range(PASSES):
         slope = (config.input_max_v - config.vstart_v) / (ramp * period)
         step = slope * period
         items = {
-            "lead": lead,
-            "delay spread": math.ceil((slowest - fastest) / period - 1e-9),
+            "comparator delay, slowest": math.ceil(slowest / period - 1e-9),
+            "integrator lag, slowest": math.ceil(lag / period - 1e-9),
             "trim residual": math.ceil(ramp * residual - 1e-9),
             "done flag and latch": 1,
             "V_start buffer error, 3 sigma": math.ceil(budget.vstart_error_mv * 1e-3 / step - 1e-9),
-            "ramp buffer offset, 3 sigma": math.ceil(3 * buffer_sigma / step - 1e-9),
+            "ramp amplifier offset, 3 sigma": math.ceil(3 * amplifier / step - 1e-9),
             "channel offset, 3 sigma": math.ceil(3 * delays["offset_v"] / step - 1e-9),
             "spare": budget.spare_cycles,
         }
@@ -761,11 +864,10 @@ def cycle_budget(design, period, lsb, delays, taus, residual, slope):
     end = sheet.evaluate(section, "ramp_end_v", "Ramp at the end of the count", "V_end", EQ_RAMP_END, "V",
                          {"V_start": (config.vstart_v, "V"), "S": (slope, "V/s"), "L": (lead, "cycles"),
                           "N": (config.bits, ""), "T_clk": (period, "s")})
-    first = max(sheet.evaluate(section, "first_transition_v", "Code 0 to 1 transition", "V_01", EQ_FIRST_TRANSITION,
-                               "V", {"V_start": (config.vstart_v, "V"), "S": (slope, "V/s"), "L": (lead, "cycles"),
-                                     "T_clk": (period, "s"), "t_d": (delays["delay_s"][corner], "s"),
-                                     "tau": (taus[corner], "s")}, corner)
-                for corner in delays["delay_s"])
+    sheet.record(section, "code_width_lsb", "Code width against the nominal LSB", slope * period / lsb, "",
+                 "S T_clk / LSB")
+    transitions = first_transitions(design, period, delays, taus, slope, lead)
+    first = max(transitions.values())
     margin = sheet.evaluate(section, "low_margin_v", "Margin of V_min above the first transition, less 3 sigma",
                             "m_low", EQ_LOW_MARGIN, "V",
                             {"V_min": (config.input_min_v, "V"), "V_01": (first, "V"),
@@ -780,7 +882,21 @@ def cycle_budget(design, period, lsb, delays, taus, residual, slope):
         raise SizingError(f"event rate: a conversion takes {cycle * 1e6:.2f} us, so at most {rate / 1e3:.1f} kHz "
                           f"per channel, below the {config.event_rate_khz} kHz asked")
     return {"lead_cycles": lead, "ramp_cycles": ramp, "slope_v_per_s": slope, "ramp_end_v": end,
-            "first_transition_v": first, "low_margin_v": margin, "items": items, "buffer_sigma_v": buffer_sigma}
+            "first_transition_v": first, "first_transition_by_corner_v": transitions, "low_margin_v": margin,
+            "start_sigma_v": start_sigma, "items": items, "amplifier_sigma_v": amplifier}
+
+
+def lead_trade(design, period, lsb, delays, taus, slope, trade):
+    """The lead and the highest first transition that other amplifier time constants would give,
+    beside the generator current they cost at the corner that draws the most."""
+    time = taus["tt"]
+    for trial in (10e-9, 15e-9, 20e-9, 30e-9):
+        scaled = {corner: value * trial / time for corner, value in taus.items()}
+        lead = lead_cycles(design, period, lsb, delays, scaled, slope, record=False)
+        first = max(first_transitions(design, period, delays, scaled, slope, lead, record=False).values())
+        design.sheet.record("cycle budget", "lead_trade", f"Trade: lead at tau = {trial * 1e9:.0f} ns at tt", lead,
+                            "cycles", f"{trade['drawn'](trial) * 1e6:.1f} uA at {trade['worst']}, first transition "
+                                      f"at most {first * 1e3:.1f} mV")
 
 
 # WHOLE SIZING
@@ -817,7 +933,7 @@ def sized(design):
 
     length, currents = reference(design)
     units, side, capacitance = ramp_capacitor(design, lsb)
-    offset_units, default_code, codes, factors = trim(design, currents, capacitance)
+    offset_units, default_code, codes, factors, gains = trim(design, currents, capacitance)
     residual = 1 / offset_units / 2
 
     # The buffer's time constant sets the lead, and the lead the slope, so the two are solved
@@ -825,15 +941,19 @@ def sized(design):
     slope = (config.input_max_v - config.vstart_v) / (980 * period)
     for _ in range(PASSES):
         ramp_current = capacitance["tt"] * slope
-        buffer = ramp_buffer(design, period, lsb, slope, ramp_current, currents, front.tail_a, capacitance)
-        budget = cycle_budget(design, period, lsb, delays, buffer["tau_by_corner_s"], residual, slope)
+        dac_branch = design.passives.data["dac_chain"]["diode_units"] * ramp_current / (offset_units + default_code)
+        trade, buffer = ramp_buffer(design, period, lsb, slope, ramp_current, currents, front.tail_a, capacitance,
+                                    dac_branch)
+        budget = cycle_budget(design, period, lsb, delays, buffer["tau_by_corner_s"], residual, slope,
+                              buffer["offset_sigma_v"])
         if abs(budget["slope_v_per_s"] - slope) < 1e-6 * slope:
             break
         slope = budget["slope_v_per_s"]
         design.sheet = sheet = Sheet(sheet.entries[:first_index(sheet, "ramp buffer")])
     else:
         raise SizingError(f"ramp buffer and cycle budget: the slope still moves after {PASSES} passes")
-    buffer["pair_width_um"] = buffer_headroom(design, config.vstart_v, buffer)
+    lead_trade(design, period, lsb, delays, buffer["tau_by_corner_s"], budget["slope_v_per_s"], trade)
+    buffer_headroom(design, config.vstart_v, buffer)
     buffer["sink_density_ua_um"] = BUFFER_SINK_DENSITY
     ramp_current = sheet.evaluate("ramp", "ramp_current_a", "Ramp current at tt", "I_ramp", EQ_RAMP_CURRENT, "A",
                                   {"C_ramp": (capacitance["tt"], "F"), "S": (slope, "V/s")})
@@ -856,7 +976,7 @@ def sized(design):
         "reference_ua_by_corner": {corner: value * 1e6 for corner, value in currents.items()},
         "ramp_cap_units": units, "ramp_cap_side_um": side, "ramp_current_ua": ramp_current * 1e6,
         "trim_offset_units": offset_units, "trim_default_code": default_code, "trim_codes": codes,
-        "trim_factors": factors, "buffer": buffer,
+        "trim_factors": factors, "chain_gain": gains, "buffer": buffer,
     }
     return Result(sheet, front, front_devices(design, front), front.tail_a * 1e6, generator, budget, predictions)
 

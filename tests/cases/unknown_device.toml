@@ -73,7 +73,7 @@ reason = "twice the n width for a threshold near mid-supply"
 
 [generator]
 reference_ua = 5.0      # I_ref = V_EB/R at tt, in each of the reference's two branches
-trim_bits = 8           # trim[7:0]
+trim_bits = 9           # trim[8:0]
 channel_bus_ff = 150.0  # ramp-bus load of one channel, the most the decision bench saw on the extracted front end
 bus_wire_pf = 0.5       # ramp-bus wiring along a 16-channel row
 
@@ -90,6 +90,7 @@ ramp_inl_lsb = 0.3       # bow from the ramp source's output resistance
 trim_step_pct = 0.6      # largest trim step anywhere in the span
 trim_margin_pct = 3.0    # the chosen code lies this far inside both ends of the span
 vstart_error_mv = 2.0    # V_start buffer error, 3 sigma
+amplifier_offset_mv = 15.0 # offset of the ramp amplifier, 3 sigma; it moves the whole ramp
 bus_error_lsb = 0.1      # ramp bus error from decisions of the other channels
 generator_ua = 50.0      # generator current at tt; the buffers follow I_ref, so it rises at fast_cold
 spare_cycles = 16        # count cycles kept free in the full-scale budget

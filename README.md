@@ -10,9 +10,9 @@ The first product is `adc10`: 10 bits over 0.2 to 1.0 V, a 160 MHz Gray count, 1
 per channel, in arrays of 4, 8 and 16 channels. This release holds its sizing step, the
 layout of its first cell, `adc10_front` (the hold capacitor with its bottom-plate switches and
 the auto-zeroed comparator), and the netlists of the channel with its done flag and latches,
-the shared generator and the three arrays. The generator, the settling of the ramp bus and a
-calibrated conversion of the 8-channel array are simulated on their schematics. Everything
-else of the specification is listed in `signoff/pending`.
+the shared generator and the three arrays. The generator, its ramp bow, the settling of the
+ramp bus and a calibrated conversion of the 8-channel array at the four corners are simulated
+on their schematics. Everything else of the specification is listed in `signoff/pending`.
 
 ## Set-up
 
@@ -21,8 +21,9 @@ make        # sizes adc10 and builds every netlist and layout from source, into 
 make test   # pytest, then the whole sign-off: signoff run signoff/adc10.toml
 ```
 
-CI runs `.ci/run`, which installs the Python packages, calls `make test`, prints the wall time
-of each bench and the open items, and fails on a sign-off verdict of FAIL or ERROR.
+CI runs `.ci/run`, which installs the Python packages, calls `make test`, prints each bench's
+thread time and the wall time of the whole run projected onto 2 cores, prints the open items,
+and fails on a sign-off verdict of FAIL or ERROR or a projection over 60 minutes.
 
 ## Tools
 
@@ -45,6 +46,9 @@ python3 -m menwil netlist configs/adc10.toml   # build/spice/adc10_front.spice, 
                                                # adc10_channel, adc10_dummy, adc10_ramp, adc10_array4/8/16.spice
 python3 -m menwil layout configs/adc10.toml    # build/gds/adc10_front.gds
 make kit                                       # reruns the kit study into src/menwil/data (not in CI)
+make crossings                                 # generator, settle, bow and conversion at the three
+                                               # crossings, through signoff/adc10-crossings.toml (not in CI)
+make fullcount                                 # the conversion with the whole count running, four corners (not in CI)
 signoff sim signoff/adc10.toml noise --schematic --corner tt   # one bench while designing
 ```
 
