@@ -54,13 +54,6 @@ wrdata bow.dat {saved}
 
 # NETLIST
 
-def ports(netlist):
-    header = re.search(rf"^\.subckt\s+{CELL}\s+((?:.*\n\+.*)*.*)$", netlist, re.M | re.I)
-    if not header:
-        raise analysis.MeasurementError(f"no subcircuit {CELL} in the netlist")
-    return header[1].replace("\n+", " ").split()
-
-
 def pins(names):
     """Trim bits, count bits and whether the cell has a sample pin, from its port list."""
     unknown = [name for name in names if not PORTS.match(name)]
@@ -233,7 +226,7 @@ def main():
     timing = conversion.timing(product, budget)
 
     netlist = netlist_path.read_text()
-    names = ports(netlist)
+    names = analysis.ports(netlist, CELL)
     trim_bits, count_bits, has_sample = pins(names)
     if count_bits != product.bits:
         raise analysis.MeasurementError(f"{CELL} has {count_bits} count pins, not {product.bits}")

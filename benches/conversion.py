@@ -39,7 +39,8 @@ SEARCH_CYCLES = 300
 
 # SHORT FORM
 # Each window opens at least one comparator delay plus five time constants of the integrator
-# before its code, and never less than the plan's 41 cycles.
+# before its code, and never less than 41 cycles, so that the kick of its entry edge has died
+# away when its code is latched.
 WINDOW_TAUS = 5
 WINDOW_CYCLES = 41
 
@@ -105,19 +106,12 @@ class Setting:
                            saved=" ".join(saved), written=" ".join(written), measures="\n".join(measures))
 
 
-def subcircuit_ports(netlist, cell):
-    header = re.search(rf"^\.subckt\s+{cell}\s+(.*(?:\n\+.*)*)", netlist, re.M | re.I)
-    if not header:
-        raise analysis.MeasurementError(f"no subcircuit {cell} in the netlist")
-    return [name.lower() for name in header[1].replace("\n+", " ").split() if "=" not in name]
-
-
 def array_ports(netlist, bits, trim_bits):
     expected = ([f"vin{index}" for index in range(CHANNELS)] + ["vstart", "sample", "az", "clear", "run"]
                 + [f"trim{bit}" for bit in range(trim_bits)] + [f"count{bit}" for bit in range(bits)]
                 + [f"code{index}_{bit}" for index in range(CHANNELS) for bit in range(bits)]
                 + [f"done{index}" for index in range(CHANNELS)] + ["vddg", "vdda", "vddd", "vss"])
-    found = subcircuit_ports(netlist, CELL)
+    found = [name.lower() for name in analysis.ports(netlist, CELL)]
     if found != expected:
         raise analysis.MeasurementError(f"{CELL} has the ports {' '.join(found)}, not {' '.join(expected)}")
     return " ".join("0" if name == "vss" else name for name in found)
@@ -127,7 +121,7 @@ def generator_ports(netlist, bits, trim_bits):
     expected = (["vstart", "run", "sample"] + [f"trim{bit}" for bit in range(trim_bits)]
                 + [f"count{bit}" for bit in range(bits)] + [f"cbus{bit}" for bit in range(bits)]
                 + ["ramp", "vbp", "vddg", "vddd", "vss"])
-    found = subcircuit_ports(netlist, GENERATOR)
+    found = [name.lower() for name in analysis.ports(netlist, GENERATOR)]
     if found != expected:
         raise analysis.MeasurementError(f"{GENERATOR} has the ports {' '.join(found)}, not {' '.join(expected)}")
     return " ".join("0" if name == "vss" else name for name in found)

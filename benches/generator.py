@@ -106,13 +106,6 @@ def run(name, text, folder):
         raise analysis.MeasurementError(str(error)) from None
 
 
-def ports(netlist):
-    header = re.search(rf"^\.subckt\s+{CELL}\s+((?:.*\n\+.*)*.*)$", netlist, re.M | re.I)
-    if not header:
-        raise analysis.MeasurementError(f"no subcircuit {CELL} in the netlist")
-    return header[1].replace("\n+", " ").split()
-
-
 # STATES OF THE AMPLIFIER
 # run low with sample high is the follower of the sample phase and the hold, boost off. After a
 # conversion the latch holds the boost on until sample rises; an operating point can't reach that
@@ -302,7 +295,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     netlist_path = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
     netlist = netlist_path.read_text()
-    names = ports(netlist)
+    names = analysis.ports(netlist, CELL)
     generator, budget = sizing()
     product = configuration.load(CONFIG)
     config = {"vstart_v": product.vstart_v}

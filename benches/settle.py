@@ -55,10 +55,7 @@ def main():
     timing = conversion.timing(product, budget)
     lsb = product.lsb_v
 
-    header = re.search(rf"^\.subckt\s+{CELL}\s+((?:.*\n\+.*)*.*)$", netlist_path.read_text(), re.M | re.I)
-    if not header:
-        raise analysis.MeasurementError(f"no subcircuit {CELL} in {netlist_path}")
-    ports = header[1].replace("\n+", " ").split()
+    ports = analysis.ports(netlist_path.read_text(), CELL)
     bits = sum(1 for name in ports if re.fullmatch(r"trim\d+", name))
     sources = [f"Vin{index} vin{index} 0 {INPUT_V}" for index in range(CHANNELS)]
     sources += conversion.trim_sources(code, bits, high)

@@ -15,8 +15,17 @@ generator, since the change gave no sizes, so its numbers are for that circuit. 
 ran while the integrator was first put into the netlist. R33 was found here while the
 conversion bench was built. Our figures in R26 to R32 come from
 the generator, settle and schematic_conversion benches in the sign-off run inside
-``.ci/run`` on a clean clone of commit bae8253. The table keeps each finding with the test
-or run that covers it, and whether that test exists in the project yet.
+``.ci/run`` on a clean clone of commit bae8253. R34 to R40 are the plan's third review, of the
+integrator, the layout and tiling plan and the simulation budget, put here in our words. R41
+to R45 were found here while the generator was repaired for every corner. R46 to R54 come from
+a review of that repair by a reviewer given only the plan, the specification, a description of
+the change and the generator's netlist; it modelled each channel's load on the bus as its whole
+hold capacitor to ground, about five times what the channel presents, so its hold, lead and
+reset figures are for a heavier bus than ours. R55 onwards come from a second review of the
+repair as it stood after the first, given the channel's netlists as well. Our figures in R33 to
+R55 come from the benches run on the schematics of commit 466016e at the four corners, each
+through the project's own bench scripts. The table keeps each finding with the test or run
+that covers it, and whether that test exists in the project yet.
 
 .. list-table::
    :header-rows: 1
@@ -35,10 +44,11 @@ or run that covers it, and whether that test exists in the project yet.
      - serious
      - Trim span at least 0.65 to 1.75 in steps of at most 0.6 %; the sizing model fits
        what ngspice does.
-     - Calibration at the four corners and three crossings, chosen code 3 % inside both
-       ends; full-scale rows at slow_hot. The sizing step already works the span and the
-       codes out at all seven corners from the kit study (``tests/test_sizing.py``).
-     - partly
+     - Calibration at the four corners (row ``trim_margin``) and the three crossings
+       (``make crossings``), chosen code 3 % inside both ends; full-scale rows at every corner.
+       The sizing step works the span and the codes out at all seven corners from the kit
+       study (``tests/test_sizing.py``).
+     - yes
    * - R2
      - A decided channel loads the ramp with its gate capacitance, so the slope depends on
        the other channels' inputs (INL 3 to 25 LSB on 8 channels).
@@ -67,15 +77,17 @@ or run that covers it, and whether that test exists in the project yet.
      - serious
      - A lead with the count held at 0, count resting at 0, underflow reads 0, overrange
        1023 with done low.
-     - Conversion bench with the code-0 and code-1 inputs at slow_hot and fast_cold.
-     - no
+     - ``schematic_conversion`` with the code-0 and code-1 inputs at four corners; underflow
+       rows.
+     - yes
    * - R6
      - The full-scale margin was spent twice: trim steps and a V_start taken from a V_GS.
      - serious
      - V_start is a buffered reference pin; a written cycle budget with spare cycles.
-     - Calibrated 1.0 V conversion at slow_hot and at ff, 100 C, 1.71 V; a 0.200 V input
-       at slow_cold reads its predicted code. The sizing step writes the cycle budget.
-     - partly
+     - Calibrated 1.0 V conversion at four corners and at ff, 100 C, 1.71 V
+       (``make crossings``); a 0.200 V input reads the loop's code at every corner. The sizing
+       step writes the cycle budget.
+     - yes
    * - R7
      - The 200 ns reset can't be met by followers that sink only their bias.
      - minor
@@ -123,8 +135,8 @@ or run that covers it, and whether that test exists in the project yet.
      - Overrange and codes 1020 to 1022 never appeared.
      - serious
      - The count runs a full 1024 cycles after the lead; open latches close on 1023.
-     - Conversions of the code-1022 and code-1023 inputs at slow_hot and fast_cold.
-     - no
+     - ``schematic_conversion`` with the code-1022 and code-1023 inputs at four corners.
+     - yes
    * - R14
      - The convert-state noise bench misses the noise frozen at auto-zero (0.19 LSB with
        1 pF), so 0.25 LSB is really about 0.32 LSB.
@@ -324,8 +336,201 @@ or run that covers it, and whether that test exists in the project yet.
        whole settled rise, including a fixed step at ``run`` rising, so they land 1 to 1.4
        codes low at fast_cold, and at tt the 1022 input reads 1023.
      - major
-     - Open. The trim span needs more room at slow_hot (for example a ninth bit or a larger
-       offset with a finer step), and the code inputs need a second calibration run at the
-       chosen code or a fit that keeps the fixed step apart.
-     - Pending ``menwil:row:trim_span``; listed miss ``menwil:miss:code_inputs``.
+     - A ninth trim bit (R44). The conversion bench calibrates with the count still at the
+       chosen code, and each code input is the bus one comparator delay before the middle of
+       its count on that ramp.
+     - ``schematic_conversion`` rows ``trim_margin``, ``trim_prediction`` and
+       ``schematic_loop_agreement`` at four corners; the crossings in ``make crossings``.
+     - yes
+   * - R34
+     - Under a layout fault signoff lets a bench probe only the nets labelled in the top cell.
+       The conversion bench reads the ramp bus, which the tiler would not label, so the
+       swapped-input fault would crash the bench on every run instead of failing a row.
+     - serious
+     - ``ramp`` becomes an analog monitor pin of every array, in the netlist and the layout.
+     - Each fault entry run once with ``signoff run`` before the arrays' bench set is fixed
+       (the tiler, not built).
      - no
+   * - R35
+     - The CI budget closes only if the extracted arrays cost at most about 1.35 times the
+       schematic per microsecond and per count cycle, which nothing has measured.
+     - serious
+     - Measure the extracted 8-channel array's cost once before its bench set is fixed; take
+       ramp figures from count-still runs; run faults at tt.
+     - ``.ci/run`` prints each bench's thread time and the 2-core projection of the whole run,
+       gated at 60 minutes (``src/menwil/walltime.py``, ``tests/test_walltime.py``). The
+       extracted cost is measured with the tiler.
+     - partly
+   * - R36
+     - A count bit coupled into x is integrated on C_ramp and holds the bus down while it is
+       high, so Gray 682 (all bits high) bows the INL of the full count, which a short form
+       with the count in windows never shows; the multi-bit edge into a window also books
+       several bits' kicks as one code.
+     - major
+     - The locked DNL and INL are judged on the count-still ramp with each bit's measured
+       response added over the whole Gray sequence; each window opens 41 cycles or more early
+       and the code that holds its entry edge is left out of the short form's DNL.
+     - The short form against the full-count run at tt, recorded in the generator note; the
+       count coupling bench, not built (pending ``menwil:bench:count_coupling``).
+     - partly
+   * - R37
+     - ``clear`` fell a cycle before ``run`` rose, so an input already below the bus set done
+       with the latches still closed and kept the previous event's code (682 from a fresh
+       operating point).
+     - major
+     - ``clear`` is released one cycle after ``run`` rises.
+     - Rows ``underflow_code`` and ``underflow_done`` (a 0.15 V input, its latches started on
+       Gray 682, reads code 0 with done high) and ``outputs_at_clear`` (settle bench), at four
+       corners.
+     - yes
+   * - R38
+     - The latches' supply current moves every comparator's trip point as other channels
+       decide (33 uA through 12 ohm of shared vss is 0.5 LSB), which a crosstalk bench with the
+       count still cannot see.
+     - major
+     - The latch row gets its own vss track, joined to the comparators' vss at the array pin;
+       the crosstalk bench runs the count on the extracted supplies.
+     - Crosstalk rows on the extracted 16-channel array (not built).
+     - no
+   * - R39
+     - In the first fault, the DAC at minimum length alone moves the INL by about 0.05 LSB,
+       because the integrator's gain holds x; only a gain below about 300 fails the INL row.
+     - minor
+     - The fault states its residual gain (the second stage alone) and prints that gain and
+       the swing of x.
+     - The fault entry (not built).
+     - no
+   * - R40
+     - A bus cut at a tile edge stops the tiler's own track check, and a cut right of channel
+       3's tap leaves adc10_array4 passing LVS. The dummy's schematic has only vss while its
+       layout carries every track.
+     - minor
+     - The cut lies inside tile 3, left of channel 3's tap, and fails LVS of adc10_array8; the
+       dummy's schematic carries the tracks as pass-through ports.
+     - The fault entry and LVS of adc10_dummy (not built).
+     - no
+   * - R41
+     - Found here: the cycle budget put the lead in series with the ramp, but the ramp leaves
+       V_start when ``run`` rises and climbs through the lead, so about 40 of the 1024 cycles
+       were never used. A 1.0 V input was done after 960 cycles.
+     - minor
+     - The lead leaves the full-scale budget; the slowest comparator delay and the slowest
+       integrator lag enter it. The code is 1.127 nominal LSB wide after the amplifier's offset
+       (R49) takes its share.
+     - ``tests/test_sizing.py`` (budget items); ``schematic_fullscale_cycles`` at four corners.
+     - yes
+   * - R42
+     - Found here: the ramp bowed by 0.54 LSB of INL at ff, 100 C, 1.71 V and 0.30 at tt. The
+       currents into x were flat; x itself moved. Near the bottom of the ramp the output sink
+       (L 2) sat near its saturation edge and its gate-drain capacitance added to the Miller
+       capacitor, so the integrator's lag C S / g_m1 fell by about a tenth as the bus rose.
+     - serious
+     - Output sink at L 0.75 um, a fifth of the bow.
+     - ``bow`` bench (every current into x and x itself, in LSB of INL) at four corners, row
+       ``ramp_bow`` at 0.3 LSB; the crossings in ``make crossings``; before and after in the
+       generator note.
+     - yes
+   * - R43
+     - Found here: the bus was 0.1075 LSB off its settled line at the first count edge at
+       slow_hot. The reset boost turned off on the edge where the ramp starts, and its kick
+       decayed through the lead.
+     - major
+     - A latch keeps the boost on from ``run`` falling until the next ``sample`` rises; two
+       load pairs switch in with the two tails so that the follower keeps its offset.
+     - ``settle`` bench, row ``lead_settle``, at four corners.
+     - yes
+   * - R44
+     - Found here: the 8-bit trim could not hold the 3 % margins. The default-code slope spread
+       2.39:1 over the locked corners against a span of 2.53, and the DAC's reference mirror,
+       at a V_SD near 1.4 V against 0.6 V in its diode, adds a gain of 1.35 to 1.61 that moves
+       with the corner.
+     - serious
+     - A ninth bit (span 4.06 at the same step); the sizing takes the chain's gain from a kit
+       study at every corner and reference current.
+     - Rows ``trim_margin`` and ``trim_prediction`` at four corners; the crossings in
+       ``make crossings``; ``tests/test_sizing.py`` and ``tests/test_kit.py``.
+     - yes
+   * - R45
+     - Found here: at fast_cold a code-511 input latched 480. One latch of the channel flipped
+       while it held, because its enable fell inside a 0.6 ns time step of the default
+       truncation control; the comparator and the count were right.
+     - major (bench)
+     - The conversion bench runs with ``trtol=1``, which costs about a fifth more time.
+     - ``schematic_loop_agreement`` at four corners.
+     - yes
+   * - R46
+     - With a bus of 16 hold capacitors to ground, the bottom plates' kick had not settled when
+       ``run`` rose (up to 19 LSB at slow_hot) and the phase margin fell to 27 to 31 degrees
+       with the boost on. Our channel loads the bus with about 150 fF, not 0.77 pF; on our
+       arrays the kick left 0.110 LSB on 8 channels and 0.128 LSB on 16 at slow_hot after a
+       32-cycle hold, and the follower kept 38 degrees with the boost on.
+     - serious
+     - A 40-cycle hold, and a 20 kOhm resistor in series with C_c, which the reviewer also
+       tried; phase margins are now 63 degrees or more in every state at every corner.
+     - ``settle`` bench, row ``hold_settle``; ``generator`` bench, row ``integrator_loop`` in
+       the following, resetting and integrating states; 16 channels in a study run.
+     - yes
+   * - R47
+     - The 27-cycle lead left 0.23 LSB at the first edge at slow_hot on the reviewer's bus, and
+       the lag C_c/g_m1 of the sizing was a third short of the simulated shift of x.
+     - major
+     - The lead now holds ln(2 S tau / 0.1 LSB) time constants at slow_hot at the current the
+       generator is sized for (35 cycles); the start transient no longer carries the boost.
+     - ``settle`` bench, row ``lead_settle``, at four corners.
+     - yes
+   * - R48
+     - The reset missed 200 ns on the heavy bus, and with the boost on the follower rested 1.4
+       to 2.2 mV below its start (6.6 mV at one crossing), so it never came within 0.1 LSB.
+     - major (stretch row)
+     - Load pairs switch in with the boost, which brings the rest level within 0.27 mV of the
+       start; the reset figure is taken against that rest level and the offset is printed
+       beside it. The boost turns off at the next ``sample``, more than 1 us before the hold.
+     - ``schematic_reset`` and ``reset_rest_mv`` at four corners; pending
+       ``menwil:stretch:ramp_reset`` for the extracted array.
+     - partly
+   * - R49
+     - The amplifier's offset is 5.3 mV sigma over 40 seeds, six times its budget item, which
+       could put a 0.2 V input into code 0 on the tail of dies.
+     - major
+     - The sizing computes the amplifier's offset from the pair and the loads (4.8 mV sigma)
+       and budgets 15 mV at three sigma in the cycle budget and the low-end margin; V_start
+       becomes 0.150 V.
+     - Row ``first_transition_margin`` at four corners; the seeded row on the bus at ``run``,
+       not built (pending ``menwil:row:bus_at_run``).
+     - partly
+   * - R50
+     - The generator drew 52.6 uA at tt and 66.4 uA at fast_cold against the 50 uA stretch row.
+     - minor (stretch row)
+     - The sizing holds 50 uA at the corner of the largest reference current.
+     - ``schematic_generator_current`` at four corners.
+     - yes
+   * - R51
+     - With unit mismatch, the 3-sigma trim steps reach 0.76 % at the 63 to 64 carry at
+       slow_cold, and the kit scales a device's mismatch by its ``mult`` parameter, not by m,
+       so a seeded run of the netlist overstates the segments' mismatch.
+     - minor
+     - A seeded trim bench gives the units ``mult``; unary top segments if its steps miss.
+     - Pending ``menwil:row:trim_mismatch``.
+     - no
+   * - R52
+     - The slope moves 0.09 % per 10 mV of vddg, through the V_SD of the DAC's reference
+       mirror.
+     - minor
+     - A quiet vddg in the pin rules; a cascode or a matched V_SD on that mirror if a supply
+       row asks for more.
+     - Pending ``menwil:row:slope_supply``.
+     - no
+   * - R53
+     - The boost latch is set by ``run`` and cleared by ``sample``, so a ``run`` without a
+       ``sample`` before it would start with the boost turning off again.
+     - minor
+     - The pin rules ask for a ``sample`` before every ``run``.
+     - The pin table.
+     - yes
+   * - R54
+     - The input pair keeps 18 mV of V_SD - V_DSsat with the boost on at ff, 100 C, 1.71 V, low
+       passives, on the reviewer's netlist without the load pairs.
+     - minor
+     - The load pairs keep the mirror at its own density with the boost on.
+     - ``generator`` bench, row ``ramp_amplifier_headroom``, in ``make crossings``.
+     - partly

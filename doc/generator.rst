@@ -3,8 +3,9 @@ Shared generator
 
 The generator, adc10_ramp, makes the ramp bus, the comparator bias line and the buffered
 count for every channel of an array. It holds a V_EB/R reference with its start-up branch,
-the 8-bit trim DAC, the ramp integrator and the count bus buffers. ``menwil netlist`` writes
-it from the sizing output; the sizes below are those of ``build/spice/adc10_ramp.spice``.
+the 9-bit trim DAC, the ramp integrator with its reset boost and the count bus buffers.
+``menwil netlist`` writes it from the sizing output; the sizes below are those of
+``build/spice/adc10_ramp.spice``.
 
 Reference
 ---------
@@ -13,10 +14,8 @@ Two equal nfet_01v8_lvt devices (W 10, L 2) share one gate. One has the pnp_05v5
 its source, the other the res_xhigh_po resistor (0.69 x 45.76 um, 144 kOhm), and a
 pfet_01v8_lvt mirror (W 20, L 2) forces equal currents into both. With equal V_GS the
 resistor carries V_EB, so I_ref = V_EB / R, 5 uA at tt. The loop is a positive-feedback loop
-whose gain stayed at 0.13 or less at every corner and frequency in the run of the figures
-below. It is stable as long as that gain stays below one at every frequency, so the
-generator bench breaks it at the mirror gate and reports the margin of the largest gain
-below one.
+whose gain must stay below one at every frequency, so the generator bench breaks it at the
+mirror gate and reports the margin of the largest gain below one.
 
 The start-up device pulls the reference line down while its gate is high. A stack of four
 long pfet_01v8 (0.42 x 15 um) pulls that gate up, and an nfet on the loop's gate node pulls
@@ -27,42 +26,125 @@ L 2, 0.25 uA/um). A 1 uA branch makes the n-side line that sinks a quarter of a 
 tail through a quarter-width copy of the tail device, which gives the comparator bias line
 ``vbp``.
 
-Trim and ramp
--------------
+Trim DAC
+--------
 
-The ramp is an integrator. The two-stage amplifier (pfet_01v8_lvt pair W 8, L 2 on a 2.8 uA
-tail, nfet_01v8_lvt mirror loads, nfet_01v8_lvt output sink of 52 um, PMOS source of 34 uA,
-Miller capacitor 0.5 pF) holds node x at ``vstart``. C_ramp (two cap_mim_m3_1 of 28.91 um,
+The DAC is built from nfet_01v8 units of W 2.5, L 8, at about 1.3 nA each in weak inversion:
+167 fixed units and binary segments of 1 to 256 units, each switched between x (bit set) and
+vddg (bit clear). A diode of 288 units, fed from the reference line through a pfet_01v8_lvt
+mirror (W 1, L 2), sets the unit current. The ramp current is therefore I_unit (167 + code),
+with steps of at most 1/167 = 0.6 % and a span of 4.06.
+
+The DAC's reference mirror works at a V_SD near 1.4 V against about 0.6 V in the reference
+diode, and its drain-induced barrier lowering adds a gain of 1.30 to 1.90 that moves with
+the corner, the temperature and the reference current. The 8-bit DAC of the first build could
+not absorb it with 3 % left at both ends (design review R44). The kit study simulates this
+chain (``study/kit/passives/chain.sp``) at every corner at 3 to 6.5 uA, and the sizing step
+takes its gain at each corner's own reference current. It then predicts the calibrated code
+within 7 codes (1.4 % of the span) at the four corners.
+
+Integrator
+----------
+
+The ramp is an integrator. The two-stage amplifier holds node x at ``vstart``: a
+pfet_01v8_lvt pair (W 8, L 2) on a 3.3 uA tail, nfet_01v8_lvt mirror loads (W 6.06, L 2),
+an nfet_01v8_lvt output sink (W 33.7, L 0.75) against a 22 uA PMOS source, and a 0.5 pF
+Miller MiM in series with a 20 kOhm res_xhigh_po. C_ramp (two cap_mim_m3_1 of 28.91 um,
 3.38 pF at tt) sits between x and the bus, with its bottom plate on the bus. The trim DAC
 sinks the ramp current from x, so the bus rises at I_ramp / C_ramp from ``vstart``.
 
-The DAC is built from nfet_01v8 units of W 2.5, L 8, at about 1.9 nA each in weak inversion:
-167 fixed units and binary segments of 1 to 128 units, each switched between x (bit set) and
-vddg (bit clear). A diode of 265 units sets the unit current from a copy of I_ref. The ramp
-current is therefore I_unit (167 + code), and code 83 gives the sizing step's slope at tt.
+The amplifier's lag, C_c S / g_m1, sits on x as a few millivolts below ``vstart`` and adds
+nothing to the INL while it is constant. With a 2 um output sink it was not: near the bottom
+of the ramp the sink works close to its saturation edge, its gate-drain capacitance grows and
+adds to the Miller capacitor, and the lag shrank by about a tenth over the first microsecond.
+That bent the ramp by 0.54 LSB of INL at ff, 100 C, 1.71 V (design review R42). The sink is
+now 0.75 um long. The ``bow`` bench runs the generator alone on eight channels' bus with the
+count still, records the current of every terminal on x, and splits the ramp's INL into the
+part of each current (its charge through C_ramp) and the part of x itself. The parts add up
+to the bus INL within 1e-5 LSB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - INL before
+     - of which x
+     - INL after
+     - of which x
+   * - tt
+     - 0.293
+     - 0.291
+     - 0.049
+     - 0.062
+   * - slow_hot
+     - 0.317
+     - 0.247
+     - 0.132
+     - 0.087
+   * - slow_cold
+     - 0.225
+     - 0.250
+     - 0.054
+     - 0.043
+   * - fast_cold
+     - 0.227
+     - 0.223
+     - 0.032
+     - 0.039
+   * - ff, 100 C, 1.71 V, low passives
+     - 0.532
+     - 0.423
+     - 0.092
+     - 0.083
+
+The figures are in LSB. "Before" is the generator of commit a5ac041 and "after" the one of
+commit 466016e, both run with ``benches/bow.py``; the crossing's "after" figure comes from the
+first version of the repair, with the same sink. The DAC's own part stays below 0.05 LSB at the locked corners, and
+the reset switch and the amplifier's input carry less than 0.005 LSB, so the currents into x
+were never the cause.
+
+The series resistor puts a zero at twice the unity-gain frequency, where it lifts the phase of
+the reset state. Without it the reset state, whose boost triples g_m1, kept 38 to 49 degrees
+of phase margin.
+
+Reset and boost
+---------------
 
 While ``run`` is low the reset switch (nfet_01v8 W 2, L 0.15) shorts C_ramp, and the
 amplifier is a unity-gain follower of ``vstart``. It holds the bus through sampling and the
-hold and takes back the charge that the bottom plates bring onto the bus. Two more tails
-(5.6 uA) are switched in while ``run`` is low to speed up the reset (design review R22).
+hold and takes back the charge that the bottom plates bring onto the bus.
 
-The plan had a cascoded PMOS ramp source into C_ramp and a follower with a pfet_01v8_lvt
-input pair. That pair follows the ramp to its top, and at slow_cold no width of it keeps its
-tail 50 mV out of triode above about 1 V (R20). In the integrator the amplifier's inputs
-never leave ``vstart``, and the DAC units keep one V_DS over the whole ramp. A fresh review
-of the change is recorded as R26 to R32 in the design review.
+Two more tails speed up the reset (design review R22), and two more load pairs switch in with
+them, so the first stage keeps its density and the follower its offset. A
+sky130_fd_sc_hd__dlrtp_1 latch, set while ``run`` is high and cleared by ``sample``, keeps
+this boost on from ``run`` falling until the next ``sample`` rises. In the first build the boost
+followed ``run``, so it turned off on the very edge where the ramp starts, and its kick left the
+bus 0.1075 LSB off its settled line at the first count edge at slow_hot (design review R43). It
+now turns off while the bus is idle, more than 1.2 us before ``run`` rises. With the boost on,
+the bus rests 0.22 to 0.27 mV from its start until the next ``sample``, so the reset is
+measured to that rest level.
 
-The integrator's steady error, the lag S tau of a follower, now appears as a constant
-offset of x, so it moves the start of the ramp and adds no INL. The bus leaves its settled
-line by about twice that lag when ``run`` rises, because the boost turns off on the same
-edge. The sizing step makes the lead long enough for that transient to decay to 0.1 LSB at
-slow_hot.
+The hold is 40 cycles. Without the boost the bottom plates' kick left 0.110 LSB on 8
+channels and 0.128 LSB on 16 at slow_hot after 32 cycles (settle runs of the repair on the
+schematic). After 40 cycles 8 channels leave at most 0.008 LSB at the four corners, and 16
+channels 0.030 LSB at slow_hot, with 0.005 LSB at the first count edge (the settle bench's
+script run once on adc10_array16 of commit 466016e, outside CI).
+
+Start of the ramp
+-----------------
+
+When ``run`` rises the amplifier must take up the lag, and the bus leaves its settled line for
+a few time constants. With the boost out of the way this transient is the lag alone. The
+sizing step makes the lead long enough for twice the lag to decay to 0.1 LSB at slow_hot
+(35 cycles). The ramp starts from V_start at 0.150 V, which leaves the code 0 to 1 transition
+three sigma of the offsets below 0.2 V. The amplifier's offset (about 5 mV sigma) moves the
+whole ramp, so it is the largest of them.
 
 Figures
 -------
 
-The figures below come from the sign-off run inside ``.ci/run`` on a clean clone of commit
-bae8253, on the schematics (neither the generator nor the arrays has a layout yet).
+The figures below come from the project's bench scripts run on the schematics of commit
+466016e at the four corners (neither the generator nor the arrays has a layout yet).
 
 .. list-table::
    :header-rows: 1
@@ -72,57 +154,191 @@ bae8253, on the schematics (neither the generator nor the arrays has a layout ye
      - slow_hot
      - slow_cold
      - fast_cold
-   * - Reference after a supply ramp, error against its operating point
-     - 0.0004 %
-     - 0.0004 %
-     - 0.0001 %
-     - 0.0001 %
    * - Reference loop gain margin
-     - 18.8 dB
-     - 17.7 dB
-     - 18.7 dB
-     - 18.9 dB
-   * - Amplifier phase margin, least of both states and 8 or 16 channels
-     - 48.4 deg
-     - 52.1 deg
-     - 50.3 deg
-     - 45.5 deg
+     - 16.9 dB
+     - 16.7 dB
+     - 16.9 dB
+     - 17.0 dB
+   * - Amplifier phase margin, least of three states and 8 or 16 channels
+     - 67.3 deg
+     - 66.8 deg
+     - 73.0 deg
+     - 63.1 deg
    * - Least V_DS - V_DSsat of the DAC units on x
-     - 127 mV
-     - 118 mV
-     - 131 mV
-     - 131 mV
+     - 112 mV
+     - 103 mV
+     - 115 mV
+     - 115 mV
    * - Least V_DS - V_DSsat of the amplifier (the output sink)
-     - 67 mV
-     - 59 mV
-     - 79 mV
-     - 68 mV
-   * - Bus against its start when ``clear`` falls, 8 inputs at 1.0 V
+     - 77 mV
+     - 69 mV
+     - 84 mV
+     - 78 mV
+   * - Ramp bow, INL of the count-still ramp
+     - 0.049 LSB
+     - 0.132 LSB
+     - 0.054 LSB
+     - 0.032 LSB
+   * - Bus against its start when ``run`` rises, 8 inputs at 1.0 V
+     - 0.001 LSB
+     - 0.008 LSB
      - 0.002 LSB
-     - 0.042 LSB
-     - 0.001 LSB
-     - 0.001 LSB
+     - 0.000 LSB
    * - Bus against its settled line at the first count edge
-     - 0.045 LSB
-     - 0.108 LSB
-     - 0.034 LSB
+     - 0.011 LSB
+     - 0.046 LSB
+     - 0.002 LSB
+     - 0.008 LSB
+   * - Trim code, calibrated (predicted)
+     - 193 (190)
+     - 440 (437)
+     - 288 (281)
+     - 77 (74)
+   * - Code 0 to 1 transition (predicted)
+     - 175.6 mV (175.9)
+     - 171.6 mV (173.8)
+     - 174.0 mV (175.5)
+     - 177.6 mV (176.9)
+   * - DNL, INL of the calibrated ramp
+     - 0.012, 0.056 LSB
+     - 0.015, 0.074 LSB
+     - 0.015, 0.055 LSB
+     - 0.015, 0.038 LSB
+   * - Code width
+     - 1.127 LSB
+     - 1.124 LSB
+     - 1.128 LSB
+     - 1.130 LSB
+   * - Full scale (1.0 V input)
+     - 972.7 cycles
+     - 979.4 cycles
+     - 973.6 cycles
+     - 967.3 cycles
+   * - Power per channel, count buffers included
+     - 12.9 uW
+     - 9.6 uW
+     - 10.3 uW
+     - 17.7 uW
+   * - Generator current over a conversion
+     - 40.3 uA
+     - 28.2 uA
+     - 36.7 uA
+     - 51.0 uA
+   * - Reset to the rest level
+     - 159 ns
+     - 210 ns
+     - 200 ns
+     - 116 ns
+
+Every channel of the conversion read the code that the behavioural loop predicts for its
+input at every corner, and a 0.15 V input, its latches started on a stale Gray 682, read code
+0 with done high. The reset misses its 200 ns stretch row at slow_hot, and the generator
+current its 50 uA stretch row at fast_cold, where the sizing's estimate is 2 % low.
+
+Short form against the full count
+---------------------------------
+
+In CI the conversion bench runs the count only in windows around the codes it latches and
+holds it still in between (``MENWIL_COUNT=short``, the default). ``make fullcount`` runs the
+same bench with the whole count. At tt, on commit 466016e (the short form with the bench's
+script on the schematic, the full count through ``make fullcount``'s command at tt alone):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Short form
+     - Full count
+   * - Codes of the eight channels
+     - 0, 1, 28, 511, 937, 512, 1022, 1023
+     - the same
+   * - DNL, INL of the run's own bus
+     - 0.0136, 0.0509 LSB
+     - 0.0136, 0.0510 LSB
+   * - Full scale
+     - 972.70 cycles
+     - 972.70 cycles
+   * - Power per channel
+     - 12.94 uW
+     - 12.74 uW
+   * - Reset
+     - 158.9 ns
+     - 158.9 ns
+   * - Time of the conversion run
+     - 373 s
+     - 1479 s
+
+The short form's power adds the count edges it held still at the charge per edge measured in
+its second window, which comes out 1.6 % high. On the schematic the count does not reach the
+bus, so the two buses agree; the count's coupling after extraction is the count coupling
+bench's (design review R36), which is not built.
+
+Crossings
+---------
+
+``make crossings`` runs the generator, settle, bow and conversion benches at the three
+crossings through ``signoff/adc10-crossings.toml``. On commit 466016e (the three corners run
+side by side with the target's command) every row held but the reset's stretch row at ff,
+100 C, 1.89 V, high passives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff, 100 C, 1.71 V, low passives
+     - ss, 0 C, low passives
+     - ff, 100 C, 1.89 V, high passives
+   * - Trim code, calibrated (predicted)
+     - 160 (159)
+     - 115 (110)
+     - 351 (352)
+   * - Code 0 to 1 transition (predicted)
+     - 176.1 mV (176.3)
+     - 175.6 mV (176.9)
+     - 173.3 mV (174.4)
+   * - Margin below 0.2 V after three sigma
+     - 9.2 mV
+     - 9.7 mV
+     - 12.0 mV
+   * - DNL, INL of the calibrated ramp
+     - 0.007, 0.098 LSB
+     - 0.012, 0.043 LSB
+     - 0.010, 0.049 LSB
+   * - Ramp bow (bow bench)
+     - 0.102 LSB
      - 0.036 LSB
+     - 0.061 LSB
+   * - Bus at the first count edge
+     - 0.021 LSB
+     - 0.008 LSB
+     - 0.028 LSB
+   * - Amplifier phase margin, least
+     - 58.0 deg
+     - 62.2 deg
+     - 68.1 deg
+   * - Least amplifier headroom
+     - 62 mV
+     - 78 mV
+     - 69 mV
+   * - Full scale
+     - 971.1 cycles
+     - 969.9 cycles
+     - 976.5 cycles
+   * - Generator current
+     - 38.6 uA
+     - 49.4 uA
+     - 29.3 uA
+   * - Reset to the rest level
+     - 121 ns
+     - 118 ns
+     - 216 ns
 
-The first-edge figure at slow_hot misses its 0.1 LSB row. The lead was set from a settle
-run made before the trim units grew fivefold, which added capacitance at x, and it is listed
-as pending.
-
-The calibrated conversion of the 8-channel array at tt, on the same run, measured 139.8
-mV/us at the default trim code 83 against 139.7 mV/us predicted, and kept code 83. Every
-channel read the code that the behavioural loop predicts for its input (0, 1, 3, 511, 920,
-512, 1023 and 1023). The DNL was 0.018 LSB and the INL 0.30 LSB, a 1.0 V input was done
-after 960.5 cycles (6.00 us), each channel drew 12.8 uW with the count buffers included, the
-generator drew 53.2 uA averaged over the conversion cycle, above the 50 uA stretch row, and
-the bus was back within 0.1 LSB 135 ns after ``run`` fell. That run takes about 33 minutes
-of one thread, so the other corners wait for the extracted array.
+Every channel read the loop's code and the underflow input read code 0 with done high at each
+crossing. Before the repair, a run of the same bench outside CI on commit a5ac041 gave an INL of
+0.54 LSB at ff, 100 C, 1.71 V, with the code 0 to 1 transition at 0.1997 V.
 
 Count bus
 ---------
 
-Each count bit is buffered once by a sky130_fd_sc_hd__buf_4 on vddd. The trim bits and
-``run`` are inverted by sky130_fd_sc_hd__inv_1 cells on vddd.
+Each count bit is buffered once by a sky130_fd_sc_hd__buf_4 on vddd. The trim bits, ``run``
+and ``sample`` are inverted by sky130_fd_sc_hd__inv_1 cells on vddd.

@@ -132,9 +132,10 @@ of the generator is described in the generator note.
   at tt.
 - Amplifier offset: the pair (W 8, L 2) and the mirror loads (W 6.06, L 2) share an offset
   budget of 15 mV at three sigma. The sum of the pair's Pelgrom term and the loads' term
-  through g_m3/g_m1 (1.72 at the loads' density) is 4.8 mV sigma. A first review measured
-  5.3 mV sigma over 40 seeds for its loads of W 3.5 (design review R49). The offset moves the whole ramp,
-  so it is a cycle budget item and part of the low-end margin.
+  through g_m3/g_m1 (1.72 at the loads' density) is 4.8 mV sigma. For the sizes of the first
+  review's netlist the same sum gives 5.28 mV against the 5.30 to 5.40 mV that its 40-seed runs
+  measured (design review R49). The offset moves the whole ramp, so it is a cycle budget item
+  and part of the low-end margin.
 - Amplifier headroom: the inputs always sit at V_start, so the sizing checks the input pair
   over its mirror load and the output sink at V_start, at slow_cold and fast_cold. The least
   is 84 mV, in the sink.
@@ -221,9 +222,10 @@ Against ngspice
 
 The model bench prints the predictions at tt, and the sign-off run compares them with the
 measured rows. The front-end figures below come from the sign-off run inside ``.ci/run`` on
-a clean clone of commit 41e1638, on the extracted cell. The slope comes from the calibration
-of the schematic conversion at tt in the run on commit bae8253; the goal itself waits for the
-extracted array.
+a clean clone of commit 41e1638, on the extracted cell. The slope comes from the trim search
+of the schematic conversion at tt on commit 466016e, the trim codes and first transitions from
+its calibration runs at the four corners and the three crossings (generator note); the slope
+goal itself waits for the extracted array.
 
 .. list-table::
    :header-rows: 1
@@ -245,9 +247,21 @@ extracted array.
      - 0.200 LSB
      -
    * - Slope at tt, default trim
-     - 139.7 mV/us
-     - 139.8 mV/us on the schematic
-     - 0.07 % (schematic, not the goal)
+     - 140.9 mV/us
+     - 139.6 mV/us on the schematic
+     - 0.9 % (schematic, not the goal)
+   * - Calibrated trim code, seven corners
+     - 74 to 437
+     - 77 to 440 on the schematic
+     - 7 codes at most, 1.4 % of the span
+   * - Code 0 to 1 transition, seven corners
+     - 173.8 to 176.9 mV
+     - 171.6 to 177.6 mV on the schematic
+     - 2.2 mV at most
+   * - Ramp amplifier offset sigma, the first review's sizes (loads W 3.5, tail 4.5 uA)
+     - 5.28 mV
+     - 5.30 to 5.40 mV over 40 seeds at the four corners (design review R49)
+     - 2 % at most
 
 ``tests/test_offset_study.py`` repeats the 40-sample offset run on the schematic with the
 second stage repeated four times in parallel (design review R15). Run with the test's own

@@ -86,3 +86,11 @@ def test_trip_post_script(cases, root, tmp_path):
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
     assert subprocess.run([sys.executable, str(root / "benches" / "trip_inl.py")], env=environment,
                           capture_output=True).returncode != 0
+
+
+def test_ports_read_continuation_lines_and_leave_parameters_out():
+    netlist = ".subckt other a b\n.ends\n.subckt cell vin ramp\n+ vdd vss w=2\nX1 vin ramp cellx\n.ends\n"
+    assert analysis.ports(netlist, "cell") == ["vin", "ramp", "vdd", "vss"]
+    assert analysis.ports(netlist, "other") == ["a", "b"]
+    with pytest.raises(analysis.MeasurementError, match="no subcircuit cel\\b"):
+        analysis.ports(netlist, "cel")

@@ -136,7 +136,7 @@ def test_every_terminal_on_x_gets_an_ammeter(bow, cases):
     assert "Xbuffer_minus o1m x_buffer_minus_2 tail vddg" in text
     assert "Xspare xx x1 vss vss" in text
     assert "Xload x y vss vss" in text
-    assert bow.ports(text) == bow.ports(netlist)
+    assert analysis.ports(text, "adc10_ramp") == analysis.ports(netlist, "adc10_ramp")
 
 
 def test_the_older_generator_gets_its_ammeters(bow, cases):
@@ -166,15 +166,15 @@ def test_a_terminal_on_x_without_a_role_fails(bow, cases):
 # PORTS
 
 def test_both_port_lists_give_their_pins(bow, cases):
-    after = bow.ports((cases / "bow_generator.spice").read_text())
-    before = bow.ports((cases / "bow_generator_before.spice").read_text())
+    after = analysis.ports((cases / "bow_generator.spice").read_text(), "adc10_ramp")
+    before = analysis.ports((cases / "bow_generator_before.spice").read_text(), "adc10_ramp")
     assert after[:3] == ["vstart", "run", "sample"] and after[-5:] == ["ramp", "vbp", "vddg", "vddd", "vss"]
     assert bow.pins(after) == (9, 10, True)
     assert bow.pins(before) == (8, 10, False)
 
 
 def test_a_gap_in_the_trim_pins_or_an_unknown_pin_fails(bow, cases):
-    names = bow.ports((cases / "bow_generator.spice").read_text())
+    names = analysis.ports((cases / "bow_generator.spice").read_text(), "adc10_ramp")
     with pytest.raises(analysis.MeasurementError, match="trim pins"):
         bow.pins([name for name in names if name != "trim3"])
     with pytest.raises(analysis.MeasurementError, match="does not drive: hold"):

@@ -112,6 +112,17 @@ def calibration_text(stop=STOP, lag=24e-9, slope=1e5, delay=50e-9, known=0.26):
     return "\n".join(lines) + "\n"
 
 
+@pytest.mark.parametrize("units, passes", [(182, False), (183, True), (662, True), (663, False)])
+def test_nine_bit_code_just_outside_the_margin_fails(units, passes):
+    # 3% of 511 is 15.33 codes, which leaves codes 16 to 495 of the 9-bit law
+    slope = 100e3 * 300 / units
+    if passes:
+        assert conversion.trim_code(slope, 100e3, 133, 167, 9, 3.0) == units - 167
+    else:
+        with pytest.raises(analysis.MeasurementError, match="outside 16 to 495"):
+            conversion.trim_code(slope, 100e3, 133, 167, 9, 3.0)
+
+
 @pytest.fixture
 def waves():
     return calibration_text()

@@ -49,6 +49,16 @@ def endpoint_inl(errors):
                for index, error in enumerate(errors))
 
 
+# SUBCIRCUITS
+
+def ports(netlist, cell):
+    """The port names of a subcircuit, continuation lines included, parameters left out."""
+    header = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*(?:\n\+.*)*)", netlist, re.M | re.I)
+    if not header:
+        raise MeasurementError(f"no subcircuit {cell} in the netlist")
+    return [name for name in header[1].replace("\n+", " ").split() if "=" not in name]
+
+
 # DEVICE HEADROOM
 
 DEVICE = re.compile(r"^\s*(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet_\w+)\b(.*)$", re.I)
