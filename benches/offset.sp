@@ -1,6 +1,6 @@
 * adc10_front offset: trip error of one sample at 0.2, 0.6 and 1.0 V
 .include build/spice/adc10_params.spice
-.param slope=131 t_az=1u t_ramp=1.2u t_end=7.9u
+.param slope=131 t_az=1u t_ramp=1.2u t_end=8.2u
 
 Vdd vdda 0 {vdd}
 Vhalf half 0 {vdd/2}
@@ -23,21 +23,21 @@ set num_threads=1
 
 * The three conversions run on the same sample, because ngspice keeps its mismatch
 * across analyses.
-tran 0.5n 1.6u 0 1n
+tran 0.5n 1.9u 0 1n
 meas tran lsb_v find v(lsbref) at=0
 meas tran ramp_low find v(ramp) when v(out)=v(half) rise=1 from=1.15u
 let offset_low = (ramp_low - 0.2) / lsb_v
 echo "offset_low_lsb = $&offset_low"
 
 alter vin dc = 0.6
-tran 0.5n 4.7u 0 1n
+tran 0.5n 5.0u 0 1n
 meas tran lsb_v find v(lsbref) at=0
 meas tran ramp_mid find v(ramp) when v(out)=v(half) rise=1 from=1.15u
 let offset_mid = (ramp_mid - 0.6) / lsb_v
 echo "offset_mid_lsb = $&offset_mid"
 
 alter vin dc = 1.0
-tran 0.5n 7.9u 0 1n
+tran 0.5n 8.2u 0 1n
 meas tran lsb_v find v(lsbref) at=0
 meas tran ramp_high find v(ramp) when v(out)=v(half) rise=1 from=1.15u
 let offset_high = (ramp_high - 1.0) / lsb_v
