@@ -22,12 +22,14 @@ VOLTAGE_CHANNELS = {2: 0.2, 4: 1.0}
 FULL_SCALE = 4
 
 # CALIBRATION
-# Channel 0 at 0.26 V gives the comparator delay. Channel 7 at 0.15 V is below the bus when clear
-# falls, so it must latch code 0 with done high (underflow). Its latches start on a stale code, as
-# a previous event would leave them; a channel whose latches never open keeps it. The rest sit at
-# 1.0 V.
+# Channel 0 at 0.26 V gives the comparator delay. Channels 6 and 7 lie below the range and must
+# latch code 0 with done high (underflow). Their latches start on a stale code, as a previous event
+# would leave them; a channel whose latches never open keeps it. At 0.10 V channel 6 is below the
+# bus when clear falls and must set done within two cycles of it, or the case is not exercised;
+# 0.15 V lies near V_start and fires in the lead. The rest sit at 1.0 V.
 DELAY_CHANNEL, DELAY_INPUT_V = 0, 0.26
-UNDERFLOW_CHANNEL, UNDERFLOW_INPUT_V = 7, 0.15
+UNDERFLOW = {6: 0.10, 7: 0.15}
+BELOW_CHANNEL, BELOW_CYCLES = 6, 2
 STALE_CODE = 682             # Gray all ones
 LATCH_NODES = ("a_560_47#", "a_713_21#")   # the dlxtp_1's stored level and its inverse
 IDLE_INPUT_V = 1.0
@@ -216,21 +218,26 @@ def main():
     # CALIBRATION
     # The count stays at 0 through the whole ramp, at the chosen code.
     inputs = [IDLE_INPUT_V] * CHANNELS
-    inputs[DELAY_CHANNEL], inputs[UNDERFLOW_CHANNEL] = DELAY_INPUT_V, UNDERFLOW_INPUT_V
+    inputs[DELAY_CHANNEL] = DELAY_INPUT_V
+    for channel, value in UNDERFLOW.items():
+        inputs[channel] = value
     stop = timing.run_fall - timing.period
-    written = [bus, dones[DELAY_CHANNEL], dones[UNDERFLOW_CHANNEL]]
-    measures = [f"meas tran start_{UNDERFLOW_CHANNEL}_{bit} find v(code{UNDERFLOW_CHANNEL}_{bit}) at=1n"
-                for bit in range(product.bits)]
-    measures += [f"meas tran under_{UNDERFLOW_CHANNEL}_{bit} find v(code{UNDERFLOW_CHANNEL}_{bit}) at={stop:.10g}"
-                 for bit in range(product.bits)]
-    measures.append(f"meas tran under_done find v(done{UNDERFLOW_CHANNEL}) at={stop:.10g}")
+    written = [bus] + [dones[channel] for channel in (DELAY_CHANNEL, *UNDERFLOW)]
+    measures = []
+    for channel in UNDERFLOW:
+        measures += [f"meas tran start_{channel}_{bit} find v(code{channel}_{bit}) at=1n"
+                     for bit in range(product.bits)]
+        measures += [f"meas tran under_{channel}_{bit} find v(code{channel}_{bit}) at={stop:.10g}"
+                     for bit in range(product.bits)]
+        measures.append(f"meas tran under_done_{channel} find v(done{channel}) at={stop:.10g}")
     stale = conversion.gray(STALE_CODE)
     initial = []
-    for bit in range(product.bits):
-        level = high if stale >> bit & 1 else 0.0
-        stored, inverse = (conversion.probe(setting.text, CELL, f"xch{UNDERFLOW_CHANNEL}.xlatch{bit}.{node}")
-                           for node in LATCH_NODES)
-        initial.append(f".ic v({stored})={level:g} v({inverse})={high - level:g}")
+    for channel in UNDERFLOW:
+        for bit in range(product.bits):
+            level = high if stale >> bit & 1 else 0.0
+            stored, inverse = (conversion.probe(setting.text, CELL, f"xch{channel}.xlatch{bit}.{node}")
+                               for node in LATCH_NODES)
+            initial.append(f".ic v({stored})={level:g} v({inverse})={high - level:g}")
     text = setting.deck(f"calibration of {CELL} at trim code {code}, count still", CELL, ports, code,
                         input_sources(inputs), phases + still, stop, "calibration.txt", written, measures,
                         "\n".join(initial))
@@ -242,9 +249,14 @@ def main():
     linearity = conversion.linearity(levels, product.bits)
     first = levels[0]
     margin = product.input_min_v - first - 3 * sized["start_sigma"]
-    under_done = analysis.figures(output, "under_done").get("under_done")
-    if under_done is None:
-        raise analysis.MeasurementError("the underflow channel's done was not measured")
+    flags = analysis.figures(output, "under_done_")
+    missing = [channel for channel in UNDERFLOW if f"under_done_{channel}" not in flags]
+    if missing:
+        raise analysis.MeasurementError(f"no done level of underflow channel {missing[0]}")
+    fired = conversion.crossing(waves["time"], waves[dones[BELOW_CHANNEL]], high / 2, timing.clear_fall)
+    if fired is None or fired - timing.clear_fall > BELOW_CYCLES * timing.period:
+        raise analysis.MeasurementError(f"the {UNDERFLOW[BELOW_CHANNEL]} V channel did not set done within "
+                                        f"{BELOW_CYCLES} cycles of clear falling, so it was not below the bus")
     print(f"calibrated_slope_mv_per_us = {calibration.slope * 1e-3:.6g}")
     print(f"slope_error_pct = {abs(calibration.slope / sized['target'] - 1) * 100:.4g}")
     print(f"delay_ns = {calibration.delay * 1e9:.6g}")
@@ -254,12 +266,18 @@ def main():
     print(f"code_width_lsb = {linearity.width / lsb:.6g}")
     print(f"dnl_lsb = {abs(conversion.largest(linearity.dnl)):.6g}")
     print(f"inl_lsb = {abs(conversion.largest(linearity.inl)):.6g}")
-    start = latched(output, "start_", UNDERFLOW_CHANNEL, product.bits, high)
-    if start != STALE_CODE:
-        raise analysis.MeasurementError(f"the underflow channel started on code {start}, not the stale {STALE_CODE}")
-    print(f"underflow_start_code = {start}")
-    print(f"underflow_code = {latched(output, 'under_', UNDERFLOW_CHANNEL, product.bits, high)}")
-    print(f"underflow_done = {1 if under_done > high / 2 else 0}")
+    codes, done = [], []
+    for channel, value in UNDERFLOW.items():
+        start = latched(output, "start_", channel, product.bits, high)
+        if start != STALE_CODE:
+            raise analysis.MeasurementError(f"underflow channel {channel} started on code {start}, not the stale "
+                                            f"{STALE_CODE}")
+        codes.append(latched(output, "under_", channel, product.bits, high))
+        done.append(1 if flags[f"under_done_{channel}"] > high / 2 else 0)
+        print(f"underflow channel {channel} at {value} V: code {codes[-1]}, done {done[-1]}")
+    print(f"underflow_delay_cycles = {(fired - timing.clear_fall) / timing.period:.4g}")
+    print(f"underflow_code = {max(codes)}")
+    print(f"underflow_done = {min(done)}")
 
     # CONVERSION
     inputs = [0.0] * CHANNELS

@@ -534,3 +534,73 @@ that covers it, and whether that test exists in the project yet.
      - The load pairs keep the mirror at its own density with the boost on.
      - ``generator`` bench, row ``ramp_amplifier_headroom``, in ``make crossings``.
      - partly
+   * - R55
+     - With the boost on, the follower rests 0.26 to 0.35 LSB above the level the bus had
+       before ``run``, at every corner, because the first stage's own imbalance (o1 against
+       o1m) is referred through a pair that runs at three times the current. Judged against
+       the start level, the reset then misses 200 ns at slow_cold and fast_cold.
+     - major (stretch row)
+     - Taken as the behaviour of the reset state: the boost turns off when ``sample`` rises,
+       more than 1.2 us before the hold, and conversions never see the rest level. The reset
+       figure is the settling to that level, with the level's distance from the start printed
+       beside it. Matching the output sink's V_GS to the load diode's would remove the
+       imbalance; not done.
+     - ``schematic_reset`` and ``reset_rest_mv`` at four corners; pending
+       ``menwil:stretch:ramp_reset``.
+     - partly
+   * - R56
+     - The boost stays on from ``run`` falling until the next ``sample``, most of the idle time
+       between events. At fast_cold the generator draws 60 uA with it on, and a cycle average
+       at 60 kHz comes to about 57.6 uA, against the 50 uA stretch row; the count buffers add
+       5 uA while counting.
+     - major (stretch row)
+     - Open. Ending the boost after the reset needs a signal after the reset that the pins do
+       not give; a boost input or a count-driven end are the candidates.
+     - ``schematic_generator_current`` (the bench's cycle, at the highest event rate); pending
+       ``menwil:stretch:generator_current``.
+     - no
+   * - R57
+     - The underflow input of 0.15 V now sits at V_start, so it fires during the lead (28.8
+       cycles after ``run`` at slow_hot with the amplifier's offset at -15 mV) and no longer
+       tests an input already below the bus when ``clear`` falls.
+     - minor
+     - A second underflow channel at 0.10 V, whose done must rise within two cycles of
+       ``clear`` falling or the bench fails; both channels start on a stale code.
+     - Rows ``underflow_code`` and ``underflow_done`` at four corners.
+     - yes
+   * - R58
+     - The integrator's time constant from the loop gain is 1.45 to 1.7 times the sizing's
+       C_c/g_m1 (29, 54, 33 and 20 ns at tt, slow_hot, slow_cold and fast_cold), so the lag
+       item (6 cycles) is short by about 3 cycles at slow_hot. No row fails: the comparator
+       delay item is 10 cycles against an effective delay of about 5.
+     - minor
+     - Open: fit the time constant to the generator bench's loop gain and take the lag item
+       and the first transition from it.
+     - ``schematic_fullscale_cycles`` at four corners (967 to 979 cycles); pending
+       ``menwil:model:integrator_tau``.
+     - partly
+   * - R59
+     - 40 seeded samples at tt gave an amplifier offset of 5.6 mV sigma (95 % interval 4.6 to
+       7.2 mV) against 4.8 mV predicted; three sigma would take 19 cycles of the budget
+       instead of 17, and the low-end margin still holds.
+     - minor
+     - The prediction lies inside the interval; the seeded row on the bus at ``run`` will hold
+       the offset.
+     - Pending ``menwil:row:bus_at_run``.
+     - no
+   * - R60
+     - On the reviewer's decks KLU took far more time points than the default solver (17.8 s
+       against 2.2 s for 30 ns of two channels).
+     - minor
+     - Every transient of the project keeps KLU, as the project requires; on our settle deck
+       at tt the two solvers were timed against each other (generator note).
+     - The settle deck run with and without KLU once.
+     - yes
+   * - R61
+     - The generator netlist's comment on the boost said it turns off while the bus is idle,
+       which read as the boost being off between events.
+     - minor
+     - The comment now says the boost stays on between events and turns off when sampling
+       starts.
+     - The netlist template.
+     - yes

@@ -273,6 +273,10 @@ its second window, which comes out 1.6 % high. On the schematic the count does n
 bus, so the two buses agree; the count's coupling after extraction is the count coupling
 bench's (design review R36), which is not built.
 
+Every transient of the benches runs with KLU. On the settle bench's deck at tt (commit 466016e,
+8 channels, 0.6 us) ngspice took 105 s with KLU and 142 s without, one thread each, side by
+side on the same machine.
+
 Crossings
 ---------
 
