@@ -23,9 +23,10 @@ the change and the generator's netlist; it modelled each channel's load on the b
 hold capacitor to ground, about five times what the channel presents, so its hold, lead and
 reset figures are for a heavier bus than ours. R55 onwards come from a second review of the
 repair as it stood after the first, given the channel's netlists as well. Our figures in R33 to
-R55 come from the benches run on the schematics of commit 466016e at the four corners, each
-through the project's own bench scripts. The table keeps each finding with the test or run
-that covers it, and whether that test exists in the project yet.
+R61 come from the sign-off run inside ``.ci/run`` on a clean clone of commit 15016cf, on the
+schematics at the four corners, except where a row names a study run of the bench scripts on
+an earlier commit. The table keeps each finding with the test or run that covers it, and
+whether that test exists in the project yet.
 
 .. list-table::
    :header-rows: 1
@@ -565,7 +566,10 @@ that covers it, and whether that test exists in the project yet.
        tests an input already below the bus when ``clear`` falls.
      - minor
      - A second underflow channel at 0.10 V, whose done must rise within two cycles of
-       ``clear`` falling or the bench fails; both channels start on a stale code.
+       ``clear`` falling or the bench fails; both channels start on a stale code. Run once at
+       tt with ``clear`` released a cycle before ``run`` (a copy of the bench's timing, on
+       the netlists of commit 15016cf), the 0.10 V channel kept the stale 682 and the 0.15 V
+       channel read 0, so the row catches R37 only through the lower input.
      - Rows ``underflow_code`` and ``underflow_done`` at four corners.
      - yes
    * - R58

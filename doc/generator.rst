@@ -94,12 +94,12 @@ to the bus INL within 1e-5 LSB.
    * - ff, 100 C, 1.71 V, low passives
      - 0.532
      - 0.423
+     - 0.102
      - 0.092
-     - 0.083
 
-The figures are in LSB. "Before" is the generator of commit a5ac041 and "after" the one of
-commit 466016e, both run with ``benches/bow.py``; the crossing's "after" figure comes from the
-first version of the repair, with the same sink. The DAC's own part stays below 0.05 LSB at the locked corners, and
+The figures are in LSB. "Before" is the generator of commit a5ac041, run with
+``benches/bow.py`` outside CI, and "after" the sign-off run of commit 15016cf (the crossing
+from ``make crossings`` on commit 466016e). The DAC's own part stays below 0.05 LSB at the locked corners, and
 the reset switch and the amplifier's input carry less than 0.005 LSB, so the currents into x
 were never the cause.
 
@@ -143,8 +143,8 @@ whole ramp, so it is the largest of them.
 Figures
 -------
 
-The figures below come from the project's bench scripts run on the schematics of commit
-466016e at the four corners (neither the generator nor the arrays has a layout yet).
+The figures below come from the sign-off run inside ``.ci/run`` on a clean clone of commit
+15016cf, on the schematics (neither the generator nor the arrays has a layout yet).
 
 .. list-table::
    :header-rows: 1
@@ -197,13 +197,13 @@ The figures below come from the project's bench scripts run on the schematics of
    * - Code 0 to 1 transition (predicted)
      - 175.6 mV (175.9)
      - 171.6 mV (173.8)
-     - 174.0 mV (175.5)
+     - 174.1 mV (175.5)
      - 177.6 mV (176.9)
    * - DNL, INL of the calibrated ramp
-     - 0.012, 0.056 LSB
-     - 0.015, 0.074 LSB
-     - 0.015, 0.055 LSB
-     - 0.015, 0.038 LSB
+     - 0.010, 0.054 LSB
+     - 0.015, 0.078 LSB
+     - 0.012, 0.055 LSB
+     - 0.013, 0.037 LSB
    * - Code width
      - 1.127 LSB
      - 1.124 LSB
@@ -231,8 +231,9 @@ The figures below come from the project's bench scripts run on the schematics of
      - 116 ns
 
 Every channel of the conversion read the code that the behavioural loop predicts for its
-input at every corner, and a 0.15 V input, its latches started on a stale Gray 682, read code
-0 with done high. The reset misses its 200 ns stretch row at slow_hot, and the generator
+input at every corner. Inputs of 0.10 V and 0.15 V, their latches started on a stale Gray 682,
+read code 0 with done high; the 0.10 V input set done 0.014 to 0.024 cycles after ``clear``
+fell. The reset misses its 200 ns stretch row at slow_hot, and the generator
 current its 50 uA stretch row at fast_cold, where the sizing's estimate is 2 % low.
 
 Short form against the full count

@@ -223,9 +223,10 @@ Against ngspice
 The model bench prints the predictions at tt, and the sign-off run compares them with the
 measured rows. The front-end figures below come from the sign-off run inside ``.ci/run`` on
 a clean clone of commit 41e1638, on the extracted cell. The slope comes from the trim search
-of the schematic conversion at tt on commit 466016e, the trim codes and first transitions from
-its calibration runs at the four corners and the three crossings (generator note); the slope
-goal itself waits for the extracted array.
+of the schematic conversion at tt in the sign-off run of commit 15016cf, the trim codes and
+first transitions from its calibration runs at the four corners and from ``make crossings`` on
+commit 466016e at the three crossings (generator note); the slope goal itself waits for the
+extracted array.
 
 .. list-table::
    :header-rows: 1
