@@ -55,13 +55,13 @@ def main():
     timing = conversion.timing(product, budget)
     lsb = product.lsb_v
 
-    ports = analysis.ports(netlist_path.read_text(), CELL)
+    text = netlist_path.read_text()
+    ports = analysis.ports(text, CELL)
     bits = sum(1 for name in ports if re.fullmatch(r"trim\d+", name))
     sources = [f"Vin{index} vin{index} 0 {INPUT_V}" for index in range(CHANNELS)]
     sources += conversion.trim_sources(code, bits, high)
     sources += conversion.phase_sources(timing, high) + conversion.count_sources(timing, high)
     stop = timing.count_edge(FIT_CODES[1]) + timing.period
-    text = netlist_path.read_text()
     bus = f"v({conversion.probe(text, CELL, 'ramp')})"
     outputs = [f"v({conversion.probe(text, CELL, f'xch{index}.out')})" for index in range(CHANNELS)]
     deck = DECK.format(cell=CELL, header=os.environ["SIGNOFF_HEADER"], netlist=netlist_path,

@@ -421,7 +421,8 @@ whether that test exists in the project yet.
      - ``tests/test_sizing.py`` (budget items); ``schematic_fullscale_cycles`` at four corners.
      - yes
    * - R42
-     - Found here: the ramp bowed by 0.54 LSB of INL at ff, 100 C, 1.71 V and 0.30 at tt. The
+     - Found here: the ramp bowed by 0.54 LSB of INL at ff, 100 C, 1.71 V and 0.30 at tt (bow
+       bench on the generator of commit a5ac041, outside CI). The
        currents into x were flat; x itself moved. Near the bottom of the ramp the output sink
        (L 2) sat near its saturation edge and its gate-drain capacitance added to the Miller
        capacitor, so the integrator's lag C S / g_m1 fell by about a tenth as the bus rose.
@@ -432,7 +433,8 @@ whether that test exists in the project yet.
        generator note.
      - yes
    * - R43
-     - Found here: the bus was 0.1075 LSB off its settled line at the first count edge at
+     - Found here: in the sign-off run of commit bae8253 the bus was 0.1075 LSB off its
+       settled line at the first count edge at
        slow_hot. The reset boost turned off on the edge where the ramp starts, and its kick
        decayed through the lead.
      - major
@@ -442,8 +444,9 @@ whether that test exists in the project yet.
      - yes
    * - R44
      - Found here: the 8-bit trim could not hold the 3 % margins. The default-code slope spread
-       2.39:1 over the locked corners against a span of 2.53, and the DAC's reference mirror,
-       at a V_SD near 1.4 V against 0.6 V in its diode, adds a gain of 1.35 to 1.61 that moves
+       2.39:1 over the locked corners (conversion runs outside CI on commit a5ac041) against a
+       span of 2.53, and the DAC's reference mirror, at a V_SD near 1.4 V against 0.6 V in its
+       diode, adds a gain (1.30 to 1.90 in the chain study of commit 466016e) that moves
        with the corner.
      - serious
      - A ninth bit (span 4.06 at the same step); the sizing takes the chain's gain from a kit
@@ -452,7 +455,8 @@ whether that test exists in the project yet.
        ``make crossings``; ``tests/test_sizing.py`` and ``tests/test_kit.py``.
      - yes
    * - R45
-     - Found here: at fast_cold a code-511 input latched 480. One latch of the channel flipped
+     - Found here: at fast_cold a code-511 input latched 480 (a conversion run outside CI on
+       the repair before commit 466016e). One latch of the channel flipped
        while it held, because its enable fell inside a 0.6 ns time step of the default
        truncation control; the comparator and the count were right.
      - major (bench)
@@ -463,7 +467,8 @@ whether that test exists in the project yet.
      - With a bus of 16 hold capacitors to ground, the bottom plates' kick had not settled when
        ``run`` rose (up to 19 LSB at slow_hot) and the phase margin fell to 27 to 31 degrees
        with the boost on. Our channel loads the bus with about 150 fF, not 0.77 pF; on our
-       arrays the kick left 0.110 LSB on 8 channels and 0.128 LSB on 16 at slow_hot after a
+       arrays (settle bench runs outside CI before the hold was lengthened) the kick left
+       0.110 LSB on 8 channels and 0.128 LSB on 16 at slow_hot after a
        32-cycle hold, and the follower kept 38 degrees with the boost on.
      - serious
      - A 40-cycle hold, and a 20 kOhm resistor in series with C_c, which the reviewer also

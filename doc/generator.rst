@@ -57,7 +57,8 @@ The amplifier's lag, C_c S / g_m1, sits on x as a few millivolts below ``vstart`
 nothing to the INL while it is constant. With a 2 um output sink it was not: near the bottom
 of the ramp the sink works close to its saturation edge, its gate-drain capacitance grows and
 adds to the Miller capacitor, and the lag shrank by about a tenth over the first microsecond.
-That bent the ramp by 0.54 LSB of INL at ff, 100 C, 1.71 V (design review R42). The sink is
+That bent the ramp by 0.54 LSB of INL at ff, 100 C, 1.71 V (the bow bench on commit a5ac041, in
+the table below; design review R42). The sink is
 now 0.75 um long. The ``bow`` bench runs the generator alone on eight channels' bus with the
 count still, records the current of every terminal on x, and splits the ramp's INL into the
 part of each current (its charge through C_ramp) and the part of x itself. The parts add up
@@ -105,6 +106,7 @@ were never the cause.
 
 The series resistor puts a zero at twice the unity-gain frequency, where it lifts the phase of
 the reset state. Without it the reset state, whose boost triples g_m1, kept 38 to 49 degrees
+(generator bench runs outside CI on the repair before the resistor went in)
 of phase margin.
 
 Reset and boost
@@ -119,14 +121,15 @@ them, so the first stage keeps its density and the follower its offset. A
 sky130_fd_sc_hd__dlrtp_1 latch, set while ``run`` is high and cleared by ``sample``, keeps
 this boost on from ``run`` falling until the next ``sample`` rises. In the first build the boost
 followed ``run``, so it turned off on the very edge where the ramp starts, and its kick left the
-bus 0.1075 LSB off its settled line at the first count edge at slow_hot (design review R43). It
+bus 0.1075 LSB off its settled line at the first count edge at slow_hot (sign-off run of
+commit bae8253; design review R43). It
 now turns off while the bus is idle, more than 1.2 us before ``run`` rises. With the boost on,
 the bus rests 0.22 to 0.27 mV from its start until the next ``sample``, so the reset is
 measured to that rest level.
 
 The hold is 40 cycles. Without the boost the bottom plates' kick left 0.110 LSB on 8
-channels and 0.128 LSB on 16 at slow_hot after 32 cycles (settle runs of the repair on the
-schematic). After 40 cycles 8 channels leave at most 0.008 LSB at the four corners, and 16
+channels and 0.128 LSB on 16 at slow_hot after 32 cycles (settle bench runs outside CI on the
+repair before the hold was lengthened). After 40 cycles 8 channels leave at most 0.008 LSB at the four corners, and 16
 channels 0.030 LSB at slow_hot, with 0.005 LSB at the first count edge (the settle bench's
 script run once on adc10_array16 of commit 466016e, outside CI).
 

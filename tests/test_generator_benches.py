@@ -150,3 +150,14 @@ def test_ac_response_that_is_missing_or_short_fails(generator, tmp_path):
     garbled.write_text("1 0.1 x 0\n" * 20)
     with pytest.raises(analysis.MeasurementError):
         generator.response(garbled)
+
+
+def test_reset_state_ties_the_latch_output_high(generator):
+    netlist = "Xboost_phase vddd run sampleb vss vss vddd vddd phase sky130_fd_sc_hd__dlrtp_1\n" \
+              "Xboost_gate runb phase vss vss vddd vddd boostb sky130_fd_sc_hd__nand2_1\n"
+    text = generator.latched_boost(netlist)
+    assert "Xboost_gate runb vddd vss" in text and "vddd phase sky130_fd_sc_hd__dlrtp_1" in text
+    with pytest.raises(analysis.MeasurementError, match="no single boost gate"):
+        generator.latched_boost(netlist.replace("Xboost_gate", "Xother_gate"))
+    with pytest.raises(analysis.MeasurementError, match="no single boost gate"):
+        generator.latched_boost(netlist + netlist.splitlines()[1] + "\n")

@@ -333,3 +333,35 @@ def test_integrator_headroom_at_vstart(product, start, met):
 def test_a_figure_that_is_not_finite_fails():
     with pytest.raises(SizingError, match="not finite"):
         value(sizing.EQ_ENBW, a_1=0)
+
+
+# GENERATOR CURRENT AND AMPLIFIER OFFSET
+
+@pytest.mark.parametrize("heavy, light", [("fast_cold", "slow_cold"), ("slow_cold", "fast_cold")])
+def test_time_constant_holds_the_current_at_the_corner_that_draws_most(heavy, light):
+    # 10 uA fixed plus 400 uA ns / tau, scaled by 1.25 at the heavy corner: 50 uA there at
+    # tau = 1.25 x 400 / (50 - 12.5) = 13.33 ns
+    scale = {heavy: 1.25, light: 1.0}
+
+    def drawn(time, corner):
+        return scale[corner] * (10e-6 + 400e-15 / time)
+
+    time, worst, how = sizing.time_for_current(drawn, [heavy, light], 50e-6)
+    assert time == pytest.approx(1.25 * 400e-15 / (50e-6 - 12.5e-6), rel=1e-6) and worst == heavy
+    assert "at " + heavy in how
+    # a target just below what the longest time constant draws can't be met
+    longest = drawn(sizing.TAU_RANGE[1], heavy)
+    time, worst, how = sizing.time_for_current(drawn, [heavy, light], longest * 0.999)
+    assert time == sizing.TAU_RANGE[1] and "can't be met" in how
+    time, worst, how = sizing.time_for_current(drawn, [heavy, light], longest * 1.001)
+    assert time < sizing.TAU_RANGE[1]
+
+
+@pytest.mark.parametrize("budget, floor", [(15.0, True), (6.0, False)])
+def test_amplifier_offset_widths_meet_their_budget(product, budget, floor):
+    design = sizing.Design(dataclasses.replace(product, budget=dict(product.budget, amplifier_offset_mv=budget)))
+    pair, load, sigma = sizing.amplifier_offset(design, 2.0, 3.3e-6)
+    assert (pair == sizing.BUFFER_PAIR_WIDTH) == floor
+    # each half of the budget within a grid step, the sum within the budget at three sigma
+    assert 3 * sigma <= budget * 1e-3 * 1.01
+    assert 3 * sigma >= budget * 1e-3 * (0.6 if floor else 0.95)

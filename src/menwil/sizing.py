@@ -44,7 +44,7 @@ CONVERT_BAND_LOW = 100.0  # Hz, the low end of the noise bench's convert-state b
 START_TRANSIENT = 2.0
 # The delay that the calibration measures from the bus crossing an input to done rising is 0.42
 # to 0.61 of the comparator's time constant a_1 on the schematic (conversion runs at the four
-# corners on the commit of the generator repair) and about 0.7 on the extracted front end (trip
+# corners in the sign-off run of commit 15016cf) and about 0.7 on the extracted front end (trip
 # bench). The first transition takes the least share, which puts it highest.
 DELAY_SHARE = 0.4
 PHASE_MARGIN_RATIO = 2.2  # second pole over unity-gain frequency, about 65 degrees
@@ -645,30 +645,19 @@ def ramp_buffer(design, period, lsb, slope, ramp_current, currents, tail_current
     reference_current = currents["tt"]
     others = (2 * reference_current + BIAS_UA * 1e-6 + BIAS_RATIO * tail_current + dac_branch + ramp_current
               + 2 * BUFFER_MILLER / TAU_RANGE[1] / first_gm_id)
-    # Every branch but the ramp follows I_ref, so the corner with the largest I_ref draws the most,
-    # and the target holds there.
+    # Every branch but the ramp follows I_ref, so the target must hold at the corner that draws
+    # the most at each time constant.
     scales = {corner: currents[corner] / reference_current for corner in EVERY}
-    worst = max(EVERY, key=lambda corner: scales[corner] + capacitance[corner] / capacitance["tt"] * 1e-9)
 
-    def drawn(time, corner=worst):
+    def drawn(time, corner):
         return ((others - ramp_current + buffer_current(time)) * scales[corner]
                 + capacitance[corner] / capacitance["tt"] * ramp_current)
 
-    target = budget.generator_ua * 1e-6
-    if drawn(TAU_RANGE[1]) > target:
-        time = TAU_RANGE[1]
-        how = f"the longest allowed; the {budget.generator_ua} uA target can't be met at {worst}"
-    elif drawn(TAU_RANGE[0]) <= target:
-        time = TAU_RANGE[0]
-        how = "the shortest allowed"
-    else:
-        time = search(lambda value: drawn(value) - target, *TAU_RANGE, "ramp buffer time constant")
-        how = f"generator current = {budget.generator_ua} uA at {worst}, the corner of the largest I_ref"
+    time, worst, how = time_for_current(drawn, EVERY, budget.generator_ua * 1e-6)
     sheet.record(section, "tau_s", "Ramp buffer closed-loop time constant at tt", time, "s", how)
     for trial in (4e-9, 8e-9, 16e-9, 32e-9):
         sheet.record(section, "tau_trade_a", f"Generator current at tau = {trial * 1e9:.0f} ns",
                      others + buffer_current(trial), "A", "trade of tau against current at tt")
-    trade = {"others_a": others, "ramp_a": ramp_current, "buffer": buffer_current}
     first = sheet.evaluate(section, "first_gm_s", "First-stage g_m", "g_m1", EQ_FIRST_STAGE, "S",
                            {"C_c": (BUFFER_MILLER, "F"), "tau": (time, "s")})
     passives = design.passives
@@ -713,7 +702,7 @@ def ramp_buffer(design, period, lsb, slope, ramp_current, currents, tail_current
                           {"e_bus": (budget.bus_error_lsb * lsb, "V"), "C_bus": (bus, "F"), "N_decide": (deciders, ""),
                            "S": (slope, "V/s"), "tau": (max(taus.values()), "s")})
     pair, loads, sigma = amplifier_offset(design, length, 2 * first / first_gm_id)
-    trade = {"worst": worst, "drawn": drawn}
+    trade = {"worst": worst, "drawn": lambda value: drawn(value, worst)}
     return trade, {"tau_s": time, "tau_by_corner_s": taus, "bus_f": bus, "current_a": buffer,
             "generator_a": generator, "length_um": length, "sink_length_um": SINK_LENGTH, "first_gm_id": first_gm_id,
             "first_current_a": 2 * first / first_gm_id, "miller_f": BUFFER_MILLER, "decision_charge_c": charge,
@@ -748,6 +737,25 @@ def amplifier_offset(design, length, current):
     sheet.record("ramp buffer", "load_width_um", "Ramp amplifier mirror load width", load, "um",
                  f"half of {budget.amplifier_offset_mv} mV (3 sigma) from the loads, through g_m3 / g_m1")
     return pair, load, sigma
+
+
+def time_for_current(drawn, corners, target):
+    """The shortest time constant in TAU_RANGE at which no corner draws more than target, the
+    corner that draws the most there, and how the time constant was reached."""
+    def most(time):
+        return max(drawn(time, corner) for corner in corners)
+
+    if most(TAU_RANGE[1]) > target:
+        time = TAU_RANGE[1]
+        how = f"the longest allowed; the {target * 1e6:g} uA target can't be met"
+    elif most(TAU_RANGE[0]) <= target:
+        time = TAU_RANGE[0]
+        how = "the shortest allowed"
+    else:
+        time = search(lambda value: most(value) - target, *TAU_RANGE, "ramp buffer time constant")
+        how = None
+    worst = max(corners, key=lambda corner: drawn(time, corner))
+    return time, worst, how or f"generator current = {target * 1e6:g} uA at {worst}, the corner that draws the most"
 
 
 def buffer_headroom(design, start, buffer):
