@@ -154,6 +154,9 @@ def sizing_figures(corner):
             "predicted_first": float(budget["first_transition_by_corner_v"][corner]),
             "start_sigma": float(budget["start_sigma_v"]), "tau": float(generator["buffer"]["tau_by_corner_s"][corner]),
             "bus": float(generator["buffer"]["bus_f"]), "budget": budget,
+            "reference": float(generator["reference_ua_by_corner"][corner]) * 1e-6,
+            "tail": float(sized["tail_ua"]) * 1e-6 * float(generator["reference_ua_by_corner"][corner])
+            / float(generator["reference_ua_by_corner"]["tt"]),
         }
     except OSError as error:
         raise analysis.MeasurementError(f"{SIZING} cannot be read ({error})") from None
@@ -172,6 +175,47 @@ def latched(output, prefix, index, bits, high):
     if missing:
         raise analysis.MeasurementError(f"no level for {', '.join(missing)}")
     return conversion.latched_code([levels[name] for name in names], high)
+
+
+# PICKS AND LIMITS
+
+def stale_levels(stale, bits, high):
+    """Levels of the stored node of each latch bit, bit 0 first, for a stale binary code."""
+    if not 0 <= stale < 2 ** bits:
+        raise ValueError(f"no stale code {stale} in {bits} bits")
+    word = conversion.gray(stale)
+    return [high if word >> bit & 1 else 0.0 for bit in range(bits)]
+
+
+def started_stale(start, stale, channel):
+    """A channel whose latches did not start on the stale code can't show that they opened."""
+    if start != stale:
+        raise analysis.MeasurementError(f"underflow channel {channel} started on code {start}, not the stale {stale}")
+
+
+def below_bus(fired, timing, cycles, level):
+    """Delay in cycles from clear falling to done of the channel that must lie below the bus."""
+    if fired is None or fired - timing.clear_fall > cycles * timing.period:
+        raise analysis.MeasurementError(f"the {level} V channel did not set done within {cycles} cycles of clear "
+                                        "falling, so it was not below the bus")
+    return (fired - timing.clear_fall) / timing.period
+
+
+def underflow(codes, done):
+    """Highest code and lowest done flag of the underflow channels."""
+    if not codes or len(codes) != len(done):
+        raise analysis.MeasurementError(f"{len(codes)} underflow codes and {len(done)} done flags")
+    return max(codes), min(done)
+
+
+def loop_error(codes, predicted, channels):
+    """Largest distance between a channel's code and the loop's, over the code channels only."""
+    if not channels:
+        raise analysis.MeasurementError("no code channels to judge")
+    missing = [channel for channel in channels if channel >= min(len(codes), len(predicted))]
+    if missing:
+        raise analysis.MeasurementError(f"no code for channel {missing[0]}")
+    return max(abs(codes[channel] - predicted[channel]) for channel in channels)
 
 
 def main():
@@ -230,11 +274,9 @@ def main():
         measures += [f"meas tran under_{channel}_{bit} find v(code{channel}_{bit}) at={stop:.10g}"
                      for bit in range(product.bits)]
         measures.append(f"meas tran under_done_{channel} find v(done{channel}) at={stop:.10g}")
-    stale = conversion.gray(STALE_CODE)
     initial = []
     for channel in UNDERFLOW:
-        for bit in range(product.bits):
-            level = high if stale >> bit & 1 else 0.0
+        for bit, level in enumerate(stale_levels(STALE_CODE, product.bits, high)):
             stored, inverse = (conversion.probe(setting.text, CELL, f"xch{channel}.xlatch{bit}.{node}")
                                for node in LATCH_NODES)
             initial.append(f".ic v({stored})={level:g} v({inverse})={high - level:g}")
@@ -254,9 +296,7 @@ def main():
     if missing:
         raise analysis.MeasurementError(f"no done level of underflow channel {missing[0]}")
     fired = conversion.crossing(waves["time"], waves[dones[BELOW_CHANNEL]], high / 2, timing.clear_fall)
-    if fired is None or fired - timing.clear_fall > BELOW_CYCLES * timing.period:
-        raise analysis.MeasurementError(f"the {UNDERFLOW[BELOW_CHANNEL]} V channel did not set done within "
-                                        f"{BELOW_CYCLES} cycles of clear falling, so it was not below the bus")
+    below = below_bus(fired, timing, BELOW_CYCLES, UNDERFLOW[BELOW_CHANNEL])
     print(f"calibrated_slope_mv_per_us = {calibration.slope * 1e-3:.6g}")
     print(f"slope_error_pct = {abs(calibration.slope / sized['target'] - 1) * 100:.4g}")
     print(f"delay_ns = {calibration.delay * 1e9:.6g}")
@@ -268,16 +308,14 @@ def main():
     print(f"inl_lsb = {abs(conversion.largest(linearity.inl)):.6g}")
     codes, done = [], []
     for channel, value in UNDERFLOW.items():
-        start = latched(output, "start_", channel, product.bits, high)
-        if start != STALE_CODE:
-            raise analysis.MeasurementError(f"underflow channel {channel} started on code {start}, not the stale "
-                                            f"{STALE_CODE}")
+        started_stale(latched(output, "start_", channel, product.bits, high), STALE_CODE, channel)
         codes.append(latched(output, "under_", channel, product.bits, high))
         done.append(1 if flags[f"under_done_{channel}"] > high / 2 else 0)
         print(f"underflow channel {channel} at {value} V: code {codes[-1]}, done {done[-1]}")
-    print(f"underflow_delay_cycles = {(fired - timing.clear_fall) / timing.period:.4g}")
-    print(f"underflow_code = {max(codes)}")
-    print(f"underflow_done = {min(done)}")
+    highest, lowest = underflow(codes, done)
+    print(f"underflow_delay_cycles = {below:.4g}")
+    print(f"underflow_code = {highest}")
+    print(f"underflow_done = {lowest}")
 
     # CONVERSION
     inputs = [0.0] * CHANNELS
@@ -318,7 +356,7 @@ def main():
         print(f"code_{index} = {codes[index]}")
         print(f"loop_code_{index} = {predicted[index]}")
         print(f"code_error_{index} = {errors[index]}")
-    print(f"loop_error_lsb = {max(errors[channel] for channel in CODE_CHANNELS)}")
+    print(f"loop_error_lsb = {loop_error(codes, predicted, list(CODE_CHANNELS))}")
     print(f"run_dnl_lsb = {abs(conversion.largest(run_linearity.dnl)):.6g}")
     print(f"run_inl_lsb = {abs(conversion.largest(run_linearity.inl)):.6g}")
 
@@ -326,9 +364,13 @@ def main():
     cycles, seconds = conversion.full_scale(waves, timing, high, done=dones[FULL_SCALE])
     print(f"fullscale_cycles = {cycles:.6g}")
     print(f"fullscale_us = {seconds * 1e6:.6g}")
-    power = conversion.channel_power(waves, timing, high, CHANNELS, windows)
+    # The floors are the comparator tail of each channel and the reference's two branches, copies of
+    # I_ref at this corner.
+    power = conversion.at_least(conversion.channel_power(waves, timing, high, CHANNELS, windows),
+                                sized["tail"] * high, "power per channel")
     print(f"channel_uw = {power * 1e6:.6g}")
-    generator = -conversion.average(waves["time"], waves["i(vddg)"], 0.0, timing.end)
+    generator = conversion.at_least(conversion.delivered(waves, "vddg", 0.0, timing.end) / timing.end,
+                                    2 * sized["reference"], "generator current")
     print(f"generator_ua = {generator * 1e6:.6g}")
     reset, rest = conversion.reset_time(waves, timing, RESET_BAND_LSB * lsb, bus=bus)
     print(f"reset_ns = {reset * 1e9:.6g}")

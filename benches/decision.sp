@@ -1,10 +1,10 @@
 * adc10_front decision: charge and load step on the ramp bus when the comparator fires
 .include build/spice/adc10_params.spice
-.param slope=131 t_az=1u t_ramp=1.2u t_end=7.9u
+.param t_az=1u t_ramp=1.2u t_end=7.9u
 
 Vdd vdda 0 {vdd}
 Vhalf half 0 {vdd/2}
-Vrate rate 0 {slope*1e3}
+Vrate rate 0 {slope}
 Ibias vbp 0 {tail_ua*1u}
 Xbias vbp vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w={tail_w} l={tail_l}
 
@@ -16,10 +16,10 @@ Vconvert convert 0 pwl(0 0 {t_az+100n} 0 {t_az+102n} {vdd})
 * CHANNELS
 * Each channel has its own copy of the ramp. On a shared source the other channel's load,
 * which moves by tens of fF over the ramp, would swamp the sub-fC charge of a decision.
-Vramp_low ramp_low 0 pwl(0 {vstart} {t_ramp} {vstart} {t_end} {vstart+slope*1e3*(t_end-t_ramp)})
+Vramp_low ramp_low 0 pwl(0 {vstart} {t_ramp} {vstart} {t_end} {vstart+slope*(t_end-t_ramp)})
 Vin_low vin_low 0 {vin_min}
 Xlow vin_low ramp_low vbp sample az convert out_low vdda 0 adc10_front
-Vramp_high ramp_high 0 pwl(0 {vstart} {t_ramp} {vstart} {t_end} {vstart+slope*1e3*(t_end-t_ramp)})
+Vramp_high ramp_high 0 pwl(0 {vstart} {t_ramp} {vstart} {t_end} {vstart+slope*(t_end-t_ramp)})
 Vin_high vin_high 0 {vin_max}
 Xhigh vin_high ramp_high vbp sample az convert out_high vdda 0 adc10_front
 
@@ -35,9 +35,7 @@ meas tran rate_v find v(rate) at=0
 * window runs from -30 to +150 ns. The baselines are the 30 ns before and the 50 ns after
 * that window. Later the current drifts with the ramp, because the decided preamplifier's
 * tail follows the top plate, which is the channel's own load and not the decision.
-* The 0.2 V channel fires about 110 ns into the ramp, so its first baseline still holds the
-* tail of the ramp start. At tt and slow_hot that raises its figures by up to 0.005 fC and
-* 0.2 fF.
+* The 0.2 V channel fires about 390 ns into the ramp on the sized slope.
 foreach side low high
   meas tran fire_$side when v(out_$side)=v(half) rise=1 from=1.15u
   let edge = fire_$side - 60n

@@ -106,6 +106,17 @@ def run(name, text, folder):
         raise analysis.MeasurementError(str(error)) from None
 
 
+def finite(values, what):
+    """The values as a list; none at all, or one that is not finite, fails."""
+    values = list(values)
+    if not values:
+        raise analysis.MeasurementError(f"no {what} to judge")
+    for index, value in enumerate(values):
+        if not math.isfinite(value):
+            raise analysis.MeasurementError(f"{what}: value {index + 1} of {len(values)} is {value}")
+    return values
+
+
 # STATES OF THE AMPLIFIER
 # run low with sample high is the follower of the sample phase and the hold, boost off. After a
 # conversion the latch holds the boost on until sample rises; an operating point can't reach that
@@ -132,13 +143,29 @@ def common(netlist_path, names, generator, config, bus, supply="{vdd}", state="f
                          cell=CELL, bus=f"{bus:.4g}")
 
 
+# START-UP
+
+def operating_point(resistor):
+    """V_R of the running reference; none, or none above 0 V, fails."""
+    if resistor is None or not math.isfinite(resistor) or resistor <= 0:
+        raise analysis.MeasurementError(f"the reference has no operating point (V_R = {resistor})")
+    return resistor
+
+
+def start_up_figures(operating, ramps):
+    """Largest error of V_R in % against its operating point, and the largest start-up gate
+    voltage in mV, from (V_R, gate voltage) at the end of each supply ramp."""
+    operating = operating_point(operating)
+    errors = [abs(resistor / operating - 1) * 100 for resistor, _ in ramps]
+    gates = [gate * 1e3 for _, gate in ramps]
+    return max(finite(errors, "start-up errors")), max(finite(gates, "start-up gate voltages"))
+
+
 def start_up(folder, netlist_path, names, generator, config, bus):
     """Largest error of the reference after a supply ramp from 0 V, and the start-up gate voltage."""
     text = OPERATING.format(common=common(netlist_path, names, generator, config, bus))
-    operating = analysis.figures(run("operating", text, folder)).get("op_resistor_v")
-    if operating is None or operating <= 0:
-        raise analysis.MeasurementError(f"the reference has no operating point (V_R = {operating})")
-    errors, gates = [], []
+    operating = operating_point(analysis.figures(run("operating", text, folder)).get("op_resistor_v"))
+    ramps = []
     for label, rise in SUPPLY_RAMPS.items():
         supply = f"pwl(0 0 {rise:g} {{vdd}})"
         stop = rise + 20e-6
@@ -148,12 +175,13 @@ def start_up(folder, netlist_path, names, generator, config, bus):
         for name in ("resistor_v", "startup_v"):
             if name not in values:
                 raise analysis.MeasurementError(f"start-up ({label}): {name} was not measured")
-        errors.append(abs(values["resistor_v"] / operating - 1) * 100)
-        gates.append(values["startup_v"] * 1e3)
+        ramps.append((values["resistor_v"], values["startup_v"]))
         print(f"start-up {label}: V_R {values['resistor_v']:.5g} V against {operating:.5g} V "
               f"at the operating point, start-up gate {values['startup_v'] * 1e3:.3g} mV")
-    return max(errors), max(gates)
+    return start_up_figures(operating, ramps)
 
+
+# LOOPS
 
 def latched_boost(netlist):
     """A copy of the netlist with the boost latch's output tied high, as it is through a reset."""
@@ -181,7 +209,22 @@ def response(path):
         raise analysis.MeasurementError(f"{path}: {error}") from None
     if data.shape[1] < 4 or len(data) < 10:
         raise analysis.MeasurementError(f"{path}: no AC response")
+    rows = numpy.nonzero(~numpy.isfinite(data).all(axis=1))[0]
+    if len(rows):
+        raise analysis.MeasurementError(f"{path}: row {rows[0] + 1} ({data[rows[0], 0]:.4g} Hz) "
+                                        f"is not finite: {' '.join(f'{value:g}' for value in data[rows[0]])}")
+    if not (numpy.diff(data[:, 0]) > 0).all():
+        raise analysis.MeasurementError(f"{path}: the frequencies do not rise")
     return data[:, 0], data[:, 1] + 1j * data[:, 3]
+
+
+def reference_loop_margin(ratio):
+    """Margin in dB by which the largest |T| of the reference's positive-feedback loop stays below
+    one; a loop with no gain at all was never closed, and fails too."""
+    largest = max(finite(numpy.abs(ratio), "reference loop gains"))
+    if not 0 < largest < 1:
+        raise analysis.MeasurementError(f"the reference loop gain reaches {largest:.4g}, not between 0 and 1")
+    return -20 * math.log10(largest)
 
 
 def reference_margin(folder, netlist, names, generator, config, bus):
@@ -193,13 +236,15 @@ def reference_margin(folder, netlist, names, generator, config, bus):
                                       extra="", frequencies=FREQUENCIES, returned="xdut.pb",
                                       injected="xdut.pb_loop", data=data.name), folder)
     _, ratio = response(data)
-    largest = numpy.abs(ratio).max()
-    print(f"reference loop gain: {abs(ratio[0]):.3g} at 1 Hz, largest {largest:.3g}")
-    return -20 * math.log10(largest)
+    print(f"reference loop gain: {abs(ratio[0]):.3g} at 1 Hz, largest {numpy.abs(ratio).max():.3g}")
+    return reference_loop_margin(ratio)
 
 
 def phase_margin(loop):
     """180 degrees plus the phase of a negative-feedback loop gain at its first unity crossing."""
+    rows = numpy.nonzero(~numpy.isfinite(loop))[0]
+    if len(rows):
+        raise analysis.MeasurementError(f"the loop gain at point {rows[0] + 1} of {len(loop)} is {loop[rows[0]]}")
     magnitude = numpy.abs(loop)
     if magnitude[0] <= 1 or loop[0].real <= 0:
         raise analysis.MeasurementError(f"the loop gain at the lowest frequency is {loop[0]:.3g}, not above +1")
@@ -209,7 +254,15 @@ def phase_margin(loop):
     index = below[0]
     phase = numpy.degrees(numpy.unwrap(numpy.angle(loop)))
     fraction = math.log(magnitude[index - 1]) / (math.log(magnitude[index - 1]) - math.log(magnitude[index]))
-    return 180 + phase[index - 1] + fraction * (phase[index] - phase[index - 1])
+    margin = 180 + phase[index - 1] + fraction * (phase[index] - phase[index - 1])
+    if not math.isfinite(margin):
+        raise analysis.MeasurementError(f"the phase margin at the unity crossing is {margin}")
+    return margin
+
+
+def least_phase_margin(margins):
+    """Least of the phase margins of the amplifier loop runs."""
+    return min(finite(margins, "phase margins"))
 
 
 def integrator_margin(folder, netlist, names, generator, config, loads):
@@ -233,7 +286,28 @@ def integrator_margin(folder, netlist, names, generator, config, loads):
             margin = phase_margin(-ratio)
             print(f"amplifier loop, {label}, {count} channels ({bus * 1e12:.3g} pF): phase margin {margin:.3g} deg")
             margins.append(margin)
-    return min(margins)
+    return least_phase_margin(margins)
+
+
+# HEADROOM
+
+def boost_on(vds):
+    """V_SD of the boost tail in the resetting state; below BOOST_ON_V its switch is off."""
+    if not math.isfinite(vds) or abs(vds) < BOOST_ON_V:
+        raise analysis.MeasurementError(f"the reset boost is off in the resetting state "
+                                        f"(V_SD {abs(vds) * 1e3:.3g} mV)")
+    return abs(vds)
+
+
+def least_headroom(results):
+    """Least V_DS - V_DSsat in mV of the DAC units and of the amplifier, from the margins in V of
+    each state by group."""
+    least = []
+    for group in ("source", "amplifier"):
+        if group not in results:
+            raise analysis.MeasurementError(f"no {group} headroom to judge")
+        least.append(min(finite(results[group], f"{group} margins")) * 1e3)
+    return tuple(least)
 
 
 def headroom(folder, netlist_path, netlist, names, generator, config, bus, levels):
@@ -254,7 +328,9 @@ def headroom(folder, netlist_path, netlist, names, generator, config, bus, level
     if not source or len(amplifier) != 7 or len(boost) != 3:
         raise analysis.MeasurementError(f"expected the DAC units, 7 amplifier devices and the boost tail and loads, "
                                         f"found {len(source)}, {len(amplifier)} and {len(boost)}")
-    tail = next(device[0] for device in boost if device[0].lower() == "xbuffer_boost")
+    tail = next((device[0] for device in boost if device[0].lower() == "xbuffer_boost"), None)
+    if tail is None:
+        raise analysis.MeasurementError("no boost tail Xbuffer_boost among the boost devices")
     # The bus is held by a source across C_ramp, so the amplifier keeps x at vstart as it does
     # while integrating.
     states = [(f"integrating at {level:g} V", "integrating", f"Vhold ramp xdut.x dc {level - config['vstart_v']:g}",
@@ -281,14 +357,13 @@ def headroom(folder, netlist_path, netlist, names, generator, config, bus, level
             if f"vds_{number}" not in values or f"vdsat_{number}" not in values:
                 raise analysis.MeasurementError(f"no operating point for {device[0]} {state}")
             margins[device[0]] = (values[f"vds_{number}"], values[f"vdsat_{number}"])
-        if mode == "resetting" and abs(margins[tail][0]) < BOOST_ON_V:
-            raise analysis.MeasurementError(f"the reset boost is off in the resetting state (V_SD "
-                                            f"{abs(margins[tail][0]) * 1e3:.3g} mV)")
+        if mode == "resetting":
+            boost_on(margins[tail][0])
         for group, members in groups.items():
             worst, margin = analysis.least_margin([(device[0], *margins[device[0]]) for device in members])
             print(f"headroom {state}: least {group} margin {margin * 1e3:.4g} mV in {worst}")
             results.setdefault(group, []).append(margin)
-    return min(results["source"]) * 1e3, min(results["amplifier"]) * 1e3
+    return least_headroom(results)
 
 
 def main():

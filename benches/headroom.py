@@ -9,6 +9,7 @@ from pathlib import Path
 from menwil import analysis, spice
 
 CELL = "adc10_front"
+SCHEMATIC = Path("build/spice/adc10_front.spice")
 AMPLIFIER_NETS = ("tail", "d1", "d2", "o2")
 SUPPLIES = ("vdda", "vss")
 BENCH_NETS = {"vin": "vin", "ramp": "ramp", "vbp": "vbp", "sample": "sample", "az": "az",
@@ -84,14 +85,18 @@ Vin vin 0 1.0
 Vaz az 0 pwl(0 {{vdd}} {{t_az}} {{vdd}} {{t_az+2n}} 0)
 Vsample sample 0 pwl(0 {{vdd}} {{t_az+50n}} {{vdd}} {{t_az+52n}} 0)
 Vconvert convert 0 pwl(0 0 {{t_az+100n}} 0 {{t_az+102n}} {{vdd}})
-Vramp ramp 0 pwl(0 {{vstart}} {{t_ramp}} {{vstart}} {{t_end}} {{vstart+131e3*(t_end-t_ramp)}})
+Vramp ramp 0 pwl(0 {{vstart}} {{t_ramp}} {{vstart}} {{t_end}} {{vstart+slope*(t_end-t_ramp)}})
 
 .option klu
 .control
 set num_threads=1
 tran 0.5n 3u 0 1n
 meas tran top_min min v(xdut.top) from=1.09u to=3u
+* The minimum is a dip of a few nanoseconds at the convert edge, while the tail node catches up
+* with the pair; the level just before the ramp starts is the settled divider.
+meas tran top_settled find v(xdut.top) at=1.19u
 echo "top_min_v = $&top_min"
+echo "top_settled_v = $&top_settled"
 .endc
 .end
 """
@@ -125,6 +130,10 @@ def main():
                            ports=" ".join(BENCH_NETS[name.lower()] for name in port_names), cell=CELL)
 
     devices = analysis.amplifier_devices(analysis.transistors(text, CELL), AMPLIFIER_NETS, SUPPLIES)
+    expected = analysis.amplifier_devices(analysis.transistors(SCHEMATIC.read_text(), CELL), AMPLIFIER_NETS, SUPPLIES)
+    if len(devices) != len(expected):
+        raise analysis.MeasurementError(f"{len(devices)} amplifier devices in {netlist}, where the schematic "
+                                        f"{SCHEMATIC} has {len(expected)}")
     measures = []
     for index, (name, drain, gate, source, bulk, model) in enumerate(devices):
         measures.append(f"let vds_{index} = {voltage(drain.lower(), ports)} - {voltage(source.lower(), ports)}")
@@ -139,13 +148,17 @@ def main():
         margins.append((device[0], values[f"vds_{index}"], values[f"vdsat_{index}"]))
     worst, margin = analysis.least_margin(margins)
 
-    plate = analysis.figures(run("plate.sp", PLATE.format(common=common), folder), "top_min_v")
-    if "top_min_v" not in plate:
-        raise analysis.MeasurementError("no lowest top-plate voltage")
+    output = run("plate.sp", PLATE.format(common=common), folder)
+    plate = {}
+    for name in ("top_min_v", "top_settled_v"):
+        plate.update(analysis.figures(output, name))
+        if name not in plate:
+            raise analysis.MeasurementError(f"no {name} from the top-plate run")
 
     print(f"least margin in {worst} of {len(devices)} amplifier devices")
     print(f"margin_mv = {margin * 1e3:.6g}")
     print(f"top_min_v = {plate['top_min_v']:.6g}")
+    print(f"top_settled_v = {plate['top_settled_v']:.6g}")
 
 
 if __name__ == "__main__":

@@ -1,6 +1,6 @@
 * adc10_front offset: trip error of one sample at 0.2, 0.6 and 1.0 V
 .include build/spice/adc10_params.spice
-.param slope=131 t_az=1u t_ramp=1.2u t_end=8.2u
+.param t_az=1u t_ramp=1.2u t_end=8.2u
 
 Vdd vdda 0 {vdd}
 Vhalf half 0 {vdd/2}
@@ -12,7 +12,7 @@ Xbias vbp vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w={tail_w} l={tail_l}
 Vaz az 0 pwl(0 {vdd} {t_az} {vdd} {t_az+2n} 0)
 Vsample sample 0 pwl(0 {vdd} {t_az+50n} {vdd} {t_az+52n} 0)
 Vconvert convert 0 pwl(0 0 {t_az+100n} 0 {t_az+102n} {vdd})
-Vramp ramp 0 pwl(0 {vstart} {t_ramp} {vstart} {t_end} {vstart+slope*1e3*(t_end-t_ramp)})
+Vramp ramp 0 pwl(0 {vstart} {t_ramp} {vstart} {t_end} {vstart+slope*(t_end-t_ramp)})
 
 Vin vin 0 0.2
 Xdut vin ramp vbp sample az convert out vdda 0 adc10_front

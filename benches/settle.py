@@ -87,9 +87,8 @@ def measure(times, bus, timing, lsb, vstart):
     before = conversion.value_at(times, bus, timing.sample_fall - 1e-9)
     held = conversion.value_at(times, bus, timing.run_rise - conversion.EDGE_S)
     edges = [timing.count_edge(index) for index in range(FIT_CODES[0], FIT_CODES[1] + 1)]
-    slope, intercept = conversion.line_fit(edges, [conversion.value_at(times, bus, edge) for edge in edges])
-    if slope <= 0:
-        raise analysis.MeasurementError(f"the bus does not rise over codes {FIT_CODES[0]} to {FIT_CODES[1]}")
+    slope, intercept = conversion.rising_fit(edges, [conversion.value_at(times, bus, edge) for edge in edges],
+                                             f"the bus over codes {FIT_CODES[0]} to {FIT_CODES[1]}")
     first = timing.count_edge(0)
     first_error = conversion.value_at(times, bus, first) - (intercept + slope * first)
     step = slope * timing.period

@@ -1,6 +1,6 @@
 * adc10_front trip curve: nine inputs from 0.2 to 1.0 V on one bench ramp
 .include build/spice/adc10_params.spice
-.param slope=131 t_az=1u t_ramp=1.2u t_end=7.9u
+.param t_az=1u t_ramp=1.2u t_end=7.9u
 
 Vdd vdda 0 {vdd}
 Vhalf half 0 {vdd/2}
@@ -10,11 +10,11 @@ Xbias vbp vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w={tail_w} l={tail_l}
 
 * PHASES
 * az falls first, then sample, then the bottom plates move onto the ramp, which starts
-* 100 ns later at vstart and rises at 131 mV/us.
+* 100 ns later at vstart and rises at the sized slope.
 Vaz az 0 pwl(0 {vdd} {t_az} {vdd} {t_az+2n} 0)
 Vsample sample 0 pwl(0 {vdd} {t_az+50n} {vdd} {t_az+52n} 0)
 Vconvert convert 0 pwl(0 0 {t_az+100n} 0 {t_az+102n} {vdd})
-Vramp ramp 0 pwl(0 {vstart} {t_ramp} {vstart} {t_end} {vstart+slope*1e3*(t_end-t_ramp)})
+Vramp ramp 0 pwl(0 {vstart} {t_ramp} {vstart} {t_end} {vstart+slope*(t_end-t_ramp)})
 
 * CHANNELS
 Vin0 vin0 0 {vin_min+0*(vin_max-vin_min)/8}

@@ -1,19 +1,35 @@
 import math
 import os
+import re
 import subprocess
 import sys
 
 import pytest
 
-from menwil import analysis
+from menwil import analysis, netlist
 
 
 def test_figures_and_garbled_value():
-    text = "noise_lsb = 0.25\nother = 3\nnoise_held_lsb =  1e-3 \nnoise_conv_lsb = \n"
+    text = "noise_lsb = 0.25\nother = 3\nnoise_held_lsb =  1e-3 \nother = \n"
     assert analysis.figures(text, "noise") == {"noise_lsb": 0.25, "noise_held_lsb": 1e-3}
     for bad in ("noise_lsb = nan", "noise_lsb = 0.2x", "noise_lsb = inf"):
         with pytest.raises(analysis.MeasurementError):
             analysis.figures(bad, "noise")
+
+
+@pytest.mark.parametrize("line", ["trip_error_3_lsb = ", "trip_error_3_lsb =", "trip_error_3_lsb = 4.3 LSB",
+                                  "trip_error_3_lsb = 4.3 4.4"])
+def test_empty_or_multi_word_value_fails(line):
+    # ngspice echoes an empty value, with exit code 0, after a measure that failed
+    with pytest.raises(analysis.MeasurementError, match="trip_error_3_lsb: .* is not a number"):
+        analysis.figures(f"trip_error_2_lsb = 4.2\n{line}\n", "trip_error_")
+
+
+def test_repeated_name_fails_in_either_order():
+    for text in ("inl_lsb = 0.1\ninl_lsb = 0.3\n", "inl_lsb = 0.3\ninl_lsb = 0.1\n", "inl_lsb = 0.3\ninl_lsb = 0.3\n"):
+        with pytest.raises(analysis.MeasurementError, match="inl_lsb is given twice"):
+            analysis.figures(text, "inl")
+    assert analysis.figures("inl_lsb = 0.1\ndnl_lsb = 0.1\ndnl_lsb = 0.2\n", "inl") == {"inl_lsb": 0.1}
 
 
 def test_indexed_needs_every_index():
@@ -55,10 +71,26 @@ def test_least_margin_in_both_orders():
 def test_amplifier_devices_from_netlist(cases):
     devices = analysis.transistors((cases / "amplifier.spice").read_text(), "amp")
     assert [device[0] for device in devices] == ["X0", "X1", "X2", "X3", "X4", "X5"]
-    chosen = analysis.amplifier_devices(devices, ("tail", "d1", "d2", "o2"), ("vdda", "vss"))
+    chosen = analysis.amplifier_devices(devices, ("tail", "d1"), ("vdda", "vss"))
     assert [device[0] for device in chosen] == ["X0", "X1", "X2"]
+    with pytest.raises(analysis.MeasurementError, match="drain or source on d2, o2"):
+        analysis.amplifier_devices(devices, ("tail", "d1", "d2", "o2"), ("vdda", "vss"))
     with pytest.raises(analysis.MeasurementError):
         analysis.transistors((cases / "amplifier.spice").read_text(), "absent")
+
+
+def test_lost_tail_label_fails(sized):
+    # Extraction names a net whose label is lost by its position, and the tail and every pair finger
+    # would then drop out of the set.
+    product, result = sized
+    text = netlist.render(product, "adc10_front.spice.j2", product.front, result.tail_ua)
+    nets, supplies = ("tail", "d1", "d2", "o2"), ("vdda", "vss")
+    chosen = analysis.amplifier_devices(analysis.transistors(text, "adc10_front"), nets, supplies)
+    front = product.front
+    assert len(chosen) == front["tail"].fingers + 2 * front["pair"].fingers + 4
+    renamed = re.sub(r"\btail\b", "a_120_40#", text)
+    with pytest.raises(analysis.MeasurementError, match="drain or source on tail$"):
+        analysis.amplifier_devices(analysis.transistors(renamed, "adc10_front"), nets, supplies)
 
 
 def _post(folder, text, root):

@@ -1,3 +1,4 @@
+import importlib.util
 import json
 import math
 import os
@@ -5,10 +6,13 @@ import re
 import shutil
 import subprocess
 import sys
+from pathlib import Path
 
 import pytest
 
 from menwil import analysis, conversion
+
+BENCHES = Path(__file__).parent.parent / "benches"
 
 TIMING = conversion.Timing(period=6.25e-9, sample=1e-6, hold_cycles=8, lead_cycles=35, reset_cycles=32, bits=10)
 HIGH = 1.8
@@ -381,8 +385,9 @@ def test_excluded_codes_leave_the_dnl_and_keep_the_inl():
     assert short.inl == whole.inl
 
 
-def power_waves(windows, per_edge=10e-15, still=1e-6):
-    """vddd draws a steady current plus a charge at every count edge shown; vdda is quiet."""
+def power_waves(windows, per_edge=10e-15, still=1e-6, analog=4e-6):
+    """vddd draws a steady current plus a charge at every count edge shown; vdda draws a steady
+    current."""
     shown = conversion.shown_codes(TIMING, windows)
     edges = [TIMING.count_edge(code) for code in range(1, 1024) if shown[code] != shown[code - 1]]
     times, vddd = [0.0], [-still]
@@ -391,17 +396,368 @@ def power_waves(windows, per_edge=10e-15, still=1e-6):
         vddd += [-still, -still - 2 * per_edge / 0.2e-9, -still]
     times.append(TIMING.end)
     vddd.append(-still)
-    return {"time": times, "i(vddd)": vddd, "i(vdda)": [0.0] * len(times)}
+    return {"time": times, "i(vddd)": vddd, "i(vdda)": [-analog] * len(times)}
 
 
 def test_short_run_power_matches_the_full_count():
-    # 1 uA steady plus 10 fC an edge over 1023 edges: (1e-6 T_end + 1023e-14) 1.8 / T_end / 8
+    # 1 uA on vddd and 4 uA on vdda plus 10 fC an edge over 1023 edges:
+    # (5e-6 T_end + 1023e-14) 1.8 / T_end / 8
     windows = [(0, 18), (470, 513), (982, 1023)]
     full = conversion.channel_power(power_waves(None), TIMING, HIGH, 8)
-    expected = (1e-6 * TIMING.end + 1023 * 10e-15) * HIGH / TIMING.end / 8
+    expected = (5e-6 * TIMING.end + 1023 * 10e-15) * HIGH / TIMING.end / 8
     assert full == pytest.approx(expected, rel=1e-6)
     assert conversion.channel_power(power_waves(windows), TIMING, HIGH, 8, windows) == pytest.approx(expected, rel=1e-3)
     with pytest.raises(analysis.MeasurementError, match="second count window"):
         conversion.channel_power(power_waves([(0, 1023)]), TIMING, HIGH, 8, [(0, 1023)])
     with pytest.raises(analysis.MeasurementError, match="drew no charge"):
         conversion.channel_power(power_waves(windows, per_edge=0.0), TIMING, HIGH, 8, windows)
+
+
+# CODE LEVELS
+
+@pytest.mark.parametrize("level, value", [(0.8 * HIGH + 1e-6, 4), (0.2 * HIGH - 1e-6, 3)])
+def test_latched_level_just_past_a_threshold_reads(level, value):
+    # Gray 110 reads 4 and Gray 010 reads 3
+    assert conversion.latched_code([0.0, HIGH, level], HIGH) == value
+
+
+@pytest.mark.parametrize("level", [0.8 * HIGH, 0.8 * HIGH - 1e-6, 0.2 * HIGH])
+def test_latched_level_between_the_thresholds_fails(level):
+    with pytest.raises(analysis.MeasurementError, match="code bit 2 sits at .* neither low nor high"):
+        conversion.latched_code([0.0, HIGH, level], HIGH)
+
+
+@pytest.mark.parametrize("level", [math.nan, math.inf])
+def test_latched_bit_that_is_not_a_number_fails(level):
+    with pytest.raises(analysis.MeasurementError, match="code bit 1 is not a number"):
+        conversion.latched_code([0.0, level, HIGH], HIGH)
+
+
+# WAVEFORM FILE
+
+HEADER = "time v(bus) v(done0)"
+ROWS = ["0 0.173 0", "1e-9 0.174 0", "2e-9 0.175 1.8"]
+
+
+def waveform_text(rows, header=HEADER):
+    return "\n".join([header] + rows) + "\n"
+
+
+def test_waveform_file_gives_the_named_columns():
+    columns = conversion.waveforms(waveform_text(ROWS[:2]), NAMES)
+    assert columns == {"time": [0.0, 1e-9], "v(bus)": [0.173, 0.174], "v(done0)": [0.0, 0.0]}
+    columns = conversion.waveforms(waveform_text(ROWS, header="TIME V(BUS) v(done0)"), ["v(bus)"])
+    assert columns["v(bus)"] == [0.173, 0.174, 0.175]
+
+
+@pytest.mark.parametrize("second", ["0 0.174 0", "-1e-9 0.174 0"])
+def test_waveform_time_that_does_not_rise_fails(second):
+    with pytest.raises(analysis.MeasurementError, match="time does not rise"):
+        conversion.waveforms(waveform_text([ROWS[0], second, ROWS[2]]), NAMES)
+
+
+@pytest.mark.parametrize("row, count", [("1e-9 0.174", 2), ("1e-9 0.174 0 0", 4)])
+def test_waveform_line_of_the_wrong_length_fails(row, count):
+    with pytest.raises(analysis.MeasurementError, match=rf"line 3 has {count} columns, not 3"):
+        conversion.waveforms(waveform_text([ROWS[0], row, ROWS[2]]), NAMES)
+
+
+@pytest.mark.parametrize("rows", [ROWS[:1], []])
+def test_waveform_file_with_fewer_than_two_points_fails(rows):
+    with pytest.raises(analysis.MeasurementError, match="fewer than two points"):
+        conversion.waveforms(waveform_text(rows), NAMES)
+
+
+@pytest.mark.parametrize("text", ["", "\n  \n"])
+def test_empty_waveform_file_fails(text):
+    with pytest.raises(analysis.MeasurementError, match="is empty"):
+        conversion.waveforms(text, NAMES)
+
+
+@pytest.mark.parametrize("header, missing", [("time v(bus) v(other)", "v(done0)"), ("t v(bus) v(done0)", "time")])
+def test_waveform_header_without_a_column_fails(header, missing):
+    with pytest.raises(analysis.MeasurementError, match=rf"has no {re.escape(missing)}"):
+        conversion.waveforms(waveform_text(ROWS, header=header), NAMES)
+
+
+@pytest.mark.parametrize("word, message", [("0.17x", "is not numbers"), ("nan", "holds a value that is not finite"),
+                                           ("inf", "holds a value that is not finite"),
+                                           ("-1e999", "holds a value that is not finite")])
+def test_waveform_value_that_is_not_a_finite_number_fails(word, message):
+    with pytest.raises(analysis.MeasurementError, match=f"line 3 {message}"):
+        conversion.waveforms(waveform_text([ROWS[0], f"1e-9 {word} 0", ROWS[2]]), NAMES)
+
+
+# SETTLED LINE
+
+def ramp_waves(end, slope=1e5):
+    """A bus resting at 0.173 V that rises at slope from run rising to end."""
+    return {"time": [0.0, TIMING.run_rise, end], "bus": [0.173, 0.173, 0.173 + slope * (end - TIMING.run_rise)]}
+
+
+def test_settled_line_needs_ten_cycles():
+    stop = TIMING.count_edge(10)
+    slope, intercept = conversion.settled_line(ramp_waves(stop), TIMING, stop)
+    assert slope == pytest.approx(1e5) and intercept == pytest.approx(0.173)
+    stop -= TIMING.period / 100
+    with pytest.raises(analysis.MeasurementError, match="only 9 settled cycles"):
+        conversion.settled_line(ramp_waves(stop), TIMING, stop)
+
+
+def test_settled_line_of_a_run_that_stops_early_fails():
+    slope, _ = conversion.settled_line(ramp_waves(STOP - 0.009 * TIMING.period), TIMING, STOP)
+    assert slope == pytest.approx(1e5)
+    with pytest.raises(analysis.MeasurementError, match="the run ends at .* before"):
+        conversion.settled_line(ramp_waves(STOP - 0.011 * TIMING.period), TIMING, STOP)
+
+
+def test_settled_line_of_a_falling_bus_fails():
+    with pytest.raises(analysis.MeasurementError, match="does not rise"):
+        conversion.settled_line(ramp_waves(STOP, -1e5), TIMING, STOP)
+
+
+@pytest.mark.parametrize("rest", [0.25, 0.173])
+def test_settled_line_of_a_flat_bus_fails(rest):
+    # 0.25 V averages without rounding, so the fit of a bus flat there gives a slope of exactly zero;
+    # at 0.173 V rounding gives a slope near 1e-24 V/s at some stops, of either sign
+    for cycles in range(10, 300):
+        stop = TIMING.count_edge(cycles) + TIMING.period / 2
+        with pytest.raises(analysis.MeasurementError, match="does not rise"):
+            conversion.settled_line({"time": [0.0, stop], "bus": [rest, rest]}, TIMING, stop)
+
+
+@pytest.mark.parametrize("rise, passes", [(1.1e-6, True), (0.9e-6, False), (-1.1e-6, False)])
+def test_fitted_rise_just_past_its_floor(rise, passes):
+    times = [0.0, 1e-6, 2e-6]
+    values = [0.173, 0.173 + rise / 2, 0.173 + rise]
+    if passes:
+        assert conversion.rising_fit(times, values, "the bus")[0] == pytest.approx(rise / 2e-6)
+    else:
+        with pytest.raises(analysis.MeasurementError, match="the bus does not rise"):
+            conversion.rising_fit(times, values, "the bus")
+
+
+# RESET BAND
+
+BAND = 78.125e-6
+
+
+def reset_waves(peak, bump=0.0, spike=0.0):
+    """A bus resting at 0.173 V that sits peak off it when run falls and is back 40 ns later, with a
+    bump 60 to 100 ns after it and a 10 ps spike four cycles before the end."""
+    fall, spike_time = TIMING.run_fall, TIMING.end - 4 * TIMING.period
+    times = [0.0, TIMING.run_rise, fall, fall + 40e-9, fall + 60e-9, fall + 80e-9, fall + 100e-9,
+             spike_time - 5e-12, spike_time, spike_time + 5e-12, TIMING.end]
+    offsets = [0.0, 0.0, peak, 0.0, 0.0, bump, 0.0, 0.0, spike, 0.0, 0.0]
+    return {"time": times, "bus": [0.173 + offset for offset in offsets]}
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_reset_time_of_a_bus_just_outside_the_band(sign):
+    reset, rest = conversion.reset_time(reset_waves(sign * 1.01 * BAND), TIMING, BAND)
+    assert reset == pytest.approx(40e-9 * 0.01 / 1.01, rel=1e-6) and rest == pytest.approx(0, abs=1e-12)
+
+
+@pytest.mark.parametrize("peak", [0.99 * BAND, -0.99 * BAND, 0.0])
+def test_bus_that_stays_inside_the_band_fails(peak):
+    with pytest.raises(analysis.MeasurementError, match="already at its rest level"):
+        conversion.reset_time(reset_waves(peak), TIMING, BAND)
+
+
+@pytest.mark.parametrize("bump, expected", [
+    (1.01 * BAND, 80e-9 + 20e-9 * 0.01 / 1.01),
+    (-1.01 * BAND, 80e-9 + 20e-9 * 0.01 / 1.01),
+    (0.99 * BAND, 40e-9 * (1e-3 - BAND) / 1e-3),
+    (-0.99 * BAND, 40e-9 * (1e-3 - BAND) / 1e-3),
+])
+def test_reset_time_is_the_last_time_the_bus_leaves_the_band(bump, expected):
+    reset, _ = conversion.reset_time(reset_waves(1e-3, bump), TIMING, BAND)
+    assert reset == pytest.approx(expected, rel=1e-6)
+
+
+@pytest.mark.parametrize("spike", [0.49 * BAND, -0.49 * BAND])
+def test_rest_level_that_moves_under_half_the_band_passes(spike):
+    # the spike lifts the rest level by a ten-thousandth of its height
+    reset, rest = conversion.reset_time(reset_waves(1e-3, spike=spike), TIMING, BAND)
+    assert rest == pytest.approx(spike * 1e-4, rel=1e-3)
+    assert reset == pytest.approx(40e-9 * (1e-3 - rest - BAND) / 1e-3, rel=1e-6)
+
+
+@pytest.mark.parametrize("spike", [0.51 * BAND, -0.51 * BAND])
+def test_rest_level_that_moves_over_half_the_band_fails(spike):
+    with pytest.raises(analysis.MeasurementError, match="still moves"):
+        conversion.reset_time(reset_waves(1e-3, spike=spike), TIMING, BAND)
+
+
+def test_run_that_ends_before_the_bus_could_rest_fails():
+    fall = TIMING.run_fall
+
+    def waves(cycles):
+        return {"time": [0.0, TIMING.run_rise, fall, fall + 10e-12, fall + cycles * TIMING.period],
+                "bus": [0.173, 0.173, 0.174, 0.173, 0.173]}
+
+    reset, _ = conversion.reset_time(waves(8.01), TIMING, BAND)
+    assert reset == pytest.approx(10e-12 * (1e-3 - BAND) / 1e-3, rel=1e-6)
+    with pytest.raises(analysis.MeasurementError, match="the run ends before"):
+        conversion.reset_time(waves(7.99), TIMING, BAND)
+
+
+# LINEARITY LIMITS
+
+@pytest.mark.parametrize("last", [1.0, 0.5])
+def test_transitions_that_do_not_rise_fail(last):
+    with pytest.raises(analysis.MeasurementError, match="do not rise"):
+        staircase([1, 2, 3, 4, 5, 6, last])
+
+
+def test_last_transition_just_above_the_first_passes():
+    assert staircase([1, 2, 3, 4, 5, 6, 1.001]).width == pytest.approx(1e-6 / 6)
+
+
+@pytest.mark.parametrize("count", [6, 8])
+def test_wrong_count_of_transitions_fails(count):
+    with pytest.raises(analysis.MeasurementError, match=f"{count} transitions, not 7"):
+        staircase(list(range(1, count + 1)))
+
+
+@pytest.mark.parametrize("bits", [0, 1])
+def test_bits_with_no_inner_code_fail(bits):
+    with pytest.raises(analysis.MeasurementError, match=f"{bits} bits give no inner code"):
+        conversion.linearity([1e-3] * (2 ** bits - 1), bits)
+
+
+def test_two_bits_give_two_inner_codes():
+    result = conversion.linearity([1e-3, 2e-3, 3e-3], 2)
+    assert result.dnl == pytest.approx([0, 0]) and result.inl == pytest.approx([0, 0, 0])
+
+
+# SUPPLY CHARGE AND FLOORS
+
+@pytest.mark.parametrize("still, analog, supply", [(-50e-6, 4e-6, "vddd"), (1e-6, -10e-6, "vdda"),
+                                                   (0.0, 4e-6, "vddd"), (1e-6, 0.0, "vdda")])
+def test_power_of_a_sinking_or_open_supply_fails(still, analog, supply):
+    # Supplies that source 50 and 10 uA into the circuit's side used to give a negative power that
+    # passed the 150 uW row; an unconnected pin gave about 0 uW.
+    waves = power_waves(None, per_edge=0.0, still=still, analog=analog)
+    with pytest.raises(analysis.MeasurementError, match=f"{supply} delivered .* not a positive charge"):
+        conversion.channel_power(waves, TIMING, HIGH, 8)
+
+
+def test_delivered_charge_by_hand():
+    waves = {"time": [0.0, 1e-6, 2e-6], "i(vddg)": [-40e-6, -40e-6, -20e-6]}
+    # 40 uA for 1 us and a linear fall to 20 uA over the next: 40 pC + 30 pC
+    assert conversion.delivered(waves, "vddg", 0.0, 2e-6) == pytest.approx(70e-12)
+    with pytest.raises(analysis.MeasurementError, match="vddg delivered"):
+        conversion.delivered({"time": [0.0, 2e-6], "i(vddg)": [1e-9, 1e-9]}, "vddg", 0.0, 2e-6)
+    with pytest.raises(analysis.MeasurementError, match="does not span"):
+        conversion.delivered(waves, "vddg", 0.0, 3e-6)
+    with pytest.raises(KeyError):
+        conversion.delivered(waves, "vdda", 0.0, 2e-6)
+
+
+@pytest.mark.parametrize("value, passes", [(8.31e-6, True), (8.30e-6, True), (8.29e-6, False), (-13.5e-6, False)])
+def test_power_just_past_its_floor(value, passes):
+    # the floor of a channel is its 4.61 uA tail on 1.8 V, 8.30 uW
+    floor = 4.61e-6 * 1.8
+    if passes:
+        assert conversion.at_least(value, floor, "power per channel") == value
+    else:
+        with pytest.raises(analysis.MeasurementError, match="below the 8.298e-06 that the sized bias"):
+            conversion.at_least(value, floor, "power per channel")
+
+
+@pytest.mark.parametrize("value, floor", [(math.nan, 1e-6), (1e-6, math.nan), (1e-6, 0.0), (1e-6, -1e-6),
+                                          (math.inf, 1e-6)])
+def test_floor_that_is_not_a_measurement_fails(value, floor):
+    with pytest.raises(analysis.MeasurementError, match="is not a measurement"):
+        conversion.at_least(value, floor, "generator current")
+
+
+@pytest.mark.parametrize("window, passes", [((470, 494), True), ((470, 493), False)])
+def test_power_window_just_long_enough_to_weigh_an_edge(window, passes):
+    # 20 sample cycles and two more on each side need a window of 24 codes
+    windows = [(0, 18), window, (982, 1023)]
+    waves = power_waves(windows)
+    if passes:
+        expected = (5e-6 * TIMING.end + 1023 * 10e-15) * HIGH / TIMING.end / 8
+        assert conversion.channel_power(waves, TIMING, HIGH, 8, windows) == pytest.approx(expected, rel=1e-3)
+    else:
+        with pytest.raises(analysis.MeasurementError, match="too short to weigh"):
+            conversion.channel_power(waves, TIMING, HIGH, 8, windows)
+
+
+@pytest.mark.parametrize("first, passes", [(40, True), (39, False), (23, False)])
+def test_power_window_opens_after_twenty_still_cycles(first, passes):
+    # the still cycles run from edge first - 21 to first - 1, clear of the first window's last edge, 18
+    windows = [(0, 18), (first, first + 40), (982, 1023)]
+    waves = power_waves(windows)
+    if passes:
+        expected = (5e-6 * TIMING.end + 1023 * 10e-15) * HIGH / TIMING.end / 8
+        assert conversion.channel_power(waves, TIMING, HIGH, 8, windows) == pytest.approx(expected, rel=1e-3)
+    else:
+        with pytest.raises(analysis.MeasurementError, match="opens too soon"):
+            conversion.channel_power(waves, TIMING, HIGH, 8, windows)
+
+
+# PICKS AND LIMITS OF THE BENCH
+
+@pytest.fixture(scope="module")
+def bench():
+    spec = importlib.util.spec_from_file_location("conversion_bench", BENCHES / "conversion.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.mark.parametrize("codes, done, highest, lowest", [([0, 3], [1, 1], 3, 1), ([3, 0], [1, 1], 3, 1),
+                                                         ([0, 0], [1, 0], 0, 0), ([0, 0], [0, 1], 0, 0)])
+def test_underflow_takes_the_highest_code_and_the_lowest_done_in_either_order(bench, codes, done, highest, lowest):
+    assert bench.underflow(codes, done) == (highest, lowest)
+
+
+@pytest.mark.parametrize("codes, done", [([], []), ([0, 0], [1]), ([0], [1, 1])])
+def test_underflow_without_every_channel_fails(bench, codes, done):
+    with pytest.raises(analysis.MeasurementError, match="underflow codes"):
+        bench.underflow(codes, done)
+
+
+def test_loop_error_leaves_out_the_voltage_channels(bench):
+    # channels 2 and 4 hold 0.2 and 1.0 V, where the loop is not judged
+    channels = list(bench.CODE_CHANNELS)
+    assert 2 not in channels and 4 not in channels
+    predicted = [0, 1, 28, 511, 937, 512, 1022, 1023]
+    codes = [0, 1, 35, 511, 930, 512, 1022, 1023]
+    assert bench.loop_error(codes, predicted, channels) == 0
+    for first, second in ((2, -1), (1, -2)):
+        wrong = list(codes)
+        wrong[0] += first
+        wrong[7] += second
+        assert bench.loop_error(wrong, predicted, channels) == 2
+    with pytest.raises(analysis.MeasurementError, match="no code for channel 7"):
+        bench.loop_error(codes[:7], predicted, channels)
+    with pytest.raises(analysis.MeasurementError, match="no code channels"):
+        bench.loop_error(codes, predicted, [])
+
+
+@pytest.mark.parametrize("cycles, passes", [(1.5, True), (1.999, True), (2.001, False)])
+def test_below_bus_channel_must_fire_within_two_cycles_of_clear(bench, cycles, passes):
+    fired = TIMING.clear_fall + cycles * TIMING.period
+    if passes:
+        assert bench.below_bus(fired, TIMING, 2, 0.1) == pytest.approx(cycles)
+    else:
+        with pytest.raises(analysis.MeasurementError, match="0.1 V channel did not set done within 2 cycles"):
+            bench.below_bus(fired, TIMING, 2, 0.1)
+    with pytest.raises(analysis.MeasurementError, match="did not set done"):
+        bench.below_bus(None, TIMING, 2, 0.1)
+
+
+@pytest.mark.parametrize("stale", [682, 341, 1023, 1])
+def test_stale_code_of_the_latches_round_trips(bench, stale):
+    levels = bench.stale_levels(stale, 10, HIGH)
+    assert conversion.latched_code(levels, HIGH) == stale
+    bench.started_stale(stale, stale, 6)
+    for other in (0, 682 if stale != 682 else 341):
+        with pytest.raises(analysis.MeasurementError, match=f"channel 6 started on code {other}, not the stale {stale}"):
+            bench.started_stale(other, stale, 6)
+    with pytest.raises(ValueError):
+        bench.stale_levels(1024, 10, HIGH)

@@ -161,3 +161,120 @@ def test_reset_state_ties_the_latch_output_high(generator):
         generator.latched_boost(netlist.replace("Xboost_gate", "Xother_gate"))
     with pytest.raises(analysis.MeasurementError, match="no single boost gate"):
         generator.latched_boost(netlist + netlist.splitlines()[1] + "\n")
+
+
+def test_ac_response_with_a_row_that_is_not_finite_fails(generator, tmp_path):
+    rows = [f"{10 ** (index / 4):g} 0.5 {10 ** (index / 4):g} -0.1" for index in range(20)]
+    good = tmp_path / "good.dat"
+    good.write_text("\n".join(rows) + "\n")
+    frequency, ratio = generator.response(good)
+    assert len(frequency) == 20 and ratio[0] == pytest.approx(0.5 - 0.1j)
+    for name, row in (("nan", "100 nan 100 -0.1"), ("inf", "100 0.5 100 inf")):
+        path = tmp_path / f"{name}.dat"
+        path.write_text("\n".join(rows[:10] + [row] + rows[11:]) + "\n")
+        with pytest.raises(analysis.MeasurementError, match=rf"{name}\.dat: row 11 \(100 Hz\) is not finite"):
+            generator.response(path)
+
+
+def test_phase_margin_of_a_loop_that_is_not_finite_fails(generator):
+    _, loop = two_poles(1000, 5e3, 8e6)
+    loop[1000] = complex(math.nan, 0)
+    with pytest.raises(analysis.MeasurementError, match="point 1001 of 2801"):
+        generator.phase_margin(loop)
+
+
+@pytest.mark.parametrize("margins, least", [([62.0, 70.0, 80.0, 65.0, 71.0, 68.0], 62.0),
+                                            ([68.0, 70.0, 80.0, 65.0, 71.0, 62.0], 62.0),
+                                            ([45.1], 45.1)])
+def test_least_phase_margin_in_either_order(generator, margins, least):
+    assert generator.least_phase_margin(margins) == least
+
+
+@pytest.mark.parametrize("margins, message", [([], "no phase margins"),
+                                              ([62.0, 70.0, math.nan, 80.0, 65.0, 71.0], "value 3 of 6 is nan"),
+                                              ([math.nan, 70.0], "value 1 of 2 is nan"),
+                                              ([62.0, 70.0, 80.0, 65.0, 71.0, -math.inf], "value 6 of 6 is -inf")])
+def test_least_phase_margin_fails_on_none_or_one_not_finite(generator, margins, message):
+    with pytest.raises(analysis.MeasurementError, match=message):
+        generator.least_phase_margin(margins)
+
+
+def test_start_up_takes_the_largest_error_and_gate_in_either_order(generator):
+    fast, slow = (0.4004, 0.0002), (0.3999, 0.0009)
+    for ramps in ([fast, slow], [slow, fast]):
+        error, gate = generator.start_up_figures(0.4, ramps)
+        assert error == pytest.approx(0.1)
+        assert gate == pytest.approx(0.9)
+
+
+@pytest.mark.parametrize("operating, ramps, message", [
+    (0.4, [], "no start-up errors"),
+    (0.4, [(0.4, 0.0002), (math.nan, 0.0009)], "start-up errors: value 2 of 2 is nan"),
+    (0.4, [(0.4, math.inf), (0.4, 0.0009)], "start-up gate voltages: value 1 of 2 is inf"),
+    (0.0, [(0.4, 0.0002)], "no operating point"),
+    (-1e-6, [(0.4, 0.0002)], "no operating point"),
+    (math.nan, [(0.4, 0.0002)], "no operating point"),
+    (None, [(0.4, 0.0002)], "no operating point")])
+def test_start_up_fails_without_an_operating_point_or_figures(generator, operating, ramps, message):
+    with pytest.raises(analysis.MeasurementError, match=message):
+        generator.start_up_figures(operating, ramps)
+
+
+def test_reference_margin_takes_the_largest_gain_in_either_order(generator):
+    gains = numpy.array([0.142, 0.1, 0.05, 0.12, 0.02]) * numpy.exp(1j * numpy.linspace(0, 3, 5))
+    for ratio in (gains, gains[::-1]):
+        assert generator.reference_loop_margin(ratio) == pytest.approx(-20 * math.log10(0.142))
+
+
+@pytest.mark.parametrize("largest, fails", [(0.999, False), (1.0, True), (1.001, True), (1e-6, False), (0.0, True)])
+def test_reference_loop_gain_must_stay_below_one(generator, largest, fails):
+    ratio = numpy.array([largest * 0.5, -largest, largest * 0.25j])
+    if fails:
+        with pytest.raises(analysis.MeasurementError, match="not between 0 and 1"):
+            generator.reference_loop_margin(ratio)
+    else:
+        assert generator.reference_loop_margin(ratio) == pytest.approx(-20 * math.log10(largest))
+
+
+def test_reference_margin_fails_on_no_gain_or_one_not_finite(generator):
+    with pytest.raises(analysis.MeasurementError, match="no reference loop gains"):
+        generator.reference_loop_margin(numpy.array([], dtype=complex))
+    with pytest.raises(analysis.MeasurementError, match="value 2 of 3 is nan"):
+        generator.reference_loop_margin(numpy.array([0.1, complex(math.nan, 0), 0.2]))
+
+
+@pytest.mark.parametrize("vds, on", [(-0.1001, True), (-0.0999, False), (0.1001, True), (0.0999, False),
+                                     (-0.1, True), (math.nan, False)])
+def test_boost_on_either_side_of_its_least_source_drain_voltage(generator, vds, on):
+    assert generator.BOOST_ON_V == 0.1
+    if on:
+        assert generator.boost_on(vds) == pytest.approx(abs(vds))
+    else:
+        with pytest.raises(analysis.MeasurementError, match="reset boost is off"):
+            generator.boost_on(vds)
+
+
+def test_least_headroom_of_each_group_in_either_order(generator):
+    source, amplifier = [0.112, 0.131, 0.150], [0.077, 0.090, 0.081]
+    for results in ({"source": source, "amplifier": amplifier},
+                    {"source": source[::-1], "amplifier": amplifier[::-1]}):
+        assert generator.least_headroom(results) == pytest.approx((112.0, 77.0))
+
+
+@pytest.mark.parametrize("results, message", [
+    ({"source": [0.1]}, "no amplifier headroom"),
+    ({"amplifier": [0.1]}, "no source headroom"),
+    ({"source": [], "amplifier": [0.1]}, "no source margins"),
+    ({"source": [0.1], "amplifier": [0.08, math.nan, 0.09]}, "amplifier margins: value 2 of 3 is nan")])
+def test_least_headroom_fails_on_a_missing_group_or_margin(generator, results, message):
+    with pytest.raises(analysis.MeasurementError, match=message):
+        generator.least_headroom(results)
+
+
+def test_ac_response_whose_frequencies_do_not_rise_fails(generator, tmp_path):
+    rows = [f"{10 ** (index / 4):g} 0.5 {10 ** (index / 4):g} -0.1" for index in range(20)]
+    rows[12], rows[13] = rows[13], rows[12]
+    path = tmp_path / "swapped.dat"
+    path.write_text("\n".join(rows) + "\n")
+    with pytest.raises(analysis.MeasurementError, match="frequencies do not rise"):
+        generator.response(path)

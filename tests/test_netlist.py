@@ -5,11 +5,13 @@ import pytest
 
 from menwil import netlist, sizing, spice
 from menwil.config import ConfigError
+from menwil.sheet import SizingError
 
 
 def test_front_netlist(sized, tmp_path):
     product, result = sized
-    front, params = netlist.write(product, tmp_path, product.front, result.tail_ua)
+    front, params = netlist.write(product, tmp_path, product.front, result.tail_ua,
+                                  result.budget["slope_v_per_s"])
     text = front.read_text()
     assert re.search(r"^\.subckt adc10_front vin ramp vbp sample az convert out vdda vss$", text, re.M)
     devices = re.findall(r"^X(\S+) .* (sky130_fd_pr__\w+) ", text, re.M)
@@ -21,6 +23,16 @@ def test_front_netlist(sized, tmp_path):
     tail = product.front["tail"]
     assert f"tail_w={tail.w * tail.fingers:.6g}" in params.read_text()
     assert f"tail_ua={result.tail_ua:.6g}" in params.read_text()
+    assert f"slope={result.budget['slope_v_per_s']:.6g}" in params.read_text()
+
+
+@pytest.mark.parametrize("budget", [{}, {"slope_v_per_s": 0.0}, {"slope_v_per_s": -140e3},
+                                    {"slope_v_per_s": float("nan")}, {"slope_v_per_s": "140e3"},
+                                    {"slope_v_per_s": True}, None])
+def test_bench_slope_must_come_from_the_sizing(budget):
+    with pytest.raises(SizingError, match="ramp slope"):
+        netlist.sized_slope({"cycle_budget": budget} if budget is not None else {})
+    assert netlist.sized_slope({"cycle_budget": {"slope_v_per_s": 140932.6}}) == 140932.6
 
 
 # CHANNEL, DUMMY AND ARRAYS

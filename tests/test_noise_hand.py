@@ -37,8 +37,8 @@ def operating_point(product, prefix=""):
     return lines
 
 
-def run(root, folder, product, tail_ua):
-    front, params = netlist.write(product, folder / "spice", product.front, tail_ua)
+def run(root, folder, product, tail_ua, slope):
+    front, params = netlist.write(product, folder / "spice", product.front, tail_ua, slope)
     bench = (root / "benches" / "noise.sp").read_text()
     included = spice.header(spice.CORNERS["tt"]) + f".include {front}\n.include {params}\n"
     bench = bench.replace(".include build/spice/adc10_params.spice\n", included)
@@ -69,7 +69,8 @@ def results(tmp_path_factory, sized):
     product, sizing_result = sized
     hold = product.front["hold"]
     double = dataclasses.replace(product, front=dict(product.front, hold=dataclasses.replace(hold, w=2 * hold.w + MIM_GROWTH)))
-    return {name: (each, run(root, tmp_path_factory.mktemp(name), each, sizing_result.tail_ua))
+    return {name: (each, run(root, tmp_path_factory.mktemp(name), each, sizing_result.tail_ua,
+                         sizing_result.budget["slope_v_per_s"]))
             for name, each in (("single", product), ("double", double))}
 
 

@@ -56,7 +56,8 @@ def study(sized, tmp_path_factory):
     root = Path(__file__).resolve().parents[1]
     product, result = sized
     folder = tmp_path_factory.mktemp("offset_study")
-    front, params = netlist.write(product, folder / "spice", product.front, result.tail_ua)
+    front, params = netlist.write(product, folder / "spice", product.front, result.tail_ua,
+                                  result.budget["slope_v_per_s"])
     larger = folder / "spice" / "larger.spice"
     larger.write_text(second_stage_copies(front.read_text(), COPIES))
     design = sizing.Design(product)

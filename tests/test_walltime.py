@@ -72,10 +72,13 @@ def test_longest_first_makespan_by_hand():
     assert walltime.makespan([7]) == pytest.approx(7.0)
 
 
-def test_order_of_runs_does_not_matter():
-    lengths = [2.5, 9.0, 1.0, 6.5, 4.0, 3.0]
-    assert walltime.makespan(lengths) == pytest.approx(walltime.makespan(lengths[::-1]))
-    assert walltime.makespan(lengths) == pytest.approx(13.0)
+def test_longest_run_goes_first_whatever_the_given_order():
+    # Taken in the given order, the two 1 s runs would take both workers and the 4 s run would end
+    # at 5 s; longest first, it takes a worker alone and ends at 4 s.
+    for lengths in ([1, 1, 4], [4, 1, 1], [1, 4, 1]):
+        assert walltime.makespan(lengths) == pytest.approx(4.0)
+    # 2, 3, 2, 3, 2, 6 in the given order ends at 12 s; longest first, 6 | 3 3 | 2 2 | 2 ends at 10 s
+    assert walltime.makespan([2, 3, 2, 3, 2, 6]) == pytest.approx(10.0)
 
 
 def test_ci_projection_by_hand(signoff, capsys):

@@ -3,7 +3,7 @@
 import math
 import re
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=(.*)$")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 
 
@@ -12,18 +12,23 @@ class MeasurementError(ValueError):
 
 
 def figures(text, prefix=""):
-    """Every 'name = number' line whose name starts with prefix; a garbled value fails."""
+    """Every 'name = number' line whose name starts with prefix. An empty, multi-word or garbled
+    value fails, because ngspice echoes an empty value after a measure that failed, and so does a
+    name given twice."""
     found = {}
     for line in text.splitlines():
         match = FIGURE.match(line)
         if not match or not match[1].startswith(prefix):
             continue
-        if not NUMBER.match(match[2]):
-            raise MeasurementError(f"{match[1]}: {match[2]!r} is not a number")
-        value = float(match[2])
-        if not math.isfinite(value):
-            raise MeasurementError(f"{match[1]}: {value} is not finite")
-        found[match[1]] = value
+        name, value = match[1], match[2].strip()
+        if not NUMBER.match(value):
+            raise MeasurementError(f"{name}: {value!r} is not a number")
+        if name in found:
+            raise MeasurementError(f"{name} is given twice")
+        number = float(value)
+        if not math.isfinite(number):
+            raise MeasurementError(f"{name}: {number} is not finite")
+        found[name] = number
     return found
 
 
@@ -77,12 +82,18 @@ def transistors(netlist, cell):
 
 
 def amplifier_devices(devices, nets, supplies):
-    """Devices whose drain and source both lie on the amplifier's nets, not only on supplies."""
+    """Devices whose drain and source both lie on the amplifier's nets, not only on supplies. Every
+    amplifier net must be a drain or source of one of them, so a lost net label fails here instead
+    of leaving its devices out."""
     chosen = []
     for name, drain, gate, source, bulk, model in devices:
         ends = {drain.lower(), source.lower()}
         if ends <= set(nets) | set(supplies) and not ends <= set(supplies):
             chosen.append((name, drain, gate, source, bulk, model))
+    found = {end.lower() for device in chosen for end in (device[1], device[3])}
+    missing = [net for net in nets if net not in found]
+    if missing:
+        raise MeasurementError(f"no amplifier device has its drain or source on {', '.join(missing)}")
     return chosen
 
 

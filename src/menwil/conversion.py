@@ -8,6 +8,7 @@ from .analysis import MeasurementError
 EDGE_S = 50e-12
 AZ_EARLY_S = 20e-9
 POINTS_PER_LINE = 8
+RISE_FLOOR_V = 1e-6        # a flat bus fits a slope of rounding error, of either sign
 
 
 # GRAY COUNT
@@ -300,10 +301,16 @@ def settled_line(waves, timing, stop, bus="bus"):
     if cycles < 10:
         raise MeasurementError(f"only {cycles} settled cycles before {stop:.6g} s")
     instants = [first + (index + 0.5) * timing.period for index in range(cycles)]
-    slope, intercept = line_fit([instant - timing.run_rise for instant in instants],
-                                [value_at(times, waves[bus], instant) for instant in instants])
-    if not slope > 0:
-        raise MeasurementError(f"the ramp does not rise ({slope:.4g} V/s)")
+    return rising_fit([instant - timing.run_rise for instant in instants],
+                      [value_at(times, waves[bus], instant) for instant in instants], "the ramp")
+
+
+def rising_fit(times, values, what):
+    """Slope and value at time 0 of the least-squares line, which must rise by more than
+    RISE_FLOOR_V over the times fitted."""
+    slope, intercept = line_fit(times, values)
+    if not slope * (times[-1] - times[0]) > RISE_FLOOR_V:
+        raise MeasurementError(f"{what} does not rise ({slope:.4g} V/s)")
     return slope, intercept
 
 
@@ -406,6 +413,27 @@ def full_scale(waves, timing, high, done="done"):
     return (fired - timing.run_rise) / timing.period, fired - timing.run_rise
 
 
+def delivered(waves, supply, start, stop):
+    """Charge that a supply source delivers from start to stop. ngspice gives a source's current
+    flowing into its positive node, so a supply that feeds the circuit reads negative; a charge
+    that comes out zero or negative means a supply that sinks or is not connected."""
+    charge = -average(waves["time"], waves[f"i({supply})"], start, stop) * (stop - start)
+    if not charge > 0:
+        raise MeasurementError(f"{supply} delivered {charge:.4g} C from {start:.6g} to {stop:.6g} s, "
+                               "not a positive charge")
+    return charge
+
+
+def at_least(value, floor, what):
+    """value, unless it lies below the floor that the sized bias currents alone draw."""
+    if not (math.isfinite(value) and math.isfinite(floor)) or floor <= 0:
+        raise MeasurementError(f"{what}: {value!r} against a floor of {floor!r} is not a measurement")
+    if value < floor:
+        raise MeasurementError(f"{what} of {value:.4g} lies below the {floor:.4g} that the sized bias "
+                               "currents alone draw")
+    return value
+
+
 def channel_power(waves, timing, high, channels, windows=None, sample_cycles=20):
     """Power per channel from vdda and vddd (which also feeds the count bus buffers) averaged to the
     end of the reset. A short run adds the vddd charge of the count edges it held still, each at
@@ -415,13 +443,17 @@ def channel_power(waves, timing, high, channels, windows=None, sample_cycles=20)
     def charge(name, start, stop):
         return -average(times, waves[name], start, stop) * (stop - start)
 
-    total = charge("i(vdda)", 0.0, timing.end) + charge("i(vddd)", 0.0, timing.end)
+    total = delivered(waves, "vdda", 0.0, timing.end) + delivered(waves, "vddd", 0.0, timing.end)
     if windows is not None:
         if len(windows) < 2:
             raise MeasurementError("a short run needs a second count window to weigh its count edges")
         first, last = windows[1]
-        if last - first < sample_cycles + 4 or first < sample_cycles + 2:
+        if last - first < sample_cycles + 4:
             raise MeasurementError(f"the count window {first} to {last} is too short to weigh a count edge")
+        # The still cycles before the window must hold no edge, the last of the first window included.
+        if first - sample_cycles - 1 <= windows[0][1]:
+            raise MeasurementError(f"the count window {first} to {last} opens too soon after the first one "
+                                   f"to weigh a count edge against {sample_cycles} still cycles")
         start = timing.count_edge(first + 2)
         running = charge("i(vddd)", start, start + sample_cycles * timing.period)
         held = charge("i(vddd)", timing.count_edge(first - sample_cycles - 1), timing.count_edge(first - 1))

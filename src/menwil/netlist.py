@@ -4,8 +4,11 @@ from pathlib import Path
 
 import jinja2
 
+import math
+
 from . import generator
 from .config import ConfigError
+from .sheet import SizingError
 
 TEMPLATES = Path(__file__).parent / "templates"
 
@@ -15,19 +18,30 @@ def environment():
                               keep_trailing_newline=True)
 
 
-def render(config, template, front, tail_ua):
+def render(config, template, front, tail_ua, **values):
     return environment().get_template(template).render(config=config, config_path=config.path.as_posix(),
-                                                       tail_ua=tail_ua, **front)
+                                                       tail_ua=tail_ua, **values, **front)
 
 
-def write(config, folder, front, tail_ua):
+def sized_slope(sized):
+    """The ramp slope of the cycle budget, V/s, which the channel benches drive."""
+    try:
+        slope = sized["cycle_budget"]["slope_v_per_s"]
+    except (KeyError, TypeError):
+        raise SizingError("the sizing output has no ramp slope (cycle_budget.slope_v_per_s)") from None
+    if isinstance(slope, bool) or not isinstance(slope, (int, float)) or not math.isfinite(slope) or slope <= 0:
+        raise SizingError(f"the ramp slope of the sizing output must be a positive number of V/s, not {slope!r}")
+    return float(slope)
+
+
+def write(config, folder, front, tail_ua, slope):
     """Writes the front-end netlist and the bench parameters; returns their paths."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     paths = []
     for name in (f"{config.name}_front", f"{config.name}_params"):
         path = folder / f"{name}.spice"
-        path.write_text(render(config, f"{name}.spice.j2", front, tail_ua))
+        path.write_text(render(config, f"{name}.spice.j2", front, tail_ua, slope=slope))
         paths.append(path)
     return paths
 
@@ -53,7 +67,7 @@ def array(config, count):
 def write_all(config, folder, front, tail_ua, sized):
     """Writes every netlist of the product, the front end first and the arrays last; returns their paths."""
     folder = Path(folder)
-    paths = write(config, folder, front, tail_ua)
+    paths = write(config, folder, front, tail_ua, sized_slope(sized))
     texts = {f"{config.name}_{cell}": render(config, f"{config.name}_{cell}.spice.j2", front, tail_ua)
              for cell in ("channel", "dummy")}
     texts[f"{config.name}_ramp"] = ramp(config, sized)
