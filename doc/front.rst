@@ -81,8 +81,10 @@ Measured
 --------
 
 The figures below come from the sign-off run inside ``.ci/run`` on a clean clone of commit
-41e1638, on the extracted cell (Magic, capacitance only). Rows with samples ran at tt only;
-the other rows ran at the four locked corners.
+6c91140, on the extracted cell (Magic, capacitance only). Rows with samples ran at tt only;
+the other rows ran at the four locked corners. The trip, offset, decision and headroom benches
+drive the bottom plate with a ramp of the sized slope (140.9 mV/us), which the netlister writes
+into ``adc10_params.spice`` from the sizing output.
 
 .. list-table::
    :header-rows: 1
@@ -97,11 +99,11 @@ the other rows ran at the four locked corners.
      - slow_hot (0.186 LSB at tt: 0.117 convert-state, 0.145 held)
    * - Offset sigma at 0.2, 0.6 and 1.0 V
      - at most 3 LSB
-     - 0.932 LSB
+     - 0.933 LSB
      - tt, 40 samples
    * - Trip-curve INL, nine inputs
      - at most 0.25 LSB
-     - 0.022 LSB
+     - 0.023 LSB
      - slow_cold
    * - Least V_DS - V_DSsat of the comparator
      - at least 50 mV
@@ -109,25 +111,31 @@ the other rows ran at the four locked corners.
      - slow_cold, tail device
    * - Lowest top plate, 1.0 V input
      - at least 0 V
-     - 0.097 V
+     - 0.078 V
      - fast_cold
    * - Net charge of one decision on the ramp bus
      - at most 0.015 fC
-     - 0.0036 fC
+     - 0.0050 fC
      - slow_hot
    * - Load step of one decision on the ramp bus
      - at most 2.5 fF
-     - 0.21 fF
+     - 0.20 fF
      - tt
 
 The cell is 1801 um2 with 210 fF of extracted wiring capacitance. The trip error itself, a
-fixed shift of 5.7 to 7.0 LSB from the comparator delay on the 131 mV/us bench ramp, was read
+fixed shift of 6.0 to 8.0 LSB from the comparator delay on the sized bench ramp, was read
 from the trip bench's logs of the same run; it moves with the corner, not with the input.
+
+The lowest top plate is a dip of a few nanoseconds when the bottom plate moves onto the ramp,
+while the tail node catches up with the pair. Just before the ramp starts the top plate has
+settled 7 to 31 mV higher (0.106 V at fast_cold, ``top_settled_v`` of the headroom bench in the
+same run), where it follows V_AZ less the attenuation times the step. On the schematic at
+slow_cold the settled level lies about 1 mV from that hand figure and the dip 26.5 mV below it
+(``tests/test_headroom.py``; the dip is the listed miss ``menwil:miss:top_plate_dip``).
 
 Bench wall times
 ----------------
 
-Wall times of the benches in the same CI run (8 cores, printed by
-``python3 -m menwil.walltime build/signoff/adc10``): decision 4.2 s, headroom 3.4 s, model
-0.5 s, noise 0.9 s, offset 15.3 s (106 s summed over its 40 runs) and trip 19.9 s. The whole
-``make test`` took 113 s, of which pytest took 61 s.
+Thread times of the benches in the same CI run (8 cores, printed by
+``python3 -m menwil.walltime build/signoff/adc10``), summed over their runs: decision 10.6 s,
+headroom 4.7 s, model 0.1 s, noise 1.6 s, offset 105.3 s over its 40 runs and trip 57.3 s.

@@ -222,7 +222,8 @@ Against ngspice
 
 The model bench prints the predictions at tt, and the sign-off run compares them with the
 measured rows. The front-end figures below come from the sign-off run inside ``.ci/run`` on
-a clean clone of commit 41e1638, on the extracted cell. The slope comes from the trim search
+a clean clone of commit 6c91140, on the extracted cell, whose offset bench runs on the sized
+slope. The slope comes from the trim search
 of the schematic conversion at tt in the sign-off run of commit 15016cf, the trim codes and
 first transitions from its calibration runs at the four corners and from ``make crossings`` on
 commit 466016e at the three crossings (generator note); the slope goal itself waits for the
@@ -241,8 +242,8 @@ extracted array.
      - 0.7%
    * - Offset sigma at 0.6 V, 40 samples
      - 0.898 LSB
-     - 0.931 LSB
-     - 3.6%
+     - 0.933 LSB
+     - 3.8%
    * - Noise at slow_hot (the budget's corner)
      - 0.200 LSB
      - 0.200 LSB
@@ -268,5 +269,5 @@ extracted array.
 second stage repeated four times in parallel (design review R15). Run with the test's own
 functions on commit 5fa1162, the Monte Carlo sigma fell from 1.083 to 0.828 LSB (ratio 0.76)
 and the prediction from 0.898 to 0.683 LSB (ratio 0.76). On the schematic the prediction is
-17% below the Monte Carlo, against 3.6% on the extracted cell. The test asks for both ratios below 0.9, within 0.15 of each other,
+17% below the Monte Carlo, against 3.8% on the extracted cell (commit 6c91140). The test asks for both ratios below 0.9, within 0.15 of each other,
 and each prediction within 25% of its Monte Carlo.
