@@ -13,8 +13,8 @@ class MeasurementError(ValueError):
 
 def figures(text, prefix=""):
     """Every 'name = number' line whose name starts with prefix. An empty, multi-word or garbled
-    value fails, because ngspice echoes an empty value after a measure that failed, and so does a
-    name given twice."""
+    value fails, as does a name given twice; ngspice echoes an empty value after a measure that
+    failed."""
     found = {}
     for line in text.splitlines():
         match = FIGURE.match(line)

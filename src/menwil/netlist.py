@@ -1,10 +1,9 @@
 """SPICE netlists from the configuration and the sizing output."""
 
+import math
 from pathlib import Path
 
 import jinja2
-
-import math
 
 from . import generator
 from .config import ConfigError
