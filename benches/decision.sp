@@ -35,7 +35,8 @@ meas tran rate_v find v(rate) at=0
 * window runs from -30 to +150 ns. The baselines are the 30 ns before and the 50 ns after
 * that window. Later the current drifts with the ramp, because the decided preamplifier's
 * tail follows the top plate, which is the channel's own load and not the decision.
-* The 0.2 V channel fires about 390 ns into the ramp on the sized slope.
+* The 0.2 V channel fires 388 to 399 ns into the ramp on the sized slope (sign-off run of
+* commit d8391a1).
 foreach side low high
   meas tran fire_$side when v(out_$side)=v(half) rise=1 from=1.15u
   let edge = fire_$side - 60n

@@ -122,7 +122,7 @@ into ``adc10_params.spice`` from the sizing output.
      - 0.20 fF
      - tt
 
-The cell is 1801 um2 with 210 fF of extracted wiring capacitance. The trip error itself, a
+In the same run the cell is 1801 um2 with 210 fF of extracted wiring capacitance. The trip error itself, a
 fixed shift of 6.0 to 8.0 LSB from the comparator delay on the sized bench ramp, was read
 from the trip bench's logs of the same run; it moves with the corner, not with the input.
 

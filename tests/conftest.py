@@ -1,4 +1,5 @@
 import dataclasses
+import importlib.util
 from pathlib import Path
 
 import pytest
@@ -24,3 +25,15 @@ def sized():
     product = config.load(ROOT / "configs" / "adc10.toml")
     result = sizing.size(product)
     return dataclasses.replace(product, front=result.front), result
+
+
+@pytest.fixture(scope="session")
+def load_bench():
+    """A bench script of benches/ loaded as a module, so its functions can be tested alone."""
+    def load(name):
+        spec = importlib.util.spec_from_file_location(f"{name}_bench", ROOT / "benches" / f"{name}.py")
+        module = importlib.util.module_from_spec(spec)
+        spec.loader.exec_module(module)
+        return module
+
+    return load

@@ -1,15 +1,12 @@
-import importlib.util
 import json
 import math
 import re
-from pathlib import Path
 
 import numpy
 import pytest
 
 from menwil import analysis
 
-BENCHES = Path(__file__).parent.parent / "benches"
 BITS = 10
 PERIOD = 6.25e-9
 START = 0.168
@@ -20,11 +17,8 @@ STEPS = 4      # grid points per count cycle
 
 
 @pytest.fixture(scope="module")
-def bow():
-    spec = importlib.util.spec_from_file_location("bow_bench", BENCHES / "bow.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+def bow(load_bench):
+    return load_bench("bow")
 
 
 # DECOMPOSITION

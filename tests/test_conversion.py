@@ -1,4 +1,3 @@
-import importlib.util
 import json
 import math
 import os
@@ -6,13 +5,10 @@ import re
 import shutil
 import subprocess
 import sys
-from pathlib import Path
 
 import pytest
 
 from menwil import analysis, conversion
-
-BENCHES = Path(__file__).parent.parent / "benches"
 
 TIMING = conversion.Timing(period=6.25e-9, sample=1e-6, hold_cycles=8, lead_cycles=35, reset_cycles=32, bits=10)
 HIGH = 1.8
@@ -537,6 +533,11 @@ def test_fitted_rise_just_past_its_floor(rise, passes):
             conversion.rising_fit(times, values, "the bus")
 
 
+def test_fitted_rise_needs_three_points():
+    with pytest.raises(analysis.MeasurementError, match="at least 3 points"):
+        conversion.rising_fit([0.0, 1e-6], [0.173, 0.174], "the bus")
+
+
 # RESET BAND
 
 BAND = 78.125e-6
@@ -651,7 +652,7 @@ def test_delivered_charge_by_hand():
         conversion.delivered({"time": [0.0, 2e-6], "i(vddg)": [1e-9, 1e-9]}, "vddg", 0.0, 2e-6)
     with pytest.raises(analysis.MeasurementError, match="does not span"):
         conversion.delivered(waves, "vddg", 0.0, 3e-6)
-    with pytest.raises(KeyError):
+    with pytest.raises(analysis.MeasurementError, match="no i\\(vdda\\)"):
         conversion.delivered(waves, "vdda", 0.0, 2e-6)
 
 
@@ -673,40 +674,27 @@ def test_floor_that_is_not_a_measurement_fails(value, floor):
         conversion.at_least(value, floor, "generator current")
 
 
-@pytest.mark.parametrize("window, passes", [((470, 494), True), ((470, 493), False)])
-def test_power_window_just_long_enough_to_weigh_an_edge(window, passes):
+@pytest.mark.parametrize("second, message", [
     # 20 sample cycles and two more on each side need a window of 24 codes
-    windows = [(0, 18), window, (982, 1023)]
-    waves = power_waves(windows)
-    if passes:
-        expected = (5e-6 * TIMING.end + 1023 * 10e-15) * HIGH / TIMING.end / 8
-        assert conversion.channel_power(waves, TIMING, HIGH, 8, windows) == pytest.approx(expected, rel=1e-3)
-    else:
-        with pytest.raises(analysis.MeasurementError, match="too short to weigh"):
-            conversion.channel_power(waves, TIMING, HIGH, 8, windows)
-
-
-@pytest.mark.parametrize("first, passes", [(40, True), (39, False), (23, False)])
-def test_power_window_opens_after_twenty_still_cycles(first, passes):
+    ((470, 494), None), ((470, 493), "too short to weigh"),
     # the still cycles run from edge first - 21 to first - 1, clear of the first window's last edge, 18
-    windows = [(0, 18), (first, first + 40), (982, 1023)]
+    ((40, 80), None), ((39, 79), "opens too soon"), ((23, 63), "opens too soon")])
+def test_power_window_long_enough_and_late_enough_to_weigh_an_edge(second, message):
+    windows = [(0, 18), second, (982, 1023)]
     waves = power_waves(windows)
-    if passes:
+    if message is None:
         expected = (5e-6 * TIMING.end + 1023 * 10e-15) * HIGH / TIMING.end / 8
         assert conversion.channel_power(waves, TIMING, HIGH, 8, windows) == pytest.approx(expected, rel=1e-3)
     else:
-        with pytest.raises(analysis.MeasurementError, match="opens too soon"):
+        with pytest.raises(analysis.MeasurementError, match=message):
             conversion.channel_power(waves, TIMING, HIGH, 8, windows)
 
 
 # PICKS AND LIMITS OF THE BENCH
 
 @pytest.fixture(scope="module")
-def bench():
-    spec = importlib.util.spec_from_file_location("conversion_bench", BENCHES / "conversion.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+def bench(load_bench):
+    return load_bench("conversion")
 
 
 @pytest.mark.parametrize("codes, done, highest, lowest", [([0, 3], [1, 1], 3, 1), ([3, 0], [1, 1], 3, 1),

@@ -1,34 +1,24 @@
-import importlib.util
 import math
-from pathlib import Path
 
 import numpy
 import pytest
 
 from menwil import analysis, conversion
 
-BENCHES = Path(__file__).parent.parent / "benches"
 TIMING = conversion.Timing(period=6.25e-9, sample=1e-6, hold_cycles=32, lead_cycles=40, reset_cycles=32, bits=10)
 LSB = 0.78125e-3
 SLOPE = 139.7e3
 START = 0.168
 
 
-def bench(name):
-    spec = importlib.util.spec_from_file_location(f"{name}_bench", BENCHES / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+@pytest.fixture(scope="module")
+def settle(load_bench):
+    return load_bench("settle")
 
 
 @pytest.fixture(scope="module")
-def settle():
-    return bench("settle")
-
-
-@pytest.fixture(scope="module")
-def generator():
-    return bench("generator")
+def generator(load_bench):
+    return load_bench("generator")
 
 
 # SETTLE BENCH

@@ -355,6 +355,17 @@ def test_time_constant_holds_the_current_at_the_corner_that_draws_most(heavy, li
     assert time == sizing.TAU_RANGE[1] and "can't be met" in how
     time, worst, how = sizing.time_for_current(drawn, [heavy, light], longest * 1.001)
     assert time < sizing.TAU_RANGE[1]
+    # a target that the shortest time constant already meets takes it; just below, the search runs
+    shortest = drawn(sizing.TAU_RANGE[0], heavy)
+    time, worst, how = sizing.time_for_current(drawn, [heavy, light], shortest * 1.001)
+    assert time == sizing.TAU_RANGE[0] and how == "the shortest allowed" and worst == heavy
+    time, worst, how = sizing.time_for_current(drawn, [heavy, light], shortest * 0.999)
+    assert time > sizing.TAU_RANGE[0] and worst == heavy
+
+
+def test_time_constant_needs_a_corner():
+    with pytest.raises(SizingError, match="no corner"):
+        sizing.time_for_current(lambda time, corner: 1e-6, [], 50e-6)
 
 
 @pytest.mark.parametrize("budget, floor", [(15.0, True), (6.0, False)])

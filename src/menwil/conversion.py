@@ -417,7 +417,10 @@ def delivered(waves, supply, start, stop):
     """Charge that a supply source delivers from start to stop. ngspice gives a source's current
     flowing into its positive node, so a supply that feeds the circuit reads negative; a charge
     that comes out zero or negative means a supply that sinks or is not connected."""
-    charge = -average(waves["time"], waves[f"i({supply})"], start, stop) * (stop - start)
+    name = f"i({supply})"
+    if name not in waves:
+        raise MeasurementError(f"the waveform has no {name}")
+    charge = -average(waves["time"], waves[name], start, stop) * (stop - start)
     if not charge > 0:
         raise MeasurementError(f"{supply} delivered {charge:.4g} C from {start:.6g} to {stop:.6g} s, "
                                "not a positive charge")
@@ -438,11 +441,6 @@ def channel_power(waves, timing, high, channels, windows=None, sample_cycles=20)
     """Power per channel from vdda and vddd (which also feeds the count bus buffers) averaged to the
     end of the reset. A short run adds the vddd charge of the count edges it held still, each at
     the charge per edge measured in its second window against the still cycles just before it."""
-    times = waves["time"]
-
-    def charge(name, start, stop):
-        return -average(times, waves[name], start, stop) * (stop - start)
-
     total = delivered(waves, "vdda", 0.0, timing.end) + delivered(waves, "vddd", 0.0, timing.end)
     if windows is not None:
         if len(windows) < 2:
@@ -455,8 +453,8 @@ def channel_power(waves, timing, high, channels, windows=None, sample_cycles=20)
             raise MeasurementError(f"the count window {first} to {last} opens too soon after the first one "
                                    f"to weigh a count edge against {sample_cycles} still cycles")
         start = timing.count_edge(first + 2)
-        running = charge("i(vddd)", start, start + sample_cycles * timing.period)
-        held = charge("i(vddd)", timing.count_edge(first - sample_cycles - 1), timing.count_edge(first - 1))
+        running = delivered(waves, "vddd", start, start + sample_cycles * timing.period)
+        held = delivered(waves, "vddd", timing.count_edge(first - sample_cycles - 1), timing.count_edge(first - 1))
         per_edge = (running - held) / sample_cycles
         if not per_edge > 0:
             raise MeasurementError(f"the count edges of window {first} to {last} drew no charge ({per_edge:.3g} C)")

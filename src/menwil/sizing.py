@@ -742,6 +742,9 @@ def amplifier_offset(design, length, current):
 def time_for_current(drawn, corners, target):
     """The shortest time constant in TAU_RANGE at which no corner draws more than target, the
     corner that draws the most there, and how the time constant was reached."""
+    if not corners:
+        raise SizingError("generator current: no corner to hold the target at")
+
     def most(time):
         return max(drawn(time, corner) for corner in corners)
 
