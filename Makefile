@@ -10,7 +10,7 @@ SIZING := $(BUILD)/sizing/$(PRODUCT).json
 NETLISTS := $(foreach cell,front params channel dummy ramp array4 array8 array16,$(BUILD)/spice/$(PRODUCT)_$(cell).spice)
 LAYOUTS := $(BUILD)/gds/$(PRODUCT)_front.gds
 
-.PHONY: all size netlist layout test pytest signoff crossings fullcount kit clean
+.PHONY: all size netlist layout test pytest signoff crossings pvt fullcount kit clean
 
 all: netlist layout
 
@@ -46,6 +46,21 @@ crossings: all
 	  signoff sim signoff/$(PRODUCT)-crossings.toml generator settle bow schematic_conversion --schematic \
 	    --corner $$corner --out $(BUILD)/crossings/$$corner || exit 1; \
 	done
+
+# Runs outside CI before a block is drawn: the short benches at every point of the process grid,
+# then the conversion where the grid pairs its lowest supply with high passives and its highest
+# with low, and at the worst point of each short-bench figure.
+PVT := signoff/$(PRODUCT)-pvt.toml
+SHORT := generator bow settle headroom
+JOBS ?= $(shell nproc)
+
+pvt: all
+	signoff sim $(PVT) $(SHORT) --schematic -j $(JOBS) --out $(BUILD)/pvt/short; \
+	short=$$?; \
+	points=$$($(PYTHON) -m menwil.pvt $(PVT) $(BUILD)/pvt/short/spec/values.csv $(SHORT)) || exit 1; \
+	signoff sim $(PVT) schematic_conversion --schematic -j $(JOBS) --corner $$points --out $(BUILD)/pvt/conversion; \
+	conversion=$$?; \
+	test $$short -eq 0 -a $$conversion -eq 0
 
 fullcount: all
 	MENWIL_COUNT=full signoff sim signoff/$(PRODUCT).toml schematic_conversion --schematic --out $(BUILD)/fullcount

@@ -1,4 +1,3 @@
-import json
 import math
 import os
 import re
@@ -7,8 +6,10 @@ from pathlib import Path
 
 import numpy
 
-from menwil import analysis, conversion, spice
+from menwil import analysis, conversion, corners, spice
 from menwil import config as configuration
+from menwil import sizing as sized
+from menwil.sheet import SizingError
 
 CELL = "adc10_ramp"
 CONFIG = "configs/adc10.toml"
@@ -189,25 +190,26 @@ def read(path, bus, x, probes):
 
 # BENCH
 
-def sizing(corner):
-    """Trim code, bus load, cycle budget and comparator delay for a corner."""
+def sizing(data, corner):
+    """Trim code, bus load, cycle budget and comparator delay for a corner of the sizing output."""
     try:
-        data = json.loads(SIZING.read_text())
         generator = data["generator"]
         code = generator["trim_codes"][corner]
         bus = generator["buffer"]["bus_f"] * CHANNELS / 16
         budget = data["cycle_budget"]
         delays = data["predictions"]["delay_ns"]
-    except (OSError, json.JSONDecodeError, KeyError, TypeError) as error:
-        raise analysis.MeasurementError(f"{SIZING}: {error}") from None
+        held = data["corners"][corner]["comparator"]
+    except (KeyError, TypeError) as error:
+        raise analysis.MeasurementError(f"{SIZING}: no {error} for {corner}") from None
     if isinstance(code, bool) or not isinstance(code, int):
         raise analysis.MeasurementError(f"{SIZING}: the trim code for {corner} is {code!r}, not a whole number")
-    # The sizing predicts the comparator at the locked corners only and gives a crossing the
-    # shortest of their delays, as its cycle budget does.
+    # The kit table holds the comparator at a few corners; elsewhere the shortest of their delays
+    # stands in, as in the cycle budget, because it puts the first transition highest.
     if corner in delays:
         delay = delays[corner]
-    elif corner in spice.CROSSINGS and delays:
+    elif not held and delays:
         delay = min(delays.values())
+        print(f"bow: no comparator prediction at {corner}; the shortest, {delay:.4g} ns, stands in")
     else:
         raise analysis.MeasurementError(f"{SIZING}: no comparator delay for {corner}")
     for name, value in (("bus load", bus), ("comparator delay", delay)):
@@ -219,10 +221,13 @@ def sizing(corner):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     netlist_path = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-    corner = os.environ["SIGNOFF_CORNER"]
     high = float(os.environ["SIGNOFF_VDD"])
     product = configuration.load(CONFIG)
-    code, bus, budget, delay = sizing(corner)
+    try:
+        data, corner = sized.at_corner(SIZING, product, corners.from_environment(), folder)
+    except (SizingError, corners.CornerError) as error:
+        raise analysis.MeasurementError(str(error)) from None
+    code, bus, budget, delay = sizing(data, corner)
     timing = conversion.timing(product, budget)
 
     netlist = netlist_path.read_text()

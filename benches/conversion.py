@@ -1,4 +1,3 @@
-import json
 import math
 import os
 import re
@@ -6,7 +5,8 @@ import sys
 import time
 from pathlib import Path
 
-from menwil import analysis, config, conversion, spice
+from menwil import analysis, config, conversion, corners, sizing, spice
+from menwil.sheet import SizingError
 
 CELL = "adc10_array8"
 GENERATOR = "adc10_ramp"
@@ -143,10 +143,9 @@ def simulate(text, folder, name, timeout):
     return output
 
 
-def sizing_figures(corner):
+def sizing_figures(sized, corner):
     """Trim law, target slope and the sizing's predictions for one corner."""
     try:
-        sized = json.loads(SIZING.read_text())
         generator, budget = sized["generator"], sized["cycle_budget"]
         figures = {
             "offset": int(generator["trim_offset_units"]), "default": int(generator["trim_default_code"]),
@@ -158,10 +157,6 @@ def sizing_figures(corner):
             "tail": float(sized["tail_ua"]) * 1e-6 * float(generator["reference_ua_by_corner"][corner])
             / float(generator["reference_ua_by_corner"]["tt"]),
         }
-    except OSError as error:
-        raise analysis.MeasurementError(f"{SIZING} cannot be read ({error})") from None
-    except json.JSONDecodeError as error:
-        raise analysis.MeasurementError(f"{SIZING} is not JSON ({error})") from None
     except (KeyError, TypeError, ValueError) as error:
         raise analysis.MeasurementError(f"{SIZING} lacks the trim law, the target slope or a prediction for "
                                         f"{corner} ({error})") from None
@@ -222,14 +217,17 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     netlist_path = Path(os.environ["SIGNOFF_NETLIST"])
     high = float(os.environ["SIGNOFF_VDD"])
-    corner = os.environ["SIGNOFF_CORNER"]
     count = os.environ.get("MENWIL_COUNT", "short")
     if count not in COUNTS:
         raise analysis.MeasurementError(f"MENWIL_COUNT must be one of {', '.join(COUNTS)}, not {count!r}")
     product = config.load(CONFIG)
     if product.bits != 10:
         raise analysis.MeasurementError(f"this bench converts 10 bits, not {product.bits}")
-    sized = sizing_figures(corner)
+    try:
+        data, corner = sizing.at_corner(SIZING, product, corners.from_environment(), folder)
+    except (SizingError, corners.CornerError) as error:
+        raise analysis.MeasurementError(str(error)) from None
+    sized = sizing_figures(data, corner)
     timing = conversion.timing(product, sized["budget"])
     trim_bits = int(product.generator["trim_bits"])
     lsb = product.lsb_v

@@ -26,6 +26,8 @@ SOURCE = re.compile(r"^xdac_(fixed|bit\d+)$", re.I)
 AMPLIFIER = re.compile(r"^xbuffer_(tail|minus|plus|diode|mirror|sink|source)$", re.I)
 BOOSTED = re.compile(r"^xbuffer_(boost|diode_boost|mirror_boost)$", re.I)
 BOOST_ON_V = 0.1             # least V_SD of the boost tail when its switch conducts
+BOOST_GATE = "boostb"        # gate of the boost switch, low while the boost runs
+DRIVEN = re.compile(r"^(ramp|vbp|cbus\d+)$", re.I)  # ports that the generator drives
 
 COMMON = """\
 .include {header}
@@ -49,6 +51,7 @@ set num_threads=1
 tran {step:g} {stop:g} 0 {step:g} uic
 meas tran resistor_v find v(xdut.r) at={stop:g}
 meas tran startup_v find v(xdut.su) at={stop:g}
+{nodes}
 .endc
 .end
 """
@@ -68,9 +71,11 @@ LOOP = """\
 * {name} loop broken at a gate
 {common}
 {extra}
+{nodeset}
 .control
 set num_threads=1
 op
+echo "boost_gate_v = $&v(xdut.{boost_gate})"
 ac {frequencies}
 let ratio = v({returned}) / v({injected})
 wrdata {data} real(ratio) imag(ratio)
@@ -82,9 +87,11 @@ HEADROOM = """\
 * headroom {state}
 {common}
 {hold}
+{nodeset}
 .control
 set num_threads=1
 op
+echo "boost_gate_v = $&v(xdut.{boost_gate})"
 {measures}
 .endc
 .end
@@ -122,6 +129,7 @@ def finite(values, what):
 # conversion the latch holds the boost on until sample rises; an operating point can't reach that
 # state of the latch, so the reset runs on a copy with the latch's output tied high.
 STATES = {"integrating": ("{vdd}", "0"), "following": ("0", "{vdd}"), "resetting": ("0", "0")}
+BOOST_BY_STATE = {"integrating": "off", "following": "off", "resetting": "on"}
 
 
 def common(netlist_path, names, generator, config, bus, supply="{vdd}", state="following"):
@@ -161,24 +169,53 @@ def start_up_figures(operating, ramps):
     return max(finite(errors, "start-up errors")), max(finite(gates, "start-up gate voltages"))
 
 
+def state_nets(netlist):
+    """Nets whose level the start-up leaves them at: the generator's own nets and the ports it drives."""
+    driven = [name for name in analysis.ports(netlist, CELL) if DRIVEN.match(name)]
+    return [f"xdut.{net}" for net in analysis.nets(netlist, CELL)] + driven
+
+
+def nodeset(values, nets):
+    """.nodeset lines that start an operating point where the slow start-up left every net; a net
+    without a finite level fails."""
+    lines = []
+    for index, net in enumerate(nets):
+        level = values.get(f"node_{index}")
+        if level is None or not math.isfinite(level):
+            raise analysis.MeasurementError(f"the start-up left no level for {net}")
+        lines.append(f".nodeset v({net})={level:.6g}")
+    if not lines:
+        raise analysis.MeasurementError("no nets to start an operating point from")
+    return "\n".join(lines)
+
+
 def start_up(folder, netlist_path, names, generator, config, bus):
-    """Largest error of the reference after a supply ramp from 0 V, and the start-up gate voltage."""
+    """Largest error of the reference after a supply ramp from 0 V, the start-up gate voltage, and
+    the levels that the slow ramp leaves, as a .nodeset for the other decks. The reference's own
+    operating point runs without it, so the transients are compared with an independent solution."""
     text = OPERATING.format(common=common(netlist_path, names, generator, config, bus))
     operating = operating_point(analysis.figures(run("operating", text, folder)).get("op_resistor_v"))
-    ramps = []
+    nets = state_nets(netlist_path.read_text())
+    ramps, levels = [], None
     for label, rise in SUPPLY_RAMPS.items():
         supply = f"pwl(0 0 {rise:g} {{vdd}})"
         stop = rise + 20e-6
-        text = START.format(rise=rise, step=min(rise / 20, 10e-9), stop=stop,
+        nodes = "" if label != "slow" else "\n".join(
+            f"meas tran node_{index} find v({net}) at={stop:g}" for index, net in enumerate(nets))
+        text = START.format(rise=rise, step=min(rise / 20, 10e-9), stop=stop, nodes=nodes,
                             common=common(netlist_path, names, generator, config, bus, supply))
         values = analysis.figures(run(f"start_{label}", text, folder))
+        if label == "slow":
+            levels = nodeset(values, nets)
         for name in ("resistor_v", "startup_v"):
             if name not in values:
                 raise analysis.MeasurementError(f"start-up ({label}): {name} was not measured")
         ramps.append((values["resistor_v"], values["startup_v"]))
         print(f"start-up {label}: V_R {values['resistor_v']:.5g} V against {operating:.5g} V "
               f"at the operating point, start-up gate {values['startup_v'] * 1e3:.3g} mV")
-    return start_up_figures(operating, ramps)
+    if levels is None:
+        raise analysis.MeasurementError("no slow start-up to start the operating points from")
+    return (*start_up_figures(operating, ramps), levels)
 
 
 # LOOPS
@@ -227,14 +264,35 @@ def reference_loop_margin(ratio):
     return -20 * math.log10(largest)
 
 
-def reference_margin(folder, netlist, names, generator, config, bus):
+def boost_state(level, high):
+    """'on' where the boost switch's gate sits in the lowest tenth of the supply, 'off' in the
+    highest; a level between them is undecided and fails."""
+    if not math.isfinite(level) or 0.1 * high < level < 0.9 * high:
+        raise analysis.MeasurementError(f"the boost switch's gate sits at {level:.4g} V, neither low nor high")
+    return "on" if level <= 0.1 * high else "off"
+
+
+def ran_in(output, state, high, deck):
+    """The boost state a deck ran in, which must be the one its amplifier state intends."""
+    level = analysis.figures(output).get("boost_gate_v")
+    if level is None:
+        raise analysis.MeasurementError(f"{deck}: the boost switch's gate was not printed")
+    found = boost_state(level, high)
+    if found != BOOST_BY_STATE[state]:
+        raise analysis.MeasurementError(f"{deck} ran with the boost {found}, not {BOOST_BY_STATE[state]} as {state} intends")
+    return found
+
+
+def reference_margin(folder, netlist, names, generator, config, bus, levels, high):
     """-20 log |T| at its largest: the reference is a positive-feedback loop of gain below one."""
     path = folder / "reference_loop.spice"
     path.write_text(broken(netlist, "core_mirror", "pb", "pb_loop"))
     data = folder / "reference_loop.dat"
-    run("reference_loop", LOOP.format(name="reference", common=common(path, names, generator, config, bus),
-                                      extra="", frequencies=FREQUENCIES, returned="xdut.pb",
-                                      injected="xdut.pb_loop", data=data.name), folder)
+    output = run("reference_loop", LOOP.format(name="reference", common=common(path, names, generator, config, bus),
+                                               extra="", nodeset=levels, boost_gate=BOOST_GATE,
+                                               frequencies=FREQUENCIES, returned="xdut.pb",
+                                               injected="xdut.pb_loop", data=data.name), folder)
+    ran_in(output, "following", high, "reference_loop")
     _, ratio = response(data)
     print(f"reference loop gain: {abs(ratio[0]):.3g} at 1 Hz, largest {numpy.abs(ratio).max():.3g}")
     return reference_loop_margin(ratio)
@@ -265,7 +323,7 @@ def least_phase_margin(margins):
     return min(finite(margins, "phase margins"))
 
 
-def integrator_margin(folder, netlist, names, generator, config, loads):
+def integrator_margin(folder, netlist, names, generator, config, loads, levels, high):
     """Least phase margin of the amplifier loop, run low (follower) and high (integrator), at
     the bus loads of each channel count."""
     paths = {"following": folder / "integrator_loop.spice", "resetting": folder / "integrator_loop_reset.spice"}
@@ -279,12 +337,16 @@ def integrator_margin(folder, netlist, names, generator, config, loads):
                              ("integrating", "Lhold ramp xdut.x 1t")):
             name = f"integrator_{label}_{count}"
             data = folder / f"{name}.dat"
-            run(name, LOOP.format(name=label, common=common(paths[label], names, generator, config, bus, state=label),
-                                  extra=extra, frequencies=AMPLIFIER_FREQUENCIES, returned="xdut.x",
-                                  injected="xdut.x_loop", data=data.name), folder)
+            output = run(name, LOOP.format(name=label, common=common(paths[label], names, generator, config, bus,
+                                                                     state=label),
+                                           extra=extra, nodeset=levels, boost_gate=BOOST_GATE,
+                                           frequencies=AMPLIFIER_FREQUENCIES, returned="xdut.x",
+                                           injected="xdut.x_loop", data=data.name), folder)
+            boost = ran_in(output, label, high, name)
             _, ratio = response(data)
             margin = phase_margin(-ratio)
-            print(f"amplifier loop, {label}, {count} channels ({bus * 1e12:.3g} pF): phase margin {margin:.3g} deg")
+            print(f"amplifier loop, {label}, {count} channels ({bus * 1e12:.3g} pF), boost {boost}: "
+                  f"phase margin {margin:.3g} deg")
             margins.append(margin)
     return least_phase_margin(margins)
 
@@ -310,7 +372,7 @@ def least_headroom(results):
     return tuple(least)
 
 
-def headroom(folder, netlist_path, netlist, names, generator, config, bus, levels):
+def headroom(folder, netlist_path, netlist, names, generator, config, bus, levels, nodes, high):
     """Least V_DS - V_DSsat of the DAC units on x and of the amplifier, integrating with the bus
     held at each level, and following vstart with the reset boost off and on."""
     devices = analysis.transistors(netlist, CELL)
@@ -347,11 +409,13 @@ def headroom(folder, netlist_path, netlist, names, generator, config, bus, level
             device = f"@m.xdut.{name.lower()}.m{model.lower()}"
             measures.append(f'echo "vds_{number} = $&{device}[vds]"')
             measures.append(f'echo "vdsat_{number} = $&{device}[vdsat]"')
-        text = HEADROOM.format(state=state, hold=hold,
+        text = HEADROOM.format(state=state, hold=hold, nodeset=nodes, boost_gate=BOOST_GATE,
                                common=common(reset_path if mode == "resetting" else netlist_path, names,
                                              generator, config, bus, state=mode),
                                measures="\n".join(measures))
-        values = analysis.figures(run(f"headroom_{index}", text, folder))
+        output = run(f"headroom_{index}", text, folder)
+        ran_in(output, mode, high, f"headroom_{index}")
+        values = analysis.figures(output)
         margins = {}
         for number, device in enumerate(chosen):
             if f"vds_{number}" not in values or f"vdsat_{number}" not in values:
@@ -377,11 +441,13 @@ def main():
     loads = {count: product.generator["channel_bus_ff"] * 1e-15 * count + product.generator["bus_wire_pf"] * 1e-12
              for count in CHANNELS}
 
-    start_error, gate = start_up(folder, netlist_path, names, generator, config, loads[16])
-    reference = reference_margin(folder, netlist, names, generator, config, loads[16])
-    amplifier = integrator_margin(folder, netlist, names, generator, config, loads)
+    high = float(os.environ["SIGNOFF_VDD"])
+    start_error, gate, nodes = start_up(folder, netlist_path, names, generator, config, loads[16])
+    reference = reference_margin(folder, netlist, names, generator, config, loads[16], nodes, high)
+    amplifier = integrator_margin(folder, netlist, names, generator, config, loads, nodes, high)
     levels = (config["vstart_v"], 1.03, budget["ramp_end_v"])
-    source, buffer = headroom(folder, netlist_path, netlist, names, generator, config, loads[16], levels)
+    source, buffer = headroom(folder, netlist_path, netlist, names, generator, config, loads[16], levels, nodes,
+                              high)
 
     print(f"start_error_pct = {start_error:.4g}")
     print(f"startup_gate_mv = {gate:.4g}")

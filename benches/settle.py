@@ -1,11 +1,11 @@
-import json
 import os
 import re
 import sys
 from pathlib import Path
 
-from menwil import analysis, conversion, spice
+from menwil import analysis, conversion, corners, sizing, spice
 from menwil import config as configuration
+from menwil.sheet import SizingError
 
 CELL = "adc10_array8"
 CHANNELS = 8
@@ -43,14 +43,16 @@ wrdata settle.dat {saved}
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     netlist_path = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-    corner = os.environ["SIGNOFF_CORNER"]
     high = float(os.environ["SIGNOFF_VDD"])
     product = configuration.load(CONFIG)
     try:
-        sized = json.loads(SIZING.read_text())
+        sized, corner = sizing.at_corner(SIZING, product, corners.from_environment(), folder)
+    except (SizingError, corners.CornerError) as error:
+        raise analysis.MeasurementError(str(error)) from None
+    try:
         code = sized["generator"]["trim_codes"][corner]
         budget = sized["cycle_budget"]
-    except (OSError, json.JSONDecodeError, KeyError, TypeError) as error:
+    except (KeyError, TypeError) as error:
         raise analysis.MeasurementError(f"{SIZING}: no trim code or cycle budget for {corner} ({error})") from None
     timing = conversion.timing(product, budget)
     lsb = product.lsb_v

@@ -1,4 +1,3 @@
-import json
 import math
 import re
 
@@ -208,26 +207,25 @@ def test_a_missing_or_garbled_waveform_file_fails(bow, cases, tmp_path):
 
 # SIZING
 
-def test_a_crossing_takes_the_shortest_delay_and_a_locked_corner_needs_its_own(bow, tmp_path, monkeypatch):
-    path = tmp_path / "adc10.json"
-    path.write_text(json.dumps({
+def test_a_corner_off_the_table_takes_the_shortest_delay_and_a_table_corner_needs_its_own(bow):
+    held = {"comparator": True, "designed": True}
+    sized = {
+        "corners": {"tt": held, "slow_hot": held, "slow_cold": held,
+                    "fast_hot_low_supply": {"comparator": False, "designed": True}},
         "generator": {"trim_codes": {"tt": 190, "slow_hot": 437, "fast_hot_low_supply": 159},
                       "buffer": {"bus_f": 2.9e-12}},
         "cycle_budget": {"lead_cycles": 27},
-        "predictions": {"delay_ns": {"tt": 52.4, "fast_cold": 49.4}}}))
-    monkeypatch.setattr(bow, "SIZING", path)
-    code, bus, _, delay = bow.sizing("tt")
+        "predictions": {"delay_ns": {"tt": 52.4, "fast_cold": 49.4}}}
+    code, bus, _, delay = bow.sizing(sized, "tt")
     assert (code, bus, delay) == (190, pytest.approx(1.45e-12), pytest.approx(52.4e-9))
-    assert bow.sizing("fast_hot_low_supply")[3] == pytest.approx(49.4e-9)
+    assert bow.sizing(sized, "fast_hot_low_supply")[3] == pytest.approx(49.4e-9)
     with pytest.raises(analysis.MeasurementError, match="no comparator delay for slow_hot"):
-        bow.sizing("slow_hot")
+        bow.sizing(sized, "slow_hot")
     with pytest.raises(analysis.MeasurementError, match="slow_cold"):
-        bow.sizing("slow_cold")
-    sized = json.loads(path.read_text())
+        bow.sizing(sized, "slow_cold")
     sized["generator"]["trim_codes"]["tt"] = 190.5
-    path.write_text(json.dumps(sized))
     with pytest.raises(analysis.MeasurementError, match="not a whole number"):
-        bow.sizing("tt")
-    monkeypatch.setattr(bow, "SIZING", tmp_path / "missing.json")
-    with pytest.raises(analysis.MeasurementError, match="missing.json"):
-        bow.sizing("tt")
+        bow.sizing(sized, "tt")
+    del sized["corners"]
+    with pytest.raises(analysis.MeasurementError, match="corners"):
+        bow.sizing(sized, "fast_hot_low_supply")

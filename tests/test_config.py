@@ -45,7 +45,7 @@ def test_missing_file_fails(cases):
 
 
 def test_range_edges():
-    data = {"product": {"name": "x", "kit": "sky130A"},
+    data = {"product": {"name": "x", "kit": "sky130A", "corners": "signoff/adc10.toml"},
             "converter": {"bits": 1, "count_clock_mhz": 1.0, "input_min_v": 0.2, "input_max_v": 0.2,
                           "vstart_v": 0.1, "supply_v": 1.8, "event_rate_khz": 1.0, "channels": [1]}}
     with pytest.raises(config.ConfigError) as caught:

@@ -289,7 +289,8 @@ def run_bench(root, folder, netlist, sizing, count=None):
     (folder / "build" / "sizing" / "adc10.json").write_text(sizing)
     (folder / "cells.spice").write_text(netlist)
     environment = dict(os.environ, SIGNOFF_DIR=str(folder / "run"), SIGNOFF_NETLIST=str(folder / "cells.spice"),
-                       SIGNOFF_HEADER=str(folder / "header.spice"), SIGNOFF_CORNER="tt", SIGNOFF_VDD="1.8")
+                       SIGNOFF_HEADER=str(folder / "header.spice"), SIGNOFF_CORNER="tt", SIGNOFF_PROCESS="tt",
+                       SIGNOFF_VDD="1.8", SIGNOFF_TEMP="27", SIGNOFF_RES="typ", SIGNOFF_CAP="typ")
     environment.pop("MENWIL_COUNT", None)
     if count is not None:
         environment["MENWIL_COUNT"] = count
@@ -329,8 +330,9 @@ def test_bench_refuses_an_unknown_count_and_a_missing_sizing(root, cases, tmp_pa
     (folder / "build" / "sizing" / "adc10.json").unlink()
     result = subprocess.run(result.args, cwd=folder, env=dict(os.environ, SIGNOFF_DIR=str(folder / "run"),
                             SIGNOFF_NETLIST=str(folder / "cells.spice"), SIGNOFF_HEADER="h", SIGNOFF_CORNER="tt",
-                            SIGNOFF_VDD="1.8"), capture_output=True, text=True, timeout=60)
-    assert result.returncode == 1 and "cannot be read" in result.stderr
+                            SIGNOFF_PROCESS="tt", SIGNOFF_VDD="1.8", SIGNOFF_TEMP="27"),
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 1 and "adc10.json is missing" in result.stderr
 
 
 # SHORT FORM

@@ -8,7 +8,10 @@ from pathlib import Path
 
 import pytest
 
-from menwil import analysis, netlist, spice
+from menwil import analysis, corners, netlist, spice
+
+LOCKED = corners.read(Path(__file__).resolve().parents[1] / "signoff" / "adc10.toml",
+                      root=Path(__file__).resolve().parents[1])
 
 
 def _headroom(root, folder, environment):
@@ -24,7 +27,7 @@ def slow_cold(tmp_path_factory, sized):
     front, params = netlist.write(product, folder / "build" / "spice", product.front, result.tail_ua,
                                   result.budget["slope_v_per_s"])
     header = folder / "header.spice"
-    header.write_text(spice.header(spice.CORNERS["slow_cold"]))
+    header.write_text(spice.header(LOCKED["slow_cold"]))
     run = folder / "run"
     run.mkdir()
     (run / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")

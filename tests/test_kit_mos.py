@@ -8,7 +8,10 @@ import numpy as np
 import pytest
 from scipy.special import lambertw
 
-from menwil import kit_mos, spice
+from menwil import corners, kit_mos, spice
+
+LOCKED = corners.read(Path(__file__).resolve().parents[1] / "signoff" / "adc10.toml",
+                      root=Path(__file__).resolve().parents[1])
 
 
 def figures(cases, name):
@@ -228,7 +231,7 @@ def test_committed_json_holds_every_type_corner_and_key(root):
         assert mismatch["seeds"] >= 40 and mismatch["avt_mv_um"] > 0 and "abeta_pct_um" in mismatch
         assert sizes <= {(geometry["w_um"], geometry["l_um"]) for geometry in mismatch["geometries"]}
         assert len(mismatch["geometries"]) >= 2
-        for corner in spice.CORNERS:
+        for corner in LOCKED:
             fit = entry["ekv"][corner]
             assert fit["n"] > 1 and fit["ispec_a"] > 0 and fit["gm_id_error"] <= record["bounds"]["gm_id_error"]
             assert set(fit["vt0_v"]) == set(fit["lengths"]) == {"0.5", "1", "4"}

@@ -1,11 +1,15 @@
 import json
 import math
 import re
+from pathlib import Path
 
 import pytest
 
+from menwil import corners, spice
 from menwil import kit_passives as passives
-from menwil import spice
+
+ROOT = Path(__file__).resolve().parents[1]
+GRID = corners.read(ROOT / passives.CORNERS, root=ROOT)
 
 def read(cases, name, deck):
     return passives.figures((cases / name).read_text(), passives.FIGURES[deck], name)
@@ -117,7 +121,7 @@ def synthetic(cases):
     ideality 1.04 at a fixed V_EB(5 uA) at each temperature."""
     outputs = {deck: read(cases, f"passives_{deck}.out", deck) for deck in ("res", "mim", "chain")}
     results = {}
-    for deck, corner in passives.runs():
+    for deck, corner in passives.runs(GRID):
         if deck == "pnp":
             step = 1.04 * math.log(2) * passives.BOLTZMANN_OVER_Q * (corner.temp + 273.15)
             results[f"pnp_{corner.name}"] = {"veb_5u": 0.72, "veb_10u": 0.72 + step, "veb_20u": 0.72 + 2 * step}
@@ -127,22 +131,23 @@ def synthetic(cases):
 
 
 def test_runs_cover_every_corner_once():
-    names = [f"{deck}_{corner.name}" for deck, corner in passives.runs()]
-    assert len(names) == len(set(names)) == 4 * 7 + 9 + 9
+    names = [f"{deck}_{corner.name}" for deck, corner in passives.runs(GRID)]
+    # four decks at 41 corners, V_EB at five processes and the resistor at three passives, each at three temperatures
+    assert len(names) == len(set(names)) == 4 * 41 + 15 + 9
     for deck in passives.FIGURES:
-        assert {f"{deck}_{name}" for name in {**spice.CORNERS, **spice.CROSSINGS}} <= set(names)
+        assert {f"{deck}_{name}" for name in GRID} <= set(names)
 
 
 def test_fit_fails_on_a_missing_run(cases):
     cards = {corner: (-2.47e-3, "expression") for corner in passives.PASSIVES}
     results = synthetic(cases)
-    record = passives.fit(results, cards, "ngspice-45")
+    record = passives.fit(results, cards, "ngspice-45", GRID)
     assert record["pnp_05v5"]["ideality"]["slow_hot"] == pytest.approx(1.04)
     assert record["res_xhigh_po"]["tc1_simulated_per_k"]["high"] == pytest.approx(0, abs=1e-12)
     assert record["dac_chain"]["gain"]["slow_hot"]["5e-06"] == pytest.approx(1.5331217136)
     del results["res_high_100c"]
     with pytest.raises(passives.PassiveError, match="res_high_100c: no result"):
-        passives.fit(results, cards, "ngspice-45")
+        passives.fit(results, cards, "ngspice-45", GRID)
 
 
 def test_decks(root):
@@ -166,15 +171,15 @@ def test_chain_deck_draws_the_recorded_devices(root):
 def test_committed_record(root):
     record = json.loads((root / passives.OUTPUT).read_text())
     assert next(iter(record)) == "generated" and "python3 -m menwil.kit_passives" in record["generated"]
-    corners = set(spice.CORNERS) | set(spice.CROSSINGS)
-    assert set(record["corners"]) == corners
+    names = set(GRID)
+    assert set(record["corners"]) == names
     pnp, resistor, capacitor = record["pnp_05v5"], record["res_xhigh_po"], record["cap_mim_m3_1"]
     assert pnp["device"] == "sky130_fd_pr__pnp_05v5_W3p40L3p40" and pnp["reference_current_a"] == 1e-5
     for table in (pnp["veb_v"], pnp["ideality"], resistor["sheet_ohm"], resistor["end_ohm"],
                   resistor["resistance_ohm"], capacitor["area_f_per_um2"], capacitor["perimeter_f_per_um"],
                   capacitor["spread_vs_tt"]):
-        assert set(table) == corners
-    for process in ("tt", "ss", "ff"):
+        assert set(table) == names
+    for process in ("tt", "ss", "ff", "sf", "fs"):
         assert set(pnp["temperature_fit"][process]) >= {"v_at_27c", "slope_v_per_k", "max_residual_v"}
     for table in (resistor["tc1_simulated_per_k"], resistor["tc1_card_per_k"]):
         assert set(table) == {"nom", "high", "low"}
@@ -209,7 +214,7 @@ def test_failed_runs_fail_the_study(cases, root, monkeypatch, tmp_path, capsys):
     monkeypatch.setattr(spice, "header", lambda corner: f".temp {corner.temp}\n")
     monkeypatch.setattr(spice, "run", run)
     monkeypatch.setattr(passives.spice, "version", lambda: "ngspice-45")
-    monkeypatch.setattr(passives, "card", lambda corner: (-2.47e-3, "expression"))
+    monkeypatch.setattr(passives, "card", lambda corner, vdd: (-2.47e-3, "expression"))
     output = tmp_path / "passives.json"
     assert passives.main(["--output", str(output), "--jobs", "2"]) == 1
     error = capsys.readouterr().err

@@ -1,11 +1,15 @@
 import json
 import math
 import re
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from menwil import kit_mos, kit_table, spice
+from menwil import corners, kit_mos, kit_table, spice
+
+LOCKED = corners.read(Path(__file__).resolve().parents[1] / "signoff" / "adc10.toml",
+                      root=Path(__file__).resolve().parents[1])
 
 # The cases hold one device, l0d0, swept in 50 mV steps through an EKV current with
 # n 1.5, V_T0 0.5 V and I_spec 0.1 uA over a 1 pA floor, g_ds = I_D / 20 V and constant overlaps.
@@ -192,8 +196,8 @@ def test_committed_json_holds_every_row(record):
     for device, lengths in {"pfet_01v8_lvt": [0.35, 0.5, 1, 2, 4], "nfet_01v8": [0.15, 0.5, 1, 2, 4],
                             "nfet_01v8_lvt": [0.15, 0.5, 1, 2, 4], "pfet_01v8": [0.15, 0.5, 1, 2, 4]}.items():
         assert record["lengths_um"][device] == lengths
-        assert set(record[device]) == set(spice.CORNERS)
-        for corner in spice.CORNERS:
+        assert set(record[device]) == set(LOCKED)
+        for corner in LOCKED:
             assert set(record[device][corner]) == {f"{length:g}" for length in lengths}
             for length in lengths:
                 rows = record[device][corner][f"{length:g}"]
@@ -218,13 +222,13 @@ def test_committed_json_holds_every_row(record):
 SLOPE_MISSES = {("pfet_01v8", "slow_cold"), ("pfet_01v8", "fast_cold")}
 
 
-@pytest.mark.parametrize("corner", list(spice.CORNERS))
+@pytest.mark.parametrize("corner", list(LOCKED))
 @pytest.mark.parametrize("device", list(kit_table.LENGTHS))
 def test_weak_inversion_slope(record, device, corner, request):
     if (device, corner) in SLOPE_MISSES:
         request.applymarker(pytest.mark.xfail(strict=True, reason="listed miss: pfet_01v8 n above 2.2 at 0 C"))
     # At 0.01 uA/um, L 0.5 and 1 sit at IC of a few percent, so g_m/I_D is close to 1/(n U_T).
-    thermal = kit_mos.thermal_voltage(spice.CORNERS[corner].temp)
+    thermal = kit_mos.thermal_voltage(LOCKED[corner].temp)
     for length in (0.5, 1.0):
         for vds in (0.45, 0.9):
             ratio = kit_table.lookup(record, device, corner, length, vds, "gm_id_per_v", 0.01)

@@ -11,10 +11,14 @@ capacitance, so v^2 = (kT / C) * (S_pair + S_load) / (4 k T g_pair), both sides 
 
 import dataclasses
 import math
+from pathlib import Path
 
 import pytest
 
-from menwil import analysis, netlist, spice
+from menwil import analysis, corners, netlist, spice
+
+LOCKED = corners.read(Path(__file__).resolve().parents[1] / "signoff" / "adc10.toml",
+                      root=Path(__file__).resolve().parents[1])
 
 K_T = 1.380649e-23 * 300.15
 CHARGE = 1.602176634e-19
@@ -40,7 +44,7 @@ def operating_point(product, prefix=""):
 def run(root, folder, product, tail_ua, slope):
     front, params = netlist.write(product, folder / "spice", product.front, tail_ua, slope)
     bench = (root / "benches" / "noise.sp").read_text()
-    included = spice.header(spice.CORNERS["tt"]) + f".include {front}\n.include {params}\n"
+    included = spice.header(LOCKED["tt"]) + f".include {front}\n.include {params}\n"
     bench = bench.replace(".include build/spice/adc10_params.spice\n", included)
     extra = ["noise v(xdut.o2) vramp dec 10 1meg 100meg", "setplot previous",
              "let floor = vecmin(inoise_spectrum)", 'echo "white_floor = $&floor"', "op"]

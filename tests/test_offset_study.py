@@ -6,10 +6,14 @@ import os
 import re
 import statistics
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import pytest
 
-from menwil import netlist, sizing, spice
+from menwil import corners, netlist, sizing, spice
+
+LOCKED = corners.read(Path(__file__).resolve().parents[1] / "signoff" / "adc10.toml",
+                      root=Path(__file__).resolve().parents[1])
 
 SEEDS = range(1, 41)
 COPIES = 4
@@ -36,7 +40,7 @@ def second_stage_copies(text, copies):
 def sample(root, folder, front, params, seed):
     circuit = (root / "benches" / "offset.sp").read_text().split(".control")[0]
     circuit = circuit.replace(".include build/spice/adc10_params.spice\n",
-                              spice.header(spice.CORNERS["tt"], mismatch=True)
+                              spice.header(LOCKED["tt"], mismatch=True)
                               + f".option seed={seed}\n.include {front}\n.include {params}\n")
     circuit = circuit.replace("Vin vin 0 0.2", "Vin vin 0 0.6")
     output = spice.run(circuit + MID, folder / f"seed_{seed}", "offset")

@@ -4,15 +4,19 @@ import dataclasses
 import math
 import re
 import types
+from pathlib import Path
 
-import numpy as np
 import pytest
-import sympy
 from scipy import integrate
 
-from menwil import config, sizing, spice
+from menwil import config, corners, sizing, spice
+from menwil.corners import Corner
 from menwil.sheet import Sheet, SizingError
-from menwil.spice import CORNERS, Corner
+
+ROOT = Path(__file__).resolve().parents[1]
+# The locked corners and the three crossings, which the corner choices below are tried on.
+DESIGNED = corners.read(ROOT / "signoff" / "adc10-crossings.toml", root=ROOT)
+CORNERS = {name: DESIGNED[name] for name in sizing.ROLES}
 
 K = 1.380649e-23
 
@@ -155,17 +159,17 @@ class Chain:
 
 def fake_design(product, **parts):
     parts.setdefault("passives", Chain())
-    return types.SimpleNamespace(config=product, budget=sizing.budget_of(product), sheet=Sheet(), **parts)
+    return types.SimpleNamespace(config=product, budget=sizing.budget_of(product), sheet=Sheet(), every=DESIGNED,
+                                 designed=tuple(DESIGNED), locked=tuple(CORNERS), **parts)
 
 
 def every(value, **others):
-    return {corner: others.get(corner, value) for corner in sizing.EVERY}
+    return {corner: others.get(corner, value) for corner in DESIGNED}
 
 
 @pytest.fixture(scope="module")
 def product():
-    from pathlib import Path
-    return config.load(Path(__file__).resolve().parents[1] / "configs" / "adc10.toml")
+    return config.load(ROOT / "configs" / "adc10.toml")
 
 
 @pytest.mark.parametrize("weak", ["slow_hot", "fast_cold"])

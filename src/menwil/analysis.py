@@ -64,6 +64,30 @@ def ports(netlist, cell):
     return [name for name in header[1].replace("\n+", " ").split() if "=" not in name]
 
 
+def nets(netlist, cell):
+    """Internal nets of a subcircuit in the order they first appear, its ports left out. An X line's
+    nets run up to its subcircuit name; a two-terminal element has two."""
+    body = re.search(rf"^\.subckt\s+{re.escape(cell)}\b(.*?)^\.ends", netlist, re.S | re.M | re.I)
+    if not body:
+        raise MeasurementError(f"no subcircuit {cell} in the netlist")
+    outside = {name.lower() for name in ports(netlist, cell)} | {"0"}
+    found = {}
+    for line in body[1].replace("\n+", " ").splitlines()[1:]:
+        words = [word for word in line.split() if "=" not in word]
+        if not words or words[0][0] in "*.":
+            continue
+        if words[0][0].lower() == "x":
+            terminals = words[1:-1]
+        elif words[0][0].lower() in "rclvie":
+            terminals = words[1:3]
+        else:
+            raise MeasurementError(f"subcircuit {cell}: no rule for the nets of {words[0]}")
+        for net in terminals:
+            if net.lower() not in outside:
+                found.setdefault(net.lower(), net)
+    return list(found.values())
+
+
 # DEVICE HEADROOM
 
 DEVICE = re.compile(r"^\s*(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet_\w+)\b(.*)$", re.I)

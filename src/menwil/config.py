@@ -59,6 +59,7 @@ class Device:
 class Config:
     name: str
     kit: str
+    corners: str
     bits: int
     count_clock_mhz: float
     input_min_v: float
@@ -147,8 +148,9 @@ def _device(table, prefix, fixed):
 def parse(data, path=Path("<memory>")):
     _only(data, "", ("product", "converter", "front", "generator", "budget"))
     product = _table(data, "product")
-    _only(product, "product", ("name", "kit"))
+    _only(product, "product", ("name", "kit", "corners"))
     name = _text(product, "product", "name")
+    corners = _text(product, "product", "corners")
     kit = _text(product, "product", "kit")
     if kit not in KITS:
         raise ConfigError("product.kit", f"unknown kit {kit!r}; this compiler knows {', '.join(KITS)}")
@@ -190,7 +192,7 @@ def parse(data, path=Path("<memory>")):
     budget_values = {key: (_integer(budget, "budget", key, 0) if key in WHOLE_BUDGETS
                            else _number(budget, "budget", key)) for key in BUDGET_KEYS}
 
-    return Config(name=name, kit=kit, bits=bits, channels=tuple(channels), front=devices,
+    return Config(name=name, kit=kit, corners=corners, bits=bits, channels=tuple(channels), front=devices,
                   generator=generator_values, budget=budget_values, path=Path(path), **values)
 
 

@@ -17,6 +17,9 @@ UNIT = {"device": "nfet_01v8", "w": 2.5, "l": 8.0}  # weak inversion at a few nA
 
 # INTEGRATOR
 BOOST = 2                    # extra first-stage tails while run is low (design review R22)
+# The boost current's drop across its switch comes off the boost tail's V_SD, which is least at
+# the coldest, slowest point, where the regular-threshold pair's V_SG is highest.
+BOOST_SWITCH_WIDTH = 4.0     # um
 
 
 def mim_side(passives, capacitance):
@@ -87,12 +90,12 @@ def sizes(config, sized, passives):
         "ramp_cap": {"model": "sky130_fd_pr__cap_mim_m3_1", "side": generator["ramp_cap_side_um"],
                      "units": generator["ramp_cap_units"]},
         "reset_switch": fet("nfet_01v8", 2.0, 0.15),
-        "boost_switch": fet("pfet_01v8", 1.0, 0.15),
+        "boost_switch": fet("pfet_01v8", BOOST_SWITCH_WIDTH, 0.15),
         "buffer_tail": on_line(first_ua),
         "buffer_boost": on_line(first_ua * BOOST),
-        "buffer_pair": fet("pfet_01v8_lvt", buffer["pair_width_um"], CORE_LENGTH),
-        "buffer_load": fet("nfet_01v8_lvt", buffer["load_width_um"], CORE_LENGTH),
-        "buffer_load_boost": fet("nfet_01v8_lvt", BOOST * buffer["load_width_um"], CORE_LENGTH),
+        "buffer_pair": fet(buffer["pair_device"], buffer["pair_width_um"], buffer["length_um"]),
+        "buffer_load": fet("nfet_01v8_lvt", buffer["load_width_um"], buffer["length_um"]),
+        "buffer_load_boost": fet("nfet_01v8_lvt", BOOST * buffer["load_width_um"], buffer["length_um"]),
         "load_switch": fet("nfet_01v8", 1.0, 0.15),
         "buffer_sink": fet("nfet_01v8_lvt", second_width, buffer["sink_length_um"]),
         "buffer_source": on_line(second_ua),

@@ -52,10 +52,61 @@ def entry(data, *keys):
 
 # PASSIVES
 
+# Tables of the passives study keyed by corner.
+PER_CORNER = {"pnp_05v5": ("veb_v", "ideality", "log_residual_v"),
+              "res_xhigh_po": ("resistance_ohm", "sheet_ohm", "end_ohm", "max_residual_fraction"),
+              "cap_mim_m3_1": ("capacitance_f", "area_f_per_um2", "perimeter_f_per_um", "max_residual_fraction",
+                               "spread_vs_tt"),
+              "dac_chain": ("gain",)}
+
+
 class Passives:
     def __init__(self, data):
         self.data = data
         self.corners = tuple(entry(data, "corners"))
+
+    def named(self, corner):
+        """The study's name for a corner's operating point, or None where the study did not run there."""
+        for name in self.corners:
+            found = entry(self.data, "corners", name)
+            if (found.get("process"), round(found.get("vdd", -1), 6), round(found.get("temp", -1e9), 6),
+                    found.get("passives")) == corner.point:
+                return name
+        return None
+
+    def for_corners(self, corners, study):
+        """The study's entries under the names of corners; study(corner) fits a corner that the
+        study lacks."""
+        from .kit_passives import place
+
+        record = json.loads(json.dumps(self.data))
+        record["corners"] = {}
+        for device, tables in PER_CORNER.items():
+            for table in tables:
+                record[device][table] = {}
+        for name, corner in corners.items():
+            known = self.named(corner)
+            if known is None:
+                found = study(corner)
+            else:
+                found = self._entries(known)
+            place(record, name, found)
+        return Passives(record)
+
+    def _entries(self, name):
+        data = self.data
+        return {"corner": entry(data, "corners", name), "veb_v": entry(data, "pnp_05v5", "veb_v", name),
+                "ideality": entry(data, "pnp_05v5", "ideality", name),
+                "log_residual_v": entry(data, "pnp_05v5", "log_residual_v", name),
+                "resistance_ohm": entry(data, "res_xhigh_po", "resistance_ohm", name),
+                "sheet_ohm": entry(data, "res_xhigh_po", "sheet_ohm", name),
+                "end_ohm": entry(data, "res_xhigh_po", "end_ohm", name),
+                "res_residual": entry(data, "res_xhigh_po", "max_residual_fraction", name),
+                "capacitance_f": entry(data, "cap_mim_m3_1", "capacitance_f", name),
+                "area_f_per_um2": entry(data, "cap_mim_m3_1", "area_f_per_um2", name),
+                "perimeter_f_per_um": entry(data, "cap_mim_m3_1", "perimeter_f_per_um", name),
+                "mim_residual": entry(data, "cap_mim_m3_1", "max_residual_fraction", name),
+                "chain_gain": entry(data, "dac_chain", "gain", name)}
 
     def temp(self, corner):
         return entry(self.data, "corners", corner, "temp")
@@ -138,17 +189,20 @@ def _interpolate(table, x):
 class Mos:
     """Mismatch, noise and junction coefficients of each type from the fitted kit study."""
 
-    def __init__(self, data):
+    def __init__(self, data, corners=None):
         self.data = data
+        self.corners = dict(corners or {})
         for kind in TYPES:
             entry(data, kind)
 
+    def at(self, corners):
+        """The same study with the corners whose temperatures its lookups go by."""
+        return Mos(self.data, corners)
+
     def temp(self, corner):
-        from .spice import CORNERS, CROSSINGS
-        every = {**CORNERS, **CROSSINGS}
-        if corner not in every:
+        if corner not in self.corners:
             raise KitError(f"unknown corner {corner}")
-        return every[corner].temp
+        return self.corners[corner].temp
 
     def avt(self, kind):
         """Per-device threshold mismatch, V um."""
@@ -206,6 +260,12 @@ class Table:
     def __init__(self, data):
         self.data = data
         self.drain = tuple(entry(data, "vds_v"))
+
+    def corners(self):
+        """Corners at which the table holds every device."""
+        devices = entry(self.data, "lengths_um")
+        held = [set(entry(self.data, device)) for device in devices]
+        return tuple(sorted(set.intersection(*held))) if held else ()
 
     def _rows(self, kind, corner, length):
         rows = entry(self.data, kind, corner)

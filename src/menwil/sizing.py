@@ -8,15 +8,19 @@ from pathlib import Path
 import sympy
 from scipy import optimize
 
+from . import corners as cornerlist
 from . import kit as kitdata
+from . import kit_passives
 from .config import Device
-from .generator import BIAS_UA
+from .generator import BIAS_UA, BOOST, CORE_DENSITY, CORE_LENGTH
 from .sheet import Sheet, SizingError
-from .spice import CORNERS, CROSSINGS
 
 BOLTZMANN = kitdata.BOLTZMANN
-LOCKED = tuple(CORNERS)
-EVERY = {**CORNERS, **CROSSINGS}
+# Corners that the design rules below name for a reason of their own: tt for the typical
+# figures, slow_hot for the slowest ramp and comparator, slow_cold for the least headroom and
+# fast_cold for the fastest ramp. The kit table and the MOS study must hold all four.
+ROLES = ("tt", "slow_hot", "slow_cold", "fast_cold")
+STUDY = Path("build/kit/passives")
 
 # DESIGN RULES
 PAIR = "pfet_01v8_lvt"
@@ -139,6 +143,8 @@ EQ_SECOND_STAGE = sym("r_pm") * (C_g1 * C_bus + C_cc * (C_g1 + C_bus)) / (tau * 
 EQ_PAIR_MARGIN = (sympy.Symbol("V_start") + sympy.Symbol("V_SG") + sym("V_body") - sympy.Symbol("V_GS,load")
                   - sympy.Symbol("V_DSsat"))
 EQ_SINK_MARGIN = sympy.Symbol("V_start") - sympy.Symbol("V_DSsat")
+EQ_TAIL_MARGIN = (sympy.Symbol("V_dd") - sympy.Symbol("V_start") - sympy.Symbol("V_SG") - sym("V_body")
+                  - sympy.Symbol("V_DSsat"))
 A_p1, A_n1, W_1, W_3, L_1, G_31 = sym("A_VTp A_VTn W_1 W_3 L G_31")
 EQ_AMPLIFIER_OFFSET = sympy.sqrt(2 * A_p1 ** 2 / (W_1 * L_1) + G_31 ** 2 * 2 * A_n1 ** 2 / (W_3 * L_1))
 T_c, t_d = sym("T_clk t_d")
@@ -183,12 +189,25 @@ def budget_of(config):
 class Design:
     """The kit study together with the sheet the predictions go to."""
 
-    def __init__(self, config, passives=None, mos=None, table=None):
+    def __init__(self, config, passives=None, mos=None, table=None, corners=None, extra=None, study=None):
         self.config = config
         self.budget = budget_of(config)
-        self.passives = passives or kitdata.passives(config.kit)
-        self.mos = mos or kitdata.mos(config.kit)
+        try:
+            corners = corners if corners is not None else cornerlist.read(config.corners, kit=config.kit)
+        except cornerlist.CornerError as error:
+            raise SizingError(f"corners: {error}") from None
+        extra = {name: corner for name, corner in (extra or {}).items() if name not in corners}
+        self.designed = tuple(corners)
+        self.every = {**corners, **extra}
         self.table = table or kitdata.table(config.kit)
+        missing = [name for name in ROLES if name not in corners or name not in self.table.corners()]
+        if missing:
+            raise SizingError(f"corners: the sizing needs {', '.join(missing)} among the corners of "
+                              f"{config.corners} and in the kit table")
+        self.locked = tuple(name for name in corners if name in self.table.corners())
+        self.mos = (mos or kitdata.mos(config.kit)).at(self.every)
+        study = study or (lambda corner: kit_passives.study_corner(corner, STUDY / corner.name))
+        self.passives = (passives or kitdata.passives(config.kit)).for_corners(self.every, study)
         self.sheet = Sheet()
 
     # A device at its trip-point V_DS: g_m/I_D, V_A, V_GS, V_DSsat and gate capacitance.
@@ -280,7 +299,7 @@ def comparator_figures(design, front, corner, record=False):
     state = comparator_state(design, front, corner)
     pair, load, sink = state["pair"], state["load"], state["sink"]
     widths = state["widths"]
-    temp = kitdata.kelvin(EVERY[corner].temp)
+    temp = kitdata.kelvin(design.every[corner].temp)
     lsb = design.config.lsb_v
     section = "comparator"
     inputs = {"k": (BOLTZMANN, "J/K"), "T": (temp, "K"), "C_hold": (state["C_hold"], "F"),
@@ -424,14 +443,14 @@ def least_load_density(design):
     """The density that keeps V_AZ above its floor at the corner where the load's V_GS is lowest."""
     floor = design.budget.v_az_min + AZ_MARGIN
     return max(design.table.density_at(NMOS, corner, LOAD_LENGTH, TRIP_VDS["load"], "vgs", floor)
-               for corner in LOCKED)
+               for corner in design.locked)
 
 
 def tail_room(design, pair_density, load_density):
     """V_SD left for the tail at slow_cold: the supply less V_AZ and the pair's V_SG, whose n-well
     sits on vdda, above its source."""
     table = design.table
-    return (CORNERS["slow_cold"].vdd - table.vgs(NMOS, "slow_cold", LOAD_LENGTH, load_density, TRIP_VDS["load"])
+    return (design.every["slow_cold"].vdd - table.vgs(NMOS, "slow_cold", LOAD_LENGTH, load_density, TRIP_VDS["load"])
             - table.vgs(PAIR, "slow_cold", PAIR_LENGTH, pair_density, TRIP_VDS["pair"]) - BODY_SHIFT)
 
 
@@ -442,7 +461,7 @@ def record_front(design, front, room):
     sheet.record("comparator", "load_density", "Load current density", front.load_density, "uA/um",
                  f"least density with V_GS >= V_AZ,min + {AZ_MARGIN} V at every corner, L = {LOAD_LENGTH} um (kit table)")
     sheet.evaluate("comparator", "tail_room_v", "Tail V_SD at the trip point", "V_SD,tail", EQ_TAIL_ROOM, "V",
-                   {"V_dd": (CORNERS["slow_cold"].vdd, "V"),
+                   {"V_dd": (design.every["slow_cold"].vdd, "V"),
                     "V_GSn": (design.table.vgs(NMOS, "slow_cold", LOAD_LENGTH, front.load_density, 0.9), "V"),
                     "V_SGp": (design.table.vgs(PAIR, "slow_cold", PAIR_LENGTH, front.pair_density, 0.45), "V"),
                     "V_body": (BODY_SHIFT, "V")}, "slow_cold")
@@ -455,7 +474,7 @@ def record_front(design, front, room):
                  "held noise = what the noise budget leaves beside the convert-state term at slow_hot")
     sheet.record("comparator", "tail_length_um", "Tail and source length", front.tail_length, "um",
                  f"shortest of {', '.join(map(str, TAIL_LENGTHS))} um with the offset within budget at tt")
-    for corner in LOCKED:
+    for corner in design.locked:
         comparator_figures(design, front, corner, record=True)
     offset_figure(design, front, "tt", record=True)
 
@@ -491,7 +510,7 @@ def reference(design):
                              "W_R": (passives.resistor_width(), "um"), "R_sheet": (passives.sheet("tt"), "Ohm")})
     length = grid(length)
     currents = {}
-    for corner in EVERY:
+    for corner in design.every:
         value = passives.reference_current(corner, passives.resistance(corner, length))
         currents[corner] = sheet.record("reference", "reference_a", "Reference current, V_EB(I) = I R", value, "A",
                                         f"V_EB from the pnp fit with ideality {passives.ideality(corner):.4f}, "
@@ -507,7 +526,7 @@ def hottest_corner(corners):
 
 def ramp_capacitor(design, lsb):
     sheet, passives, budget = design.sheet, design.passives, design.budget
-    hottest = hottest_corner(EVERY.values())
+    hottest = hottest_corner(design.every[name] for name in design.designed)
     needed = sheet.evaluate("ramp", "ramp_cap_needed_f", "Least C_ramp for the reset noise", "C_ramp", EQ_RAMP_CAP, "F",
                             {"k": (BOLTZMANN, "J/K"), "T_max": (kitdata.kelvin(hottest.temp), "K"),
                              "v_reset": (budget.reset_noise_lsb * lsb, "V")})
@@ -515,7 +534,7 @@ def ramp_capacitor(design, lsb):
     side = search(lambda value: units * passives.mim("tt", value, value) - needed, 2.0, MIM_UNIT_SIDE + 1,
                   "ramp capacitor side")
     side = grid(side)
-    capacitance = {corner: units * passives.mim(corner, side, side) for corner in EVERY}
+    capacitance = {corner: units * passives.mim(corner, side, side) for corner in design.every}
     sheet.record("ramp", "ramp_cap_f", "C_ramp as drawn", capacitance["tt"], "F",
                  f"{units} cap_mim_m3_1 of {side} x {side} um at tt")
     return units, side, capacitance
@@ -527,10 +546,10 @@ def trim(design, currents, capacitance):
     sheet, budget, passives = design.sheet, design.budget, design.passives
     bits = design.config.generator["trim_bits"]
     gains, factors = {}, {}
-    for corner in EVERY:
+    for corner in design.every:
         gains[corner] = sheet.record("trim", "chain_gain", "DAC chain gain", passives.chain_gain(corner, currents[corner]),
                                      "", "reference mirror and unit diode at unequal drain voltages (kit study)", corner)
-    for corner in EVERY:
+    for corner in design.every:
         factors[corner] = sheet.record(
             "trim", "trim_factor", "Trim factor needed", (currents["tt"] * gains["tt"] / capacitance["tt"])
             / (currents[corner] * gains[corner] / capacitance[corner]), "",
@@ -539,11 +558,14 @@ def trim(design, currents, capacitance):
                                 {"step": (budget.trim_step_pct / 100, "")}))
     top = 2 ** bits - 1
     margin = budget.trim_margin_pct / 100 * top
-    default, codes_at = place_codes(factors, offset, top, margin)
-    least = min(min(code, top - code) for code in codes_at.values()) / top * 100
+    default, codes_at = place_codes({corner: factors[corner] for corner in design.designed}, offset, top, margin)
+    codes_at.update({corner: round(factor * (offset + default) - offset) for corner, factor in factors.items()
+                     if corner not in codes_at})
+    least = min(min(codes_at[corner], top - codes_at[corner]) for corner in design.designed) / top * 100
     sheet.record("trim", "trim_span", "Trim span of the code law", (offset + top) / offset, "", f"(a + {top}) / a")
+    held = [factors[corner] for corner in design.designed]
     sheet.record("trim", "trim_span_needed", "Trim span needed, largest over least factor",
-                 max(factors.values()) / min(factors.values()), "", "before the margins")
+                 max(held) / min(held), "", "before the margins")
     for corner, code in codes_at.items():
         sheet.record("trim", "trim_code", "Trim code", code, "", "round(k (a + c_tt) - a)", corner)
     sheet.record("trim", "trim_margin_pct", "Least distance of a code from an end, share of the span", least, "%",
@@ -570,7 +592,7 @@ def place_codes(factors, offset, top, margin):
 # RAMP BUFFER
 
 BUFFER_MILLER = 0.5e-12   # F; ten times the first stage's own output capacitance
-BUFFER_LENGTHS = (0.5, 1.0, 2.0, 4.0)
+BUFFER_LENGTHS = (2.0, 4.0)
 BUFFER_GAIN = 2000.0
 # The output sink works with the bus as its drain, near its saturation edge at the bottom of the
 # ramp, where its gate-drain capacitance grows and adds to the Miller capacitor. At L 2 that
@@ -579,7 +601,11 @@ BUFFER_GAIN = 2000.0
 SINK_LENGTH = 0.75         # um
 TAU_RANGE = (2e-9, 40e-9)
 # The integrator holds its inputs at V_start, so its pair sees one common mode; the mirror loads
-# and the output sink are lvt devices at a low density to fit below it.
+# and the output sink are lvt devices at a low density to fit below it. An lvt pair kept only
+# 10 mV of V_SD - V_DSsat at fs, 100 C, 1.71 V, low passives, where its V_SG is least and the
+# loads' V_GS greatest; the regular pfet's V_SG is about 0.5 V higher there, which its tail and
+# the boost tail can still take at the coldest, slowest point.
+BUFFER_PAIR = "pfet_01v8"
 BUFFER_PAIR_WIDTH = 8.0    # um
 BUFFER_NMOS = "nfet_01v8_lvt"
 BUFFER_SINK_DENSITY = 0.65  # uA/um
@@ -615,10 +641,9 @@ def ramp_buffer(design, period, lsb, slope, ramp_current, currents, tail_current
                           "C_wire": (config.generator["bus_wire_pf"] * 1e-12, "F")})
     for length in BUFFER_LENGTHS:
         gain = 1.0
-        stages = ((PAIR, table.least_density(PAIR) * 4, 0.45, length, length),
-                  (NMOS, RAMP_BUFFER_MIRROR_DENSITY, 0.9, SINK_LENGTH, length))
-        for kind, density, vds, own, other_length in stages:
-            other = NMOS if kind == PAIR else PAIR
+        stages = ((BUFFER_PAIR, table.least_density(BUFFER_PAIR) * 4, 0.45, length, NMOS, length),
+                  (NMOS, RAMP_BUFFER_MIRROR_DENSITY, 0.9, SINK_LENGTH, PAIR, length))
+        for kind, density, vds, own, other, other_length in stages:
             va = table.early(kind, "slow_cold", own, density, vds)
             va_other = table.early(other, "slow_cold", other_length, density, vds)
             gain *= table.gm_id(kind, "slow_cold", own, density, vds) * va * va_other / (va + va_other)
@@ -631,7 +656,7 @@ def ramp_buffer(design, period, lsb, slope, ramp_current, currents, tail_current
                  f"L = {SINK_LENGTH} um (kit table)")
     sheet.record(section, "buffer_length_um", "Ramp buffer device length", length, "um",
                  f"shortest with gain >= {BUFFER_GAIN:.0f}")
-    weak = table.gm_id(PAIR, "tt", length, table.least_density(PAIR), 0.45)
+    weak = table.gm_id(BUFFER_PAIR, "tt", length, table.least_density(BUFFER_PAIR), 0.45)
     first_gm_id = PAIR_WEAK_SHARE * weak
 
     def buffer_current(time):
@@ -647,13 +672,13 @@ def ramp_buffer(design, period, lsb, slope, ramp_current, currents, tail_current
               + 2 * BUFFER_MILLER / TAU_RANGE[1] / first_gm_id)
     # Every branch but the ramp follows I_ref, so the target must hold at the corner that draws
     # the most at each time constant.
-    scales = {corner: currents[corner] / reference_current for corner in EVERY}
+    scales = {corner: currents[corner] / reference_current for corner in design.every}
 
     def drawn(time, corner):
         return ((others - ramp_current + buffer_current(time)) * scales[corner]
                 + capacitance[corner] / capacitance["tt"] * ramp_current)
 
-    time, worst, how = time_for_current(drawn, EVERY, budget.generator_ua * 1e-6)
+    time, worst, how = time_for_current(drawn, design.designed, budget.generator_ua * 1e-6)
     sheet.record(section, "tau_s", "Ramp buffer closed-loop time constant at tt", time, "s", how)
     for trial in (4e-9, 8e-9, 16e-9, 32e-9):
         sheet.record(section, "tau_trade_a", f"Generator current at tau = {trial * 1e9:.0f} ns",
@@ -683,7 +708,7 @@ def ramp_buffer(design, period, lsb, slope, ramp_current, currents, tail_current
     # The buffers and the bias run from copies of I_ref, so they follow it over the corners, and
     # C_c is a MiM, which follows the capacitor corner.
     taus, generator = {}, {}
-    for corner in EVERY:
+    for corner in design.every:
         scale = currents[corner] / reference_current
         taus[corner] = sheet.record(section, "tau_s", "Ramp buffer time constant", time / scale
                                     * capacitance[corner] / capacitance["tt"], "s",
@@ -696,18 +721,19 @@ def ramp_buffer(design, period, lsb, slope, ramp_current, currents, tail_current
     charge = sheet.evaluate(section, "decision_charge_c", "Allowed charge per decision", "q_decision",
                             EQ_DECISION_CHARGE, "C",
                             {"e_bus": (budget.bus_error_lsb * lsb, "V"), "C_bus": (bus, "F"), "T_clk": (period, "s"),
-                             "tau": (max(taus.values()), "s"), "N_decide": (deciders, "")})
+                             "tau": (max(taus[corner] for corner in design.designed), "s"),
+                             "N_decide": (deciders, "")})
     load = sheet.evaluate(section, "decision_load_f", "Allowed load step per decision", "Delta_C",
                           EQ_DECISION_LOAD, "F",
                           {"e_bus": (budget.bus_error_lsb * lsb, "V"), "C_bus": (bus, "F"), "N_decide": (deciders, ""),
-                           "S": (slope, "V/s"), "tau": (max(taus.values()), "s")})
+                           "S": (slope, "V/s"), "tau": (max(taus[corner] for corner in design.designed), "s")})
     pair, loads, sigma = amplifier_offset(design, length, 2 * first / first_gm_id)
     trade = {"worst": worst, "drawn": lambda value: drawn(value, worst)}
     return trade, {"tau_s": time, "tau_by_corner_s": taus, "bus_f": bus, "current_a": buffer,
             "generator_a": generator, "length_um": length, "sink_length_um": SINK_LENGTH, "first_gm_id": first_gm_id,
             "first_current_a": 2 * first / first_gm_id, "miller_f": BUFFER_MILLER, "decision_charge_c": charge,
             "decision_load_f": load, "pair_width_um": pair, "load_width_um": loads, "offset_sigma_v": sigma,
-            "zero_length_um": zero_length}
+            "zero_length_um": zero_length, "pair_device": BUFFER_PAIR}
 
 
 def amplifier_offset(design, length, current):
@@ -715,19 +741,20 @@ def amplifier_offset(design, length, current):
     each at least the pair's old 8 um, and the offset sigma they give at tt."""
     budget, table, mos, sheet = design.budget, design.table, design.mos, design.sheet
     share = budget.amplifier_offset_mv * 1e-3 / 3 / math.sqrt(2)
-    avt_p, avt_n = mos.avt(PAIR), mos.avt(BUFFER_NMOS)
+    avt_p, avt_n = mos.avt(BUFFER_PAIR), mos.avt(BUFFER_NMOS)
     pair = max(BUFFER_PAIR_WIDTH, grid(2 * avt_p ** 2 / (share ** 2 * length)))
     side = current * 1e6 / 2
     load = BUFFER_PAIR_WIDTH
-    for _ in range(PASSES):
+    # Each pass narrows the loads less, as their g_m/I_D falls with the density they rise to.
+    for _ in range(3 * PASSES):
         ratio = (table.gm_id(BUFFER_NMOS, "tt", length, side / load, 0.45)
-                 / table.gm_id(PAIR, "tt", length, side / pair, 0.45))
+                 / table.gm_id(BUFFER_PAIR, "tt", length, side / pair, 0.45))
         wider = max(BUFFER_PAIR_WIDTH / 4, grid(2 * (ratio * avt_n) ** 2 / (share ** 2 * length)))
         if wider == load:
             break
         load = wider
     else:
-        raise SizingError(f"amplifier offset: the load width still moves after {PASSES} passes")
+        raise SizingError(f"amplifier offset: the load width still moves after {3 * PASSES} passes")
     sigma = sheet.evaluate("ramp buffer", "amplifier_offset_v", "Ramp amplifier offset sigma at tt", "sigma_amp",
                            EQ_AMPLIFIER_OFFSET, "V",
                            {"A_VTp": (avt_p, "V um"), "A_VTn": (avt_n, "V um"), "W_1": (pair, "um"),
@@ -773,9 +800,9 @@ def buffer_headroom(design, start, buffer):
     load_density = buffer["first_current_a"] * 1e6 / 2 / buffer["load_width_um"]
     least = {}
     for corner in ("slow_cold", "fast_cold"):
-        pair = table.vgs(PAIR, corner, length, pair_density, 0.45)
+        pair = table.vgs(BUFFER_PAIR, corner, length, pair_density, 0.45)
         load = table.vgs(BUFFER_NMOS, corner, length, load_density, 0.45)
-        saturation = table.vdsat(PAIR, corner, length, pair_density, 0.45)
+        saturation = table.vdsat(BUFFER_PAIR, corner, length, pair_density, 0.45)
         least[corner] = sheet.evaluate(section, "pair_margin_v", "Input pair V_SD - V_DSsat at V_start", "m_pair",
                                        EQ_PAIR_MARGIN, "V",
                                        {"V_start": (start, "V"), "V_SG": (pair, "V"), "V_GS,load": (load, "V"),
@@ -787,6 +814,13 @@ def buffer_headroom(design, start, buffer):
                                            "V")},
                               corner)
         least[corner] = min(least[corner], sink)
+    # The boost runs the pair at 1 + BOOST times its current, where its V_SG is highest.
+    boosted = table.vgs(BUFFER_PAIR, "slow_cold", length, pair_density * (1 + BOOST), 0.45)
+    least["slow_cold"] = min(least["slow_cold"], sheet.evaluate(
+        section, "tail_margin_v", "Tail V_SD - V_DSsat with the boost on", "m_tail", EQ_TAIL_MARGIN, "V",
+        {"V_dd": (design.every["slow_cold"].vdd, "V"), "V_start": (start, "V"), "V_SG": (boosted, "V"),
+         "V_body": (BODY_SHIFT, "V"),
+         "V_DSsat": (table.vdsat(PAIR, "slow_cold", CORE_LENGTH, CORE_DENSITY, 0.45), "V")}, "slow_cold"))
     worst = min(least, key=least.get)
     if least[worst] < HEADROOM:
         sheet.note(section, "integrator_headroom", "Integrator headroom at V_start",
@@ -823,7 +857,7 @@ def first_transitions(design, period, delays, taus, slope, lead, record=True):
     sheet = design.sheet if record else Sheet()
     fastest = min(delays["delay_s"].values())
     transitions = {}
-    for corner in EVERY:
+    for corner in design.every:
         transitions[corner] = sheet.evaluate(
             "cycle budget", "first_transition_v", "Code 0 to 1 transition", "V_01", EQ_FIRST_TRANSITION, "V",
             {"V_start": (design.config.vstart_v, "V"), "S": (slope, "V/s"), "L": (lead, "cycles"),
@@ -878,7 +912,7 @@ def cycle_budget(design, period, lsb, delays, taus, residual, slope, amplifier):
     sheet.record(section, "code_width_lsb", "Code width against the nominal LSB", slope * period / lsb, "",
                  "S T_clk / LSB")
     transitions = first_transitions(design, period, delays, taus, slope, lead)
-    first = max(transitions.values())
+    first = max(transitions[corner] for corner in design.designed)
     margin = sheet.evaluate(section, "low_margin_v", "Margin of V_min above the first transition, less 3 sigma",
                             "m_low", EQ_LOW_MARGIN, "V",
                             {"V_min": (config.input_min_v, "V"), "V_01": (first, "V"),
@@ -904,7 +938,8 @@ def lead_trade(design, period, lsb, delays, taus, slope, trade):
     for trial in (10e-9, 15e-9, 20e-9, 30e-9):
         scaled = {corner: value * trial / time for corner, value in taus.items()}
         lead = lead_cycles(design, period, lsb, delays, scaled, slope, record=False)
-        first = max(first_transitions(design, period, delays, scaled, slope, lead, record=False).values())
+        found = first_transitions(design, period, delays, scaled, slope, lead, record=False)
+        first = max(found[corner] for corner in design.designed)
         design.sheet.record("cycle budget", "lead_trade", f"Trade: lead at tau = {trial * 1e9:.0f} ns at tt", lead,
                             "cycles", f"{trade['drawn'](trial) * 1e6:.1f} uA at {trade['worst']}, first transition "
                                       f"at most {first * 1e3:.1f} mV")
@@ -921,11 +956,16 @@ class Result:
     generator: dict
     budget: dict
     predictions: dict
+    corners: dict
 
 
-def size(config, passives=None, mos=None, table=None):
-    """Sizes the product; a SizingError carries the sheet as far as it got."""
-    design = Design(config, passives, mos, table)
+def size(config, passives=None, mos=None, table=None, corners=None, extra=None, study=None):
+    """Sizes the product over corners, or the corners its configuration names, and predicts its
+    figures at the extra corners too; a SizingError carries the sheet as far as it got."""
+    try:
+        design = Design(config, passives, mos, table, corners, extra, study)
+    except (kitdata.KitError, kit_passives.PassiveError) as error:
+        raise SizingError(f"kit study: {error}") from None
     try:
         return sized(design)
     except SizingError as error:
@@ -939,7 +979,7 @@ def sized(design):
 
     front, room = choose_front(design)
     record_front(design, front, room)
-    delays = {"delay_s": {corner: sheet.value("delay_s", corner) for corner in LOCKED},
+    delays = {"delay_s": {corner: sheet.value("delay_s", corner) for corner in design.locked},
               "offset_v": sheet.value("offset_v", "tt")}
 
     length, currents = reference(design)
@@ -989,7 +1029,11 @@ def sized(design):
         "trim_offset_units": offset_units, "trim_default_code": default_code, "trim_codes": codes,
         "trim_factors": factors, "chain_gain": gains, "buffer": buffer,
     }
-    return Result(sheet, front, front_devices(design, front), front.tail_a * 1e6, generator, budget, predictions)
+    corners = {name: {"process": corner.process, "vdd": corner.vdd, "temp": corner.temp, "passives": corner.passives,
+                      "designed": name in design.designed, "comparator": name in design.locked}
+               for name, corner in design.every.items()}
+    return Result(sheet, front, front_devices(design, front), front.tail_a * 1e6, generator, budget, predictions,
+                  corners)
 
 
 def first_index(sheet, section):
@@ -999,12 +1043,11 @@ def first_index(sheet, section):
     return len(sheet.entries)
 
 
-def write(result, config, path):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    data = {
+def record(result, config):
+    return {
         "generated": f"Generated by menwil size from {config.path.as_posix()}. Do not edit.",
         "product": config.name,
+        "corners": result.corners,
         "front": {role: asdict(item) for role, item in result.front.items()},
         "tail_ua": result.tail_ua,
         "generator": result.generator,
@@ -1013,19 +1056,70 @@ def write(result, config, path):
         "findings": result.sheet.notes(),
         "sheet": result.sheet.table(),
     }
-    path.write_text(json.dumps(data, indent=1, sort_keys=False) + "\n")
+
+
+def write(result, config, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(record(result, config), indent=1, sort_keys=False) + "\n")
     return path
 
 
-def load(path):
-    """The whole sizing output, with the front-end devices and the tail current taken from it."""
+# A CORNER OF A RUN
+
+def design_part(node, names):
+    """The sizing output's figures without those given per corner."""
+    if isinstance(node, dict):
+        return {key: design_part(value, names) for key, value in node.items() if key not in names}
+    if isinstance(node, list):
+        return [design_part(item, names) for item in node]
+    return node
+
+
+def output_corners(data):
+    try:
+        return {name: (cornerlist.Corner(name, item["process"], float(item["vdd"]), float(item["temp"]),
+                                         item["passives"]), bool(item["designed"]))
+                for name, item in data["corners"].items()}
+    except (KeyError, TypeError, ValueError, AttributeError) as error:
+        raise SizingError(f"the sizing output lists no usable corners ({error}); run menwil size again") from None
+
+
+def for_corner(data, corner, config, study):
+    """The sizing output and its name for a corner's operating point. Where the output has none,
+    the product is sized again over the same corners with this one as an extra, from the kit
+    study's decks run there by study(corner), and the output gains the figures at it. The design
+    itself must come out the same, or the output is stale."""
+    known = output_corners(data)
+    found = cornerlist.same_point({name: item[0] for name, item in known.items()}, corner)
+    if found is not None:
+        return data, found
+    if corner.name in known:
+        raise SizingError(f"the sizing output has a corner {corner.name} at another operating point")
+    designed = {name: item[0] for name, item in known.items() if item[1]}
+    fresh = json.loads(json.dumps(record(size(config, corners=designed, extra={corner.name: corner}, study=study),
+                                         config)))
+    names = set(known) | {corner.name}
+    parts = ("front", "tail_ua", "generator", "cycle_budget", "predictions")
+    if any(design_part(fresh[part], names) != design_part(data.get(part), names) for part in parts):
+        raise SizingError(f"sized again with {corner.name}, the design differs from the sizing output; "
+                          "run menwil size again")
+    return fresh, corner.name
+
+
+def output(path):
     path = Path(path)
     try:
-        data = json.loads(path.read_text())
+        return json.loads(path.read_text())
     except OSError:
         raise SizingError(f"{path} is missing; run menwil size first") from None
     except json.JSONDecodeError as error:
         raise SizingError(f"{path} is not JSON ({error})") from None
+
+
+def load(path):
+    """The whole sizing output, with the front-end devices and the tail current taken from it."""
+    data = output(path)
     try:
         front = {role: Device(**item) for role, item in data["front"].items()}
         tail = float(data["tail_ua"])
@@ -1038,3 +1132,9 @@ def read(path):
     """The front-end devices and tail current that the netlister and the layout draw."""
     _, front, tail = load(path)
     return front, tail
+
+
+def at_corner(path, config, corner, folder):
+    """for_corner on the sizing output at path, the kit study's decks running under folder."""
+    return for_corner(output(path), corner, config,
+                      lambda item: kit_passives.study_corner(item, Path(folder) / "kit" / item.name))

@@ -3,7 +3,6 @@
 import os
 import re
 import subprocess
-from dataclasses import dataclass
 from pathlib import Path
 
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|Timestep too small|simulation\(s\) aborted|"
@@ -12,31 +11,6 @@ ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|Timestep too small|simulati
 
 class SpiceError(RuntimeError):
     pass
-
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-    passives: str = "nom"
-
-
-# The locked corners of the specification, with resistors and capacitors together.
-CORNERS = {corner.name: corner for corner in (
-    Corner("tt", "tt", 1.80, 27),
-    Corner("slow_hot", "ss", 1.71, 100, "high"),
-    Corner("slow_cold", "ss", 1.71, 0, "high"),
-    Corner("fast_cold", "ff", 1.89, 0, "low"),
-)}
-
-# The remaining crossings, run outside CI before the corners count as closed.
-CROSSINGS = {corner.name: corner for corner in (
-    Corner("fast_hot_low_supply", "ff", 1.71, 100, "low"),
-    Corner("slow_cold_low_passives", "ss", 1.71, 0, "low"),
-    Corner("fast_hot_high_passives", "ff", 1.89, 100, "high"),
-)}
 
 
 def library(kit="sky130A"):

@@ -1,0 +1,5 @@
+[[corner]]
+name = "odd"
+process = "nokit"
+vdd = 1.8
+temp = 27

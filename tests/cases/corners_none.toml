@@ -1,0 +1,2 @@
+# A configuration whose corners are all elsewhere, and it includes nothing.
+name = "adc10-none"

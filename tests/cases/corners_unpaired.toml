@@ -1,0 +1,7 @@
+[[corner]]
+name = "split"
+process = "tt"
+vdd = 1.8
+temp = 27
+res = "high"
+cap = "low"
