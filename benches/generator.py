@@ -189,10 +189,36 @@ def nodeset(values, nets):
     return "\n".join(lines)
 
 
+def held(levels, bus):
+    """The .nodeset with the bus at the level a hold source keeps it at; None leaves it as it is."""
+    if bus is None:
+        return levels
+    text, count = re.subn(r"^\.nodeset v\(ramp\)=\S+$", f".nodeset v(ramp)={bus:.6g}", levels, flags=re.M)
+    if count != 1:
+        raise analysis.MeasurementError("the start-up levels hold no single level of the bus ramp")
+    return text
+
+
+def reset_levels(folder, netlist, names, generator, config, bus):
+    """The .nodeset of the resetting state: the levels a slow supply ramp leaves on the copy with
+    the boost latched on, with run and sample low."""
+    path = folder / "start_reset.spice"
+    path.write_text(latched_boost(netlist))
+    nets = state_nets(netlist)
+    rise = SUPPLY_RAMPS["slow"]
+    stop = rise + 20e-6
+    nodes = "\n".join(f"meas tran node_{index} find v({net}) at={stop:g}" for index, net in enumerate(nets))
+    text = START.format(rise=rise, step=min(rise / 20, 10e-9), stop=stop, nodes=nodes,
+                        common=common(path, names, generator, config, bus, f"pwl(0 0 {rise:g} {{vdd}})",
+                                      state="resetting"))
+    return nodeset(analysis.figures(run("start_reset", text, folder)), nets)
+
+
 def start_up(folder, netlist_path, names, generator, config, bus):
     """Largest error of the reference after a supply ramp from 0 V, the start-up gate voltage, and
-    the levels that the slow ramp leaves, as a .nodeset for the other decks. The reference's own
-    operating point runs without it, so the transients are compared with an independent solution."""
+    the levels that the slow ramp leaves, as a .nodeset for the other decks by the amplifier's
+    state. The reference's own operating point runs without it, so the transients are compared
+    with an independent solution."""
     text = OPERATING.format(common=common(netlist_path, names, generator, config, bus))
     operating = operating_point(analysis.figures(run("operating", text, folder)).get("op_resistor_v"))
     nets = state_nets(netlist_path.read_text())
@@ -215,7 +241,9 @@ def start_up(folder, netlist_path, names, generator, config, bus):
               f"at the operating point, start-up gate {values['startup_v'] * 1e3:.3g} mV")
     if levels is None:
         raise analysis.MeasurementError("no slow start-up to start the operating points from")
-    return (*start_up_figures(operating, ramps), levels)
+    resetting = reset_levels(folder, netlist_path.read_text(), names, generator, config, bus)
+    states = {"following": levels, "integrating": levels, "resetting": resetting}
+    return (*start_up_figures(operating, ramps), states)
 
 
 # LOOPS
@@ -289,7 +317,7 @@ def reference_margin(folder, netlist, names, generator, config, bus, levels, hig
     path.write_text(broken(netlist, "core_mirror", "pb", "pb_loop"))
     data = folder / "reference_loop.dat"
     output = run("reference_loop", LOOP.format(name="reference", common=common(path, names, generator, config, bus),
-                                               extra="", nodeset=levels, boost_gate=BOOST_GATE,
+                                               extra="", nodeset=levels["following"], boost_gate=BOOST_GATE,
                                                frequencies=FREQUENCIES, returned="xdut.pb",
                                                injected="xdut.pb_loop", data=data.name), folder)
     ran_in(output, "following", high, "reference_loop")
@@ -339,7 +367,7 @@ def integrator_margin(folder, netlist, names, generator, config, loads, levels, 
             data = folder / f"{name}.dat"
             output = run(name, LOOP.format(name=label, common=common(paths[label], names, generator, config, bus,
                                                                      state=label),
-                                           extra=extra, nodeset=levels, boost_gate=BOOST_GATE,
+                                           extra=extra, nodeset=levels[label], boost_gate=BOOST_GATE,
                                            frequencies=AMPLIFIER_FREQUENCIES, returned="xdut.x",
                                            injected="xdut.x_loop", data=data.name), folder)
             boost = ran_in(output, label, high, name)
@@ -396,20 +424,20 @@ def headroom(folder, netlist_path, netlist, names, generator, config, bus, level
     # The bus is held by a source across C_ramp, so the amplifier keeps x at vstart as it does
     # while integrating.
     states = [(f"integrating at {level:g} V", "integrating", f"Vhold ramp xdut.x dc {level - config['vstart_v']:g}",
-               {"source": source, "amplifier": amplifier}) for level in levels]
-    states.append(("following vstart", "following", "", {"source": source, "amplifier": amplifier}))
-    states.append(("resetting to vstart", "resetting", "", {"source": source, "amplifier": amplifier + boost}))
+               {"source": source, "amplifier": amplifier}, level) for level in levels]
+    states.append(("following vstart", "following", "", {"source": source, "amplifier": amplifier}, None))
+    states.append(("resetting to vstart", "resetting", "", {"source": source, "amplifier": amplifier + boost}, None))
     reset_path = folder / "reset.spice"
     reset_path.write_text(latched_boost(netlist))
     results = {}
-    for index, (state, mode, hold, groups) in enumerate(states):
+    for index, (state, mode, hold, groups, level) in enumerate(states):
         chosen = [device for members in groups.values() for device in members]
         measures = []
         for number, (name, drain, gate, source_net, bulk, model) in enumerate(chosen):
             device = f"@m.xdut.{name.lower()}.m{model.lower()}"
             measures.append(f'echo "vds_{number} = $&{device}[vds]"')
             measures.append(f'echo "vdsat_{number} = $&{device}[vdsat]"')
-        text = HEADROOM.format(state=state, hold=hold, nodeset=nodes, boost_gate=BOOST_GATE,
+        text = HEADROOM.format(state=state, hold=hold, nodeset=held(nodes[mode], level), boost_gate=BOOST_GATE,
                                common=common(reset_path if mode == "resetting" else netlist_path, names,
                                              generator, config, bus, state=mode),
                                measures="\n".join(measures))

@@ -47,8 +47,8 @@ Integrator
 ----------
 
 The ramp is an integrator. The two-stage amplifier holds node x at ``vstart``: a
-pfet_01v8_lvt pair (W 8, L 2) on a 3.3 uA tail, nfet_01v8_lvt mirror loads (W 6.06, L 2),
-an nfet_01v8_lvt output sink (W 33.7, L 0.75) against a 22 uA PMOS source, and a 0.5 pF
+pfet_01v8 pair (W 8, L 2) on a 3.5 uA tail, nfet_01v8_lvt mirror loads (W 3.01, L 2),
+an nfet_01v8_lvt output sink (W 33.2, L 0.75) against a 22 uA PMOS source, and a 0.5 pF
 Miller MiM in series with a 20 kOhm res_xhigh_po. C_ramp (two cap_mim_m3_1 of 28.91 um,
 3.38 pF at tt) sits between x and the bus, with its bottom plate on the bus. The trim DAC
 sinks the ramp current from x, so the bus rises at I_ramp / C_ramp from ``vstart``.
@@ -103,6 +103,16 @@ The figures are in LSB. "Before" is the generator of commit a5ac041, run with
 from ``make crossings`` on commit 466016e). The DAC's own part stays below 0.05 LSB at the locked corners, and
 the reset switch and the amplifier's input carry less than 0.005 LSB, so the currents into x
 were never the cause.
+
+The pair's inputs never leave ``vstart``, so the pair's V_SG and the loads' V_GS must fit
+between 0.150 V and the supply at every point of the process grid. The first build's
+pfet_01v8_lvt pair kept only 10 mV of V_SD - V_DSsat at fs, 100 C, 1.71 V, low passives
+(design review R62), where the pfet's V_SG is least and the nfet's V_GS greatest, and its
+minus device 49 mV (R68). The regular-threshold pfet sits about 0.5 V higher, which takes the
+pair out of the way. The room then goes to the tail and the boost tail at the other end of
+the grid (sf and ss, 0 C, 1.71 V, low passives), where the boosted pair's V_SG is greatest.
+The boost switch is 4 um wide so that its drop stays small there. The regular pfet's smaller
+threshold mismatch also lets the mirror loads shrink to 3 um within the same offset budget.
 
 The series resistor puts a zero at twice the unity-gain frequency, where it lifts the phase of
 the reset state. Without it the reset state, whose boost triples g_m1, kept 38 to 49 degrees

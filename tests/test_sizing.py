@@ -71,6 +71,11 @@ HAND = [
     ("ramp end", sizing.EQ_RAMP_END, dict(V_start=0.19, S=132e3, L=9, N=10, T_clk=6.25e-9), 0.19 + 132e3 * 1033 * 6.25e-9),
     ("first transition", sizing.EQ_FIRST_TRANSITION, dict(V_start=0.19, S=132e3, L=10, T_clk=6.25e-9, t_d=70e-9,
                                                           k_d=0.4, tau=0), 0.19 + 132e3 * (11 * 6.25e-9 - 28e-9)),
+    # The tail's drain sits a V_SG and the well's shift above V_start.
+    ("tail margin", sizing.EQ_TAIL_MARGIN, dict(V_dd=1.71, V_start=0.15, V_SG=1.25, V_body=0.1, V_DSsat=0.125),
+     0.085),
+    ("pair margin", sizing.EQ_PAIR_MARGIN, {"V_start": 0.15, "V_SG": 0.6, "V_body": 0.1, "V_GS,load": 0.5,
+                                            "V_DSsat": 0.12}, 0.23),
     ("amplifier offset", sizing.EQ_AMPLIFIER_OFFSET, dict(A_VTp=9e-3, A_VTn=5e-3, W_1=8, W_3=4, L=2, G_31=1.5),
      math.sqrt(2 * 9e-3 ** 2 / 16 + 1.5 ** 2 * 2 * 5e-3 ** 2 / 8)),
     ("zero resistor", sizing.EQ_ZERO, dict(g_m1=25e-6), 20e3),

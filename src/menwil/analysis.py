@@ -66,7 +66,8 @@ def ports(netlist, cell):
 
 def nets(netlist, cell):
     """Internal nets of a subcircuit in the order they first appear, its ports left out. An X line's
-    nets run up to its subcircuit name; a two-terminal element has two."""
+    nets run up to its subcircuit name, a voltage-controlled source has four and any other
+    element two."""
     body = re.search(rf"^\.subckt\s+{re.escape(cell)}\b(.*?)^\.ends", netlist, re.S | re.M | re.I)
     if not body:
         raise MeasurementError(f"no subcircuit {cell} in the netlist")
@@ -76,9 +77,12 @@ def nets(netlist, cell):
         words = [word for word in line.split() if "=" not in word]
         if not words or words[0][0] in "*.":
             continue
-        if words[0][0].lower() == "x":
+        kind = words[0][0].lower()
+        if kind == "x":
             terminals = words[1:-1]
-        elif words[0][0].lower() in "rclvie":
+        elif kind in "eg":
+            terminals = words[1:5]
+        elif kind in "rclvifh":
             terminals = words[1:3]
         else:
             raise MeasurementError(f"subcircuit {cell}: no rule for the nets of {words[0]}")

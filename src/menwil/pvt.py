@@ -46,7 +46,8 @@ def rows(path, root, benches):
 
 
 def values(path):
-    """{row: {corner: value}} of a values.csv that signoff wrote; a garbled line fails."""
+    """{row: [(corner, value)]} of a values.csv that signoff wrote, every line kept, since a
+    bench that prints a figure twice gives two lines at one corner; a garbled line fails."""
     found = {}
     try:
         with open(path, newline="") as handle:
@@ -60,7 +61,7 @@ def values(path):
                     raise GridError(f"{path}, line {number}: {line['value']!r} is not a number") from None
                 if not math.isfinite(value) or not line["row"] or not line["where"]:
                     raise GridError(f"{path}, line {number}: no row, corner or finite value")
-                found.setdefault(line["row"], {})[line["where"]] = value
+                found.setdefault(line["row"], []).append((line["where"], value))
     except OSError as error:
         raise GridError(f"{path} cannot be read ({error.strerror or error})") from None
     return found
@@ -78,7 +79,7 @@ def worst(found, limits):
             return min(value - least if least is not None else math.inf,
                        most - value if most is not None else math.inf)
 
-        chosen[row] = min(found[row].items(), key=margin)
+        chosen[row] = min(found[row], key=margin)
     return chosen
 
 

@@ -1,0 +1,143 @@
+import math
+
+import pytest
+
+from menwil import analysis
+
+HIGH = 1.8
+
+NETLIST = """\
+* generator under test
+.subckt other a b
+Rother a inner 1k
+.ends other
+.subckt adc10_ramp vstart run sample trim0 count0 cbus0 cbus1 ramp vbp vddg
++ vddd VSS
+Xswitch run mid vddd VSS
++ inverter w=1
+Rload mid x 10k
+Cramp x 0 1p
+Xbuffer x ramp cbus0 tap VSS amplifier mult=2
+Vsense tap bias dc 0 ac 1
+Lwire bias vbp 1n
+.ends adc10_ramp
+"""
+
+
+@pytest.fixture(scope="module")
+def generator(load_bench):
+    return load_bench("generator")
+
+
+# BOOST STATE
+
+@pytest.mark.parametrize("level, state", [(0.0, "on"), (0.17, "on"), (1.63, "off"), (1.8, "off")])
+def test_boost_state_by_tenth_of_supply(generator, level, state):
+    assert generator.boost_state(level, HIGH) == state
+
+
+@pytest.mark.parametrize("level", [0.19, 0.9, 1.61, math.nan, math.inf])
+def test_boost_state_between_tenths_fails(generator, level):
+    with pytest.raises(analysis.MeasurementError, match="neither low nor high"):
+        generator.boost_state(level, HIGH)
+
+
+@pytest.mark.parametrize("state, level, boost", [("resetting", 0.01, "on"), ("following", 1.79, "off"),
+                                                 ("integrating", 1.79, "off")])
+def test_ran_in_the_intended_state(generator, state, level, boost):
+    output = f"Note: no compatibility mode\nboost_gate_v = {level}\n"
+    assert generator.ran_in(output, state, HIGH, "deck") == boost
+
+
+@pytest.mark.parametrize("state, level, found", [("resetting", 1.79, "off"), ("following", 0.01, "on"),
+                                                 ("integrating", 0.01, "on")])
+def test_ran_in_the_other_state_fails(generator, state, level, found):
+    with pytest.raises(analysis.MeasurementError, match=f"deck ran with the boost {found}"):
+        generator.ran_in(f"boost_gate_v = {level}\n", state, HIGH, "deck")
+
+
+def test_ran_in_without_the_gate_line_fails(generator):
+    with pytest.raises(analysis.MeasurementError, match="gate was not printed"):
+        generator.ran_in("resistor_v = 0.5\n", "following", HIGH, "deck")
+
+
+# NODESET
+
+def test_nodeset_lines_in_net_order(generator):
+    values = {"node_0": 0.15, "node_1": 1.234567891, "node_2": 0.0}
+    text = generator.nodeset(values, ["xdut.mid", "xdut.x", "ramp"])
+    assert text == ".nodeset v(xdut.mid)=0.15\n.nodeset v(xdut.x)=1.23457\n.nodeset v(ramp)=0"
+
+
+@pytest.mark.parametrize("values", [{"node_0": 0.15}, {"node_0": 0.15, "node_1": math.nan},
+                                    {"node_0": 0.15, "node_1": math.inf}])
+def test_nodeset_without_a_finite_level_fails(generator, values):
+    with pytest.raises(analysis.MeasurementError, match="no level for xdut.x"):
+        generator.nodeset(values, ["xdut.mid", "xdut.x"])
+
+
+def test_nodeset_without_nets_fails(generator):
+    with pytest.raises(analysis.MeasurementError, match="no nets"):
+        generator.nodeset({"node_0": 0.15}, [])
+
+
+# STATE NETS
+
+def test_state_nets_are_internal_nets_and_driven_ports(generator):
+    assert generator.state_nets(NETLIST) == ["xdut.mid", "xdut.x", "xdut.tap", "xdut.bias",
+                                             "cbus0", "cbus1", "ramp", "vbp"]
+
+
+# SUBCIRCUIT NETS
+
+def test_nets_in_order_of_first_appearance():
+    assert analysis.nets(NETLIST, "adc10_ramp") == ["mid", "x", "tap", "bias"]
+
+
+def test_nets_leave_out_ports_in_any_case_and_ground():
+    netlist = ".subckt cell a B\nR1 A b 1k\nC1 a 0 1p\nR2 b inner 1k\n.ends\n"
+    assert analysis.nets(netlist, "cell") == ["inner"]
+
+
+def test_nets_join_continuation_lines():
+    netlist = ".subckt cell a\n+ b\nX1 a\n+ first\n+ second sub\n.ends\n"
+    assert analysis.nets(netlist, "cell") == ["first", "second"]
+
+
+def test_nets_of_an_x_line_stop_before_the_subcircuit_name():
+    netlist = ".subckt cell a\nX1 a inner sub w=1 l=2\nX2 other sub\n.ends\n"
+    assert analysis.nets(netlist, "cell") == ["inner", "other"]
+
+
+@pytest.mark.parametrize("line", ["R1 p q 1k", "C1 p q 1p ic=0", "L1 p q 1n", "V1 p q dc 0 ac 1"])
+def test_nets_of_a_two_terminal_element_are_two(line):
+    assert analysis.nets(f".subckt cell a\n{line}\n.ends\n", "cell") == ["p", "q"]
+
+
+@pytest.mark.parametrize("line", ["M1 d g s b nfet w=1", "D1 p n diode"])
+def test_nets_of_an_element_without_a_rule_fail(line):
+    with pytest.raises(analysis.MeasurementError, match=f"no rule for the nets of {line.split()[0]}"):
+        analysis.nets(f".subckt cell a\n{line}\n.ends\n", "cell")
+
+
+def test_nets_of_a_controlled_source_include_its_controls():
+    netlist = ".subckt cell a\nE1 out 0 plus minus 2\n.ends\n"
+    assert analysis.nets(netlist, "cell") == ["out", "plus", "minus"]
+
+
+def test_nets_of_a_missing_subcircuit_fail():
+    with pytest.raises(analysis.MeasurementError, match="no subcircuit adc10_ramp"):
+        analysis.nets(".subckt adc10_ramp_x a\nR1 a b 1\n.ends\n", "adc10_ramp")
+
+
+# HELD BUS
+
+def test_a_held_bus_starts_at_its_level(generator):
+    levels = ".nodeset v(xdut.x)=0.15\n.nodeset v(ramp)=0.15\n.nodeset v(xdut.o1)=0.5"
+    assert generator.held(levels, 1.03) == ".nodeset v(xdut.x)=0.15\n.nodeset v(ramp)=1.03\n.nodeset v(xdut.o1)=0.5"
+    assert generator.held(levels, None) == levels
+
+
+def test_levels_without_the_bus_fail_to_hold_it(generator):
+    with pytest.raises(analysis.MeasurementError, match="no single level of the bus ramp"):
+        generator.held(".nodeset v(xdut.x)=0.15", 1.03)

@@ -48,9 +48,19 @@ python3 -m menwil layout configs/adc10.toml    # build/gds/adc10_front.gds
 make kit                                       # reruns the kit study into src/menwil/data (not in CI)
 make crossings                                 # generator, settle, bow and conversion at the three
                                                # crossings, through signoff/adc10-crossings.toml (not in CI)
+make pvt                                       # generator, bow, settle and channel headroom at the 40 points of
+                                               # the process grid, then the conversion at 20 of them and at each
+                                               # short-bench figure's worst point, through signoff/adc10-pvt.toml
+                                               # (not in CI)
 make fullcount                                 # the conversion with the whole count running, four corners (not in CI)
 signoff sim signoff/adc10.toml noise --schematic --corner tt   # one bench while designing
 ```
+
+A run's corners are the `[[corner]]` entries of the sign-off configuration it runs under. To
+try another corner, write a configuration that includes `signoff/adc10.toml` and adds it
+(`tests/cases/corners_warm.toml` is one); the benches run the kit study's passive decks there
+and predict the trim code and the other figures at that corner. The sizing designs over the
+corners of the configuration that `configs/adc10.toml` names (`signoff/adc10-pvt.toml`).
 
 ## Folders
 
