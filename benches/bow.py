@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy
 
-from menwil import analysis, conversion, corners, spice
+from menwil import analysis, conversion, corners, powerup, spice
 from menwil import config as configuration
 from menwil import sizing as sized
 from menwil.sheet import SizingError
@@ -40,6 +40,7 @@ Vstart vstart 0 {vstart}
 {sources}
 Xdut {ports} {cell}
 Cbus ramp 0 {bus:.6g}
+{nodeset}
 .option {options}
 .control
 set num_threads=1
@@ -246,8 +247,11 @@ def main():
     bus_name, x_name = "v(ramp)", f"v({conversion.probe(text, CELL, NODE)})"
     probes = {role: [f"i(v.xdut.{source})" for source in members] for role, members in sources.items()}
     saved = [bus_name, x_name] + [name for members in probes.values() for name in members]
+    values, nets = powerup.levels(folder, "power_up", os.environ["SIGNOFF_HEADER"], netlist_path, "following", high,
+                                  product.vstart_v, code, bus)
     deck = DECK.format(cell=CELL, channels=CHANNELS, header=os.environ["SIGNOFF_HEADER"], netlist=probed,
                        high=high, vstart=product.vstart_v,
+                       nodeset=powerup.nodeset(values, nets, within=set(analysis.nets(text, CELL, sources=False))),
                        sources="\n".join(conversion.trim_sources(code, trim_bits, high) + counts + phases),
                        ports=" ".join("0" if name.lower() == "vss" else name for name in names), bus=bus,
                        options=OPTIONS, stop=timing.run_fall, maximum=MAXIMUM_STEP, saved=" ".join(saved))

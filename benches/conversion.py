@@ -5,7 +5,7 @@ import sys
 import time
 from pathlib import Path
 
-from menwil import analysis, config, conversion, corners, sizing, spice
+from menwil import analysis, config, conversion, corners, powerup, sizing, spice
 from menwil.sheet import SizingError
 
 CELL = "adc10_array8"
@@ -97,11 +97,19 @@ class Setting:
         self.product, self.timing, self.high = product, timing, high
         self.header, self.netlist_path, self.trim_bits = header, netlist_path, trim_bits
         self.text = netlist_path.read_text()
+        self.start = {}
+
+    def power_up(self, folder, code, bus):
+        """Start every deck's operating point from the levels a power-up leaves on the generator."""
+        values, nets = powerup.levels(folder, "power_up", self.header, self.netlist_path, "following", self.high,
+                                      self.product.vstart_v, code, bus)
+        self.start = {GENERATOR: powerup.nodeset(values, nets),
+                      CELL: powerup.nodeset(values, nets, conversion.probe(self.text, CELL, "xramp.x")[:-1])}
 
     def deck(self, title, cell, ports, code, inputs, sources, stop, data, written, measures=(), initial=""):
         saved = written + [word for line in measures for word in re.findall(r"v\(code\d+_\d+\)", line)]
         return DECK.format(title=title, header=self.header, netlist=self.netlist_path, cell=cell, ports=ports,
-                           initial=initial,
+                           initial="\n".join(part for part in (initial, self.start.get(cell, "")) if part),
                            vstart=f"{self.product.vstart_v:.10g}",
                            trim="\n".join(conversion.trim_sources(code, self.trim_bits, self.high)),
                            inputs="\n".join(inputs), sources="\n".join(sources), stop=f"{stop:.10g}", data=data,
@@ -241,9 +249,10 @@ def main():
     # TRIM SEARCH
     stop = timing.count_edge(0) + SEARCH_CYCLES * timing.period
     load = [f"Cbus ramp 0 {sized['bus'] * CHANNELS / max(product.channels):.6g}"]
-    text = setting.deck("trim search on the generator at the default code", GENERATOR,
-                        generator_ports(setting.text, product.bits, trim_bits), sized["default"], load,
-                        [line for line in phases if line.split()[0] in ("Vsample", "Vrun")] + still, stop,
+    generator = generator_ports(setting.text, product.bits, trim_bits)
+    setting.power_up(folder, sized["default"], sized["bus"] * CHANNELS / max(product.channels))
+    text = setting.deck("trim search on the generator at the default code", GENERATOR, generator, sized["default"],
+                        load, [line for line in phases if line.split()[0] in ("Vsample", "Vrun")] + still, stop,
                         "search.txt", ["v(ramp)"])
     simulate(text, folder, "search", 600)
     waves = conversion.waveforms((folder / "search.txt").read_text(), ["v(ramp)"])

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy
 
-from menwil import analysis, spice
+from menwil import analysis, powerup, spice
 from menwil import config as configuration
 
 CELL = "adc10_ramp"
@@ -27,7 +27,6 @@ AMPLIFIER = re.compile(r"^xbuffer_(tail|minus|plus|diode|mirror|sink|source)$", 
 BOOSTED = re.compile(r"^xbuffer_(boost|diode_boost|mirror_boost)$", re.I)
 BOOST_ON_V = 0.1             # least V_SD of the boost tail when its switch conducts
 BOOST_GATE = "boostb"        # gate of the boost switch, low while the boost runs
-DRIVEN = re.compile(r"^(ramp|vbp|cbus\d+)$", re.I)  # ports that the generator drives
 
 COMMON = """\
 .include {header}
@@ -169,51 +168,6 @@ def start_up_figures(operating, ramps):
     return max(finite(errors, "start-up errors")), max(finite(gates, "start-up gate voltages"))
 
 
-def state_nets(netlist):
-    """Nets whose level the start-up leaves them at: the generator's own nets and the ports it drives."""
-    driven = [name for name in analysis.ports(netlist, CELL) if DRIVEN.match(name)]
-    return [f"xdut.{net}" for net in analysis.nets(netlist, CELL)] + driven
-
-
-def nodeset(values, nets):
-    """.nodeset lines that start an operating point where the slow start-up left every net; a net
-    without a finite level fails."""
-    lines = []
-    for index, net in enumerate(nets):
-        level = values.get(f"node_{index}")
-        if level is None or not math.isfinite(level):
-            raise analysis.MeasurementError(f"the start-up left no level for {net}")
-        lines.append(f".nodeset v({net})={level:.6g}")
-    if not lines:
-        raise analysis.MeasurementError("no nets to start an operating point from")
-    return "\n".join(lines)
-
-
-def held(levels, bus):
-    """The .nodeset with the bus at the level a hold source keeps it at; None leaves it as it is."""
-    if bus is None:
-        return levels
-    text, count = re.subn(r"^\.nodeset v\(ramp\)=\S+$", f".nodeset v(ramp)={bus:.6g}", levels, flags=re.M)
-    if count != 1:
-        raise analysis.MeasurementError("the start-up levels hold no single level of the bus ramp")
-    return text
-
-
-def reset_levels(folder, netlist, names, generator, config, bus):
-    """The .nodeset of the resetting state: the levels a slow supply ramp leaves on the copy with
-    the boost latched on, with run and sample low."""
-    path = folder / "start_reset.spice"
-    path.write_text(latched_boost(netlist))
-    nets = state_nets(netlist)
-    rise = SUPPLY_RAMPS["slow"]
-    stop = rise + 20e-6
-    nodes = "\n".join(f"meas tran node_{index} find v({net}) at={stop:g}" for index, net in enumerate(nets))
-    text = START.format(rise=rise, step=min(rise / 20, 10e-9), stop=stop, nodes=nodes,
-                        common=common(path, names, generator, config, bus, f"pwl(0 0 {rise:g} {{vdd}})",
-                                      state="resetting"))
-    return nodeset(analysis.figures(run("start_reset", text, folder)), nets)
-
-
 def start_up(folder, netlist_path, names, generator, config, bus):
     """Largest error of the reference after a supply ramp from 0 V, the start-up gate voltage, and
     the levels that the slow ramp leaves, as a .nodeset for the other decks by the amplifier's
@@ -221,7 +175,7 @@ def start_up(folder, netlist_path, names, generator, config, bus):
     with an independent solution."""
     text = OPERATING.format(common=common(netlist_path, names, generator, config, bus))
     operating = operating_point(analysis.figures(run("operating", text, folder)).get("op_resistor_v"))
-    nets = state_nets(netlist_path.read_text())
+    nets = powerup.nets(netlist_path.read_text())
     ramps, levels = [], None
     for label, rise in SUPPLY_RAMPS.items():
         supply = f"pwl(0 0 {rise:g} {{vdd}})"
@@ -232,7 +186,7 @@ def start_up(folder, netlist_path, names, generator, config, bus):
                             common=common(netlist_path, names, generator, config, bus, supply))
         values = analysis.figures(run(f"start_{label}", text, folder))
         if label == "slow":
-            levels = nodeset(values, nets)
+            levels = powerup.nodeset(values, nets)
         for name in ("resistor_v", "startup_v"):
             if name not in values:
                 raise analysis.MeasurementError(f"start-up ({label}): {name} was not measured")
@@ -241,20 +195,15 @@ def start_up(folder, netlist_path, names, generator, config, bus):
               f"at the operating point, start-up gate {values['startup_v'] * 1e3:.3g} mV")
     if levels is None:
         raise analysis.MeasurementError("no slow start-up to start the operating points from")
-    resetting = reset_levels(folder, netlist_path.read_text(), names, generator, config, bus)
+    values, nets = powerup.levels(folder, "start_reset", os.environ["SIGNOFF_HEADER"], netlist_path, "resetting",
+                                  float(os.environ["SIGNOFF_VDD"]), config["vstart_v"],
+                                  generator["trim_default_code"], bus)
+    resetting = powerup.nodeset(values, nets)
     states = {"following": levels, "integrating": levels, "resetting": resetting}
     return (*start_up_figures(operating, ramps), states)
 
 
 # LOOPS
-
-def latched_boost(netlist):
-    """A copy of the netlist with the boost latch's output tied high, as it is through a reset."""
-    text, count = re.subn(r"^(Xboost_gate\s+\S+\s+)phase(\s)", r"\g<1>vddd\2", netlist, flags=re.M | re.I)
-    if count != 1:
-        raise analysis.MeasurementError("no single boost gate Xboost_gate driven by the latch output phase")
-    return text
-
 
 def broken(netlist, device, gate, injected):
     """A copy of the netlist with one device's gate moved to a new net, fed from the old one by
@@ -307,7 +256,8 @@ def ran_in(output, state, high, deck):
         raise analysis.MeasurementError(f"{deck}: the boost switch's gate was not printed")
     found = boost_state(level, high)
     if found != BOOST_BY_STATE[state]:
-        raise analysis.MeasurementError(f"{deck} ran with the boost {found}, not {BOOST_BY_STATE[state]} as {state} intends")
+        raise analysis.MeasurementError(f"{deck} ran with the boost {found}, not {BOOST_BY_STATE[state]} as "
+                                        f"{state} intends")
     return found
 
 
@@ -357,7 +307,7 @@ def integrator_margin(folder, netlist, names, generator, config, loads, levels, 
     paths = {"following": folder / "integrator_loop.spice", "resetting": folder / "integrator_loop_reset.spice"}
     paths["integrating"] = paths["following"]
     paths["following"].write_text(broken(netlist, "buffer_minus", "x", "x_loop"))
-    paths["resetting"].write_text(latched_boost(broken(netlist, "buffer_minus", "x", "x_loop")))
+    paths["resetting"].write_text(powerup.latched(broken(netlist, "buffer_minus", "x", "x_loop")))
     margins = []
     for count, bus in loads.items():
         for label, extra in (("following", ""), ("resetting", ""),
@@ -428,7 +378,7 @@ def headroom(folder, netlist_path, netlist, names, generator, config, bus, level
     states.append(("following vstart", "following", "", {"source": source, "amplifier": amplifier}, None))
     states.append(("resetting to vstart", "resetting", "", {"source": source, "amplifier": amplifier + boost}, None))
     reset_path = folder / "reset.spice"
-    reset_path.write_text(latched_boost(netlist))
+    reset_path.write_text(powerup.latched(netlist))
     results = {}
     for index, (state, mode, hold, groups, level) in enumerate(states):
         chosen = [device for members in groups.values() for device in members]
@@ -437,7 +387,7 @@ def headroom(folder, netlist_path, netlist, names, generator, config, bus, level
             device = f"@m.xdut.{name.lower()}.m{model.lower()}"
             measures.append(f'echo "vds_{number} = $&{device}[vds]"')
             measures.append(f'echo "vdsat_{number} = $&{device}[vdsat]"')
-        text = HEADROOM.format(state=state, hold=hold, nodeset=held(nodes[mode], level), boost_gate=BOOST_GATE,
+        text = HEADROOM.format(state=state, hold=hold, nodeset=powerup.held(nodes[mode], level), boost_gate=BOOST_GATE,
                                common=common(reset_path if mode == "resetting" else netlist_path, names,
                                              generator, config, bus, state=mode),
                                measures="\n".join(measures))

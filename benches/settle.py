@@ -3,12 +3,13 @@ import re
 import sys
 from pathlib import Path
 
-from menwil import analysis, conversion, corners, sizing, spice
+from menwil import analysis, conversion, corners, powerup, sizing, spice
 from menwil import config as configuration
 from menwil.sheet import SizingError
 
 CELL = "adc10_array8"
 CHANNELS = 8
+GENERATOR = "xramp"  # the generator's instance in the array
 CONFIG = "configs/adc10.toml"
 SIZING = Path("build/sizing/adc10.json")
 INPUT_V = 1.0
@@ -27,6 +28,7 @@ Vddd vddd 0 {{vdd}}
 Vstart vstart 0 {vstart}
 {sources}
 Xdut {ports} {cell}
+{nodeset}
 .option {options}
 .control
 set num_threads=1
@@ -66,8 +68,12 @@ def main():
     stop = timing.count_edge(FIT_CODES[1]) + timing.period
     bus = f"v({conversion.probe(text, CELL, 'ramp')})"
     outputs = [f"v({conversion.probe(text, CELL, f'xch{index}.out')})" for index in range(CHANNELS)]
+    values, nets = powerup.levels(folder, "power_up", os.environ["SIGNOFF_HEADER"], netlist_path, "following", high,
+                                  product.vstart_v, code, sized["generator"]["buffer"]["bus_f"] * CHANNELS / 16)
+    generator = conversion.probe(text, CELL, f"{GENERATOR}.x")[:-1]
     deck = DECK.format(cell=CELL, header=os.environ["SIGNOFF_HEADER"], netlist=netlist_path,
                        vstart=product.vstart_v, sources="\n".join(sources),
+                       nodeset=powerup.nodeset(values, nets, generator),
                        ports=" ".join("0" if name.lower() == "vss" else name for name in ports),
                        options=OPTIONS, stop=stop, maximum=MAXIMUM_STEP, saved=" ".join([bus] + outputs))
     try:

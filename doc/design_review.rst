@@ -25,8 +25,13 @@ reset figures are for a heavier bus than ours. R55 onwards come from a second re
 repair as it stood after the first, given the channel's netlists as well. Our figures in R33 to
 R61 come from the sign-off run inside ``.ci/run`` on a clean clone of commit 15016cf, on the
 schematics at the four corners, except where a row names a study run of the bench scripts on
-an earlier commit. The table keeps each finding with the test or run that covers it, and
-whether that test exists in the project yet.
+an earlier commit. R62 to R68 are a fourth review, of the generator over the kit's whole
+process grid, put here in our words; R63 to R65 are repaired with the generator's reset and
+current, after the grid. Our figures in R62 to R68 come from ``make pvt`` on commit 6bd1151
+(generator note, Process grid) and, for the design before the repair, from the generator and
+channel headroom benches run at the same 40 points on commit ab7b194 outside CI. The table
+keeps each finding with the test or run that covers it, and whether that test exists in the
+project yet.
 
 .. list-table::
    :header-rows: 1

@@ -28,7 +28,8 @@ three; they are not part of CI).
      - V_EB of pnp_05v5 (3.40 um) at 5, 10 and 20 uA and its ideality, res_xhigh_po sheet
        and end resistance and its simulated temperature coefficient, cap_mim_m3_1 area and
        perimeter density, and the gain of the trim DAC's mirror chain at 3 to 6.5 uA of
-       reference current, at the four corners and the three crossings
+       reference current, at every corner of ``signoff/adc10-pvt.toml`` (the four locked
+       corners and the 40 points of the process grid)
    * - ``python3 -m menwil.kit_mos``
      - ``study/kit/mos``
      - threshold mismatch A_VT from 80 seeds of 8 pairs per geometry, an EKV fit, Early
@@ -111,34 +112,38 @@ The sizing step sets what the plan asks of the generator and prints the trades. 
 of the generator is described in the generator note.
 
 - Reference: 5 uA in each branch through 144.3 kOhm of res_xhigh_po (0.69 x 45.76 um).
-  Solving V_EB(I) = I R gives 3.50 to 6.28 uA over the corners and crossings.
+  Solving V_EB(I) = I R gives 3.49 to 6.29 uA over the corners and the process grid.
 - Ramp: C_ramp from kT/C within 0.05 LSB at 100 C, two MiM squares of 28.91 um (3.38 pF),
   and 0.476 uA at tt.
 - Trim: I_ramp = I_unit (167 + code) with a 9-bit code, steps of at most 0.6 % and a span of
   4.06. The mirrors between the reference line and the units work at unequal drain voltages,
-  and the gain that this adds, 1.39 to 1.69 over the corners at their own reference current,
-  comes from the chain study. The corners then need a span of 2.50. The tt code sits where
-  both ends keep the same room, in codes: 190 at tt, 437 at slow_hot, 281 at slow_cold, 74 at
-  fast_cold, and 110 to 352 at the crossings, at least 14.5 % of the span from an end.
+  and the gain that this adds, 1.37 to 1.71 over the grid at each point's own reference
+  current, comes from the chain study. The grid then needs a span of 2.50. The tt code sits
+  where both ends keep the same room, in codes: 190 at tt, 437 at slow_hot, 281 at slow_cold,
+  74 at fast_cold, and 77 to 429 at the other grid points, at least 14.5 % of the span from
+  an end.
 - Ramp amplifier: a two-stage Miller OTA with C_c = 0.5 pF and a 20 kOhm res_xhigh_po in series
   with it, 1/(2 g_m1), which puts a zero at twice the unity-gain frequency, where it props up the
   phase of the reset state (its boost triples g_m1). The output sink is 0.75 um long; at 2 um
   its gate-drain capacitance, which grows as the bus nears the sink's saturation edge at the
   bottom of the ramp, bent the ramp (design review R42). The second-stage g_m keeps the second
   pole 2.2 times above the unity-gain frequency on a 2.9 pF bus. Its bias and the reference
-  follow V_EB/R, so the current is sized at the corner with the largest I_ref
-  (slow_cold_low_passives), where the generator draws 50 uA. The time constant C_c/g_m1 is
-  20.1 ns at tt, 32.2 ns at slow_hot and 14.1 ns at fast_cold, and the generator draws 39.9 uA
+  follow V_EB/R, so the current is sized at the grid point with the largest I_ref (fs, 0 C,
+  1.71 V, low passives), where the generator draws 50 uA. The time constant C_c/g_m1 is
+  20.3 ns at tt, 32.5 ns at slow_hot and 14.3 ns at fast_cold, and the generator draws 39.9 uA
   at tt.
-- Amplifier offset: the pair (W 8, L 2) and the mirror loads (W 6.06, L 2) share an offset
-  budget of 15 mV at three sigma. The sum of the pair's Pelgrom term and the loads' term
-  through g_m3/g_m1 (1.72 at the loads' density) is 4.8 mV sigma. For the sizes of the first
-  review's netlist the same sum gives 5.28 mV against the 5.30 to 5.40 mV that its 40-seed runs
-  measured (design review R49). The offset moves the whole ramp, so it is a cycle budget item
-  and part of the low-end margin.
+- Amplifier offset: the pair (pfet_01v8, W 8, L 2) and the mirror loads (W 3.01, L 2) share an
+  offset budget of 15 mV at three sigma. The sum of the pair's Pelgrom term and the loads'
+  term through g_m3/g_m1 (1.21 at the loads' density) is 4.0 mV sigma. The width of the loads
+  and their g_m depend on each other, so the sizing narrows them in passes until the width
+  stops moving. For the sizes of the first review's netlist the same sum gives 5.28 mV against
+  the 5.30 to 5.40 mV that its 40-seed runs measured (design review R49). The offset moves the
+  whole ramp, so it is a cycle budget item and part of the low-end margin.
 - Amplifier headroom: the inputs always sit at V_start, so the sizing checks the input pair
-  over its mirror load and the output sink at V_start, at slow_cold and fast_cold. The least
-  is 84 mV, in the sink.
+  over its mirror load and the output sink at V_start, at slow_cold and fast_cold, and the
+  tail with the boost on at slow_cold, where the pair's V_SG is greatest. The least is 78 mV,
+  in the boosted tail; the generator bench measures the boost tail itself, behind its switch,
+  over the whole grid.
 
 Cycle budget
 ------------
@@ -154,7 +159,7 @@ plan's budget counted it, which left about 40 cycles unused (design review R41).
    * - Item
      - Cycles
    * - Ramp from V_start (0.150 V) to 1.0 V
-     - 965
+     - 968
    * - Comparator delay, slowest (60 ns at slow_hot)
      - 10
    * - Integrator lag, slowest (C_c/g_m1 at slow_hot)
@@ -165,23 +170,23 @@ plan's budget counted it, which left about 40 cycles unused (design review R41).
      - 1
    * - V_start source error, 3 sigma (2 mV)
      - 3
-   * - Ramp amplifier offset, 3 sigma (14.5 mV)
-     - 17
+   * - Ramp amplifier offset, 3 sigma (12.1 mV)
+     - 14
    * - Channel offset, 3 sigma
      - 3
    * - Spare
      - 16
 
-The calibrated slope is 140.9 mV/us, so a code is 0.881 mV wide, 1.127 nominal LSB, and the
-ramp ends at 1.083 V. The amplifier's offset budget costs 14 of those cycles against the 2 mV
-that the plan had carried for it.
+The calibrated slope is 140.5 mV/us, so a code is 0.878 mV wide, 1.124 nominal LSB, and the
+ramp ends at 1.080 V. The amplifier's offset takes 14 of those cycles, where the 2 mV that the
+plan had carried for it would have taken 3.
 
 The lead sets where count 0 starts. It is the comparator delay plus the time for the start of
 the ramp to settle within 0.1 LSB at slow_hot. When ``run`` rises the amplifier takes up the
 integrator's lag S C_c/g_m1, and the bus leaves its settled line by about twice that lag in the
 tail of the transient (settle runs at slow_hot on the generator of this note), so the lead
-holds ln(2 S tau / 0.1 LSB) = 4.75 time constants: 35 cycles. The trade against generator
-current, at the corner of the largest I_ref:
+holds ln(2 S tau / 0.1 LSB) = 4.76 time constants: 35 cycles. The trade against generator
+current, at the grid point of the largest I_ref:
 
 .. list-table::
    :header-rows: 1
@@ -191,30 +196,30 @@ current, at the corner of the largest I_ref:
      - Lead
      - Highest first transition
    * - 10 ns
-     - 94.9 uA
-     - 21 cycles
-     - 165.6 mV
+     - 95.6 uA
+     - 20 cycles
+     - 164.7 mV
    * - 15 ns
-     - 63.5 uA
+     - 64.0 uA
      - 27 cycles
-     - 170.4 mV
+     - 170.3 mV
    * - 20 ns
-     - 50.1 uA
+     - 50.5 uA
      - 34 cycles
-     - 176.1 mV
+     - 176.0 mV
    * - 30 ns
-     - 37.8 uA
+     - 38.2 uA
      - 50 cycles
-     - 189.2 mV
+     - 189.0 mV
 
 The code 0 to 1 transition is worked out at every corner with that corner's time constant, one
 cycle after the lead, where code 1 first shows. The delay that the calibration measures from the
 bus crossing an input to done rising is 0.42 to 0.61 of the comparator's a_1 on the schematic
 and about 0.7 on the extracted front end (trip bench), so the transition takes 0.4 a_1, which
-puts it highest. A crossing takes the shortest delay of the locked corners, since the kit table
-holds the comparator at those only. The transition lies at 176.9 mV at worst, 8.3 mV below
-0.2 V after three sigma of the offsets at release (the V_start source, the amplifier and the
-channel, 4.9 mV sigma together). A conversion cycle of 1 us sampling plus 40 + 35 + 1024 + 32
+puts it highest. A grid point takes the shortest delay of the locked corners, since the kit
+table holds the comparator at those only, which is a bound rather than a prediction. The
+transition lies at 176.8 mV at worst, 10.8 mV below 0.2 V after three sigma of the offsets at
+release (the V_start source, the amplifier and the channel, 4.1 mV sigma together). A conversion cycle of 1 us sampling plus 40 + 35 + 1024 + 32
 cycles serves 124 kHz per channel.
 
 Against ngspice

@@ -3,7 +3,7 @@ import math
 import numpy
 import pytest
 
-from menwil import analysis, conversion
+from menwil import analysis, conversion, powerup
 
 TIMING = conversion.Timing(period=6.25e-9, sample=1e-6, hold_cycles=32, lead_cycles=40, reset_cycles=32, bits=10)
 LSB = 0.78125e-3
@@ -145,12 +145,12 @@ def test_ac_response_that_is_missing_or_short_fails(generator, tmp_path):
 def test_reset_state_ties_the_latch_output_high(generator):
     netlist = "Xboost_phase vddd run sampleb vss vss vddd vddd phase sky130_fd_sc_hd__dlrtp_1\n" \
               "Xboost_gate runb phase vss vss vddd vddd boostb sky130_fd_sc_hd__nand2_1\n"
-    text = generator.latched_boost(netlist)
+    text = powerup.latched(netlist)
     assert "Xboost_gate runb vddd vss" in text and "vddd phase sky130_fd_sc_hd__dlrtp_1" in text
     with pytest.raises(analysis.MeasurementError, match="no single boost gate"):
-        generator.latched_boost(netlist.replace("Xboost_gate", "Xother_gate"))
+        powerup.latched(netlist.replace("Xboost_gate", "Xother_gate"))
     with pytest.raises(analysis.MeasurementError, match="no single boost gate"):
-        generator.latched_boost(netlist + netlist.splitlines()[1] + "\n")
+        powerup.latched(netlist + netlist.splitlines()[1] + "\n")
 
 
 def test_ac_response_with_a_row_that_is_not_finite_fails(generator, tmp_path):

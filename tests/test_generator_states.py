@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from menwil import analysis
+from menwil import analysis, powerup
 
 HIGH = 1.8
 
@@ -65,7 +65,7 @@ def test_ran_in_without_the_gate_line_fails(generator):
 
 def test_nodeset_lines_in_net_order(generator):
     values = {"node_0": 0.15, "node_1": 1.234567891, "node_2": 0.0}
-    text = generator.nodeset(values, ["xdut.mid", "xdut.x", "ramp"])
+    text = powerup.nodeset(values, ["xdut.mid", "xdut.x", "ramp"])
     assert text == ".nodeset v(xdut.mid)=0.15\n.nodeset v(xdut.x)=1.23457\n.nodeset v(ramp)=0"
 
 
@@ -73,18 +73,18 @@ def test_nodeset_lines_in_net_order(generator):
                                     {"node_0": 0.15, "node_1": math.inf}])
 def test_nodeset_without_a_finite_level_fails(generator, values):
     with pytest.raises(analysis.MeasurementError, match="no level for xdut.x"):
-        generator.nodeset(values, ["xdut.mid", "xdut.x"])
+        powerup.nodeset(values, ["xdut.mid", "xdut.x"])
 
 
 def test_nodeset_without_nets_fails(generator):
     with pytest.raises(analysis.MeasurementError, match="no nets"):
-        generator.nodeset({"node_0": 0.15}, [])
+        powerup.nodeset({"node_0": 0.15}, [])
 
 
 # STATE NETS
 
 def test_state_nets_are_internal_nets_and_driven_ports(generator):
-    assert generator.state_nets(NETLIST) == ["xdut.mid", "xdut.x", "xdut.tap", "xdut.bias",
+    assert powerup.nets(NETLIST) == ["xdut.mid", "xdut.x", "xdut.tap", "xdut.bias",
                                              "cbus0", "cbus1", "ramp", "vbp"]
 
 
@@ -134,10 +134,28 @@ def test_nets_of_a_missing_subcircuit_fail():
 
 def test_a_held_bus_starts_at_its_level(generator):
     levels = ".nodeset v(xdut.x)=0.15\n.nodeset v(ramp)=0.15\n.nodeset v(xdut.o1)=0.5"
-    assert generator.held(levels, 1.03) == ".nodeset v(xdut.x)=0.15\n.nodeset v(ramp)=1.03\n.nodeset v(xdut.o1)=0.5"
-    assert generator.held(levels, None) == levels
+    assert powerup.held(levels, 1.03) == ".nodeset v(xdut.x)=0.15\n.nodeset v(ramp)=1.03\n.nodeset v(xdut.o1)=0.5"
+    assert powerup.held(levels, None) == levels
 
 
 def test_levels_without_the_bus_fail_to_hold_it(generator):
     with pytest.raises(analysis.MeasurementError, match="no single level of the bus ramp"):
-        generator.held(".nodeset v(xdut.x)=0.15", 1.03)
+        powerup.held(".nodeset v(xdut.x)=0.15", 1.03)
+
+
+# GENERATOR INSIDE AN ARRAY
+
+def test_a_generator_in_an_array_takes_its_internal_nets_only():
+    values = {"node_0": 0.15, "node_1": 0.5, "node_2": 0.16}
+    text = powerup.nodeset(values, ["xdut.x", "xdut.o1", "ramp"], "xdut.xramp.")
+    assert text == ".nodeset v(xdut.xramp.x)=0.15\n.nodeset v(xdut.xramp.o1)=0.5"
+
+
+def test_power_up_sources_follow_the_state_and_code():
+    ports = ["vstart", "run", "sample", "trim0", "trim1", "count0", "cbus0", "ramp", "vbp", "vddg", "vddd", "vss"]
+    found = powerup.sources(ports, "following", 1.8, 0.15, 2)
+    assert found == ["Vstart vstart 0 0.15", "Vrun run 0 0", "Vsample sample 0 1.8", "Vtrim0 trim0 0 0",
+                     "Vtrim1 trim1 0 1.8", "Vcount0 count0 0 0"]
+    assert "Vrun run 0 1.8" in powerup.sources(ports, "integrating", 1.8, 0.15, 2)
+    with pytest.raises(analysis.MeasurementError, match="no source for its port enable"):
+        powerup.sources(ports + ["enable"], "following", 1.8, 0.15, 2)

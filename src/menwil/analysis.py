@@ -64,10 +64,10 @@ def ports(netlist, cell):
     return [name for name in header[1].replace("\n+", " ").split() if "=" not in name]
 
 
-def nets(netlist, cell):
+def nets(netlist, cell, sources=True):
     """Internal nets of a subcircuit in the order they first appear, its ports left out. An X line's
     nets run up to its subcircuit name, a voltage-controlled source has four and any other
-    element two."""
+    element two. Without sources, a net that only voltage sources reach is left out."""
     body = re.search(rf"^\.subckt\s+{re.escape(cell)}\b(.*?)^\.ends", netlist, re.S | re.M | re.I)
     if not body:
         raise MeasurementError(f"no subcircuit {cell} in the netlist")
@@ -78,6 +78,8 @@ def nets(netlist, cell):
         if not words or words[0][0] in "*.":
             continue
         kind = words[0][0].lower()
+        if not sources and kind in "veh":
+            continue
         if kind == "x":
             terminals = words[1:-1]
         elif kind in "eg":
