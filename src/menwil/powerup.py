@@ -9,8 +9,17 @@ from . import analysis, spice
 
 CELL = "adc10_ramp"
 DRIVEN = re.compile(r"^(ramp|vbp|cbus\d+)$", re.I)  # ports that the generator drives
-RISE = 100e-9              # s, the supply ramp
-SETTLE = 20e-6             # s after the supplies are up, as the generator bench's start-up
+# The slow supply ramp of the generator bench's start-up. After a 100 ns ramp and 20 us the
+# nodes of the latched copy were still moving, and the resetting decks fell back to gmin
+# stepping at 30 of the 41 grid points.
+RISE = 100e-6              # s, the supply ramp
+SETTLE = 20e-6             # s after the supplies are up
+# The DAC's gate line carries a few hundred nanoamps into some 160 pF of unit gates, and a deck's
+# operating point at the default tolerance (0.1 % of the node's level) left it 0.2 mV off, which
+# the line then recovered with a 16 us time constant during the ramp: 0.3 LSB of bow at sf, 0 C,
+# 1.71 V, high passives. Started from levels solved this tightly, the deck's own operating point
+# stays on them.
+RELTOL = 1e-7
 # run and sample high in each state of the amplifier. While resetting the boost latch holds
 # with both low, so that state runs on a copy with the latch's output tied high.
 STATES = {"integrating": (True, False), "following": (False, True), "resetting": (False, False)}
@@ -29,6 +38,26 @@ Cbus ramp 0 {bus:.4g}
 set num_threads=1
 tran {step:g} {stop:g} 0 {step:g} uic
 {measures}
+.endc
+.end
+"""
+
+
+OPERATING = """\
+* operating point of {cell}, {state}, from the end of its power-up
+.include {header}
+.include {netlist}
+Vddg vddg 0 {high:g}
+Vddd vddd 0 {high:g}
+{sources}
+Xdut {ports} {cell}
+Cbus ramp 0 {bus:.4g}
+{nodeset}
+.option reltol={reltol:g}
+.control
+set num_threads=1
+op
+{echoes}
 .endc
 .end
 """
@@ -101,8 +130,9 @@ def sources(ports, state, high, vstart, code):
 
 
 def levels(folder, name, header, netlist_path, state, high, vstart, code, bus):
-    """The levels of the generator's nets in a state after a power-up at the corner of header, and
-    the nets in their order, for nodeset."""
+    """The levels of the generator's nets in a state, and the nets in their order, for nodeset: a
+    power-up at the corner of header, then an operating point from where it ends, solved to a
+    tight tolerance."""
     text = Path(netlist_path).read_text()
     if state == "resetting":
         netlist_path = Path(folder) / f"{name}.spice"
@@ -117,7 +147,13 @@ def levels(folder, name, header, netlist_path, state, high, vstart, code, bus):
                        ports=" ".join("0" if port.lower() == "vss" else port for port in ports), bus=bus,
                        step=min(RISE / 20, 10e-9), stop=stop, measures=measures)
     try:
-        output = spice.run(deck, folder, name)
+        ramped = analysis.figures(spice.run(deck, folder, name), "node_")
+        echoes = "\n".join(f'echo "node_{index} = $&v({net})"' for index, net in enumerate(names))
+        solved = OPERATING.format(cell=CELL, state=state, header=header, netlist=netlist_path, high=high,
+                                  sources="\n".join(sources(ports, state, high, vstart, code)),
+                                  ports=" ".join("0" if port.lower() == "vss" else port for port in ports), bus=bus,
+                                  nodeset=nodeset(ramped, names), reltol=RELTOL, echoes=echoes)
+        output = spice.run(solved, folder, f"{name}_solved")
     except spice.SpiceError as error:
         raise analysis.MeasurementError(str(error)) from None
     return analysis.figures(output, "node_"), names
