@@ -618,3 +618,89 @@ project yet.
        starts.
      - The netlist template.
      - yes
+   * - R62
+     - A grid that pairs 1.71 V with high passives and 1.89 V with low leaves out the points
+       where each figure is worst. The amplifier kept 10.3 mV of V_SD - V_DSsat in
+       Xbuffer_plus at fs, 100 C, 1.71 V, low passives, and the longest resets lay at 1.89 V
+       with high passives, all off that grid.
+     - serious
+     - ``make pvt`` crosses supply and passives: the generator, bow, settle and channel
+       headroom benches at all 40 points, then the conversion at the 20 paired points and at
+       the worst point of every short-bench figure. The points this review names are run by
+       hand with the same command.
+     - ``make pvt`` on commit 37f239e (generator note, Process grid). Before the repair the
+       generator bench at the 40 points on commit ab7b194 gave the 10.3 mV.
+     - yes
+   * - R63
+     - Every current is a copy of V_EB/R, which spans 3.49 to 6.29 uA over the grid, so at
+       0 C, 1.89 V, low passives the generator draws about 51 uA with the boost off. Ending
+       the boost alone can't meet 50 uA, and with the boost held on until ``sample`` the
+       average rises as events grow rarer, so idle is the worst case.
+     - serious
+     - The output stage and the boost take a bias with a narrower spread than V_EB/R, and the
+       boost ends by itself after the reset. The current row is held as the average over an
+       event period at 60 kHz and at idle. This is the next generator issue.
+     - Generator current over an event period at the 0 C, 1.89 V, low-passives points and at
+       idle; pending ``menwil:stretch:generator_current``.
+     - no
+   * - R64
+     - A boost that simply ends after the reset throws the bus by about 22 LSB, because its
+       tail and its load pairs switch at different instants, and the bus then needs about
+       160 ns more, 296 to 371 ns in all.
+     - serious
+     - The tail and the load pairs switch together and fade over about 100 ns, and the boosted
+       rest offset is removed before the boost ends. Next generator issue.
+     - Reset transient with the boost ending as designed, at slow_hot and sf, 100 C, 1.89 V,
+       high passives; not built.
+     - no
+   * - R65
+     - The reset figure runs to the level the boost holds the bus at, 0.22 to 0.35 LSB above
+       the start, while the stretch row asks for the bus within 0.1 LSB of its start.
+     - major
+     - The reset figure runs from ``run`` falling until the bus stays within 0.1 LSB of its
+       level when ``run`` last rose, every boost transition included. Next generator issue.
+     - ``schematic_reset`` and the extracted conversion's ``reset_ns`` by the row's own words;
+       the bench still measures to the rest level.
+     - no
+   * - R66
+     - Taking the trim prediction of a studied corner for a mixed one is 11 to 72 codes off,
+       against 15 codes that the prediction row allows.
+     - major
+     - A run's corners are the ``[[corner]]`` entries of its sign-off configuration. The sizing
+       designs over the 41 corners of ``signoff/adc10-pvt.toml``, whose passive decks the kit
+       study runs and commits, and a bench at a corner that no file names runs those decks
+       there and sizes again with that corner as an extra, failing if the design moves.
+       Nothing is borrowed. Off the kit table's corners the comparator delay is the shortest
+       locked one, which the sizing states as a bound.
+     - ``tests/test_corners.py``; the trim prediction row at the conversion points of
+       ``make pvt``; the conversion at a corner of 50 C, 1.75 V (``tests/cases/corners_warm.toml``)
+       on commit e888d9e predicted code 295 and calibrated 297. The sizing gives 427 at sf,
+       100 C, 1.71 V, high passives and 369 at fs, 100 C, 1.71 V, high passives, where the
+       review found 429 and 368.
+     - yes
+   * - R67
+     - The resetting-state decks rely on the boost being on, and an operating point of the
+       plain netlist can land with it off. Our resetting decks printed an error line in
+       dynamic gmin stepping at fs, 100 C, 1.89 V, high passives on commit ab7b194.
+     - minor
+     - Every loop and headroom deck prints the level of the boost switch's gate and fails when
+       the boost is not in the state the deck intends. The generator's decks, and the bow,
+       settle and conversion decks, start their operating points from the levels a power-up
+       of the same netlist and state leaves, solved to a tight tolerance; the resetting decks
+       use the copy with the latch tied on. The reference's own operating point keeps no
+       start levels, so that the start-up transients are compared with an independent
+       solution.
+     - ``tests/test_generator_states.py``; every deck of ``make pvt`` on commit 37f239e ran
+       without an error line.
+     - yes
+   * - R68
+     - At the same point the minus input kept 49.3 mV, x sits a few millivolts higher at the
+       fs, 100 C points, and the channel headroom bench was off the grid.
+     - minor
+     - The pair is a regular-threshold pfet_01v8, which lifts both inputs by about 0.5 V; the
+       room moves to the tail and the boost tail at sf and ss, 0 C, 1.71 V, low passives, where
+       a 4 um boost switch keeps them clear. The channel headroom bench runs on the grid, and
+       the conversion runs at the fs, 100 C points.
+     - ``make pvt`` on commit 37f239e: both inputs keep 572 mV or more at fs, 100 C, 1.71 V,
+       low passives, the boost tail 60.8 mV at sf, 0 C, 1.71 V, low passives.
+     - yes

@@ -150,14 +150,14 @@ When ``run`` rises the amplifier must take up the lag, and the bus leaves its se
 a few time constants. With the boost out of the way this transient is the lag alone. The
 sizing step makes the lead long enough for twice the lag to decay to 0.1 LSB at slow_hot
 (35 cycles). The ramp starts from V_start at 0.150 V, which leaves the code 0 to 1 transition
-three sigma of the offsets below 0.2 V. The amplifier's offset (about 5 mV sigma) moves the
+three sigma of the offsets below 0.2 V. The amplifier's offset (about 4 mV sigma) moves the
 whole ramp, so it is the largest of them.
 
 Figures
 -------
 
 The figures below come from the sign-off run inside ``.ci/run`` on a clean clone of commit
-15016cf, on the schematics (neither the generator nor the arrays has a layout yet).
+37f239e, on the schematics (neither the generator nor the arrays has a layout yet).
 
 .. list-table::
    :header-rows: 1
@@ -168,86 +168,86 @@ The figures below come from the sign-off run inside ``.ci/run`` on a clean clone
      - slow_cold
      - fast_cold
    * - Reference loop gain margin
-     - 16.9 dB
+     - 17.0 dB
      - 16.7 dB
-     - 16.9 dB
+     - 17.0 dB
      - 17.0 dB
    * - Amplifier phase margin, least of three states and 8 or 16 channels
-     - 67.3 deg
-     - 66.8 deg
-     - 73.0 deg
-     - 63.1 deg
+     - 69.0 deg
+     - 68.6 deg
+     - 75.1 deg
+     - 64.8 deg
    * - Least V_DS - V_DSsat of the DAC units on x
-     - 112 mV
-     - 103 mV
+     - 111 mV
+     - 102 mV
      - 115 mV
-     - 115 mV
+     - 114 mV
    * - Least V_DS - V_DSsat of the amplifier (the output sink)
-     - 77 mV
-     - 69 mV
+     - 76 mV
+     - 68 mV
      - 84 mV
-     - 78 mV
+     - 77 mV
    * - Ramp bow, INL of the count-still ramp
-     - 0.049 LSB
-     - 0.132 LSB
-     - 0.054 LSB
-     - 0.032 LSB
+     - 0.052 LSB
+     - 0.216 LSB
+     - 0.055 LSB
+     - 0.039 LSB
    * - Bus against its start when ``run`` rises, 8 inputs at 1.0 V
-     - 0.001 LSB
-     - 0.008 LSB
      - 0.002 LSB
+     - 0.054 LSB
+     - 0.004 LSB
      - 0.000 LSB
    * - Bus against its settled line at the first count edge
      - 0.011 LSB
-     - 0.046 LSB
+     - 0.089 LSB
      - 0.002 LSB
      - 0.008 LSB
    * - Trim code, calibrated (predicted)
-     - 193 (190)
-     - 440 (437)
-     - 288 (281)
-     - 77 (74)
+     - 192 (190)
+     - 439 (437)
+     - 286 (281)
+     - 76 (74)
    * - Code 0 to 1 transition (predicted)
-     - 175.6 mV (175.9)
-     - 171.6 mV (173.8)
-     - 174.1 mV (175.5)
-     - 177.6 mV (176.9)
+     - 174.8 mV (175.8)
+     - 170.7 mV (173.7)
+     - 173.2 mV (175.4)
+     - 176.9 mV (176.8)
    * - DNL, INL of the calibrated ramp
-     - 0.010, 0.054 LSB
-     - 0.015, 0.078 LSB
-     - 0.012, 0.055 LSB
-     - 0.013, 0.037 LSB
+     - 0.012, 0.058 LSB
+     - 0.021, 0.131 LSB
+     - 0.011, 0.055 LSB
+     - 0.012, 0.043 LSB
    * - Code width
-     - 1.127 LSB
      - 1.124 LSB
-     - 1.128 LSB
-     - 1.130 LSB
+     - 1.122 LSB
+     - 1.123 LSB
+     - 1.126 LSB
    * - Full scale (1.0 V input)
-     - 972.7 cycles
-     - 979.4 cycles
-     - 973.6 cycles
-     - 967.3 cycles
+     - 976.1 cycles
+     - 982.0 cycles
+     - 978.5 cycles
+     - 971.9 cycles
    * - Power per channel, count buffers included
      - 12.9 uW
      - 9.6 uW
      - 10.3 uW
      - 17.7 uW
    * - Generator current over a conversion
-     - 40.3 uA
-     - 28.2 uA
-     - 36.7 uA
-     - 51.0 uA
+     - 40.1 uA
+     - 28.0 uA
+     - 36.5 uA
+     - 50.7 uA
    * - Reset to the rest level
-     - 159 ns
-     - 210 ns
-     - 200 ns
-     - 116 ns
+     - 160 ns
+     - 214 ns
+     - 204 ns
+     - 117 ns
 
 Every channel of the conversion read the code that the behavioural loop predicts for its
 input at every corner. Inputs of 0.10 V and 0.15 V, their latches started on a stale Gray 682,
 read code 0 with done high; the 0.10 V input set done 0.014 to 0.024 cycles after ``clear``
-fell. The reset misses its 200 ns stretch row at slow_hot, and the generator
-current its 50 uA stretch row at fast_cold, where the sizing's estimate is 2 % low.
+fell. The reset misses its 200 ns stretch row at slow_hot and slow_cold, and the generator
+current its 50 uA stretch row at fast_cold, where the sizing's estimate is 1.5 % low.
 
 Short form against the full count
 ---------------------------------
@@ -295,7 +295,9 @@ Crossings
 ---------
 
 ``make crossings`` runs the generator, settle, bow and conversion benches at the three
-crossings through ``signoff/adc10-crossings.toml``. On commit 466016e (the three corners run
+crossings through ``signoff/adc10-crossings.toml``. The crossings are points of the process
+grid as well, and the grid's run below supersedes this table for the present design, which
+it predates. On commit 466016e (the three corners run
 side by side with the target's command) every row held but the reset's stretch row at ff,
 100 C, 1.89 V, high passives:
 
@@ -354,6 +356,55 @@ side by side with the target's command) every row held but the reset's stretch r
 Every channel read the loop's code and the underflow input read code 0 with done high at each
 crossing. Before the repair, a run of the same bench outside CI on commit a5ac041 gave an INL of
 0.54 LSB at ff, 100 C, 1.71 V, with the code 0 to 1 transition at 0.1997 V.
+
+Process grid
+------------
+
+The kit has five process corners, and a mixed one (sf, fs) moves the n and p devices apart,
+which no locked corner does. ``make pvt`` crosses them with 0 and 100 C, 1.71 and 1.89 V and low
+and high passives. The run on commit 37f239e is recorded point by point in the process grid
+note; it held every binding row at every point it ran:
+
+- Generator: reference loop margin at least 16.5 dB, amplifier phase margin at least 57.7 deg
+  (fs, 100 C, 1.71 V, low passives), DAC headroom at least 101.7 mV, amplifier headroom at
+  least 59.8 mV (the output sink at V_start, ss, 100 C, 1.89 V, low passives). Both inputs keep
+  572 mV or more at fs, 100 C, 1.71 V, low passives, and the boost tail keeps 60.8 mV at sf,
+  0 C, 1.71 V, low passives, its tightest point.
+- Bow at most 0.216 LSB (slow_hot), bus at ``run`` at most 0.057 LSB (tt, 100 C, 1.71 V, high
+  passives) and at the first count edge at most 0.089 LSB (slow_hot).
+- Channel headroom at least 94.2 mV (fs, 100 C, 1.71 V), lowest top plate 18 mV above ground
+  (sf, 0 C, 1.71 V, high passives).
+- Conversion at 24 points and the two named ones: every channel read the loop's code, DNL at
+  most 0.021 LSB and INL at most 0.135 LSB (ss, 100 C, 1.89 V, low passives), full scale at most
+  982.9 cycles, power per channel at most 21.6 uW, the calibrated code at least 14.1 % of the
+  span from an end and within 0.98 % of the span of its prediction, and the code 0 to 1
+  transition at least 10.7 mV below 0.2 V after three sigma (fs, 0 C, 1.89 V, low passives).
+  At the four fs, 100 C points that margin is 12.1 to 15.2 mV.
+
+The two stretch rows miss where the review said they would. The reset runs past 200 ns at 10
+of the 24 points, up to 224 ns at sf, 100 C, 1.71 V, high passives, and 223 ns at sf, 100 C,
+1.89 V, high passives. The generator draws more than 50 uA over a conversion at 4 points, up
+to 50.7 uA at fs, 0 C, 1.89 V, low passives. Both wait for the next generator issue (design
+review R63 to R65).
+
+The regular-threshold pair costs some dynamics. Against the sign-off run of commit 15016cf,
+the bow at slow_hot rose from 0.132 to 0.216 LSB and the bus at the first count edge from
+0.046 to 0.089 LSB, both still inside their rows (0.3 and 0.1 LSB).
+
+Before the repair, the generator bench at the 40 points on commit ab7b194 left 10.3 mV in
+Xbuffer_plus at fs, 100 C, 1.71 V, low passives and stopped on an error line at fs, 100 C,
+1.89 V, high passives. No deck of the run on commit 37f239e printed an error line. Every
+generator deck but the reference's own operating point starts from the levels a power-up
+leaves, and the reference's operating point still needs gmin stepping at 36 of the 41 points;
+the bow, settle and conversion decks start the generator the same way, and the channels'
+nets of the calibration and conversion decks still go through gmin stepping at most points.
+
+A corner that no file of the package names runs as well. ``tests/cases/corners_warm.toml``
+adds fs, 50 C, 1.75 V, high passives to the locked corners; the conversion there on commit
+e888d9e (the same design) ran the kit study's passive decks at that corner, predicted trim code
+295, calibrated 297, and held every binding row, with a reset of 207 ns. The generator bench
+there, on commit 37f239e, held its rows (amplifier headroom 75.0 mV, phase margin 72.4 deg)
+without an error line.
 
 Count bus
 ---------

@@ -228,11 +228,10 @@ Against ngspice
 The model bench prints the predictions at tt, and the sign-off run compares them with the
 measured rows. The front-end figures below come from the sign-off run inside ``.ci/run`` on
 a clean clone of commit 6c91140, on the extracted cell, whose offset bench runs on the sized
-slope. The slope comes from the trim search
-of the schematic conversion at tt in the sign-off run of commit 15016cf, the trim codes and
-first transitions from its calibration runs at the four corners and from ``make crossings`` on
-commit 466016e at the three crossings (generator note); the slope goal itself waits for the
-extracted array.
+slope. The slope comes from the trim search of the schematic conversion at tt in the sign-off
+run of commit 37f239e, the trim codes and first transitions from the calibration runs of
+``make pvt`` on the same commit at 24 grid points and corners and at the two points run by
+hand beside it (process grid note); the slope goal itself waits for the extracted array.
 
 .. list-table::
    :header-rows: 1
@@ -254,17 +253,17 @@ extracted array.
      - 0.200 LSB
      -
    * - Slope at tt, default trim
-     - 140.9 mV/us
-     - 139.6 mV/us on the schematic
-     - 0.9 % (schematic, not the goal)
-   * - Calibrated trim code, seven corners
+     - 140.5 mV/us
+     - 139.7 mV/us on the schematic
+     - 0.6 % (schematic, not the goal)
+   * - Calibrated trim code, 26 grid points and corners
      - 74 to 437
-     - 77 to 440 on the schematic
-     - 7 codes at most, 1.4 % of the span
-   * - Code 0 to 1 transition, seven corners
-     - 173.8 to 176.9 mV
-     - 171.6 to 177.6 mV on the schematic
-     - 2.2 mV at most
+     - 76 to 439 on the schematic
+     - 5 codes at most, 1.0 % of the span
+   * - Code 0 to 1 transition, 26 grid points and corners
+     - 173.7 to 176.8 mV
+     - 170.6 to 176.9 mV on the schematic
+     - 3.7 mV at most
    * - Ramp amplifier offset sigma, the first review's sizes (loads W 3.5, tail 4.5 uA)
      - 5.28 mV
      - 5.30 to 5.40 mV over 40 seeds at the four corners (design review R49)

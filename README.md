@@ -74,4 +74,4 @@ corners of the configuration that `configs/adc10.toml` names (`signoff/adc10-pvt
 | `study/kit/` | the kit study's ngspice decks |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
 | `tests/` | pytest; `tests/cases` holds inputs written here, `tests/faults` fault patches |
-| `doc/` | design notes (front end, generator, sizing, pins), the design review |
+| `doc/` | design notes (front end, generator, sizing, pins, process grid), the design review |
