@@ -127,7 +127,6 @@ def finite(values, what):
 # run low with sample high is the follower of the sample phase and the hold, boost off. After a
 # conversion the latch holds the boost on until sample rises; an operating point can't reach that
 # state of the latch, so the reset runs on a copy with the latch's output tied high.
-STATES = {"integrating": ("{vdd}", "0"), "following": ("0", "{vdd}"), "resetting": ("0", "0")}
 BOOST_BY_STATE = {"integrating": "off", "following": "off", "resetting": "on"}
 
 
@@ -140,9 +139,10 @@ def common(netlist_path, names, generator, config, bus, supply="{vdd}", state="f
                      for index in range(len(trim_pins)))
     for index in range(len(count_pins)):
         trim += f"\nVcount{index} count{index} 0 0"
-    run_level, sample_level = STATES[state]
+    run_high, sample_high = powerup.STATES[state]
     return COMMON.format(header=os.environ["SIGNOFF_HEADER"], netlist=netlist_path, supply=supply,
-                         vstart=config["vstart_v"], run=run_level, sample=sample_level,
+                         vstart=config["vstart_v"], run="{vdd}" if run_high else "0",
+                         sample="{vdd}" if sample_high else "0",
                          trim=trim.replace("{{", "{").replace("}}", "}"),
                          trim_pins=" ".join(f"trim{index}" for index in range(len(trim_pins))),
                          count_pins=" ".join(f"count{index}" for index in range(len(count_pins))),
@@ -176,17 +176,18 @@ def start_up(folder, netlist_path, names, generator, config, bus):
     text = OPERATING.format(common=common(netlist_path, names, generator, config, bus))
     operating = operating_point(analysis.figures(run("operating", text, folder)).get("op_resistor_v"))
     nets = powerup.nets(netlist_path.read_text())
+    header, high = os.environ["SIGNOFF_HEADER"], float(os.environ["SIGNOFF_VDD"])
     ramps, levels = [], None
     for label, rise in SUPPLY_RAMPS.items():
         supply = f"pwl(0 0 {rise:g} {{vdd}})"
         stop = rise + 20e-6
-        nodes = "" if label != "slow" else "\n".join(
-            f"meas tran node_{index} find v({net}) at={stop:g}" for index, net in enumerate(nets))
+        nodes = powerup.measures(nets, stop) if label == "slow" else ""
         text = START.format(rise=rise, step=min(rise / 20, 10e-9), stop=stop, nodes=nodes,
                             common=common(netlist_path, names, generator, config, bus, supply))
         values = analysis.figures(run(f"start_{label}", text, folder))
         if label == "slow":
-            levels = powerup.nodeset(values, nets)
+            levels = powerup.nodeset(*powerup.solve(folder, "start_solved", header, netlist_path, "following", high,
+                                                    config["vstart_v"], generator["trim_default_code"], bus, values))
         for name in ("resistor_v", "startup_v"):
             if name not in values:
                 raise analysis.MeasurementError(f"start-up ({label}): {name} was not measured")
@@ -195,10 +196,8 @@ def start_up(folder, netlist_path, names, generator, config, bus):
               f"at the operating point, start-up gate {values['startup_v'] * 1e3:.3g} mV")
     if levels is None:
         raise analysis.MeasurementError("no slow start-up to start the operating points from")
-    values, nets = powerup.levels(folder, "start_reset", os.environ["SIGNOFF_HEADER"], netlist_path, "resetting",
-                                  float(os.environ["SIGNOFF_VDD"]), config["vstart_v"],
-                                  generator["trim_default_code"], bus)
-    resetting = powerup.nodeset(values, nets)
+    resetting = powerup.nodeset(*powerup.levels(folder, "start_reset", header, netlist_path, "resetting", high,
+                                                config["vstart_v"], generator["trim_default_code"], bus))
     states = {"following": levels, "integrating": levels, "resetting": resetting}
     return (*start_up_figures(operating, ramps), states)
 

@@ -27,7 +27,7 @@ R61 come from the sign-off run inside ``.ci/run`` on a clean clone of commit 150
 schematics at the four corners, except where a row names a study run of the bench scripts on
 an earlier commit. R62 to R68 are a fourth review, of the generator over the kit's whole
 process grid, put here in our words; R63 to R65 are repaired with the generator's reset and
-current, after the grid. Our figures in R62 to R68 come from ``make pvt`` on commit 6bd1151
+current, after the grid. Our figures in R62 to R68 come from ``make pvt`` on commit 37f239e
 (generator note, Process grid) and, for the design before the repair, from the generator and
 channel headroom benches run at the same 40 points on commit ab7b194 outside CI. The table
 keeps each finding with the test or run that covers it, and whether that test exists in the
@@ -674,7 +674,7 @@ project yet.
        locked one, which the sizing states as a bound.
      - ``tests/test_corners.py``; the trim prediction row at the conversion points of
        ``make pvt``; the conversion at a corner of 50 C, 1.75 V (``tests/cases/corners_warm.toml``)
-       on commit e888d9e predicted code 295 and calibrated 297. The sizing gives 427 at sf,
+       on commit e888d9e predicted code 295 and calibrated 297. ``menwil size`` on commit 37f239e gives 427 at sf,
        100 C, 1.71 V, high passives and 369 at fs, 100 C, 1.71 V, high passives, where the
        review found 429 and 368.
      - yes

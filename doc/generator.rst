@@ -106,12 +106,13 @@ were never the cause.
 
 The pair's inputs never leave ``vstart``, so the pair's V_SG and the loads' V_GS must fit
 between 0.150 V and the supply at every point of the process grid. The first build's
-pfet_01v8_lvt pair kept only 10 mV of V_SD - V_DSsat at fs, 100 C, 1.71 V, low passives
-(design review R62), where the pfet's V_SG is least and the nfet's V_GS greatest, and its
-minus device 49 mV (R68). The regular-threshold pfet sits about 0.5 V higher, which takes the
-pair out of the way. The room then goes to the tail and the boost tail at the other end of
-the grid (sf and ss, 0 C, 1.71 V, low passives), where the boosted pair's V_SG is greatest.
-The boost switch is 4 um wide so that its drop stays small there. The regular pfet's smaller
+pfet_01v8_lvt pair kept only 10 mV of V_SD - V_DSsat at fs, 100 C, 1.71 V, low passives,
+where the pfet's V_SG is least and the nfet's V_GS greatest (generator bench at the 40 points
+on commit ab7b194; design review R62, R68). The regular-threshold pfet sits higher, and both
+inputs keep 572 mV or more there (``make pvt`` on commit 37f239e). The room then goes to the
+tail and the boost tail at the other end of the grid (sf and ss, 0 C, 1.71 V, low passives),
+where the boosted pair's V_SG is greatest; the boost switch is 4 um wide so that its drop
+stays small there, and the boost tail keeps 60.8 mV in the same run. The regular pfet's smaller
 threshold mismatch also lets the mirror loads shrink to 3 um within the same offset budget.
 
 The series resistor puts a zero at twice the unity-gain frequency, where it lifts the phase of
@@ -387,9 +388,9 @@ of the 24 points, up to 224 ns at sf, 100 C, 1.71 V, high passives, and 223 ns a
 to 50.7 uA at fs, 0 C, 1.89 V, low passives. Both wait for the next generator issue (design
 review R63 to R65).
 
-The regular-threshold pair costs some dynamics. Against the sign-off run of commit 15016cf,
-the bow at slow_hot rose from 0.132 to 0.216 LSB and the bus at the first count edge from
-0.046 to 0.089 LSB, both still inside their rows (0.3 and 0.1 LSB).
+The regular-threshold pair costs some dynamics. In this run the bow at slow_hot is 0.216 LSB
+and the bus at the first count edge 0.089 LSB, against 0.132 and 0.046 LSB in the sign-off run
+of commit 15016cf, both still inside their rows (0.3 and 0.1 LSB).
 
 Before the repair, the generator bench at the 40 points on commit ab7b194 left 10.3 mV in
 Xbuffer_plus at fs, 100 C, 1.71 V, low passives and stopped on an error line at fs, 100 C,

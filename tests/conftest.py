@@ -37,3 +37,14 @@ def load_bench():
         return module
 
     return load
+
+
+@pytest.fixture
+def values_csv():
+    """Writes a values.csv as signoff does, from (row, where, value) lines."""
+    def write(path, lines):
+        path.write_text("row,where,value,unit,netlist\n"
+                        + "".join(f"{row},{where},{value},V,schematic\n" for row, where, value in lines))
+        return path
+
+    return write

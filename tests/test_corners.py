@@ -46,6 +46,23 @@ def test_a_configuration_that_gives_no_usable_corners_fails(case, message):
         corners.read(CASES / case, root=ROOT)
 
 
+@pytest.mark.parametrize("entry, message", [
+    ('vdd = 0.0\ntemp = 27', "a supply of 0.0 V"),
+    ('vdd = "1.8"\ntemp = 27', "no numeric vdd"),
+    ('vdd = 1.8\ntemp = nan', "no numeric temp"),
+    ('vdd = 1.8\ntemp = 27\nres = "typical"\ncap = "typical"', "passives 'typical'"),
+])
+def test_a_corner_with_an_unusable_field_fails(tmp_path, entry, message):
+    (tmp_path / "one.toml").write_text(f'[[corner]]\nname = "odd"\nprocess = "tt"\n{entry}\n')
+    with pytest.raises(corners.CornerError, match=message):
+        corners.read(tmp_path / "one.toml", root=tmp_path)
+
+
+def test_the_least_supply_is_read(tmp_path):
+    (tmp_path / "one.toml").write_text('[[corner]]\nname = "low"\nprocess = "tt"\nvdd = 0.001\ntemp = 27\n')
+    assert corners.read(tmp_path / "one.toml", root=tmp_path)["low"].vdd == 0.001
+
+
 def test_a_missing_include_fails(tmp_path):
     (tmp_path / "top.toml").write_text('include = "signoff/none.toml"\n')
     with pytest.raises(corners.CornerError, match="signoff/none.toml cannot be read"):
@@ -80,7 +97,7 @@ def test_a_studied_point_is_renamed_and_a_new_point_is_studied_never_borrowed():
 
     def fake(corner):
         calls.append(corner.name)
-        found = study._entries("tt")
+        found = kit_passives.taken(study.data, "tt")
         found = copy.deepcopy(dict(found, corner={"process": corner.process, "vdd": corner.vdd, "temp": corner.temp,
                                                   "passives": corner.passives}))
         found["veb_v"] = 0.5
@@ -96,6 +113,27 @@ def test_a_studied_point_is_renamed_and_a_new_point_is_studied_never_borrowed():
     assert set(found.corners) == set(wanted)
     with pytest.raises(kit.KitError, match="slow_hot"):
         found.veb("slow_hot", 5e-6)
+
+
+def test_entries_taken_from_the_study_go_back_unchanged():
+    record = kit.passives().data
+    copy_of = json.loads(json.dumps(record))
+    kit_passives.place(copy_of, "again", kit_passives.taken(record, "slow_hot"))
+    assert kit_passives.taken(copy_of, "again") == kit_passives.taken(record, "slow_hot")
+    with pytest.raises(kit_passives.PassiveError, match="no corner warm"):
+        kit_passives.taken(record, "warm")
+    del copy_of["dac_chain"]["gain"]["again"]
+    with pytest.raises(kit_passives.PassiveError, match="no dac_chain gain at again"):
+        kit_passives.taken(copy_of, "again")
+
+
+def test_a_table_of_corners_without_a_field_fails():
+    assert corners.from_table({"hot": {"process": "ss", "vdd": 1.71, "temp": 100, "passives": "high"}}) == {
+        "hot": corners.Corner("hot", "ss", 1.71, 100.0, "high")}
+    with pytest.raises(corners.CornerError, match="lacks a usable entry"):
+        corners.from_table({"hot": {"process": "ss", "vdd": 1.71, "passives": "high"}})
+    with pytest.raises(corners.CornerError, match="lacks a usable entry"):
+        corners.from_table({"hot": {"process": "ss", "vdd": "high", "temp": 100, "passives": "high"}})
 
 
 def test_the_kit_decks_run_at_a_new_corner(tmp_path):

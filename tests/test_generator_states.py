@@ -159,3 +159,8 @@ def test_power_up_sources_follow_the_state_and_code():
     assert "Vrun run 0 1.8" in powerup.sources(ports, "integrating", 1.8, 0.15, 2)
     with pytest.raises(analysis.MeasurementError, match="no source for its port enable"):
         powerup.sources(ports + ["enable"], "following", 1.8, 0.15, 2)
+
+
+def test_power_up_measures_every_net_at_its_end():
+    assert powerup.measures(["xdut.x", "ramp"], 1.2e-4) == ("meas tran node_0 find v(xdut.x) at=0.00012\n"
+                                                            "meas tran node_1 find v(ramp) at=0.00012")

@@ -1,5 +1,3 @@
-import csv
-
 import pytest
 
 from menwil import gridtable, pvt
@@ -31,15 +29,6 @@ max = 1.0
 """
 
 
-def write_values(path, lines):
-    with open(path, "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["row", "where", "value", "unit", "netlist"])
-        for row, where, value in lines:
-            writer.writerow([row, where, value, "", "schematic"])
-    return path
-
-
 @pytest.fixture
 def grid(tmp_path, monkeypatch):
     (tmp_path / "grid.toml").write_text(CONFIG)
@@ -67,11 +56,11 @@ def nine_bits(monkeypatch):
     monkeypatch.setattr(gridtable.configuration, "load", lambda path: product)
 
 
-def test_tables_list_every_point_and_the_conversion_where_it_ran(grid, capsys, monkeypatch):
+def test_tables_list_every_point_and_the_conversion_where_it_ran(grid, capsys, monkeypatch, values_csv):
     sized = grid / "sized.json"
     sized.write_text('{"generator": {"trim_codes": {"tt": 190, "cold": 490}}}')
-    write_values(grid / "short.csv", [("headroom", "tt", 76.1), ("headroom", "cold", 49.5)])
-    write_values(grid / "conversion.csv", [("inl", "cold", 0.05)])
+    values_csv(grid / "short.csv", [("headroom", "tt", 76.1), ("headroom", "cold", 49.5)])
+    values_csv(grid / "conversion.csv", [("inl", "cold", 0.05)])
     nine_bits(monkeypatch)
     arguments = ["grid.toml", "sized.json", "short.csv", "conversion.csv", "--short-benches", "generator"]
     assert gridtable.main(arguments) == 0
@@ -82,10 +71,10 @@ def test_tables_list_every_point_and_the_conversion_where_it_ran(grid, capsys, m
     assert "   * - cold\n     - 0.05" in conversion and "   * - tt" not in conversion
 
 
-def test_a_garbled_values_file_fails(grid, capsys, monkeypatch):
+def test_a_garbled_values_file_fails(grid, capsys, monkeypatch, values_csv):
     (grid / "sized.json").write_text('{"generator": {"trim_codes": {"tt": 190}}}')
     (grid / "short.csv").write_text("row,where,value\nheadroom,tt,high\n")
-    write_values(grid / "conversion.csv", [])
+    values_csv(grid / "conversion.csv", [])
     nine_bits(monkeypatch)
     arguments = ["grid.toml", "sized.json", "short.csv", "conversion.csv", "--short-benches", "generator"]
     assert gridtable.main(arguments) == 1

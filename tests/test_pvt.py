@@ -3,7 +3,6 @@ import pytest
 from menwil import pvt
 from menwil.corners import Corner
 
-HEADER = "row,where,value,unit,netlist\n"
 
 CONFIG = """\
 include = "limits.toml"
@@ -70,11 +69,6 @@ max = 50
 """
 
 
-def write_csv(path, lines):
-    path.write_text(HEADER + "".join(f"{row},{where},{value},V,schematic\n" for row, where, value in lines))
-    return path
-
-
 # PAIRED CORNERS
 
 @pytest.mark.parametrize("reverse", [False, True])
@@ -124,8 +118,8 @@ def test_rows_fail_on_a_bench_without_rows(tmp_path):
 
 # VALUES
 
-def test_values_reads_every_row_and_corner(tmp_path):
-    path = write_csv(tmp_path / "values.csv", [("gain", "tt", "61.5"), ("gain", "slow", "60.2"),
+def test_values_reads_every_row_and_corner(tmp_path, values_csv):
+    path = values_csv(tmp_path / "values.csv", [("gain", "tt", "61.5"), ("gain", "slow", "60.2"),
                                                ("noise", "tt", "1e2")])
     assert pvt.values(path) == {"gain": [("tt", 61.5), ("slow", 60.2)], "noise": [("tt", 100.0)]}
 
@@ -143,8 +137,8 @@ def test_values_fail_without_a_value_column(tmp_path):
 
 
 @pytest.mark.parametrize("value", ["high", "", "nan", "inf", "-inf"])
-def test_values_fail_on_a_value_that_is_no_finite_number(tmp_path, value):
-    path = write_csv(tmp_path / "values.csv", [("gain", "tt", "61"), ("gain", "slow", value)])
+def test_values_fail_on_a_value_that_is_no_finite_number(tmp_path, value, values_csv):
+    path = values_csv(tmp_path / "values.csv", [("gain", "tt", "61"), ("gain", "slow", value)])
     with pytest.raises(pvt.GridError, match="line 3"):
         pvt.values(path)
 
@@ -155,8 +149,8 @@ def test_values_fail_on_a_value_that_is_no_finite_number(tmp_path, value):
     [("gain", "tt", 59), ("gain", "tt", 70), ("gain", "slow", 65)],
     [("gain", "tt", 70), ("gain", "tt", 59), ("gain", "slow", 65)],
 ])
-def test_a_second_value_at_one_corner_is_not_lost(tmp_path, lines):
-    path = write_csv(tmp_path / "values.csv", lines)
+def test_a_second_value_at_one_corner_is_not_lost(tmp_path, lines, values_csv):
+    path = values_csv(tmp_path / "values.csv", lines)
     assert pvt.worst(pvt.values(path), {"gain": (60, None)})["gain"] == ("tt", 59.0)
 
 
@@ -224,14 +218,14 @@ VALUES = [("gain", "nominal", 70), ("gain", "fast_mid", 60.5), ("gain", "slow_lo
 
 
 @pytest.mark.parametrize("reverse", [False, True])
-def test_main_prints_paired_and_worst_corners_in_configuration_order(grid, capsys, reverse):
-    write_csv(grid / "values.csv", VALUES[::-1] if reverse else VALUES)
+def test_main_prints_paired_and_worst_corners_in_configuration_order(grid, capsys, reverse, values_csv):
+    values_csv(grid / "values.csv", VALUES[::-1] if reverse else VALUES)
     assert pvt.main(["grid.toml", "values.csv", "amp", "slew"]) == 0
     assert capsys.readouterr().out == "slow_mid,slow_low,fast_mid,fast_high\n"
 
 
-def test_main_fails_on_a_worst_corner_the_configuration_does_not_name(grid, capsys):
-    write_csv(grid / "values.csv", VALUES + [("gain", "cold", 59)])
+def test_main_fails_on_a_worst_corner_the_configuration_does_not_name(grid, capsys, values_csv):
+    values_csv(grid / "values.csv", VALUES + [("gain", "cold", 59)])
     assert pvt.main(["grid.toml", "values.csv", "amp", "slew"]) == 1
     captured = capsys.readouterr()
     assert captured.out == ""

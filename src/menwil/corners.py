@@ -127,6 +127,16 @@ def from_environment(environment=None, kit="sky130A"):
     return _entry(item, "the bench's environment", processes(kit))
 
 
+def from_table(table):
+    """{name: Corner} of a table of corners by name, each with process, vdd, temp and passives, as
+    the kit study and the sizing output record them."""
+    try:
+        return {name: Corner(name, item["process"], float(item["vdd"]), float(item["temp"]), item["passives"])
+                for name, item in table.items()}
+    except (KeyError, TypeError, ValueError, AttributeError) as error:
+        raise CornerError(f"a table of corners lacks a usable entry ({error})") from None
+
+
 def same_point(corners, corner):
     """Name of the corner in corners at the same operating point, or None."""
     for name, other in corners.items():

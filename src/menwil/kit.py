@@ -6,6 +6,9 @@ from pathlib import Path
 
 from scipy import optimize
 
+from .corners import CornerError, from_table, same_point
+from .kit_passives import place, taken
+
 DATA = Path(__file__).parent / "data"
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -67,18 +70,14 @@ class Passives:
 
     def named(self, corner):
         """The study's name for a corner's operating point, or None where the study did not run there."""
-        for name in self.corners:
-            found = entry(self.data, "corners", name)
-            if (found.get("process"), round(found.get("vdd", -1), 6), round(found.get("temp", -1e9), 6),
-                    found.get("passives")) == corner.point:
-                return name
-        return None
+        try:
+            return same_point(from_table(entry(self.data, "corners")), corner)
+        except CornerError as error:
+            raise KitError(f"kit study corners: {error}") from None
 
     def for_corners(self, corners, study):
         """The study's entries under the names of corners; study(corner) fits a corner that the
         study lacks."""
-        from .kit_passives import place
-
         record = json.loads(json.dumps(self.data))
         record["corners"] = {}
         for device, tables in PER_CORNER.items():
@@ -86,27 +85,8 @@ class Passives:
                 record[device][table] = {}
         for name, corner in corners.items():
             known = self.named(corner)
-            if known is None:
-                found = study(corner)
-            else:
-                found = self._entries(known)
-            place(record, name, found)
+            place(record, name, study(corner) if known is None else taken(self.data, known))
         return Passives(record)
-
-    def _entries(self, name):
-        data = self.data
-        return {"corner": entry(data, "corners", name), "veb_v": entry(data, "pnp_05v5", "veb_v", name),
-                "ideality": entry(data, "pnp_05v5", "ideality", name),
-                "log_residual_v": entry(data, "pnp_05v5", "log_residual_v", name),
-                "resistance_ohm": entry(data, "res_xhigh_po", "resistance_ohm", name),
-                "sheet_ohm": entry(data, "res_xhigh_po", "sheet_ohm", name),
-                "end_ohm": entry(data, "res_xhigh_po", "end_ohm", name),
-                "res_residual": entry(data, "res_xhigh_po", "max_residual_fraction", name),
-                "capacitance_f": entry(data, "cap_mim_m3_1", "capacitance_f", name),
-                "area_f_per_um2": entry(data, "cap_mim_m3_1", "area_f_per_um2", name),
-                "perimeter_f_per_um": entry(data, "cap_mim_m3_1", "perimeter_f_per_um", name),
-                "mim_residual": entry(data, "cap_mim_m3_1", "max_residual_fraction", name),
-                "chain_gain": entry(data, "dac_chain", "gain", name)}
 
     def temp(self, corner):
         return entry(self.data, "corners", corner, "temp")

@@ -347,6 +347,25 @@ def place(record, name, found):
     record["dac_chain"]["gain"][name] = found["chain_gain"]
 
 
+def taken(record, name):
+    """One corner's entries out of the record's tables, as corner_fit gives them; place puts them back."""
+    def table(device, key):
+        if name not in record.get(device, {}).get(key, {}):
+            raise PassiveError(f"the study has no {device} {key} at {name}")
+        return record[device][key][name]
+
+    if name not in record.get("corners", {}):
+        raise PassiveError(f"the study has no corner {name}")
+    return {"corner": record["corners"][name], "veb_v": table("pnp_05v5", "veb_v"),
+            "ideality": table("pnp_05v5", "ideality"), "log_residual_v": table("pnp_05v5", "log_residual_v"),
+            "resistance_ohm": table("res_xhigh_po", "resistance_ohm"), "sheet_ohm": table("res_xhigh_po", "sheet_ohm"),
+            "end_ohm": table("res_xhigh_po", "end_ohm"), "res_residual": table("res_xhigh_po", "max_residual_fraction"),
+            "capacitance_f": table("cap_mim_m3_1", "capacitance_f"),
+            "area_f_per_um2": table("cap_mim_m3_1", "area_f_per_um2"),
+            "perimeter_f_per_um": table("cap_mim_m3_1", "perimeter_f_per_um"),
+            "mim_residual": table("cap_mim_m3_1", "max_residual_fraction"), "chain_gain": table("dac_chain", "gain")}
+
+
 def study_corner(corner, folder):
     """The four decks at one corner that the committed study lacks, fitted as the study fits them."""
     texts = decks()

@@ -129,31 +129,52 @@ def sources(ports, state, high, vstart, code):
     return found
 
 
+def measures(names, stop):
+    """meas lines of every net's level at stop, as node_0, node_1, ..."""
+    return "\n".join(f"meas tran node_{index} find v({net}) at={stop:g}" for index, net in enumerate(names))
+
+
+def netlist_for(folder, name, netlist_path, state):
+    """The netlist a state runs on: the latched copy, written to folder, while resetting."""
+    if state != "resetting":
+        return Path(netlist_path)
+    path = Path(folder) / f"{name}.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(latched(Path(netlist_path).read_text()))
+    return path
+
+
+def solve(folder, name, header, netlist_path, state, high, vstart, code, bus, ramped):
+    """The levels of the generator's nets in a state, solved to a tight tolerance from the levels
+    a power-up left (node_0, node_1, ... in the order of nets), and the nets in their order."""
+    text = Path(netlist_path).read_text()
+    ports, names = analysis.ports(text, CELL), nets(text)
+    echoes = "\n".join(f'echo "node_{index} = $&v({net})"' for index, net in enumerate(names))
+    deck = OPERATING.format(cell=CELL, state=state, header=header,
+                            netlist=netlist_for(folder, name, netlist_path, state), high=high,
+                            sources="\n".join(sources(ports, state, high, vstart, code)),
+                            ports=" ".join("0" if port.lower() == "vss" else port for port in ports), bus=bus,
+                            nodeset=nodeset(ramped, names), reltol=RELTOL, echoes=echoes)
+    try:
+        output = spice.run(deck, folder, name)
+    except spice.SpiceError as error:
+        raise analysis.MeasurementError(str(error)) from None
+    return analysis.figures(output, "node_"), names
+
+
 def levels(folder, name, header, netlist_path, state, high, vstart, code, bus):
     """The levels of the generator's nets in a state, and the nets in their order, for nodeset: a
     power-up at the corner of header, then an operating point from where it ends, solved to a
     tight tolerance."""
     text = Path(netlist_path).read_text()
-    if state == "resetting":
-        netlist_path = Path(folder) / f"{name}.spice"
-        netlist_path.parent.mkdir(parents=True, exist_ok=True)
-        netlist_path.write_text(latched(text))
-    ports = analysis.ports(text, CELL)
-    names = nets(text)
+    ports, names = analysis.ports(text, CELL), nets(text)
     stop = RISE + SETTLE
-    measures = "\n".join(f"meas tran node_{index} find v({net}) at={stop:g}" for index, net in enumerate(names))
-    deck = DECK.format(cell=CELL, state=state, header=header, netlist=netlist_path, rise=RISE, high=high,
-                       sources="\n".join(sources(ports, state, high, vstart, code)),
+    deck = DECK.format(cell=CELL, state=state, header=header, netlist=netlist_for(folder, name, netlist_path, state),
+                       rise=RISE, high=high, sources="\n".join(sources(ports, state, high, vstart, code)),
                        ports=" ".join("0" if port.lower() == "vss" else port for port in ports), bus=bus,
-                       step=min(RISE / 20, 10e-9), stop=stop, measures=measures)
+                       step=min(RISE / 20, 10e-9), stop=stop, measures=measures(names, stop))
     try:
         ramped = analysis.figures(spice.run(deck, folder, name), "node_")
-        echoes = "\n".join(f'echo "node_{index} = $&v({net})"' for index, net in enumerate(names))
-        solved = OPERATING.format(cell=CELL, state=state, header=header, netlist=netlist_path, high=high,
-                                  sources="\n".join(sources(ports, state, high, vstart, code)),
-                                  ports=" ".join("0" if port.lower() == "vss" else port for port in ports), bus=bus,
-                                  nodeset=nodeset(ramped, names), reltol=RELTOL, echoes=echoes)
-        output = spice.run(solved, folder, f"{name}_solved")
     except spice.SpiceError as error:
         raise analysis.MeasurementError(str(error)) from None
-    return analysis.figures(output, "node_"), names
+    return solve(folder, f"{name}_solved", header, netlist_path, state, high, vstart, code, bus, ramped)

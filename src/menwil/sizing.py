@@ -559,7 +559,7 @@ def trim(design, currents, capacitance):
     top = 2 ** bits - 1
     margin = budget.trim_margin_pct / 100 * top
     default, codes_at = place_codes({corner: factors[corner] for corner in design.designed}, offset, top, margin)
-    codes_at.update({corner: round(factor * (offset + default) - offset) for corner, factor in factors.items()
+    codes_at.update({corner: code_for(factor, offset, default) for corner, factor in factors.items()
                      if corner not in codes_at})
     least = min(min(codes_at[corner], top - codes_at[corner]) for corner in design.designed) / top * 100
     sheet.record("trim", "trim_span", "Trim span of the code law", (offset + top) / offset, "", f"(a + {top}) / a")
@@ -576,12 +576,17 @@ def trim(design, currents, capacitance):
     return offset, default, codes_at, factors, gains
 
 
+def code_for(factor, offset, default):
+    """The code of the law k = (a + code) / (a + c_tt) for a trim factor."""
+    return round(factor * (offset + default) - offset)
+
+
 def place_codes(factors, offset, top, margin):
     """The tt code that leaves equal room at both ends of the span, in codes, and the code of every
     corner; a corner within margin codes of an end fails."""
     least, most = min(factors.values()), max(factors.values())
     default = round((top + 2 * offset) / (least + most) - offset)
-    codes = {corner: round(factor * (offset + default) - offset) for corner, factor in factors.items()}
+    codes = {corner: code_for(factor, offset, default) for corner, factor in factors.items()}
     for corner, code in codes.items():
         if not margin <= code <= top - margin:
             raise SizingError(f"trim: {corner} needs code {code}, within {margin:.1f} codes of an end of 0 to {top}; "
@@ -1076,27 +1081,21 @@ def design_part(node, names):
     return node
 
 
-def output_corners(data):
-    try:
-        return {name: (cornerlist.Corner(name, item["process"], float(item["vdd"]), float(item["temp"]),
-                                         item["passives"]), bool(item["designed"]))
-                for name, item in data["corners"].items()}
-    except (KeyError, TypeError, ValueError, AttributeError) as error:
-        raise SizingError(f"the sizing output lists no usable corners ({error}); run menwil size again") from None
-
-
 def for_corner(data, corner, config, study):
     """The sizing output and its name for a corner's operating point. Where the output has none,
     the product is sized again over the same corners with this one as an extra, from the kit
     study's decks run there by study(corner), and the output gains the figures at it. The design
     itself must come out the same, or the output is stale."""
-    known = output_corners(data)
-    found = cornerlist.same_point({name: item[0] for name, item in known.items()}, corner)
+    try:
+        known = cornerlist.from_table(data["corners"])
+        designed = {name: known[name] for name, item in data["corners"].items() if item["designed"]}
+    except (KeyError, TypeError, cornerlist.CornerError) as error:
+        raise SizingError(f"the sizing output lists no usable corners ({error}); run menwil size again") from None
+    found = cornerlist.same_point(known, corner)
     if found is not None:
         return data, found
     if corner.name in known:
         raise SizingError(f"the sizing output has a corner {corner.name} at another operating point")
-    designed = {name: item[0] for name, item in known.items() if item[1]}
     fresh = json.loads(json.dumps(record(size(config, corners=designed, extra={corner.name: corner}, study=study),
                                          config)))
     names = set(known) | {corner.name}
