@@ -24,7 +24,7 @@ TOLERANCE_LSB = 0.01         # parts against the bus INL, at every transition
 ROLES = {
     "dac": re.compile(r"^xdac_(fixed|on\d+)$", re.I),
     "reset": re.compile(r"^xreset$", re.I),
-    "input": re.compile(r"^xbuffer_minus$", re.I),
+    "input": re.compile(r"^x(buffer_minus|boost_sense)$", re.I),
     "ramp_cap": re.compile(r"^xramp_cap\d+$", re.I),
 }
 GROUPS = ("dac", "reset", "input")

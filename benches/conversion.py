@@ -5,7 +5,7 @@ import sys
 import time
 from pathlib import Path
 
-from menwil import analysis, config, conversion, corners, powerup, sizing, spice
+from menwil import analysis, config, conversion, corners, powerup, sizing, spice, supply
 from menwil.sheet import SizingError
 
 CELL = "adc10_array8"
@@ -47,9 +47,13 @@ WINDOW_TAUS = 5
 WINDOW_CYCLES = 41
 
 # The run goes on for 64 cycles past the 32 of the reset, so that a slow reset still gives a
-# figure; the supply averages stop at the end of the reset.
+# figure; the supply averages stop at the end of the reset, and the generator's idle current is
+# the average over the last IDLE_CYCLES.
 RESET_BAND_LSB = 0.1
 OBSERVED_CYCLES = 64
+IDLE_CYCLES = 32
+EVENT_RATE_HZ = 60e3
+METER = "i(v.xdut.vramp_ddd)"   # the generator's vddd in the metered netlist
 BUS = "ramp"
 
 DECK = """\
@@ -106,9 +110,11 @@ class Setting:
         self.start = {GENERATOR: powerup.nodeset(values, nets),
                       CELL: powerup.nodeset(values, nets, conversion.probe(self.text, CELL, "xramp.x")[:-1])}
 
-    def deck(self, title, cell, ports, code, inputs, sources, stop, data, written, measures=(), initial=""):
+    def deck(self, title, cell, ports, code, inputs, sources, stop, data, written, measures=(), initial="",
+             netlist=None):
         saved = written + [word for line in measures for word in re.findall(r"v\(code\d+_\d+\)", line)]
-        return DECK.format(title=title, header=self.header, netlist=self.netlist_path, cell=cell, ports=ports,
+        return DECK.format(title=title, header=self.header, netlist=netlist or self.netlist_path, cell=cell,
+                           ports=ports,
                            initial="\n".join(part for part in (initial, self.start.get(cell, "")) if part),
                            vstart=f"{self.product.vstart_v:.10g}",
                            trim="\n".join(conversion.trim_sources(code, self.trim_bits, self.high)),
@@ -128,7 +134,7 @@ def array_ports(netlist, bits, trim_bits):
 
 
 def generator_ports(netlist, bits, trim_bits):
-    expected = (["vstart", "run", "sample"] + [f"trim{bit}" for bit in range(trim_bits)]
+    expected = (["vstart", "run"] + [f"trim{bit}" for bit in range(trim_bits)]
                 + [f"count{bit}" for bit in range(bits)] + [f"cbus{bit}" for bit in range(bits)]
                 + ["ramp", "vbp", "vddg", "vddd", "vss"])
     found = [name.lower() for name in analysis.ports(netlist, GENERATOR)]
@@ -169,6 +175,50 @@ def sizing_figures(sized, corner):
         raise analysis.MeasurementError(f"{SIZING} lacks the trim law, the target slope or a prediction for "
                                         f"{corner} ({error})") from None
     return figures
+
+
+def metered(netlist):
+    """A copy of the array netlist whose generator takes vddd through an ammeter, so that the count
+    buffers' current is read apart from the channels' latches."""
+    body = re.search(rf"^\.subckt\s+{CELL}\b.*?^\.ends", netlist, re.S | re.M | re.I)
+    if not body:
+        raise analysis.MeasurementError(f"no subcircuit {CELL} in the netlist")
+    pattern = re.compile(rf"^(Xramp\s.*\s)vddd(\s+\S+\s+{GENERATOR})\s*$", re.M | re.I)
+    text, count = pattern.subn(r"\g<1>vddd_ramp\2\nVramp_ddd vddd_ramp vddd 0", body[0])
+    if count != 1:
+        raise analysis.MeasurementError(f"{CELL} has no single instance Xramp of {GENERATOR} on vddd")
+    return netlist[:body.start()] + text + netlist[body.end():]
+
+
+def generator_current(waves, timing, windows, sized):
+    """The generator's current from vddg and, through the ammeter of the metered netlist, vddd,
+    over an event period at EVENT_RATE_HZ and at idle, the greater as generator_ua. A short run
+    adds the count edges it held still at the charge per edge of its second window."""
+    times = waves["time"]
+    if METER not in waves:
+        raise analysis.MeasurementError(f"the waveform has no {METER}")
+    currents = [-(analog + digital) for analog, digital in zip(waves["i(vddg)"], waves[METER])]
+    phases = [("sample", 0.0, timing.sample_fall), ("hold and lead", timing.sample_fall, timing.run_rise),
+              ("run", timing.run_rise, timing.run_fall), ("reset", timing.run_fall, timing.end)]
+    charges = supply.phase_charges(times, currents, phases)
+    for name, start, stop in phases:
+        print(f"generator current, {name}: {charges[name] / (stop - start) * 1e6:.6g} uA")
+    idle = supply.idle_current(times, currents, times[-1] - IDLE_CYCLES * timing.period, times[-1])
+    print(f"generator current, idle: {idle * 1e6:.6g} uA")
+    edges = 0.0
+    if windows is not None:
+        per_edge = conversion.count_edge_charge(waves, timing, windows, supply=METER[2:-1])
+        edges = per_edge * (timing.codes - 1 - conversion.simulated_edges(timing, windows))
+        print(f"count edge: {per_edge * 1e15:.4g} fC from the generator's vddd")
+    figures = {"60 kHz": supply.event_average(charges, timing.end, idle, EVENT_RATE_HZ, edges),
+               "idle": supply.event_average(charges, timing.end, idle, 0)}
+    print(f"generator_event_ua = {figures['60 kHz'] * 1e6:.6g}")
+    print(f"generator_idle_ua = {figures['idle'] * 1e6:.6g}")
+    # The floor is the reference's two branches, copies of I_ref at this corner.
+    worst, value = supply.worst(figures)
+    value = conversion.at_least(value, 2 * sized["reference"], "generator current")
+    print(f"generator current, worst at {worst}")
+    print(f"generator_ua = {value * 1e6:.6g}")
 
 
 def latched(output, prefix, index, bits, high):
@@ -252,7 +302,7 @@ def main():
     generator = generator_ports(setting.text, product.bits, trim_bits)
     setting.power_up(folder, sized["default"], sized["bus"] * CHANNELS / max(product.channels))
     text = setting.deck("trim search on the generator at the default code", GENERATOR, generator, sized["default"],
-                        load, [line for line in phases if line.split()[0] in ("Vsample", "Vrun")] + still, stop,
+                        load, [line for line in phases if line.split()[0] == "Vrun"] + still, stop,
                         "search.txt", ["v(ramp)"])
     simulate(text, folder, "search", 600)
     waves = conversion.waveforms((folder / "search.txt").read_text(), ["v(ramp)"])
@@ -340,14 +390,17 @@ def main():
         windows = conversion.windows_for(expected, opening, timing)
         print("count windows: " + ", ".join(f"{first} to {last}" for first, last in windows))
     entries = conversion.entry_codes(timing, windows)
-    currents = [f"i(v{supply})" for supply in ("ddg", "dda", "ddd")]
+    currents = [f"i(v{supply})" for supply in ("ddg", "dda", "ddd")] + [METER]
     written = [bus, *dones, *currents]
+    meter = folder / "metered.spice"
+    meter.write_text(metered(setting.text))
     latest = timing.end - 1e-9
     measures = [f"meas tran bit_{index}_{bit} find v(code{index}_{bit}) at={latest:.10g}"
                 for index in range(CHANNELS) for bit in range(product.bits)]
     text = setting.deck(f"conversion of {CELL} at trim code {code}, {count} count", CELL, ports, code,
                         input_sources(inputs), phases + conversion.count_sources(timing, high, windows),
-                        timing.end + OBSERVED_CYCLES * timing.period, "conversion.txt", written, measures)
+                        timing.end + OBSERVED_CYCLES * timing.period, "conversion.txt", written, measures,
+                        netlist=meter)
     output = simulate(text, folder, "conversion", 3600)
     waves = conversion.waveforms((folder / "conversion.txt").read_text(), written)
 
@@ -376,11 +429,11 @@ def main():
     power = conversion.at_least(conversion.channel_power(waves, timing, high, CHANNELS, windows),
                                 sized["tail"] * high, "power per channel")
     print(f"channel_uw = {power * 1e6:.6g}")
-    generator = conversion.at_least(conversion.delivered(waves, "vddg", 0.0, timing.end) / timing.end,
-                                    2 * sized["reference"], "generator current")
-    print(f"generator_ua = {generator * 1e6:.6g}")
-    reset, rest = conversion.reset_time(waves, timing, RESET_BAND_LSB * lsb, bus=bus)
+    generator_current(waves, timing, windows, sized)
+    reset = conversion.reset_time(waves, timing, RESET_BAND_LSB * lsb, bus=bus)
     print(f"reset_ns = {reset * 1e9:.6g}")
+    rest_reset, rest = conversion.rest_reset_time(waves, timing, RESET_BAND_LSB * lsb, bus=bus)
+    print(f"reset_rest_ns = {rest_reset * 1e9:.6g}")
     print(f"reset_rest_mv = {rest * 1e3:.4g}")
 
 

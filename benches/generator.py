@@ -9,6 +9,7 @@ import numpy
 
 from menwil import analysis, powerup, spice
 from menwil import config as configuration
+from menwil.generator import BOOST, BOOST_LIMIT_UA
 
 CELL = "adc10_ramp"
 SIZING = Path("build/sizing/adc10.json")
@@ -23,10 +24,14 @@ AMPLIFIER_FREQUENCIES = "dec 40 1k 10g"
 # Devices judged for headroom, by role: the DAC units that sink from x, and the amplifier
 # devices that carry current while run is high.
 SOURCE = re.compile(r"^xdac_(fixed|bit\d+)$", re.I)
-AMPLIFIER = re.compile(r"^xbuffer_(tail|minus|plus|diode|mirror|sink|source)$", re.I)
-BOOSTED = re.compile(r"^xbuffer_(boost|diode_boost|mirror_boost)$", re.I)
-BOOST_ON_V = 0.1             # least V_SD of the boost tail when its switch conducts
-BOOST_GATE = "boostb"        # gate of the boost switch, low while the boost runs
+AMPLIFIER = re.compile(r"^xbuffer_(tail|tail_ptat|minus|plus|diode|mirror|sink|source|source_ptat)$", re.I)
+AMPLIFIER_DEVICES = 9
+BOOST_TAIL = "xbuffer_boost.msky130_fd_pr__pfet_01v8_lvt"
+# The boost mirror and its sense leak a few percent of the tail at the hot corners (14 % at fs,
+# 100 C, 1.89 V, low passives), the same in every state, so a linear deck is judged against the
+# boost's own full current.
+BOOST_FULL = BOOST * BOOST_LIMIT_UA * 1e-6
+BOOST_OFF = 0.1              # most of its full current the slew boost may carry in a linear deck
 
 COMMON = """\
 .include {header}
@@ -35,9 +40,8 @@ Vddg vddg 0 {supply}
 Vddd vddd 0 {supply}
 Vstart vstart 0 {vstart}
 Vrun run 0 {run}
-Vsample sample 0 {sample}
 {trim}
-Xdut vstart run sample {trim_pins} {count_pins} {bus_pins} ramp vbp vddg vddd 0 {cell}
+Xdut vstart run {trim_pins} {count_pins} {bus_pins} ramp vbp vddg vddd 0 {cell}
 Cbus ramp 0 {bus}
 """
 
@@ -50,6 +54,8 @@ set num_threads=1
 tran {step:g} {stop:g} 0 {step:g} uic
 meas tran resistor_v find v(xdut.r) at={stop:g}
 meas tran startup_v find v(xdut.su) at={stop:g}
+meas tran ptat_resistor_v find v(xdut.rq) at={stop:g}
+meas tran ptat_startup_v find v(xdut.sq) at={stop:g}
 {nodes}
 .endc
 .end
@@ -62,6 +68,8 @@ OPERATING = """\
 set num_threads=1
 op
 echo "op_resistor_v = $&v(xdut.r)"
+echo "op_ptat_resistor_v = $&v(xdut.rq)"
+echo "op_ptat_a = $&@m.xdut.xptat_diode.msky130_fd_pr__pfet_01v8_lvt[id]"
 .endc
 .end
 """
@@ -74,7 +82,8 @@ LOOP = """\
 .control
 set num_threads=1
 op
-echo "boost_gate_v = $&v(xdut.{boost_gate})"
+echo "boost_a = $&@m.xdut.{boost_tail}[id]"
+echo "tail_a = $&@m.xdut.xbuffer_tail.msky130_fd_pr__pfet_01v8_lvt[id]"
 ac {frequencies}
 let ratio = v({returned}) / v({injected})
 wrdata {data} real(ratio) imag(ratio)
@@ -90,7 +99,8 @@ HEADROOM = """\
 .control
 set num_threads=1
 op
-echo "boost_gate_v = $&v(xdut.{boost_gate})"
+echo "boost_a = $&@m.xdut.{boost_tail}[id]"
+echo "tail_a = $&@m.xdut.xbuffer_tail.msky130_fd_pr__pfet_01v8_lvt[id]"
 {measures}
 .endc
 .end
@@ -124,10 +134,8 @@ def finite(values, what):
 
 
 # STATES OF THE AMPLIFIER
-# run low with sample high is the follower of the sample phase and the hold, boost off. After a
-# conversion the latch holds the boost on until sample rises; an operating point can't reach that
-# state of the latch, so the reset runs on a copy with the latch's output tied high.
-BOOST_BY_STATE = {"integrating": "off", "following": "off", "resetting": "on"}
+# run low is the follower of the reset, the sample phase and the hold; the slew boost is off in
+# both states once the loop has settled.
 
 
 def common(netlist_path, names, generator, config, bus, supply="{vdd}", state="following"):
@@ -139,10 +147,9 @@ def common(netlist_path, names, generator, config, bus, supply="{vdd}", state="f
                      for index in range(len(trim_pins)))
     for index in range(len(count_pins)):
         trim += f"\nVcount{index} count{index} 0 0"
-    run_high, sample_high = powerup.STATES[state]
+    run_high = powerup.STATES[state]
     return COMMON.format(header=os.environ["SIGNOFF_HEADER"], netlist=netlist_path, supply=supply,
                          vstart=config["vstart_v"], run="{vdd}" if run_high else "0",
-                         sample="{vdd}" if sample_high else "0",
                          trim=trim.replace("{{", "{").replace("}}", "}"),
                          trim_pins=" ".join(f"trim{index}" for index in range(len(trim_pins))),
                          count_pins=" ".join(f"count{index}" for index in range(len(count_pins))),
@@ -152,19 +159,29 @@ def common(netlist_path, names, generator, config, bus, supply="{vdd}", state="f
 
 # START-UP
 
-def operating_point(resistor):
-    """V_R of the running reference; none, or none above 0 V, fails."""
+LOOPS = {"reference": ("resistor_v", "startup_v"), "PTAT loop": ("ptat_resistor_v", "ptat_startup_v")}
+
+
+def operating_point(resistor, loop="reference"):
+    """V_R of a running loop; none, or none above 0 V, fails."""
     if resistor is None or not math.isfinite(resistor) or resistor <= 0:
-        raise analysis.MeasurementError(f"the reference has no operating point (V_R = {resistor})")
+        raise analysis.MeasurementError(f"the {loop} has no operating point (V_R = {resistor})")
     return resistor
 
 
 def start_up_figures(operating, ramps):
     """Largest error of V_R in % against its operating point, and the largest start-up gate
-    voltage in mV, from (V_R, gate voltage) at the end of each supply ramp."""
-    operating = operating_point(operating)
-    errors = [abs(resistor / operating - 1) * 100 for resistor, _ in ramps]
-    gates = [gate * 1e3 for _, gate in ramps]
+    voltage in mV, over the loops, from (V_R, gate voltage) of each loop at the end of each
+    supply ramp; operating and every ramp hold a value for each loop by name."""
+    errors, gates = [], []
+    for loop, level in operating.items():
+        level = operating_point(level, loop)
+        for ramp in ramps:
+            if loop not in ramp:
+                raise analysis.MeasurementError(f"a supply ramp has no level of the {loop}")
+            resistor, gate = ramp[loop]
+            errors.append(abs(resistor / level - 1) * 100)
+            gates.append(gate * 1e3)
     return max(finite(errors, "start-up errors")), max(finite(gates, "start-up gate voltages"))
 
 
@@ -174,7 +191,14 @@ def start_up(folder, netlist_path, names, generator, config, bus):
     state. The reference's own operating point runs without it, so the transients are compared
     with an independent solution."""
     text = OPERATING.format(common=common(netlist_path, names, generator, config, bus))
-    operating = operating_point(analysis.figures(run("operating", text, folder)).get("op_resistor_v"))
+    found = analysis.figures(run("operating", text, folder))
+    operating = {"reference": operating_point(found.get("op_resistor_v")),
+                 "PTAT loop": operating_point(found.get("op_ptat_resistor_v"), "PTAT loop")}
+    current = found.get("op_ptat_a")
+    predicted = generator["ptat_ua_by_corner"].get(os.environ["SIGNOFF_CORNER"])
+    if current is None or predicted is None:
+        raise analysis.MeasurementError("no PTAT loop current, or no prediction of it at this corner")
+    print(f"PTAT loop current {abs(current) * 1e6:.4g} uA, {predicted:.4g} uA predicted")
     nets = powerup.nets(netlist_path.read_text())
     header, high = os.environ["SIGNOFF_HEADER"], float(os.environ["SIGNOFF_VDD"])
     ramps, levels = [], None
@@ -188,17 +212,18 @@ def start_up(folder, netlist_path, names, generator, config, bus):
         if label == "slow":
             levels = powerup.nodeset(*powerup.solve(folder, "start_solved", header, netlist_path, "following", high,
                                                     config["vstart_v"], generator["trim_default_code"], bus, values))
-        for name in ("resistor_v", "startup_v"):
-            if name not in values:
-                raise analysis.MeasurementError(f"start-up ({label}): {name} was not measured")
-        ramps.append((values["resistor_v"], values["startup_v"]))
-        print(f"start-up {label}: V_R {values['resistor_v']:.5g} V against {operating:.5g} V "
-              f"at the operating point, start-up gate {values['startup_v'] * 1e3:.3g} mV")
+        ramp = {}
+        for loop, (resistor, gate) in LOOPS.items():
+            for name in (resistor, gate):
+                if name not in values:
+                    raise analysis.MeasurementError(f"start-up ({label}): {name} was not measured")
+            ramp[loop] = (values[resistor], values[gate])
+            print(f"start-up {label}, {loop}: V_R {values[resistor]:.5g} V against {operating[loop]:.5g} V "
+                  f"at the operating point, start-up gate {values[gate] * 1e3:.3g} mV")
+        ramps.append(ramp)
     if levels is None:
         raise analysis.MeasurementError("no slow start-up to start the operating points from")
-    resetting = powerup.nodeset(*powerup.levels(folder, "start_reset", header, netlist_path, "resetting", high,
-                                                config["vstart_v"], generator["trim_default_code"], bus))
-    states = {"following": levels, "integrating": levels, "resetting": resetting}
+    states = {"following": levels, "integrating": levels}
     return (*start_up_figures(operating, ramps), states)
 
 
@@ -240,39 +265,40 @@ def reference_loop_margin(ratio):
     return -20 * math.log10(largest)
 
 
-def boost_state(level, high):
-    """'on' where the boost switch's gate sits in the lowest tenth of the supply, 'off' in the
-    highest; a level between them is undecided and fails."""
-    if not math.isfinite(level) or 0.1 * high < level < 0.9 * high:
-        raise analysis.MeasurementError(f"the boost switch's gate sits at {level:.4g} V, neither low nor high")
-    return "on" if level <= 0.1 * high else "off"
+def ran_in(output, deck):
+    """The slew boost's current in a linear deck as a share of the tail current; it must be off,
+    below BOOST_OFF of its full current."""
+    values = analysis.figures(output)
+    for name in ("boost_a", "tail_a"):
+        if name not in values or not math.isfinite(values[name]):
+            raise analysis.MeasurementError(f"{deck}: {name} was not printed")
+    tail = abs(values["tail_a"])
+    if tail <= 0:
+        raise analysis.MeasurementError(f"{deck}: the amplifier's tail carries no current")
+    share = abs(values["boost_a"]) / tail
+    if abs(values["boost_a"]) > BOOST_OFF * BOOST_FULL:
+        raise analysis.MeasurementError(f"{deck} ran with the slew boost at {abs(values['boost_a']) / BOOST_FULL:.3g} "
+                                        f"of its full current, not off")
+    return share
 
 
-def ran_in(output, state, high, deck):
-    """The boost state a deck ran in, which must be the one its amplifier state intends."""
-    level = analysis.figures(output).get("boost_gate_v")
-    if level is None:
-        raise analysis.MeasurementError(f"{deck}: the boost switch's gate was not printed")
-    found = boost_state(level, high)
-    if found != BOOST_BY_STATE[state]:
-        raise analysis.MeasurementError(f"{deck} ran with the boost {found}, not {BOOST_BY_STATE[state]} as "
-                                        f"{state} intends")
-    return found
-
-
-def reference_margin(folder, netlist, names, generator, config, bus, levels, high):
-    """-20 log |T| at its largest: the reference is a positive-feedback loop of gain below one."""
-    path = folder / "reference_loop.spice"
-    path.write_text(broken(netlist, "core_mirror", "pb", "pb_loop"))
-    data = folder / "reference_loop.dat"
-    output = run("reference_loop", LOOP.format(name="reference", common=common(path, names, generator, config, bus),
-                                               extra="", nodeset=levels["following"], boost_gate=BOOST_GATE,
-                                               frequencies=FREQUENCIES, returned="xdut.pb",
-                                               injected="xdut.pb_loop", data=data.name), folder)
-    ran_in(output, "following", high, "reference_loop")
-    _, ratio = response(data)
-    print(f"reference loop gain: {abs(ratio[0]):.3g} at 1 Hz, largest {numpy.abs(ratio).max():.3g}")
-    return reference_loop_margin(ratio)
+def reference_margin(folder, netlist, names, generator, config, bus, levels):
+    """-20 log |T| at its largest, the least of the reference and the PTAT loop: each is a
+    positive-feedback loop of gain below one."""
+    margins = []
+    for name, device, line in (("reference", "core_mirror", "pb"), ("ptat", "ptat_mirror", "pp")):
+        path = folder / f"{name}_loop.spice"
+        path.write_text(broken(netlist, device, line, f"{line}_loop"))
+        data = folder / f"{name}_loop.dat"
+        output = run(f"{name}_loop", LOOP.format(name=name, common=common(path, names, generator, config, bus),
+                                                 extra="", nodeset=levels["following"], boost_tail=BOOST_TAIL,
+                                                 frequencies=FREQUENCIES, returned=f"xdut.{line}",
+                                                 injected=f"xdut.{line}_loop", data=data.name), folder)
+        ran_in(output, f"{name}_loop")
+        _, ratio = response(data)
+        print(f"{name} loop gain: {abs(ratio[0]):.3g} at 1 Hz, largest {numpy.abs(ratio).max():.3g}")
+        margins.append(reference_loop_margin(ratio))
+    return min(margins)
 
 
 def phase_margin(loop):
@@ -300,43 +326,33 @@ def least_phase_margin(margins):
     return min(finite(margins, "phase margins"))
 
 
-def integrator_margin(folder, netlist, names, generator, config, loads, levels, high):
+def integrator_margin(folder, netlist, names, generator, config, loads, levels):
     """Least phase margin of the amplifier loop, run low (follower) and high (integrator), at
     the bus loads of each channel count."""
-    paths = {"following": folder / "integrator_loop.spice", "resetting": folder / "integrator_loop_reset.spice"}
-    paths["integrating"] = paths["following"]
-    paths["following"].write_text(broken(netlist, "buffer_minus", "x", "x_loop"))
-    paths["resetting"].write_text(powerup.latched(broken(netlist, "buffer_minus", "x", "x_loop")))
+    path = folder / "integrator_loop.spice"
+    path.write_text(broken(netlist, "buffer_minus", "x", "x_loop"))
     margins = []
     for count, bus in loads.items():
-        for label, extra in (("following", ""), ("resetting", ""),
+        for label, extra in (("following", ""),
                              # 1 TH closes the loop at DC only, for the operating point.
                              ("integrating", "Lhold ramp xdut.x 1t")):
             name = f"integrator_{label}_{count}"
             data = folder / f"{name}.dat"
-            output = run(name, LOOP.format(name=label, common=common(paths[label], names, generator, config, bus,
+            output = run(name, LOOP.format(name=label, common=common(path, names, generator, config, bus,
                                                                      state=label),
-                                           extra=extra, nodeset=levels[label], boost_gate=BOOST_GATE,
+                                           extra=extra, nodeset=levels[label], boost_tail=BOOST_TAIL,
                                            frequencies=AMPLIFIER_FREQUENCIES, returned="xdut.x",
                                            injected="xdut.x_loop", data=data.name), folder)
-            boost = ran_in(output, label, high, name)
+            boost = ran_in(output, name)
             _, ratio = response(data)
             margin = phase_margin(-ratio)
-            print(f"amplifier loop, {label}, {count} channels ({bus * 1e12:.3g} pF), boost {boost}: "
-                  f"phase margin {margin:.3g} deg")
+            print(f"amplifier loop, {label}, {count} channels ({bus * 1e12:.3g} pF), slew boost at {boost:.2g} "
+                  f"of the tail: phase margin {margin:.3g} deg")
             margins.append(margin)
     return least_phase_margin(margins)
 
 
 # HEADROOM
-
-def boost_on(vds):
-    """V_SD of the boost tail in the resetting state; below BOOST_ON_V its switch is off."""
-    if not math.isfinite(vds) or abs(vds) < BOOST_ON_V:
-        raise analysis.MeasurementError(f"the reset boost is off in the resetting state "
-                                        f"(V_SD {abs(vds) * 1e3:.3g} mV)")
-    return abs(vds)
-
 
 def least_headroom(results):
     """Least V_DS - V_DSsat in mV of the DAC units and of the amplifier, from the margins in V of
@@ -349,12 +365,12 @@ def least_headroom(results):
     return tuple(least)
 
 
-def headroom(folder, netlist_path, netlist, names, generator, config, bus, levels, nodes, high):
+def headroom(folder, netlist_path, netlist, names, generator, config, bus, levels, nodes):
     """Least V_DS - V_DSsat of the DAC units on x and of the amplifier, integrating with the bus
-    held at each level, and following vstart with the reset boost off and on."""
+    held at each level, and following vstart."""
     devices = analysis.transistors(netlist, CELL)
     code = generator["trim_default_code"]
-    source, amplifier, boost = [], [], []
+    source, amplifier = [], []
     for device in devices:
         name = device[0]
         bit = re.fullmatch(r"xdac_bit(\d+)", name, re.I)
@@ -362,22 +378,14 @@ def headroom(folder, netlist_path, netlist, names, generator, config, bus, level
             source.append(device)
         elif AMPLIFIER.match(name):
             amplifier.append(device)
-        elif BOOSTED.match(name):
-            boost.append(device)
-    if not source or len(amplifier) != 7 or len(boost) != 3:
-        raise analysis.MeasurementError(f"expected the DAC units, 7 amplifier devices and the boost tail and loads, "
-                                        f"found {len(source)}, {len(amplifier)} and {len(boost)}")
-    tail = next((device[0] for device in boost if device[0].lower() == "xbuffer_boost"), None)
-    if tail is None:
-        raise analysis.MeasurementError("no boost tail Xbuffer_boost among the boost devices")
+    if not source or len(amplifier) != AMPLIFIER_DEVICES:
+        raise analysis.MeasurementError(f"expected the DAC units and {AMPLIFIER_DEVICES} amplifier devices, "
+                                        f"found {len(source)} and {len(amplifier)}")
     # The bus is held by a source across C_ramp, so the amplifier keeps x at vstart as it does
     # while integrating.
     states = [(f"integrating at {level:g} V", "integrating", f"Vhold ramp xdut.x dc {level - config['vstart_v']:g}",
                {"source": source, "amplifier": amplifier}, level) for level in levels]
     states.append(("following vstart", "following", "", {"source": source, "amplifier": amplifier}, None))
-    states.append(("resetting to vstart", "resetting", "", {"source": source, "amplifier": amplifier + boost}, None))
-    reset_path = folder / "reset.spice"
-    reset_path.write_text(powerup.latched(netlist))
     results = {}
     for index, (state, mode, hold, groups, level) in enumerate(states):
         chosen = [device for members in groups.values() for device in members]
@@ -386,20 +394,17 @@ def headroom(folder, netlist_path, netlist, names, generator, config, bus, level
             device = f"@m.xdut.{name.lower()}.m{model.lower()}"
             measures.append(f'echo "vds_{number} = $&{device}[vds]"')
             measures.append(f'echo "vdsat_{number} = $&{device}[vdsat]"')
-        text = HEADROOM.format(state=state, hold=hold, nodeset=powerup.held(nodes[mode], level), boost_gate=BOOST_GATE,
-                               common=common(reset_path if mode == "resetting" else netlist_path, names,
-                                             generator, config, bus, state=mode),
+        text = HEADROOM.format(state=state, hold=hold, nodeset=powerup.held(nodes[mode], level), boost_tail=BOOST_TAIL,
+                               common=common(netlist_path, names, generator, config, bus, state=mode),
                                measures="\n".join(measures))
         output = run(f"headroom_{index}", text, folder)
-        ran_in(output, mode, high, f"headroom_{index}")
+        ran_in(output, f"headroom_{index}")
         values = analysis.figures(output)
         margins = {}
         for number, device in enumerate(chosen):
             if f"vds_{number}" not in values or f"vdsat_{number}" not in values:
                 raise analysis.MeasurementError(f"no operating point for {device[0]} {state}")
             margins[device[0]] = (values[f"vds_{number}"], values[f"vdsat_{number}"])
-        if mode == "resetting":
-            boost_on(margins[tail][0])
         for group, members in groups.items():
             worst, margin = analysis.least_margin([(device[0], *margins[device[0]]) for device in members])
             print(f"headroom {state}: least {group} margin {margin * 1e3:.4g} mV in {worst}")
@@ -418,13 +423,11 @@ def main():
     loads = {count: product.generator["channel_bus_ff"] * 1e-15 * count + product.generator["bus_wire_pf"] * 1e-12
              for count in CHANNELS}
 
-    high = float(os.environ["SIGNOFF_VDD"])
     start_error, gate, nodes = start_up(folder, netlist_path, names, generator, config, loads[16])
-    reference = reference_margin(folder, netlist, names, generator, config, loads[16], nodes, high)
-    amplifier = integrator_margin(folder, netlist, names, generator, config, loads, nodes, high)
+    reference = reference_margin(folder, netlist, names, generator, config, loads[16], nodes)
+    amplifier = integrator_margin(folder, netlist, names, generator, config, loads, nodes)
     levels = (config["vstart_v"], 1.03, budget["ramp_end_v"])
-    source, buffer = headroom(folder, netlist_path, netlist, names, generator, config, loads[16], levels, nodes,
-                              high)
+    source, buffer = headroom(folder, netlist_path, netlist, names, generator, config, loads[16], levels, nodes)
 
     print(f"start_error_pct = {start_error:.4g}")
     print(f"startup_gate_mv = {gate:.4g}")

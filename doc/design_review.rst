@@ -29,7 +29,13 @@ an earlier commit. R62 to R68 are a fourth review, of the generator over the kit
 process grid, put here in our words; R63 to R65 are repaired with the generator's reset and
 current, after the grid. Our figures in R62 to R68 come from ``make pvt`` on commit 37f239e
 (generator note, Process grid) and, for the design before the repair, from the generator and
-channel headroom benches run at the same 40 points on commit ab7b194 outside CI. The table
+channel headroom benches run at the same 40 points on commit ab7b194 outside CI. R70 to R75
+come from a review of the generator's reset and current repair by a reviewer given only the
+plan, the specification, a description of the change and the changed netlist, without the
+PTAT loop; its numbers come from its own runs of the generator alone on a 2.9 pF bus. R75 was
+found here. Our figures in R63 to R65 and R70 to R75 come from the conversion, settle,
+generator and bow benches on the schematics at the four corners, in the sign-off run inside
+``.ci/run`` on a clean clone of the repair's commit (generator note, Figures). The table
 keeps each finding with the test or run that covers it, and whether that test exists in the
 project yet.
 
@@ -637,31 +643,34 @@ project yet.
        the boost alone can't meet 50 uA, and with the boost held on until ``sample`` the
        average rises as events grow rarer, so idle is the worst case.
      - serious
-     - The output stage and the boost take a bias with a narrower spread than V_EB/R, and the
-       boost ends by itself after the reset. The current row is held as the average over an
-       event period at 60 kHz and at idle. This is the next generator issue.
-     - Generator current over an event period at the 0 C, 1.89 V, low-passives points and at
-       idle; pending ``menwil:stretch:generator_current``.
-     - no
+     - The amplifier's tail and output source take a mix of I_ref and a PTAT loop's current,
+       whose spread over the grid is 1.36 against 1.80, and the boost is a slew boost that
+       ends by itself (R70). The current row is held as the average over an event period at
+       60 kHz, the count buffers included, and at idle, whichever is greater.
+     - ``schematic_generator_current`` at the four corners in CI (``generator_event_ua``,
+       ``generator_idle_ua``), and ``make pvt`` at every point of the grid (process grid note).
+     - yes
    * - R64
      - A boost that simply ends after the reset throws the bus by about 22 LSB, because its
        tail and its load pairs switch at different instants, and the bus then needs about
        160 ns more, 296 to 371 ns in all.
      - serious
-     - The tail and the load pairs switch together and fade over about 100 ns, and the boosted
-       rest offset is removed before the boost ends. Next generator issue.
-     - Reset transient with the boost ending as designed, at slow_hot and sf, 100 C, 1.89 V,
-       high passives; not built.
-     - no
+     - A timed fade was tried and threw the bus by 1 to 20 mV for fades of 100 to 600 ns, with
+       or without the load pairs fading beside the tail, because a changing tail current
+       reaches the bus through the mirror's time constant. The boost is now a function of x
+       alone (R70), so no transition happens while the loop is linear.
+     - ``schematic_reset`` by the row's own words at the four corners in CI, and ``make pvt``.
+     - yes
    * - R65
      - The reset figure runs to the level the boost holds the bus at, 0.22 to 0.35 LSB above
        the start, while the stretch row asks for the bus within 0.1 LSB of its start.
      - major
      - The reset figure runs from ``run`` falling until the bus stays within 0.1 LSB of its
-       level when ``run`` last rose, every boost transition included. Next generator issue.
-     - ``schematic_reset`` and the extracted conversion's ``reset_ns`` by the row's own words;
-       the bench still measures to the rest level.
-     - no
+       level when ``run`` last rose, every boost transition included; the bench prints the old
+       figure as ``reset_rest_ns`` beside it.
+     - ``schematic_reset`` (``conversion.reset_time``, ``tests/test_conversion.py``); the
+       extracted conversion waits for the array layout.
+     - yes
    * - R66
      - Taking the trim prediction of a studied corner for a mixed one is 11 to 72 codes off,
        against 15 codes that the prediction row allows.
@@ -703,4 +712,63 @@ project yet.
        the conversion runs at the fs, 100 C points.
      - ``make pvt`` on commit 37f239e: both inputs keep 572 mV or more at fs, 100 C, 1.71 V,
        low passives, the boost tail 60.8 mV at sf, 0 C, 1.71 V, low passives.
+     - yes
+   * - R70
+     - The slew boost ends while the bus is still 130 to 170 mV high, and the rest of the reset
+       settles at the unboosted g_m1 / C_c: on the reviewer's generator 202, 256, 276 and
+       141 ns at tt, slow_hot, slow_cold and fast_cold against 133, 208, 196 and 96 ns for the
+       first build measured the same way, and the row missed at 21 grid points against 10.
+       A boost of x alone can't speed the linear part without drawing current at rest. The
+       rest level matched the start within 0.3 uV at all 41 points, which the first build's
+       boosted offset never did under mismatch.
+     - major
+     - Not repaired. The reset stays listed as a stretch miss with its best figure and the
+       attempts in the generator note (a wider sense device, a shorter zero resistor, a
+       smaller C_c and a doubled tail); a faster linear reset needs more g_m1 at rest than
+       the current row leaves.
+     - ``schematic_reset`` in CI; pending ``menwil:stretch:ramp_reset``.
+     - yes
+   * - R71
+     - The boost's current limit hung on the n-side line that makes ``vbp``: at each reset
+       ``vbp`` moved by -52 and +16 mV at fs, 100 C, 1.89 V, low passives, and by 11 mV at
+       slow_hot in the hold just after auto-zero, against about 5 and 0.3 mV in the first
+       build.
+     - minor
+     - The limit takes its gate from a 0.5 uA bias leg of its own.
+     - The netlist; no bench reports the excursion of ``vbp`` yet (pending
+       ``menwil:row:vbp_kick``).
+     - no
+   * - R72
+     - A 3 pC charge put onto the bus during the ramp lifts x by 0.77 V, turns the boost on
+       and leaves a bus step of -0.60 mV at tt (first build -0.08 mV); 80 fC makes no
+       difference.
+     - minor
+     - A decision kick is tens of femtocoulombs; the crosstalk bench on the 16-channel array
+       is to confirm it.
+     - Pending ``menwil:bench:crosstalk``.
+     - no
+   * - R73
+     - After a 100 ns supply ramp the DAC's gate line needs 55 to 106 us to settle to 0.1 %, and
+       at 10 us it sits at 0.10 V instead of 0.37 V.
+     - minor
+     - The first build has it too; it is the power-up bench of R32.
+     - Pending ``menwil:row:calibration_start``.
+     - no
+   * - R74
+     - ngspice applies no temperature coefficient to res_xhigh_po, and both lines divide by the
+       same resistor, so a blend that is flat in simulation would rise by about 0.25 %/K in
+       silicon if the card's tc1 holds there.
+     - minor
+     - The share is fitted to what the kit's models simulate; a fit with the card's tc1 as a
+       second case is pending.
+     - Pending ``menwil:model:ptat_tc``.
+     - no
+   * - R75
+     - With 8 pnp in its second branch the PTAT loop's gain was 0.52, 5.7 dB below one at tt,
+       under the 6 dB of the reference row, because in weak inversion that gain is
+       (n + 1) / (n + 1 + ln N) whatever the current.
+     - major
+     - 24 pnp in the second branch: 7.2 to 7.8 dB at the four corners. The generator bench
+       breaks both loops and reports the lesser margin.
+     - ``reference_loop`` in CI.
      - yes

@@ -2,8 +2,9 @@ Shared generator
 ================
 
 The generator, adc10_ramp, makes the ramp bus, the comparator bias line and the buffered
-count for every channel of an array. It holds a V_EB/R reference with its start-up branch,
-the 9-bit trim DAC, the ramp integrator with its reset boost and the count bus buffers.
+count for every channel of an array. It holds a V_EB/R reference with its start-up branch, a
+PTAT loop, the 9-bit trim DAC, the ramp integrator with its slew boost and the count bus
+buffers.
 ``menwil netlist`` writes it from the sizing output; the sizes below are those of
 ``build/spice/adc10_ramp.spice``.
 
@@ -21,10 +22,36 @@ The start-up device pulls the reference line down while its gate is high. A stac
 long pfet_01v8 (0.42 x 15 um) pulls that gate up, and an nfet on the loop's gate node pulls
 it to ground once the loop runs, so the start-up device is then off.
 
-Every current of the generator is a copy of I_ref on the reference line (pfet_01v8_lvt,
-L 2, 0.25 uA/um). A 1 uA branch makes the n-side line that sinks a quarter of a comparator
-tail through a quarter-width copy of the tail device, which gives the comparator bias line
-``vbp``.
+The DAC, the comparator bias and the slew boost's limit take copies of I_ref on the reference
+line (pfet_01v8_lvt, L 2, 0.25 uA/um). A 1 uA branch makes the n-side line that sinks a quarter
+of a comparator tail through a quarter-width copy of the tail device, which gives the
+comparator bias line ``vbp``. The amplifier takes a mix of I_ref and the PTAT loop's current.
+
+PTAT loop
+---------
+
+I_ref falls with temperature and with the resistor's sheet, and over the process grid it spans
+1.80 (3.49 uA at sf, 100 C, 1.71 V, high passives to 6.29 uA at fs, 0 C, 1.89 V, low passives).
+The amplifier drew its whole current from it, so the generator current peaked at the cold,
+low-passives points and the reset was slowest at the hot, high-passives ones (design review
+R63). A second loop of the same form puts delta V_EB across its resistor: one pnp_05v5 in the
+first branch, 24 in parallel in the second, with 27.02 um of res_xhigh_po (85 kOhm), 1 uA in each
+branch at tt and proportional to absolute temperature over the resistor. It has a start-up
+branch of its own, the same as the reference's, and the generator bench reports its start-up
+and the margin of its loop gain beside the reference's.
+
+The loop gain of a delta-V_EB loop whose nfets are in weak inversion is (n + 1) / (n + 1 + ln N).
+With 8 pnp in the second branch it was 0.52, 5.7 dB below one at tt, under the 6 dB of the
+reference row (generator bench on the working tree before this note); 24 pnp give 7.2 to 7.8 dB
+at the four corners.
+
+Each source of the amplifier, the tail and the output source, is split into a device on the
+reference line and one on the PTAT line at the same density. The sizing step chooses the PTAT
+share for the least ratio of the amplifier current's largest to least value over the designed
+corners and prints the mix at every corner. The share is 0.44, which narrows the amplifier
+current's spread over the 41 corners from 1.80 to 1.36; ``menwil size`` prints the PTAT current
+and the amplifier's scale against tt at each corner, and the generator bench prints the PTAT
+loop's simulated current beside the prediction.
 
 Trim DAC
 --------
@@ -47,9 +74,10 @@ Integrator
 ----------
 
 The ramp is an integrator. The two-stage amplifier holds node x at ``vstart``: a
-pfet_01v8 pair (W 8, L 2) on a 3.5 uA tail, nfet_01v8_lvt mirror loads (W 3.01, L 2),
-an nfet_01v8_lvt output sink (W 33.2, L 0.75) against a 22 uA PMOS source, and a 0.5 pF
-Miller MiM in series with a 20 kOhm res_xhigh_po. C_ramp (two cap_mim_m3_1 of 28.91 um,
+pfet_01v8 pair (W 16, L 2) on a 3.2 uA tail, nfet_01v8_lvt mirror loads (W 4, L 2),
+an nfet_01v8_lvt output sink (W 29.8, L 0.75) against a 19.4 uA PMOS source, and a 0.5 pF
+Miller MiM in series with a 22 kOhm res_xhigh_po. The tail and the source are each split
+between the reference line and the PTAT line. C_ramp (two cap_mim_m3_1 of 28.91 um,
 3.38 pF at tt) sits between x and the bus, with its bottom plate on the bus. The trim DAC
 sinks the ramp current from x, so the bus rises at I_ramp / C_ramp from ``vstart``.
 
@@ -110,15 +138,17 @@ pfet_01v8_lvt pair kept only 10 mV of V_SD - V_DSsat at fs, 100 C, 1.71 V, low p
 where the pfet's V_SG is least and the nfet's V_GS greatest (generator bench at the 40 points
 on commit ab7b194; design review R62, R68). The regular-threshold pfet sits higher, and both
 inputs keep 572 mV or more there (``make pvt`` on commit 37f239e). The room then goes to the
-tail and the boost tail at the other end of the grid (sf and ss, 0 C, 1.71 V, low passives),
-where the boosted pair's V_SG is greatest; the boost switch is 4 um wide so that its drop
-stays small there, and the boost tail keeps 60.8 mV in the same run. The regular pfet's smaller
-threshold mismatch also lets the mirror loads shrink to 3 um within the same offset budget.
+tail at the other end of the grid (sf and ss, 0 C, 1.71 V, low passives), where the pair's
+V_SG is greatest. The pair is 16 um wide so that it works nearer weak inversion: the reset's
+last part settles at g_m1 / C_c, and on a 2.9 pF bus at slow_hot the reset took 210 ns with a
+16 um pair against 256 ns with an 8 um one on the same tail current (generator-alone reset
+transients outside CI, not kept).
 
-The series resistor puts a zero at twice the unity-gain frequency, where it lifts the phase of
-the reset state. Without it the reset state, whose boost triples g_m1, kept 38 to 49 degrees
-(generator bench runs outside CI on the repair before the resistor went in)
-of phase margin.
+The series resistor puts a zero at twice the unity-gain frequency. It was sized for the first
+build's boosted reset state, whose tripled g_m1 left 38 to 49 degrees of phase margin without
+it (generator bench runs outside CI on the repair before the resistor went in). No state of
+the amplifier is boosted now while its loop is linear, and the zero costs speed on a light
+bus (see Reset and boost).
 
 Reset and boost
 ---------------
@@ -127,18 +157,55 @@ While ``run`` is low the reset switch (nfet_01v8 W 2, L 0.15) shorts C_ramp, and
 amplifier is a unity-gain follower of ``vstart``. It holds the bus through sampling and the
 hold and takes back the charge that the bottom plates bring onto the bus.
 
-Two more tails speed up the reset (design review R22), and two more load pairs switch in with
-them, so the first stage keeps its density and the follower its offset. A
-sky130_fd_sc_hd__dlrtp_1 latch, set while ``run`` is high and cleared by ``sample``, keeps
-this boost on from ``run`` falling until the next ``sample`` rises. In the first build the boost
-followed ``run``, so it turned off on the very edge where the ramp starts, and its kick left the
-bus 0.1075 LSB off its settled line at the first count edge at slow_hot (sign-off run of
-commit bae8253; design review R43). It
-now turns off while the bus is idle, more than 1.2 us before ``run`` rises. With the boost on,
-the bus rests 0.22 to 0.27 mV from its start until the next ``sample``, so the reset is
-measured to that rest level.
+When ``run`` falls, x is shorted to the bus, about 0.9 V above ``vstart``, and the pair is
+steered fully to one side; the tail current then slews C_c. The slew boost shortens this: an
+nfet_01v8_lvt (W 20, L 0.5) with its gate on x conducts while x is well above ``vstart``, up to
+the 4 uA that its series device takes from a 0.5 uA bias leg of its own, and a pfet_01v8_lvt
+mirror (L 0.5) adds three times that to the tail. As x comes back towards ``vstart`` the sense
+device turns off, so the boost ends by itself before the loop is linear again. It needs no
+latch, no switch and no pin, and the generator no longer takes ``sample``.
 
-The hold is 40 cycles. Without the boost the bottom plates' kick left 0.110 LSB on 8
+The first build kept two more tails and two more load pairs on from ``run`` falling until the
+next ``sample``, set and cleared by a latch (design review R22, R43). That boost held the bus
+0.22 to 0.35 LSB off its start while it was on, and at idle it never ended, which put the
+generator over 50 uA at the cold, low-passives points (R55, R63). Ending it by a timed fade
+was tried first: any fade of a first-stage tail current moves the bus by about the rate of
+change of the current times the mirror's time constant over g_m1, and fades of 100 to 600 ns
+threw the bus by 1 to 20 mV, against the 78 uV of 0.1 LSB, with or without the load pairs
+fading beside the tail (generator-alone reset transients at slow_hot, tt and fast_cold
+outside CI, not kept). With a boost that depends on x alone there is no state whose offset
+differs, so the bus returns to its start exactly; the review of the change found the rest level
+within 0.3 uV of the start at all 41 points of the grid (design review R70).
+
+The reset figure now follows the stretch row's own words: the time from ``run`` falling until
+the bus stays within 0.1 LSB of the level it held when ``run`` last rose. The conversion bench
+prints it as ``reset_ns`` and, once more, the old figure to the bus's own rest level as
+``reset_rest_ns``; with no boost left on after the reset the two differ by less than 11 ns.
+
+The slew boost does not speed the linear part of the reset, which runs at the unboosted
+g_m1 / C_c, so the reset misses its 200 ns stretch row at three of the four corners (Figures
+below). On the 8-channel bus the follower is slower than on the 16-channel one, because the
+compensation zero at twice the unity-gain frequency pulls its closed-loop pole down to about
+two thirds of that frequency when the second pole is far. Three attempts are recorded against
+the row:
+
+- A sense device of 80 um, which keeps the boost on closer to ``vstart``: 221, 296, 305 and
+  156 ns at tt, slow_hot, slow_cold and fast_cold on the 8-channel array (conversion bench on
+  the schematics, outside CI, on the working tree before commit of this note), against 235,
+  323, 337 and 166 ns at 20 um. It leaked 11.5 % of the tail current at slow_hot at rest, so
+  the 20 um device stays.
+- A shorter zero resistor (about 9.5 kOhm): 193 ns on an 8-channel bus at slow_hot but 264 ns
+  on the 16-channel bus, where the follower rings by 6 mV (generator-alone reset transients
+  outside CI, not kept).
+- The review's own trials on its stand-in generator: C_c cut to 0.55 times rings at slow_hot
+  (272 ns), and a doubled tail reaches 222 ns at slow_hot but puts fast_cold at 55.5 uA
+  (design review R70).
+
+The reset row therefore stays listed with its best figure. The generator current row, by its
+own words, is met at the four corners: the average over an event period at 60 kHz, count
+buffers included, and the idle current, whichever is greater.
+
+The hold is 40 cycles. Without a boost the bottom plates' kick left 0.110 LSB on 8
 channels and 0.128 LSB on 16 at slow_hot after 32 cycles (settle bench runs outside CI on the
 repair before the hold was lengthened). After 40 cycles 8 channels leave at most 0.008 LSB at the four corners, and 16
 channels 0.030 LSB at slow_hot, with 0.005 LSB at the first count edge (the settle bench's
@@ -148,9 +215,9 @@ Start of the ramp
 -----------------
 
 When ``run`` rises the amplifier must take up the lag, and the bus leaves its settled line for
-a few time constants. With the boost out of the way this transient is the lag alone. The
+a few time constants. No boost changes state on this edge, so the transient is the lag alone. The
 sizing step makes the lead long enough for twice the lag to decay to 0.1 LSB at slow_hot
-(35 cycles). The ramp starts from V_start at 0.150 V, which leaves the code 0 to 1 transition
+(37 cycles). The ramp starts from V_start at 0.150 V, which leaves the code 0 to 1 transition
 three sigma of the offsets below 0.2 V. The amplifier's offset (about 4 mV sigma) moves the
 whole ramp, so it is the largest of them.
 
@@ -410,5 +477,5 @@ without an error line.
 Count bus
 ---------
 
-Each count bit is buffered once by a sky130_fd_sc_hd__buf_4 on vddd. The trim bits, ``run``
-and ``sample`` are inverted by sky130_fd_sc_hd__inv_1 cells on vddd.
+Each count bit is buffered once by a sky130_fd_sc_hd__buf_4 on vddd. The trim bits and ``run``
+are inverted by sky130_fd_sc_hd__inv_1 cells on vddd.

@@ -53,18 +53,16 @@ Conversion timing
 -----------------
 
 After ``sample`` and ``az`` fall (``az`` first), the hold lasts 40 cycles and ``run`` rises. The
-count stays at 0 for the lead of 35 cycles and then runs from 0 to 1023, one Gray step per
+count stays at 0 for the lead of 37 cycles and then runs from 0 to 1023, one Gray step per
 cycle. ``clear`` is released one cycle after ``run`` rises. By then ``run`` has opened every
 channel's latches onto the resting count, so an input that already lies below the bus sets done
 at once and latches code 0 (underflow). Released before ``run``, such a channel would set done
 with its latches still closed and keep the previous event's code (design review R37).
 
-The hold covers the kick that the bottom plates give the bus when they leave their inputs. The
-generator's reset boost is off through the hold, and at slow_hot the bus needs more than 32
-cycles to return within 0.1 LSB of its start on 8 channels and 16 channels. Every ``run`` must be
-preceded by a ``sample``, because the boost that speeds up the reset stays on from ``run``
-falling until ``sample`` rises, and a ``run`` that found it on would start the ramp with its
-turn-off transient.
+The hold covers the kick that the bottom plates give the bus when they leave their inputs. At
+slow_hot the bus needs more than 32 cycles to return within 0.1 LSB of its start on 8 channels
+and 16 channels. The generator does not take ``sample``. Its reset boost follows the
+integrator's summing node and is off whenever the loop is linear, so it needs no phase to end.
 
 vstart sits in the signal path for the whole ramp, because the amplifier holds C_ramp's
 other plate at vstart while it integrates. The pin must be driven from a low-impedance

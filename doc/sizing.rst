@@ -122,28 +122,39 @@ of the generator is described in the generator note.
   where both ends keep the same room, in codes: 190 at tt, 437 at slow_hot, 281 at slow_cold,
   74 at fast_cold, and 77 to 429 at the other grid points, at least 14.5 % of the span from
   an end.
-- Ramp amplifier: a two-stage Miller OTA with C_c = 0.5 pF and a 20 kOhm res_xhigh_po in series
-  with it, 1/(2 g_m1), which puts a zero at twice the unity-gain frequency, where it props up the
-  phase of the reset state (its boost triples g_m1). The output sink is 0.75 um long; at 2 um
-  its gate-drain capacitance, which grows as the bus nears the sink's saturation edge at the
-  bottom of the ramp, bent the ramp (design review R42). The second-stage g_m keeps the second
-  pole 2.2 times above the unity-gain frequency on a 2.9 pF bus. Its bias and the reference
-  follow V_EB/R, so the current is sized at the grid point with the largest I_ref (fs, 0 C,
-  1.71 V, low passives), where the generator draws 50 uA. The time constant C_c/g_m1 is
-  20.3 ns at tt, 32.5 ns at slow_hot and 14.3 ns at fast_cold, and the generator draws 39.9 uA
-  at tt.
-- Amplifier offset: the pair (pfet_01v8, W 8, L 2) and the mirror loads (W 3.01, L 2) share an
+- PTAT loop: delta V_EB of one pnp against 24, n V_T ln 24 = 85.2 mV at tt with the kit study's
+  ideality of 1.037, across 85.2 kOhm of res_xhigh_po (27.02 um) for 1 uA. Over the grid it runs
+  from 0.79 uA (0 C, high passives) to 1.47 uA (100 C, low passives).
+- Amplifier bias: the tail and the output source take a share f of their current from the PTAT
+  line and 1 - f from the reference line. The sizing tries f in steps of 0.01 and keeps the one
+  whose amplifier current, (1 - f) I_ref / I_ref,tt + f I_p / I_p,tt, has the least ratio of its
+  largest to its least value over the designed corners: f = 0.44, a spread of 1.36 against
+  I_ref's 1.80. The scale is printed at every corner.
+- Ramp amplifier: a two-stage Miller OTA with C_c = 0.5 pF and a 22.1 kOhm res_xhigh_po in
+  series with it, 1/(2 g_m1), which puts a zero at twice the unity-gain frequency. The output
+  sink is 0.75 um long; at 2 um its gate-drain capacitance, which grows as the bus nears the
+  sink's saturation edge at the bottom of the ramp, bent the ramp (design review R42). The
+  second-stage g_m keeps the second pole 2.2 times above the unity-gain frequency on a 2.9 pF
+  bus. The current is sized at the point that draws the most (fs, 0 C, 1.71 V, low passives)
+  for 47.5 uA, the target of the configuration, which keeps 2.5 uA below the row for the
+  model's error at 1.89 V; the target holds a 2 uA allowance for the count buffers. The pair
+  works near weak inversion, so its g_m/I_D follows 1/T, and the time constant C_c/g_m1 scales
+  with C_c, with the amplifier's bias and with the absolute temperature: 22.1 ns at tt,
+  35.4 ns at slow_hot, 26.0 ns at slow_cold and 15.1 ns at fast_cold. The generator draws
+  40.1 uA at tt by the model.
+- Amplifier offset: the pair (pfet_01v8, W 16, L 2) and the mirror loads (W 4, L 2) share an
   offset budget of 15 mV at three sigma. The sum of the pair's Pelgrom term and the loads'
-  term through g_m3/g_m1 (1.21 at the loads' density) is 4.0 mV sigma. The width of the loads
+  term through g_m3/g_m1 (1.14 at the loads' density) is 3.2 mV sigma. The width of the loads
   and their g_m depend on each other, so the sizing narrows them in passes until the width
   stops moving. For the sizes of the first review's netlist the same sum gives 5.28 mV against
   the 5.30 to 5.40 mV that its 40-seed runs measured (design review R49). The offset moves the
-  whole ramp, so it is a cycle budget item and part of the low-end margin.
+  whole ramp, so it is a cycle budget item and part of the low-end margin. The pair is 16 um
+  rather than the 8 um that the offset alone needs, because the reset settles at g_m1 / C_c.
 - Amplifier headroom: the inputs always sit at V_start, so the sizing checks the input pair
   over its mirror load and the output sink at V_start, at slow_cold and fast_cold, and the
-  tail with the boost on at slow_cold, where the pair's V_SG is greatest. The least is 78 mV,
-  in the boosted tail; the generator bench measures the boost tail itself, behind its switch,
-  over the whole grid.
+  tail at slow_cold, where the pair's V_SG is greatest. The least is 83.6 mV, in the output
+  sink at slow_cold. The slew boost runs only while the pair is steered and its loop open, so
+  no linear state of the amplifier carries it.
 
 Cycle budget
 ------------
@@ -159,7 +170,7 @@ plan's budget counted it, which left about 40 cycles unused (design review R41).
    * - Item
      - Cycles
    * - Ramp from V_start (0.150 V) to 1.0 V
-     - 968
+     - 971
    * - Comparator delay, slowest (60 ns at slow_hot)
      - 10
    * - Integrator lag, slowest (C_c/g_m1 at slow_hot)
@@ -170,23 +181,23 @@ plan's budget counted it, which left about 40 cycles unused (design review R41).
      - 1
    * - V_start source error, 3 sigma (2 mV)
      - 3
-   * - Ramp amplifier offset, 3 sigma (12.1 mV)
-     - 14
+   * - Ramp amplifier offset, 3 sigma (9.6 mV)
+     - 11
    * - Channel offset, 3 sigma
      - 3
    * - Spare
      - 16
 
-The calibrated slope is 140.5 mV/us, so a code is 0.878 mV wide, 1.124 nominal LSB, and the
-ramp ends at 1.080 V. The amplifier's offset takes 14 of those cycles, where the 2 mV that the
+The calibrated slope is 140.1 mV/us, so a code is 0.876 mV wide, 1.120 nominal LSB, and the
+ramp ends at 1.079 V. The amplifier's offset takes 11 of those cycles, where the 2 mV that the
 plan had carried for it would have taken 3.
 
 The lead sets where count 0 starts. It is the comparator delay plus the time for the start of
 the ramp to settle within 0.1 LSB at slow_hot. When ``run`` rises the amplifier takes up the
 integrator's lag S C_c/g_m1, and the bus leaves its settled line by about twice that lag in the
 tail of the transient (settle runs at slow_hot on the generator of this note), so the lead
-holds ln(2 S tau / 0.1 LSB) = 4.76 time constants: 35 cycles. The trade against generator
-current, at the grid point of the largest I_ref:
+holds ln(2 S tau / 0.1 LSB) = 4.84 time constants: 37 cycles. The trade against generator
+current, at the grid point that draws the most:
 
 .. list-table::
    :header-rows: 1
@@ -196,19 +207,19 @@ current, at the grid point of the largest I_ref:
      - Lead
      - Highest first transition
    * - 10 ns
-     - 95.6 uA
+     - 93.0 uA
      - 20 cycles
      - 164.7 mV
    * - 15 ns
-     - 64.0 uA
+     - 63.5 uA
      - 27 cycles
      - 170.3 mV
    * - 20 ns
-     - 50.5 uA
+     - 51.0 uA
      - 34 cycles
      - 176.0 mV
    * - 30 ns
-     - 38.2 uA
+     - 39.4 uA
      - 50 cycles
      - 189.0 mV
 

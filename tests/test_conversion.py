@@ -257,17 +257,29 @@ def test_reset_time():
     waves = {"time": times, "bus": [0.173, 0.173, 1.0, 0.173 + 1e-3, 0.173, 0.173]}
     # 0.1 LSB band of 78 uV crossed between 100 and 150 ns
     expected = 100e-9 + 50e-9 * (1e-3 - 78.125e-6) / 1e-3
-    reset, rest = conversion.reset_time(waves, TIMING, 78.125e-6)
+    assert conversion.reset_time(waves, TIMING, 78.125e-6) == pytest.approx(expected)
+    # a bus held 0.25 mV below its start never comes back within the band
+    waves["bus"][-2:] = [0.17275, 0.17275]
+    with pytest.raises(analysis.MeasurementError, match="did not complete"):
+        conversion.reset_time(waves, TIMING, 78.125e-6)
+
+
+def test_rest_reset_time():
+    fall = TIMING.run_fall
+    times = [0.0, TIMING.run_rise, fall, fall + 100e-9, fall + 150e-9, TIMING.end]
+    waves = {"time": times, "bus": [0.173, 0.173, 1.0, 0.173 + 1e-3, 0.173, 0.173]}
+    expected = 100e-9 + 50e-9 * (1e-3 - 78.125e-6) / 1e-3
+    reset, rest = conversion.rest_reset_time(waves, TIMING, 78.125e-6)
     assert reset == pytest.approx(expected) and rest == pytest.approx(0, abs=1e-9)
     # a boost that holds the bus 0.25 mV below its start: the band is taken about that rest level
     waves["bus"][-2:] = [0.17275, 0.17275]
-    reset, rest = conversion.reset_time(waves, TIMING, 78.125e-6)
+    reset, rest = conversion.rest_reset_time(waves, TIMING, 78.125e-6)
     assert rest == pytest.approx(-0.25e-3, abs=1e-9)
     assert reset == pytest.approx(100e-9 + 50e-9 * (1.25e-3 - 78.125e-6) / 1.25e-3, rel=1e-6)
     # still falling over the last eight cycles
     waves["bus"][-1] = 0.172
     with pytest.raises(analysis.MeasurementError, match="still moves"):
-        conversion.reset_time(waves, TIMING, 78.125e-6)
+        conversion.rest_reset_time(waves, TIMING, 78.125e-6)
 
 
 def test_probe_in_hierarchical_and_flat_netlists():
@@ -312,7 +324,7 @@ def test_bench_fails_before_simulating_a_wrong_netlist_or_sizing(root, cases, tm
         "target slope": (netlist, json.dumps(short)),
         "prediction for tt": (netlist, json.dumps(no_prediction)),
         "is not JSON": (netlist, sizing[:-20]),
-        "adc10_ramp has the ports": (netlist.replace("vstart run sample trim0", "vstart run trim0", 1), sizing),
+        "adc10_ramp has the ports": (netlist.replace("vstart run trim0", "vstart run sample trim0", 1), sizing),
     }
     for index, (message, (text, data)) in enumerate(broken.items()):
         result = run_bench(root, tmp_path / str(index), text, data)
@@ -557,14 +569,18 @@ def reset_waves(peak, bump=0.0, spike=0.0):
 
 @pytest.mark.parametrize("sign", [1, -1])
 def test_reset_time_of_a_bus_just_outside_the_band(sign):
-    reset, rest = conversion.reset_time(reset_waves(sign * 1.01 * BAND), TIMING, BAND)
+    waves = reset_waves(sign * 1.01 * BAND)
+    assert conversion.reset_time(waves, TIMING, BAND) == pytest.approx(40e-9 * 0.01 / 1.01, rel=1e-6)
+    reset, rest = conversion.rest_reset_time(waves, TIMING, BAND)
     assert reset == pytest.approx(40e-9 * 0.01 / 1.01, rel=1e-6) and rest == pytest.approx(0, abs=1e-12)
 
 
 @pytest.mark.parametrize("peak", [0.99 * BAND, -0.99 * BAND, 0.0])
 def test_bus_that_stays_inside_the_band_fails(peak):
-    with pytest.raises(analysis.MeasurementError, match="already at its rest level"):
+    with pytest.raises(analysis.MeasurementError, match="already at its start level"):
         conversion.reset_time(reset_waves(peak), TIMING, BAND)
+    with pytest.raises(analysis.MeasurementError, match="already at its rest level"):
+        conversion.rest_reset_time(reset_waves(peak), TIMING, BAND)
 
 
 @pytest.mark.parametrize("bump, expected", [
@@ -574,14 +590,23 @@ def test_bus_that_stays_inside_the_band_fails(peak):
     (-0.99 * BAND, 40e-9 * (1e-3 - BAND) / 1e-3),
 ])
 def test_reset_time_is_the_last_time_the_bus_leaves_the_band(bump, expected):
-    reset, _ = conversion.reset_time(reset_waves(1e-3, bump), TIMING, BAND)
+    assert conversion.reset_time(reset_waves(1e-3, bump), TIMING, BAND) == pytest.approx(expected, rel=1e-6)
+    reset, _ = conversion.rest_reset_time(reset_waves(1e-3, bump), TIMING, BAND)
+    assert reset == pytest.approx(expected, rel=1e-6)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_reset_time_counts_a_late_spike_just_outside_the_band(sign):
+    spike_time = TIMING.end - 4 * TIMING.period
+    expected = spike_time + 5e-12 * 0.01 / 1.01 - TIMING.run_fall
+    reset = conversion.reset_time(reset_waves(1e-3, spike=sign * 1.01 * BAND), TIMING, BAND)
     assert reset == pytest.approx(expected, rel=1e-6)
 
 
 @pytest.mark.parametrize("spike", [0.49 * BAND, -0.49 * BAND])
 def test_rest_level_that_moves_under_half_the_band_passes(spike):
     # the spike lifts the rest level by a ten-thousandth of its height
-    reset, rest = conversion.reset_time(reset_waves(1e-3, spike=spike), TIMING, BAND)
+    reset, rest = conversion.rest_reset_time(reset_waves(1e-3, spike=spike), TIMING, BAND)
     assert rest == pytest.approx(spike * 1e-4, rel=1e-3)
     assert reset == pytest.approx(40e-9 * (1e-3 - rest - BAND) / 1e-3, rel=1e-6)
 
@@ -589,7 +614,10 @@ def test_rest_level_that_moves_under_half_the_band_passes(spike):
 @pytest.mark.parametrize("spike", [0.51 * BAND, -0.51 * BAND])
 def test_rest_level_that_moves_over_half_the_band_fails(spike):
     with pytest.raises(analysis.MeasurementError, match="still moves"):
-        conversion.reset_time(reset_waves(1e-3, spike=spike), TIMING, BAND)
+        conversion.rest_reset_time(reset_waves(1e-3, spike=spike), TIMING, BAND)
+    # the start level does not move, and a spike inside the band leaves the reset time alone
+    reset = conversion.reset_time(reset_waves(1e-3, spike=spike), TIMING, BAND)
+    assert reset == pytest.approx(40e-9 * (1e-3 - BAND) / 1e-3, rel=1e-6)
 
 
 def test_run_that_ends_before_the_bus_could_rest_fails():
@@ -599,10 +627,33 @@ def test_run_that_ends_before_the_bus_could_rest_fails():
         return {"time": [0.0, TIMING.run_rise, fall, fall + 10e-12, fall + cycles * TIMING.period],
                 "bus": [0.173, 0.173, 0.174, 0.173, 0.173]}
 
-    reset, _ = conversion.reset_time(waves(8.01), TIMING, BAND)
+    reset, _ = conversion.rest_reset_time(waves(8.01), TIMING, BAND)
     assert reset == pytest.approx(10e-12 * (1e-3 - BAND) / 1e-3, rel=1e-6)
     with pytest.raises(analysis.MeasurementError, match="the run ends before"):
-        conversion.reset_time(waves(7.99), TIMING, BAND)
+        conversion.rest_reset_time(waves(7.99), TIMING, BAND)
+    assert conversion.reset_time(waves(7.99), TIMING, BAND) == pytest.approx(reset, rel=1e-6)
+
+
+@pytest.mark.parametrize("peak", [1e-3, -1e-3])
+@pytest.mark.parametrize("end, completes", [(0.99 * BAND, True), (-0.99 * BAND, True), (1.01 * BAND, False),
+                                            (-1.01 * BAND, False)])
+def test_reset_time_of_a_bus_that_ends_near_its_start(peak, end, completes):
+    fall = TIMING.run_fall
+    waves = {"time": [0.0, TIMING.run_rise, fall, fall + 40e-9, TIMING.end],
+             "bus": [0.173, 0.173, 0.173 + peak, 0.173 + end, 0.173 + end]}
+    if completes:
+        expected = 40e-9 * (peak - math.copysign(BAND, peak)) / (peak - end)
+        assert conversion.reset_time(waves, TIMING, BAND) == pytest.approx(expected, rel=1e-6)
+    else:
+        with pytest.raises(analysis.MeasurementError, match="did not complete"):
+            conversion.reset_time(waves, TIMING, BAND)
+
+
+@pytest.mark.parametrize("stop", [TIMING.run_fall, TIMING.run_fall - 100e-9])
+def test_reset_time_of_a_waveform_that_ends_before_run_falls_fails(stop):
+    waves = {"time": [0.0, TIMING.run_rise, stop], "bus": [0.173, 0.173, 0.173]}
+    with pytest.raises(analysis.MeasurementError, match="ends before run falls"):
+        conversion.reset_time(waves, TIMING, BAND)
 
 
 # LINEARITY LIMITS
@@ -751,3 +802,27 @@ def test_stale_code_of_the_latches_round_trips(bench, stale):
             bench.started_stale(other, stale, 6)
     with pytest.raises(ValueError):
         bench.stale_levels(1024, 10, HIGH)
+
+
+# METERED GENERATOR SUPPLY
+
+ARRAY = """.subckt adc10_array8 vin0 vstart run ramp vddg vddd vss
+Xramp vstart run ramp vbp vddg vddd vss adc10_ramp
+Xch0 vin0 ramp vbp vddd vss adc10_channel
+.ends adc10_array8
+"""
+
+
+def test_metered_netlist_feeds_the_generator_through_an_ammeter(bench):
+    text = bench.metered(ARRAY)
+    assert "Xramp vstart run ramp vbp vddg vddd_ramp vss adc10_ramp\nVramp_ddd vddd_ramp vddd 0" in text
+    assert "Xch0 vin0 ramp vbp vddd vss adc10_channel" in text
+
+
+@pytest.mark.parametrize("netlist, message", [
+    (ARRAY.replace("Xramp", "Xgen"), "no single instance Xramp"),
+    (ARRAY.replace("adc10_array8", "adc10_array4"), "no subcircuit adc10_array8"),
+])
+def test_metered_netlist_without_its_generator_fails(bench, netlist, message):
+    with pytest.raises(analysis.MeasurementError, match=message):
+        bench.metered(netlist)

@@ -3,7 +3,7 @@ import math
 import numpy
 import pytest
 
-from menwil import analysis, conversion, powerup
+from menwil import analysis, conversion
 
 TIMING = conversion.Timing(period=6.25e-9, sample=1e-6, hold_cycles=32, lead_cycles=40, reset_cycles=32, bits=10)
 LSB = 0.78125e-3
@@ -142,17 +142,6 @@ def test_ac_response_that_is_missing_or_short_fails(generator, tmp_path):
         generator.response(garbled)
 
 
-def test_reset_state_ties_the_latch_output_high(generator):
-    netlist = "Xboost_phase vddd run sampleb vss vss vddd vddd phase sky130_fd_sc_hd__dlrtp_1\n" \
-              "Xboost_gate runb phase vss vss vddd vddd boostb sky130_fd_sc_hd__nand2_1\n"
-    text = powerup.latched(netlist)
-    assert "Xboost_gate runb vddd vss" in text and "vddd phase sky130_fd_sc_hd__dlrtp_1" in text
-    with pytest.raises(analysis.MeasurementError, match="no single boost gate"):
-        powerup.latched(netlist.replace("Xboost_gate", "Xother_gate"))
-    with pytest.raises(analysis.MeasurementError, match="no single boost gate"):
-        powerup.latched(netlist + netlist.splitlines()[1] + "\n")
-
-
 def test_ac_response_with_a_row_that_is_not_finite_fails(generator, tmp_path):
     rows = [f"{10 ** (index / 4):g} 0.5 {10 ** (index / 4):g} -0.1" for index in range(20)]
     good = tmp_path / "good.dat"
@@ -189,25 +178,50 @@ def test_least_phase_margin_fails_on_none_or_one_not_finite(generator, margins, 
         generator.least_phase_margin(margins)
 
 
-def test_start_up_takes_the_largest_error_and_gate_in_either_order(generator):
-    fast, slow = (0.4004, 0.0002), (0.3999, 0.0009)
-    for ramps in ([fast, slow], [slow, fast]):
-        error, gate = generator.start_up_figures(0.4, ramps)
-        assert error == pytest.approx(0.1)
-        assert gate == pytest.approx(0.9)
+OPERATING = {"reference": 0.4, "PTAT loop": 0.05}
+
+
+def loops_reversed(levels):
+    return dict(reversed(list(levels.items())))
+
+
+@pytest.mark.parametrize("fast, slow, error, gate", [
+    ({"reference": (0.4004, 0.0002), "PTAT loop": (0.04998, 0.0011)},
+     {"reference": (0.3999, 0.0009), "PTAT loop": (0.05001, 0.0003)}, 0.1, 1.1),
+    ({"reference": (0.4001, 0.0002), "PTAT loop": (0.05002, 0.0004)},
+     {"reference": (0.3998, 0.0013), "PTAT loop": (0.04994, 0.0007)}, 0.12, 1.3)])
+def test_start_up_takes_the_largest_error_and_gate_in_either_order(generator, fast, slow, error, gate):
+    for operating in (OPERATING, loops_reversed(OPERATING)):
+        for ramps in ([fast, slow], [slow, fast], [loops_reversed(slow), loops_reversed(fast)]):
+            found = generator.start_up_figures(operating, ramps)
+            assert found == pytest.approx((error, gate))
+
+
+RAMP = {"reference": (0.4, 0.0002), "PTAT loop": (0.05, 0.0003)}
 
 
 @pytest.mark.parametrize("operating, ramps, message", [
-    (0.4, [], "no start-up errors"),
-    (0.4, [(0.4, 0.0002), (math.nan, 0.0009)], "start-up errors: value 2 of 2 is nan"),
-    (0.4, [(0.4, math.inf), (0.4, 0.0009)], "start-up gate voltages: value 1 of 2 is inf"),
-    (0.0, [(0.4, 0.0002)], "no operating point"),
-    (-1e-6, [(0.4, 0.0002)], "no operating point"),
-    (math.nan, [(0.4, 0.0002)], "no operating point"),
-    (None, [(0.4, 0.0002)], "no operating point")])
-def test_start_up_fails_without_an_operating_point_or_figures(generator, operating, ramps, message):
+    (OPERATING, [], "no start-up errors"),
+    ({}, [RAMP], "no start-up errors"),
+    (OPERATING, [RAMP, {"reference": (0.4, 0.0009)}], "a supply ramp has no level of the PTAT loop"),
+    (OPERATING, [{"PTAT loop": (0.05, 0.0009)}, RAMP], "a supply ramp has no level of the reference"),
+    (OPERATING, [RAMP, dict(RAMP, reference=(math.nan, 0.0009))], "start-up errors: value 2 of 4 is nan"),
+    (OPERATING, [RAMP, dict(RAMP, **{"PTAT loop": (math.inf, 0.0009)})], "start-up errors: value 4 of 4 is inf"),
+    (OPERATING, [dict(RAMP, reference=(0.4, math.inf)), RAMP], "start-up gate voltages: value 1 of 4 is inf"),
+    (OPERATING, [RAMP, dict(RAMP, **{"PTAT loop": (0.05, math.nan)})], "start-up gate voltages: value 4 of 4 is nan"),
+    (OPERATING, [dict(RAMP, **{"PTAT loop": (0.05, -math.inf)}), RAMP],
+     "start-up gate voltages: value 3 of 4 is -inf")])
+def test_start_up_fails_without_a_loop_or_figures(generator, operating, ramps, message):
     with pytest.raises(analysis.MeasurementError, match=message):
         generator.start_up_figures(operating, ramps)
+
+
+@pytest.mark.parametrize("loop", ["reference", "PTAT loop"])
+@pytest.mark.parametrize("level", [0.0, -1e-6, math.nan, math.inf, None])
+def test_start_up_fails_without_an_operating_point_of_either_loop(generator, loop, level):
+    assert set(generator.LOOPS) == set(OPERATING)
+    with pytest.raises(analysis.MeasurementError, match=f"the {loop} has no operating point"):
+        generator.start_up_figures(dict(OPERATING, **{loop: level}), [RAMP])
 
 
 def test_reference_margin_takes_the_largest_gain_in_either_order(generator):
@@ -233,15 +247,14 @@ def test_reference_margin_fails_on_no_gain_or_one_not_finite(generator):
         generator.reference_loop_margin(numpy.array([0.1, complex(math.nan, 0), 0.2]))
 
 
-@pytest.mark.parametrize("vds, on", [(-0.1001, True), (-0.0999, False), (0.1001, True), (0.0999, False),
-                                     (-0.1, True), (math.nan, False)])
-def test_boost_on_either_side_of_its_least_source_drain_voltage(generator, vds, on):
-    assert generator.BOOST_ON_V == 0.1
-    if on:
-        assert generator.boost_on(vds) == pytest.approx(abs(vds))
-    else:
-        with pytest.raises(analysis.MeasurementError, match="reset boost is off"):
-            generator.boost_on(vds)
+@pytest.mark.parametrize("name, judged", [
+    ("Xbuffer_tail", True), ("Xbuffer_tail_ptat", True), ("Xbuffer_minus", True), ("Xbuffer_plus", True),
+    ("Xbuffer_diode", True), ("Xbuffer_mirror", True), ("Xbuffer_sink", True), ("Xbuffer_source", True),
+    ("Xbuffer_source_ptat", True), ("Xbuffer_boost", False), ("Xboost_sense", False), ("Xboost_limit", False),
+    ("Xboost_diode", False), ("Xbuffer_zero", False), ("Xbuffer_tail_boost", False)])
+def test_headroom_judges_the_amplifier_and_not_the_slew_boost(generator, name, judged):
+    assert generator.AMPLIFIER_DEVICES == 9
+    assert bool(generator.AMPLIFIER.match(name)) == judged
 
 
 def test_least_headroom_of_each_group_in_either_order(generator):

@@ -4,14 +4,12 @@ import pytest
 
 from menwil import analysis, powerup
 
-HIGH = 1.8
-
 NETLIST = """\
 * generator under test
 .subckt other a b
 Rother a inner 1k
 .ends other
-.subckt adc10_ramp vstart run sample trim0 count0 cbus0 cbus1 ramp vbp vddg
+.subckt adc10_ramp vstart run trim0 count0 cbus0 cbus1 ramp vbp vddg
 + vddd VSS
 Xswitch run mid vddd VSS
 + inverter w=1
@@ -29,36 +27,47 @@ def generator(load_bench):
     return load_bench("generator")
 
 
-# BOOST STATE
+# SLEW BOOST
 
-@pytest.mark.parametrize("level, state", [(0.0, "on"), (0.17, "on"), (1.63, "off"), (1.8, "off")])
-def test_boost_state_by_tenth_of_supply(generator, level, state):
-    assert generator.boost_state(level, HIGH) == state
-
-
-@pytest.mark.parametrize("level", [0.19, 0.9, 1.61, math.nan, math.inf])
-def test_boost_state_between_tenths_fails(generator, level):
-    with pytest.raises(analysis.MeasurementError, match="neither low nor high"):
-        generator.boost_state(level, HIGH)
+def boost_output(boost, tail):
+    return f"Note: no compatibility mode\nboost_a = {boost!r}\ntail_a = {tail!r}\n"
 
 
-@pytest.mark.parametrize("state, level, boost", [("resetting", 0.01, "on"), ("following", 1.79, "off"),
-                                                 ("integrating", 1.79, "off")])
-def test_ran_in_the_intended_state(generator, state, level, boost):
-    output = f"Note: no compatibility mode\nboost_gate_v = {level}\n"
-    assert generator.ran_in(output, state, HIGH, "deck") == boost
+@pytest.mark.parametrize("tail", [2.8e-6, -2.8e-6])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_ran_in_returns_a_boost_share_just_under_the_limit(generator, tail, sign):
+    assert generator.BOOST_OFF == 0.1
+    share = generator.ran_in(boost_output(sign * 0.0999 * generator.BOOST_FULL, tail), "deck")
+    assert share == pytest.approx(0.0999 * generator.BOOST_FULL / 2.8e-6)
 
 
-@pytest.mark.parametrize("state, level, found", [("resetting", 1.79, "off"), ("following", 0.01, "on"),
-                                                 ("integrating", 0.01, "on")])
-def test_ran_in_the_other_state_fails(generator, state, level, found):
-    with pytest.raises(analysis.MeasurementError, match=f"deck ran with the boost {found}"):
-        generator.ran_in(f"boost_gate_v = {level}\n", state, HIGH, "deck")
+@pytest.mark.parametrize("tail", [2.8e-6, -2.8e-6])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_ran_in_with_a_boost_share_just_over_the_limit_fails(generator, tail, sign):
+    with pytest.raises(analysis.MeasurementError, match="deck ran with the slew boost at 0.1 of its full current"):
+        generator.ran_in(boost_output(sign * 0.1001 * generator.BOOST_FULL, tail), "deck")
 
 
-def test_ran_in_without_the_gate_line_fails(generator):
-    with pytest.raises(analysis.MeasurementError, match="gate was not printed"):
-        generator.ran_in("resistor_v = 0.5\n", "following", HIGH, "deck")
+def test_ran_in_with_the_boost_off_returns_no_share(generator):
+    assert generator.ran_in(boost_output(0.0, -2.8e-6), "deck") == 0.0
+
+
+@pytest.mark.parametrize("output, name", [("tail_a = -2.8e-06\n", "boost_a"), ("boost_a = 1e-09\n", "tail_a"),
+                                          ("resistor_v = 0.5\n", "boost_a")])
+def test_ran_in_without_a_current_fails(generator, output, name):
+    with pytest.raises(analysis.MeasurementError, match=f"deck: {name} was not printed"):
+        generator.ran_in(output, "deck")
+
+
+def test_ran_in_with_no_tail_current_fails(generator):
+    with pytest.raises(analysis.MeasurementError, match="tail carries no current"):
+        generator.ran_in(boost_output(0.0, 0.0), "deck")
+
+
+@pytest.mark.parametrize("output", ["boost_a = nan\ntail_a = -2.8e-06\n", "boost_a = 1e-09\ntail_a = nan\n"])
+def test_ran_in_with_a_current_that_is_not_a_number_fails(generator, output):
+    with pytest.raises(analysis.MeasurementError, match="'nan' is not a number"):
+        generator.ran_in(output, "deck")
 
 
 # NODESET
@@ -151,14 +160,22 @@ def test_a_generator_in_an_array_takes_its_internal_nets_only():
     assert text == ".nodeset v(xdut.xramp.x)=0.15\n.nodeset v(xdut.xramp.o1)=0.5"
 
 
-def test_power_up_sources_follow_the_state_and_code():
-    ports = ["vstart", "run", "sample", "trim0", "trim1", "count0", "cbus0", "ramp", "vbp", "vddg", "vddd", "vss"]
-    found = powerup.sources(ports, "following", 1.8, 0.15, 2)
-    assert found == ["Vstart vstart 0 0.15", "Vrun run 0 0", "Vsample sample 0 1.8", "Vtrim0 trim0 0 0",
-                     "Vtrim1 trim1 0 1.8", "Vcount0 count0 0 0"]
-    assert "Vrun run 0 1.8" in powerup.sources(ports, "integrating", 1.8, 0.15, 2)
-    with pytest.raises(analysis.MeasurementError, match="no source for its port enable"):
-        powerup.sources(ports + ["enable"], "following", 1.8, 0.15, 2)
+PORTS = ["vstart", "run", "trim0", "trim1", "count0", "cbus0", "ramp", "vbp", "vddg", "vddd", "vss"]
+
+
+@pytest.mark.parametrize("state, run", [("following", "0"), ("integrating", "1.8")])
+def test_power_up_sources_follow_the_state_and_code(state, run):
+    assert powerup.STATES == {"integrating": True, "following": False}
+    found = powerup.sources(PORTS, state, 1.8, 0.15, 2)
+    assert found == ["Vstart vstart 0 0.15", f"Vrun run 0 {run}", "Vtrim0 trim0 0 0", "Vtrim1 trim1 0 1.8",
+                     "Vcount0 count0 0 0"]
+
+
+@pytest.mark.parametrize("state", ["following", "integrating"])
+@pytest.mark.parametrize("port", ["sample", "enable"])
+def test_power_up_sources_of_a_port_the_generator_lacks_fail(state, port):
+    with pytest.raises(analysis.MeasurementError, match=f"no source for its port {port}"):
+        powerup.sources(PORTS[:2] + [port] + PORTS[2:], state, 1.8, 0.15, 2)
 
 
 def test_power_up_measures_every_net_at_its_end():

@@ -330,12 +330,14 @@ def test_second_stage_that_cannot_keep_its_pole_is_none(product):
 
 
 # The output sink at L 0.75 has a V_DSsat of 66 mV at 0.65 uA/um at slow_cold (kit table), so V_start
-# must stay 116 mV up.
-@pytest.mark.parametrize("start, met", [(0.173, True), (0.118, True), (0.115, False)])
+# must stay 116 mV up. The 16 um pair at 1.4 uA a side has a V_SG of 1.108 V at slow_cold; with V_dd
+# of 1.71 V, the tail's V_DSsat of 125 mV and 0.1 V of body shift, V_start must stay below 327 mV.
+@pytest.mark.parametrize("start, met", [(0.33, False), (0.325, True), (0.173, True), (0.118, True),
+                                        (0.115, False)])
 def test_integrator_headroom_at_vstart(product, start, met):
     design = sizing.Design(product)
-    sizing.buffer_headroom(design, start, {"length_um": 2.0, "first_current_a": 2.8e-6, "pair_width_um": 8.0,
-                                           "load_width_um": 6.06})
+    sizing.buffer_headroom(design, start, {"length_um": 2.0, "first_current_a": 2.8e-6,
+                                           "pair_width_um": sizing.BUFFER_PAIR_WIDTH, "load_width_um": 6.06})
     assert any("NOT MET" in note for note in design.sheet.notes()) != met
 
 
@@ -377,7 +379,8 @@ def test_time_constant_needs_a_corner():
         sizing.time_for_current(lambda time, corner: 1e-6, [], 50e-6)
 
 
-@pytest.mark.parametrize("budget, floor", [(15.0, True), (6.0, False)])
+# The pair reaches its 16 um floor at a budget of 5.79 mV (A_VT of 5.46 mV um, L 2 um).
+@pytest.mark.parametrize("budget, floor", [(15.0, True), (6.0, True), (5.5, False)])
 def test_amplifier_offset_widths_meet_their_budget(product, budget, floor):
     design = sizing.Design(dataclasses.replace(product, budget=dict(product.budget, amplifier_offset_mv=budget)))
     pair, load, sigma = sizing.amplifier_offset(design, 2.0, 3.3e-6)
@@ -385,3 +388,59 @@ def test_amplifier_offset_widths_meet_their_budget(product, budget, floor):
     # each half of the budget within a grid step, the sum within the budget at three sigma
     assert 3 * sigma <= budget * 1e-3 * 1.01
     assert 3 * sigma >= budget * 1e-3 * (0.6 if floor else 0.95)
+
+
+# PTAT LOOP
+
+class Resistors:
+    """Passives with one sheet resistance and ideality 1 but for the corners given."""
+
+    def __init__(self, sheet=2000.0, **ideality):
+        self.value, self.idealities = sheet, ideality
+
+    def ideality(self, corner):
+        return self.idealities.get(corner, 1.0)
+
+    def sheet(self, corner):
+        return self.value
+
+    def end(self, corner):
+        return 100.0
+
+    def resistor_width(self):
+        return 0.69
+
+    def resistance(self, corner, length):
+        return self.value * length / 0.69 + 200.0
+
+
+def thermal(corner):
+    return K * (DESIGNED[corner].temp + 273.15) / 1.602176634e-19
+
+
+def test_ptat_current_against_hand():
+    design = fake_design(config.load(ROOT / "configs" / "adc10.toml"), passives=Resistors())
+    length, currents, share, scales = sizing.ptat(design, every(5e-6))
+    # delta V_EB = V_T ln 24 = 82.2 mV at 27 C; R = 82.2 kOhm, (R - 200) x 0.69 / 2000 um long,
+    # drawn on the next 0.01 um up
+    delta = thermal("tt") * math.log(24)
+    assert length == pytest.approx(math.ceil((delta / 1e-6 - 200) * 0.69 / 2000 / 0.01) * 0.01)
+    resistance = 2000 * length / 0.69 + 200
+    for corner in ("tt", "slow_hot", "fast_cold"):
+        assert currents[corner] == pytest.approx(thermal(corner) * math.log(24) / resistance, rel=1e-9)
+    assert currents["slow_hot"] / currents["fast_cold"] == pytest.approx(373.15 / 273.15, rel=1e-9)
+
+
+@pytest.mark.parametrize("hot, cold", [("slow_hot", "fast_cold"), ("fast_cold", "slow_hot")])
+def test_ptat_share_cancels_the_reference_spread(hot, cold):
+    # Idealities that put the PTAT current at 1.2 and 0.8 of tt where I_ref sits at 0.8 and 1.2:
+    # half of each gives 1.0 everywhere.
+    ideality = {corner: 1.0 * thermal("tt") / thermal(corner) for corner in DESIGNED}
+    ideality[hot], ideality[cold] = 1.2 * thermal("tt") / thermal(hot), 0.8 * thermal("tt") / thermal(cold)
+    design = fake_design(config.load(ROOT / "configs" / "adc10.toml"), passives=Resistors(**ideality))
+    reference = every(5e-6, **{hot: 4e-6, cold: 6e-6})
+    length, currents, share, scales = sizing.ptat(design, reference)
+    assert share == pytest.approx(0.5)
+    assert scales[hot] == pytest.approx(1.0) and scales[cold] == pytest.approx(1.0)
+    assert design.sheet.value("amplifier_spread") == pytest.approx(1.0)
+    assert design.sheet.value("reference_spread") == pytest.approx(1.5)

@@ -437,38 +437,71 @@ def at_least(value, floor, what):
     return value
 
 
+def count_edge_charge(waves, timing, windows, sample_cycles=20, supply="vddd"):
+    """Charge of one count edge from a supply, vddd unless named, from the second count window of a
+    short run against the still cycles just before it. On vddd it holds the count buffers and every
+    latch that the edge reaches."""
+    if windows is None or len(windows) < 2:
+        raise MeasurementError("a short run needs a second count window to weigh its count edges")
+    first, last = windows[1]
+    if last - first < sample_cycles + 4:
+        raise MeasurementError(f"the count window {first} to {last} is too short to weigh a count edge")
+    # The still cycles before the window must hold no edge, the last of the first window included.
+    if first - sample_cycles - 1 <= windows[0][1]:
+        raise MeasurementError(f"the count window {first} to {last} opens too soon after the first one "
+                               f"to weigh a count edge against {sample_cycles} still cycles")
+    start = timing.count_edge(first + 2)
+    running = delivered(waves, supply, start, start + sample_cycles * timing.period)
+    held = delivered(waves, supply, timing.count_edge(first - sample_cycles - 1), timing.count_edge(first - 1))
+    per_edge = (running - held) / sample_cycles
+    if not per_edge > 0:
+        raise MeasurementError(f"the count edges of window {first} to {last} drew no charge ({per_edge:.3g} C)")
+    return per_edge
+
+
+def simulated_edges(timing, windows):
+    """Count edges that a short run simulates."""
+    shown = shown_codes(timing, windows)
+    return sum(1 for code in range(1, timing.codes) if shown[code] != shown[code - 1])
+
+
 def channel_power(waves, timing, high, channels, windows=None, sample_cycles=20):
     """Power per channel from vdda and vddd (which also feeds the count bus buffers) averaged to the
     end of the reset. A short run adds the vddd charge of the count edges it held still, each at
     the charge per edge measured in its second window against the still cycles just before it."""
     total = delivered(waves, "vdda", 0.0, timing.end) + delivered(waves, "vddd", 0.0, timing.end)
     if windows is not None:
-        if len(windows) < 2:
-            raise MeasurementError("a short run needs a second count window to weigh its count edges")
-        first, last = windows[1]
-        if last - first < sample_cycles + 4:
-            raise MeasurementError(f"the count window {first} to {last} is too short to weigh a count edge")
-        # The still cycles before the window must hold no edge, the last of the first window included.
-        if first - sample_cycles - 1 <= windows[0][1]:
-            raise MeasurementError(f"the count window {first} to {last} opens too soon after the first one "
-                                   f"to weigh a count edge against {sample_cycles} still cycles")
-        start = timing.count_edge(first + 2)
-        running = delivered(waves, "vddd", start, start + sample_cycles * timing.period)
-        held = delivered(waves, "vddd", timing.count_edge(first - sample_cycles - 1), timing.count_edge(first - 1))
-        per_edge = (running - held) / sample_cycles
-        if not per_edge > 0:
-            raise MeasurementError(f"the count edges of window {first} to {last} drew no charge ({per_edge:.3g} C)")
-        shown = shown_codes(timing, windows)
-        simulated = sum(1 for code in range(1, timing.codes) if shown[code] != shown[code - 1])
-        total += per_edge * (timing.codes - 1 - simulated)
+        per_edge = count_edge_charge(waves, timing, windows, sample_cycles)
+        total += per_edge * (timing.codes - 1 - simulated_edges(timing, windows))
     return total * high / timing.end / channels
 
 
-def reset_time(waves, timing, band, bus="bus", settled_cycles=8):
+def reset_time(waves, timing, band, bus="bus"):
+    """Time from run falling until the bus stays within band of the level it held when run rose.
+    A bus still outside the band at the end of the waveform has no reset time, and fails."""
+    times, values = waves["time"], waves[bus]
+    start = value_at(times, values, timing.run_rise - EDGE_S)
+    if times[-1] <= timing.run_fall:
+        raise MeasurementError("the waveform ends before run falls")
+    if abs(values[-1] - start) > band:
+        raise MeasurementError(f"the bus ends {abs(values[-1] - start) * 1e3:.3g} mV from its start, outside the "
+                               f"{band * 1e6:.3g} uV band, so the reset did not complete in the waveform")
+    first = bisect.bisect_left(times, timing.run_fall)
+    outside = [index for index in range(first, len(times)) if abs(values[index] - start) > band]
+    if not outside:
+        raise MeasurementError("the bus was already at its start level when run fell")
+    index = outside[-1]
+    before, after = values[index] - start, values[index + 1] - start
+    edge = math.copysign(band, before)
+    fraction = (before - edge) / (before - after)
+    return times[index] + fraction * (times[index + 1] - times[index]) - timing.run_fall
+
+
+def rest_reset_time(waves, timing, band, bus="bus", settled_cycles=8):
     """Time from run falling until the bus stays within band of the level it rests at, and that
-    level against the bus before run rose. The reset boost holds the bus a fraction of a millivolt
-    off its start until the next sample turns it off, so the rest level is the one the run ends at,
-    over its last settled_cycles, which must lie within half the band of it."""
+    level against the bus before run rose: the first build's reset figure, whose boost held the bus
+    a fraction of a millivolt off its start. The rest level is the one the run ends at, over its
+    last settled_cycles, which must lie within half the band of it."""
     times, values = waves["time"], waves[bus]
     start = value_at(times, values, timing.run_rise - EDGE_S)
     last = times[-1] - settled_cycles * timing.period

@@ -15,11 +15,25 @@ PNP = "pnp_05v5_W3p40L3p40"
 BIAS_UA = 1.0                # branch that makes the n-side bias line
 UNIT = {"device": "nfet_01v8", "w": 2.5, "l": 8.0}  # weak inversion at a few nA; 20 um2 for the trim step
 
-# INTEGRATOR
-BOOST = 2                    # extra first-stage tails while run is low (design review R22)
-# The boost current's drop across its switch comes off the boost tail's V_SD, which is least at
-# the coldest, slowest point, where the regular-threshold pair's V_SG is highest.
-BOOST_SWITCH_WIDTH = 4.0     # um
+# PTAT LOOP
+PTAT_UA = 1.0                # each branch of the delta-V_BE loop at tt
+# The loop gain of a delta-V_EB loop in weak inversion is (n + 1) / (n + 1 + ln N), 0.52 at N = 8;
+# at N = 24 (a 5 x 5 array around the single pnp) it is 0.42, 7.5 dB below one.
+PTAT_RATIO = 24              # emitter area of the second pnp over the first
+
+# SLEW BOOST
+# The sense device sits on x, which the loop holds at vstart except while the reset drags it up
+# with the bus, so the boost is off whenever the loop is linear and needs no switch or latch.
+# At 80 um the reset at slow_hot was 7 ns shorter, but the sense leaked 11.5 % of the tail
+# current there at vstart, and the leakage followed the lag of x and bowed the ramp.
+SENSE = {"device": "nfet_01v8_lvt", "w": 20.0, "l": 0.5}
+BOOST_LIMIT_UA = 4.0         # most the sense branch draws
+# The limit takes its gate from a leg of its own. On the n-side line of the comparator bias it
+# moved vbp by up to 52 mV at each reset, and by 11 mV in the hold just after auto-zero.
+BOOST_BIAS_UA = 0.5
+BOOST_LENGTH = 0.5           # um; a short mirror charges its own gate within the slew
+BOOST_DENSITY = 1.0          # uA/um of the boost mirror
+BOOST = 3                    # boost tail over the sense branch
 
 
 def mim_side(passives, capacitance):
@@ -67,6 +81,15 @@ def sizes(config, sized, passives):
     def on_line(current_ua):
         return fet("pfet_01v8_lvt", current_ua / CORE_DENSITY, CORE_LENGTH)
 
+    # The amplifier's sources are each split between the V_EB/R line and the PTAT line.
+    share = generator["ptat_share"]
+
+    def mixed(current_ua):
+        return on_line(current_ua * (1 - share)), on_line(current_ua * share)
+
+    tail_ctat, tail_ptat = mixed(first_ua)
+    source_ctat, source_ptat = mixed(second_ua)
+
     return {
         "trim_bits": int(config.generator["trim_bits"]),
         "core_p": on_line(reference_ua),
@@ -77,6 +100,10 @@ def sizes(config, sized, passives):
         "startup_switch": fet("nfet_01v8", 0.42, 1.0),
         "startup_sense": fet("nfet_01v8", 1.0, 0.5),
         "startup_pull": fet("pfet_01v8", 0.42, 15.0),
+        "ptat_p": on_line(PTAT_UA),
+        "ptat_ratio": PTAT_RATIO,
+        "ptat_resistor": {"model": "sky130_fd_pr__res_xhigh_po", "w": passives.resistor_width(),
+                          "l": generator["ptat_resistor_length_um"]},
         "bias_source": on_line(BIAS_UA),
         "bias_diode": fet("nfet_01v8", 2.0, CORE_LENGTH),
         "tail_sink": fet("nfet_01v8", 2.0 * bias_ua / BIAS_UA, CORE_LENGTH),
@@ -90,15 +117,19 @@ def sizes(config, sized, passives):
         "ramp_cap": {"model": "sky130_fd_pr__cap_mim_m3_1", "side": generator["ramp_cap_side_um"],
                      "units": generator["ramp_cap_units"]},
         "reset_switch": fet("nfet_01v8", 2.0, 0.15),
-        "boost_switch": fet("pfet_01v8", BOOST_SWITCH_WIDTH, 0.15),
-        "buffer_tail": on_line(first_ua),
-        "buffer_boost": on_line(first_ua * BOOST),
+        "boost_sense": fet(SENSE["device"], SENSE["w"], SENSE["l"]),
+        "boost_bias_source": on_line(BOOST_BIAS_UA),
+        "boost_bias_diode": fet("nfet_01v8", 2.0 * BOOST_BIAS_UA / BIAS_UA, CORE_LENGTH),
+        "boost_limit": fet("nfet_01v8", 2.0 * BOOST_LIMIT_UA / BIAS_UA, CORE_LENGTH),
+        "boost_diode": fet("pfet_01v8_lvt", BOOST_LIMIT_UA / BOOST_DENSITY, BOOST_LENGTH),
+        "buffer_boost": fet("pfet_01v8_lvt", BOOST * BOOST_LIMIT_UA / BOOST_DENSITY, BOOST_LENGTH),
+        "buffer_tail": tail_ctat,
+        "buffer_tail_ptat": tail_ptat,
         "buffer_pair": fet(buffer["pair_device"], buffer["pair_width_um"], buffer["length_um"]),
         "buffer_load": fet("nfet_01v8_lvt", buffer["load_width_um"], buffer["length_um"]),
-        "buffer_load_boost": fet("nfet_01v8_lvt", BOOST * buffer["load_width_um"], buffer["length_um"]),
-        "load_switch": fet("nfet_01v8", 1.0, 0.15),
         "buffer_sink": fet("nfet_01v8_lvt", second_width, buffer["sink_length_um"]),
-        "buffer_source": on_line(second_ua),
+        "buffer_source": source_ctat,
+        "buffer_source_ptat": source_ptat,
         "buffer_miller": mim_side(passives, buffer["miller_f"]),
         "buffer_zero": {"model": "sky130_fd_pr__res_xhigh_po", "w": passives.resistor_width(),
                         "l": buffer["zero_length_um"]},

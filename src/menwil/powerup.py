@@ -10,7 +10,7 @@ from . import analysis, spice
 CELL = "adc10_ramp"
 DRIVEN = re.compile(r"^(ramp|vbp|cbus\d+)$", re.I)  # ports that the generator drives
 # The slow supply ramp of the generator bench's start-up. After a 100 ns ramp and 20 us the
-# nodes of the latched copy were still moving, and the resetting decks fell back to gmin
+# nodes of the first build's reset state were still moving, and its decks fell back to gmin
 # stepping at 30 of the 41 grid points.
 RISE = 100e-6              # s, the supply ramp
 SETTLE = 20e-6             # s after the supplies are up
@@ -20,9 +20,8 @@ SETTLE = 20e-6             # s after the supplies are up
 # 1.71 V, high passives. Started from levels solved this tightly, the deck's own operating point
 # stays on them.
 RELTOL = 1e-7
-# run and sample high in each state of the amplifier. While resetting the boost latch holds
-# with both low, so that state runs on a copy with the latch's output tied high.
-STATES = {"integrating": (True, False), "following": (False, True), "resetting": (False, False)}
+# run high in each state of the amplifier
+STATES = {"integrating": True, "following": False}
 
 DECK = """\
 * power-up of {cell}, {state}
@@ -101,25 +100,17 @@ def held(levels, bus):
     return text
 
 
-def latched(netlist):
-    """A copy of the netlist with the boost latch's output tied high, as it is through a reset."""
-    text, count = re.subn(r"^(Xboost_gate\s+\S+\s+)phase(\s)", r"\g<1>vddd\2", netlist, flags=re.M | re.I)
-    if count != 1:
-        raise analysis.MeasurementError("no single boost gate Xboost_gate driven by the latch output phase")
-    return text
-
-
 def sources(ports, state, high, vstart, code):
     """Sources of every input port of the generator in a state, the trim pins at a code."""
-    run, sample = STATES[state]
+    run = STATES[state]
     found = []
     for name in ports:
         low = name.lower()
         trim = re.fullmatch(r"trim(\d+)", low)
         if low == "vstart":
             found.append(f"Vstart {name} 0 {vstart:g}")
-        elif low in ("run", "sample"):
-            found.append(f"V{low} {name} 0 {high if (run if low == 'run' else sample) else 0:g}")
+        elif low == "run":
+            found.append(f"Vrun {name} 0 {high if run else 0:g}")
         elif trim:
             found.append(f"V{low} {name} 0 {high if code >> int(trim[1]) & 1 else 0:g}")
         elif re.fullmatch(r"count\d+", low):
@@ -134,16 +125,6 @@ def measures(names, stop):
     return "\n".join(f"meas tran node_{index} find v({net}) at={stop:g}" for index, net in enumerate(names))
 
 
-def netlist_for(folder, name, netlist_path, state):
-    """The netlist a state runs on: the latched copy, written to folder, while resetting."""
-    if state != "resetting":
-        return Path(netlist_path)
-    path = Path(folder) / f"{name}.spice"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(latched(Path(netlist_path).read_text()))
-    return path
-
-
 def solve(folder, name, header, netlist_path, state, high, vstart, code, bus, ramped):
     """The levels of the generator's nets in a state, solved to a tight tolerance from the levels
     a power-up left (node_0, node_1, ... in the order of nets), and the nets in their order."""
@@ -151,7 +132,7 @@ def solve(folder, name, header, netlist_path, state, high, vstart, code, bus, ra
     ports, names = analysis.ports(text, CELL), nets(text)
     echoes = "\n".join(f'echo "node_{index} = $&v({net})"' for index, net in enumerate(names))
     deck = OPERATING.format(cell=CELL, state=state, header=header,
-                            netlist=netlist_for(folder, name, netlist_path, state), high=high,
+                            netlist=Path(netlist_path), high=high,
                             sources="\n".join(sources(ports, state, high, vstart, code)),
                             ports=" ".join("0" if port.lower() == "vss" else port for port in ports), bus=bus,
                             nodeset=nodeset(ramped, names), reltol=RELTOL, echoes=echoes)
@@ -169,7 +150,7 @@ def levels(folder, name, header, netlist_path, state, high, vstart, code, bus):
     text = Path(netlist_path).read_text()
     ports, names = analysis.ports(text, CELL), nets(text)
     stop = RISE + SETTLE
-    deck = DECK.format(cell=CELL, state=state, header=header, netlist=netlist_for(folder, name, netlist_path, state),
+    deck = DECK.format(cell=CELL, state=state, header=header, netlist=Path(netlist_path),
                        rise=RISE, high=high, sources="\n".join(sources(ports, state, high, vstart, code)),
                        ports=" ".join("0" if port.lower() == "vss" else port for port in ports), bus=bus,
                        step=min(RISE / 20, 10e-9), stop=stop, measures=measures(names, stop))

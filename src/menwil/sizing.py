@@ -12,7 +12,7 @@ from . import corners as cornerlist
 from . import kit as kitdata
 from . import kit_passives
 from .config import Device
-from .generator import BIAS_UA, BOOST, CORE_DENSITY, CORE_LENGTH
+from .generator import BIAS_UA, BOOST_BIAS_UA, CORE_DENSITY, CORE_LENGTH, PTAT_RATIO, PTAT_UA
 from .sheet import Sheet, SizingError
 
 BOLTZMANN = kitdata.BOLTZMANN
@@ -120,6 +120,11 @@ EQ_TAIL_ROOM = V_dd - V_gsn - V_sgp - sym("V_body")
 
 V_EB, I_r, R_sq, R_e, W_R, R_r = sym("V_EB I_ref R_sheet R_end W_R R")
 EQ_RESISTOR = V_EB / I_r
+n_pnp, V_T = sym("n V_T")
+EQ_DELTA_VEB = n_pnp * V_T * sympy.log(sym("N_area"))
+I_p, I_c, f_p = sym("I_p I_ref f_PTAT")
+I_pt, I_ct = sympy.Symbol("I_p,tt"), sympy.Symbol("I_ref,tt")
+EQ_AMPLIFIER_SCALE = (1 - f_p) * I_c / I_ct + f_p * I_p / I_pt
 EQ_RESISTOR_LENGTH = (R_r - 2 * R_e) * W_R / R_sq
 T_hot, v_n = sym("T_max v_reset")
 EQ_RAMP_CAP = k_B * T_hot / v_n ** 2
@@ -136,7 +141,7 @@ tau, C_cc, C_bus, n_ch, C_ch, C_wb = sym("tau C_c C_bus N_ch C_ch C_wire")
 EQ_BUS = n_ch * C_ch + C_wb
 EQ_FIRST_STAGE = C_cc / tau
 # A resistor in series with C_c puts a left-half-plane zero at twice the unity-gain frequency, where
-# it lifts the phase of the reset state, whose boost triples g_m1.
+# it lifts the phase of the follower.
 EQ_ZERO = 1 / (2 * sym("g_m1"))
 C_g1 = sym("C_1")
 EQ_SECOND_STAGE = sym("r_pm") * (C_g1 * C_bus + C_cc * (C_g1 + C_bus)) / (tau * C_cc)
@@ -518,6 +523,58 @@ def reference(design):
     return length, currents
 
 
+# PTAT LOOP
+
+def ptat(design, currents):
+    """The delta-V_EB loop's resistor and current at every corner, and the share of the amplifier's
+    bias it takes, chosen for the least ratio of the amplifier current's largest to least value
+    over the designed corners."""
+    sheet, passives = design.sheet, design.passives
+    section = "ptat"
+    current = PTAT_UA * 1e-6
+
+    def delta(corner):
+        return sheet.evaluate(section, "delta_veb_v", "Delta V_EB of the PTAT loop", "Delta V_EB", EQ_DELTA_VEB, "V",
+                              {"n": (passives.ideality(corner), ""),
+                               "V_T": (kitdata.thermal_voltage(design.every[corner].temp), "V"),
+                               "N_area": (PTAT_RATIO, "")}, corner)
+
+    resistance = sheet.evaluate(section, "ptat_resistor_ohm", "PTAT resistor", "R", EQ_RESISTOR, "Ohm",
+                                {"V_EB": (delta("tt"), "V"), "I_ref": (current, "A")})
+    length = grid(sheet.evaluate(section, "ptat_resistor_length_um", "PTAT resistor length, res_xhigh_po", "L_R",
+                                 EQ_RESISTOR_LENGTH, "um",
+                                 {"R": (resistance, "Ohm"), "R_end": (passives.end("tt"), "Ohm"),
+                                  "W_R": (passives.resistor_width(), "um"), "R_sheet": (passives.sheet("tt"), "Ohm")}))
+    ptat_currents = {}
+    for corner in design.every:
+        ptat_currents[corner] = sheet.record(
+            section, "ptat_a", "PTAT current", delta(corner) / passives.resistance(corner, length), "A",
+            f"Delta V_EB / R, R = {passives.resistance(corner, length):.5g} Ohm", corner)
+
+    def scales(share):
+        return {corner: (1 - share) * currents[corner] / currents["tt"]
+                + share * ptat_currents[corner] / ptat_currents["tt"] for corner in design.every}
+
+    def spread(share):
+        held = [value for corner, value in scales(share).items() if corner in design.designed]
+        return max(held) / min(held)
+
+    share = min((step / 100 for step in range(101)), key=spread)
+    sheet.record(section, "ptat_share", "Share of the amplifier's bias from the PTAT line", share, "",
+                 "least spread over the designed corners, in steps of 0.01")
+    sheet.record(section, "reference_spread", "Spread of I_ref over the designed corners", spread(0.0), "",
+                 "largest over least")
+    sheet.record(section, "amplifier_spread", "Spread of the amplifier's bias over the designed corners",
+                 spread(share), "", "largest over least")
+    amplifier = {}
+    for corner in design.every:
+        amplifier[corner] = sheet.evaluate(
+            section, "amplifier_scale", "Amplifier bias against tt", "s", EQ_AMPLIFIER_SCALE, "",
+            {"f_PTAT": (share, ""), "I_ref": (currents[corner], "A"), "I_ref,tt": (currents["tt"], "A"),
+             "I_p": (ptat_currents[corner], "A"), "I_p,tt": (ptat_currents["tt"], "A")}, corner)
+    return length, ptat_currents, share, amplifier
+
+
 # RAMP CAPACITOR AND TRIM
 
 def hottest_corner(corners):
@@ -611,10 +668,13 @@ TAU_RANGE = (2e-9, 40e-9)
 # loads' V_GS greatest; the regular pfet's V_SG is about 0.5 V higher there, which its tail and
 # the boost tail can still take at the coldest, slowest point.
 BUFFER_PAIR = "pfet_01v8"
-BUFFER_PAIR_WIDTH = 8.0    # um
+# The reset's linear settling runs at g_m1 / C_c. At 8 um the pair sat in moderate inversion and
+# the reset at slow_hot took 210 ns against 256 ns at 16 um, with the same tail current.
+BUFFER_PAIR_WIDTH = 16.0   # um
 BUFFER_NMOS = "nfet_01v8_lvt"
 BUFFER_SINK_DENSITY = 0.65  # uA/um
 BIAS_RATIO = 0.25         # the bias diode runs at a quarter of a tail current, a quarter as wide
+COUNT_BUFFER_UA = 2.0     # count bus buffers at 60 kHz, about 1.9 uA (design review R63)
 
 
 def second_stage(design, time, bus, length):
@@ -637,7 +697,7 @@ def second_stage(design, time, bus, length):
     return best
 
 
-def ramp_buffer(design, period, lsb, slope, ramp_current, currents, tail_current, capacitance, dac_branch):
+def ramp_buffer(design, period, lsb, slope, ramp_current, currents, tail_current, capacitance, dac_branch, bias):
     sheet, config, table, budget = design.sheet, design.config, design.table, design.budget
     section = "ramp buffer"
     channels = max(config.channels)
@@ -668,26 +728,24 @@ def ramp_buffer(design, period, lsb, slope, ramp_current, currents, tail_current
         second = second_stage(design, time, bus, SINK_LENGTH)
         return float("inf") if second is None else 2 * BUFFER_MILLER / time / first_gm_id + second[0]
 
-    # Both reference branches, the n-side bias branch, the comparator bias diode, the DAC's
-    # reference branch and the ramp current stand beside the ramp buffer in the generator's
-    # current. The last term is a second first stage: it bounds the integrator's reset boost
-    # (two more tails for the sixth of a cycle that run is low).
+    # Both reference branches, the n-side bias branch, the boost limit's bias leg, the comparator
+    # bias diode and the DAC's reference branch follow I_ref; the PTAT loop's two branches follow its own current, the
+    # amplifier the mix of both lines, and the ramp current C_ramp. The slew boost draws only while
+    # the reset drags x up, and the count buffers are held by an allowance.
     reference_current = currents["tt"]
-    others = (2 * reference_current + BIAS_UA * 1e-6 + BIAS_RATIO * tail_current + dac_branch + ramp_current
-              + 2 * BUFFER_MILLER / TAU_RANGE[1] / first_gm_id)
-    # Every branch but the ramp follows I_ref, so the target must hold at the corner that draws
-    # the most at each time constant.
+    ptat_currents, amplifier = bias
+    others = 2 * reference_current + (BIAS_UA + BOOST_BIAS_UA) * 1e-6 + BIAS_RATIO * tail_current + dac_branch
     scales = {corner: currents[corner] / reference_current for corner in design.every}
 
     def drawn(time, corner):
-        return ((others - ramp_current + buffer_current(time)) * scales[corner]
-                + capacitance[corner] / capacitance["tt"] * ramp_current)
+        return (others * scales[corner] + 2 * ptat_currents[corner] + buffer_current(time) * amplifier[corner]
+                + capacitance[corner] / capacitance["tt"] * ramp_current + COUNT_BUFFER_UA * 1e-6)
 
     time, worst, how = time_for_current(drawn, design.designed, budget.generator_ua * 1e-6)
     sheet.record(section, "tau_s", "Ramp buffer closed-loop time constant at tt", time, "s", how)
     for trial in (4e-9, 8e-9, 16e-9, 32e-9):
         sheet.record(section, "tau_trade_a", f"Generator current at tau = {trial * 1e9:.0f} ns",
-                     others + buffer_current(trial), "A", "trade of tau against current at tt")
+                     drawn(trial, "tt"), "A", "trade of tau against current at tt")
     first = sheet.evaluate(section, "first_gm_s", "First-stage g_m", "g_m1", EQ_FIRST_STAGE, "S",
                            {"C_c": (BUFFER_MILLER, "F"), "tau": (time, "s")})
     passives = design.passives
@@ -710,18 +768,19 @@ def ramp_buffer(design, period, lsb, slope, ramp_current, currents, tail_current
                  "least current over the kit table's densities")
     buffer = sheet.record(section, "buffer_a", "Ramp buffer current at tt", 2 * first / first_gm_id + current, "A",
                           "g_m1 and g_m6 over their g_m/I_D (kit table)")
-    # The buffers and the bias run from copies of I_ref, so they follow it over the corners, and
-    # C_c is a MiM, which follows the capacitor corner.
+    # The pair works near weak inversion, so its g_m follows the amplifier's bias over the
+    # absolute temperature; C_c is a MiM, which follows the capacitor corner.
     taus, generator = {}, {}
+    warm = kitdata.kelvin(design.every["tt"].temp)
     for corner in design.every:
-        scale = currents[corner] / reference_current
-        taus[corner] = sheet.record(section, "tau_s", "Ramp buffer time constant", time / scale
-                                    * capacitance[corner] / capacitance["tt"], "s",
-                                    "tau_tt (I_ref,tt / I_ref) (C / C_tt)", corner)
+        taus[corner] = sheet.record(section, "tau_s", "Ramp buffer time constant", time / amplifier[corner]
+                                    * capacitance[corner] / capacitance["tt"]
+                                    * kitdata.kelvin(design.every[corner].temp) / warm, "s",
+                                    "tau_tt / s (C / C_tt) (T / T_tt), s the amplifier's bias against tt", corner)
         generator[corner] = sheet.record(
-            section, "generator_a", "Generator current", (others - ramp_current + buffer) * scale
-            + capacitance[corner] / capacitance["tt"] * ramp_current, "A",
-            "(2 I_ref + bias branches + DAC branch + buffers) scaled with I_ref, plus I_ramp", corner)
+            section, "generator_a", "Generator current", drawn(time, corner), "A",
+            "2 I_ref, bias and DAC branches with I_ref, the PTAT loop, the buffer with s, I_ramp and the "
+            "count buffers' allowance", corner)
     deciders = channels - 1
     charge = sheet.evaluate(section, "decision_charge_c", "Allowed charge per decision", "q_decision",
                             EQ_DECISION_CHARGE, "C",
@@ -819,11 +878,12 @@ def buffer_headroom(design, start, buffer):
                                            "V")},
                               corner)
         least[corner] = min(least[corner], sink)
-    # The boost runs the pair at 1 + BOOST times its current, where its V_SG is highest.
-    boosted = table.vgs(BUFFER_PAIR, "slow_cold", length, pair_density * (1 + BOOST), 0.45)
+    # The slew boost runs only while the pair is steered and the loop open, so the tail is held
+    # at the pair's own current, where its V_SG is highest at slow_cold.
     least["slow_cold"] = min(least["slow_cold"], sheet.evaluate(
-        section, "tail_margin_v", "Tail V_SD - V_DSsat with the boost on", "m_tail", EQ_TAIL_MARGIN, "V",
-        {"V_dd": (design.every["slow_cold"].vdd, "V"), "V_start": (start, "V"), "V_SG": (boosted, "V"),
+        section, "tail_margin_v", "Tail V_SD - V_DSsat at V_start", "m_tail", EQ_TAIL_MARGIN, "V",
+        {"V_dd": (design.every["slow_cold"].vdd, "V"), "V_start": (start, "V"),
+         "V_SG": (table.vgs(BUFFER_PAIR, "slow_cold", length, pair_density, 0.45), "V"),
          "V_body": (BODY_SHIFT, "V"),
          "V_DSsat": (table.vdsat(PAIR, "slow_cold", CORE_LENGTH, CORE_DENSITY, 0.45), "V")}, "slow_cold"))
     worst = min(least, key=least.get)
@@ -988,6 +1048,7 @@ def sized(design):
               "offset_v": sheet.value("offset_v", "tt")}
 
     length, currents = reference(design)
+    ptat_length, ptat_currents, share, amplifier = ptat(design, currents)
     units, side, capacitance = ramp_capacitor(design, lsb)
     offset_units, default_code, codes, factors, gains = trim(design, currents, capacitance)
     residual = 1 / offset_units / 2
@@ -999,7 +1060,7 @@ def sized(design):
         ramp_current = capacitance["tt"] * slope
         dac_branch = design.passives.data["dac_chain"]["diode_units"] * ramp_current / (offset_units + default_code)
         trade, buffer = ramp_buffer(design, period, lsb, slope, ramp_current, currents, front.tail_a, capacitance,
-                                    dac_branch)
+                                    dac_branch, (ptat_currents, amplifier))
         budget = cycle_budget(design, period, lsb, delays, buffer["tau_by_corner_s"], residual, slope,
                               buffer["offset_sigma_v"])
         if abs(budget["slope_v_per_s"] - slope) < 1e-6 * slope:
@@ -1030,6 +1091,9 @@ def sized(design):
     generator = {
         "reference_ua": config.generator["reference_ua"], "resistor_length_um": length,
         "reference_ua_by_corner": {corner: value * 1e6 for corner, value in currents.items()},
+        "ptat_ua": PTAT_UA, "ptat_resistor_length_um": ptat_length, "ptat_share": share,
+        "ptat_ua_by_corner": {corner: value * 1e6 for corner, value in ptat_currents.items()},
+        "amplifier_scale": amplifier,
         "ramp_cap_units": units, "ramp_cap_side_um": side, "ramp_current_ua": ramp_current * 1e6,
         "trim_offset_units": offset_units, "trim_default_code": default_code, "trim_codes": codes,
         "trim_factors": factors, "chain_gain": gains, "buffer": buffer,

@@ -1,5 +1,5 @@
 * adc10_array8 and adc10_ramp ports for the conversion bench tests
-.subckt adc10_ramp vstart run sample trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 count0
+.subckt adc10_ramp vstart run trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 count0
 + count1 count2 count3 count4 count5 count6 count7 count8 count9 cbus0 cbus1 cbus2 cbus3 cbus4 cbus5
 + cbus6 cbus7 cbus8 cbus9 ramp vbp vddg vddd vss
 .ends adc10_ramp
@@ -16,7 +16,7 @@
 + code7_0 code7_1 code7_2 code7_3 code7_4 code7_5 code7_6 code7_7 code7_8 code7_9
 + done0 done1 done2 done3 done4 done5 done6 done7
 + vddg vdda vddd vss
-Xramp vstart run sample trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 count0 count1 count2
+Xramp vstart run trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 count0 count1 count2
 + count3 count4 count5 count6 count7 count8 count9 cbus0 cbus1 cbus2 cbus3 cbus4 cbus5 cbus6 cbus7
 + cbus8 cbus9 ramp vbp vddg vddd vss adc10_ramp
 .ends adc10_array8
