@@ -768,7 +768,7 @@ project yet.
        under the 6 dB of the reference row, because in weak inversion that gain is
        (n + 1) / (n + 1 + ln N) whatever the current.
      - major
-     - 24 pnp in the second branch: 7.2 to 7.8 dB at the four corners. The generator bench
-       breaks both loops and reports the lesser margin.
-     - ``reference_loop`` in CI.
+     - 24 pnp in the second branch: 7.2 to 7.8 dB at the four corners and at least 7.1 dB
+       over the grid. The generator bench breaks both loops and reports the lesser margin.
+     - ``reference_loop`` in CI and in ``make pvt``.
      - yes

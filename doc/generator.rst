@@ -42,8 +42,8 @@ and the margin of its loop gain beside the reference's.
 
 The loop gain of a delta-V_EB loop whose nfets are in weak inversion is (n + 1) / (n + 1 + ln N).
 With 8 pnp in the second branch it was 0.52, 5.7 dB below one at tt, under the 6 dB of the
-reference row (generator bench on the working tree before this note); 24 pnp give 7.2 to 7.8 dB
-at the four corners.
+reference row (generator bench on the working tree before commit b1099f9); 24 pnp give 7.2 to
+7.8 dB at the four corners and at least 7.1 dB over the grid (``make pvt`` on commit b1099f9).
 
 Each source of the amplifier, the tail and the output source, is split into a device on the
 reference line and one on the PTAT line at the same density. The sizing step chooses the PTAT
@@ -191,7 +191,7 @@ the row:
 
 - A sense device of 80 um, which keeps the boost on closer to ``vstart``: 221, 296, 305 and
   156 ns at tt, slow_hot, slow_cold and fast_cold on the 8-channel array (conversion bench on
-  the schematics, outside CI, on the working tree before commit of this note), against 235,
+  the schematics, outside CI, on the working tree before commit b1099f9), against 235,
   323, 337 and 166 ns at 20 um. It leaked 11.5 % of the tail current at slow_hot at rest, so
   the 20 um device stays.
 - A shorter zero resistor (about 9.5 kOhm): 193 ns on an 8-channel bus at slow_hot but 264 ns
@@ -224,8 +224,9 @@ whole ramp, so it is the largest of them.
 Figures
 -------
 
-The figures below come from the sign-off run inside ``.ci/run`` on a clean clone of commit
-37f239e, on the schematics (neither the generator nor the arrays has a layout yet).
+The figures below come from ``make pvt`` on commit b1099f9, at the four locked corners, on the
+schematics (neither the generator nor the arrays has a layout yet). The same benches run in the
+sign-off run inside ``.ci/run``.
 
 .. list-table::
    :header-rows: 1
@@ -235,87 +236,113 @@ The figures below come from the sign-off run inside ``.ci/run`` on a clean clone
      - slow_hot
      - slow_cold
      - fast_cold
-   * - Reference loop gain margin
-     - 17.0 dB
-     - 16.7 dB
-     - 17.0 dB
-     - 17.0 dB
-   * - Amplifier phase margin, least of three states and 8 or 16 channels
-     - 69.0 deg
-     - 68.6 deg
-     - 75.1 deg
-     - 64.8 deg
+   * - Reference and PTAT loop gain margin, the lesser
+     - 7.6 dB
+     - 7.8 dB
+     - 7.2 dB
+     - 7.5 dB
+   * - Amplifier phase margin, least of two states and 8 or 16 channels
+     - 73.2 deg
+     - 76.3 deg
+     - 78.3 deg
+     - 68.1 deg
    * - Least V_DS - V_DSsat of the DAC units on x
      - 111 mV
      - 102 mV
      - 115 mV
-     - 114 mV
+     - 115 mV
    * - Least V_DS - V_DSsat of the amplifier (the output sink)
-     - 76 mV
-     - 68 mV
-     - 84 mV
-     - 77 mV
+     - 78 mV
+     - 65 mV
+     - 88 mV
+     - 81 mV
    * - Ramp bow, INL of the count-still ramp
-     - 0.052 LSB
-     - 0.216 LSB
-     - 0.055 LSB
-     - 0.039 LSB
+     - 0.036 LSB
+     - 0.094 LSB
+     - 0.073 LSB
+     - 0.027 LSB
    * - Bus against its start when ``run`` rises, 8 inputs at 1.0 V
-     - 0.002 LSB
-     - 0.054 LSB
-     - 0.004 LSB
-     - 0.000 LSB
+     - 0.003 LSB
+     - 0.041 LSB
+     - 0.009 LSB
+     - 0.001 LSB
    * - Bus against its settled line at the first count edge
-     - 0.011 LSB
-     - 0.089 LSB
-     - 0.002 LSB
+     - 0.007 LSB
+     - 0.036 LSB
      - 0.008 LSB
+     - 0.006 LSB
    * - Trim code, calibrated (predicted)
-     - 192 (190)
-     - 439 (437)
-     - 286 (281)
-     - 76 (74)
+     - 191 (190)
+     - 437 (437)
+     - 285 (281)
+     - 75 (74)
    * - Code 0 to 1 transition (predicted)
-     - 174.8 mV (175.8)
-     - 170.7 mV (173.7)
-     - 173.2 mV (175.4)
-     - 176.9 mV (176.8)
+     - 176.7 mV (177.2)
+     - 173.7 mV (175.0)
+     - 174.8 mV (176.8)
+     - 178.6 mV (178.4)
    * - DNL, INL of the calibrated ramp
-     - 0.012, 0.058 LSB
-     - 0.021, 0.131 LSB
-     - 0.011, 0.055 LSB
-     - 0.012, 0.043 LSB
+     - 0.015, 0.043 LSB
+     - 0.010, 0.053 LSB
+     - 0.015, 0.073 LSB
+     - 0.013, 0.032 LSB
    * - Code width
-     - 1.124 LSB
-     - 1.122 LSB
-     - 1.123 LSB
-     - 1.126 LSB
+     - 1.121 LSB
+     - 1.119 LSB
+     - 1.120 LSB
+     - 1.121 LSB
    * - Full scale (1.0 V input)
-     - 976.1 cycles
-     - 982.0 cycles
-     - 978.5 cycles
-     - 971.9 cycles
+     - 978.4 cycles
+     - 983.0 cycles
+     - 980.9 cycles
+     - 975.7 cycles
    * - Power per channel, count buffers included
-     - 12.9 uW
+     - 13.0 uW
      - 9.6 uW
      - 10.3 uW
      - 17.7 uW
-   * - Generator current over a conversion
-     - 40.1 uA
-     - 28.0 uA
-     - 36.5 uA
-     - 50.7 uA
-   * - Reset to the rest level
-     - 160 ns
-     - 214 ns
-     - 204 ns
-     - 117 ns
+   * - Generator current, idle
+     - 38.5 uA
+     - 31.6 uA
+     - 32.8 uA
+     - 46.9 uA
+   * - Generator current over an event period at 60 kHz
+     - 39.6 uA
+     - 32.7 uA
+     - 33.8 uA
+     - 48.1 uA
+   * - Reset, to within 0.1 LSB of the start
+     - 235 ns
+     - 324 ns
+     - 325 ns
+     - 166 ns
+   * - Reset to the rest level (the first build's figure)
+     - 235 ns
+     - 313 ns
+     - 323 ns
+     - 166 ns
 
-Every channel of the conversion read the code that the behavioural loop predicts for its
-input at every corner. Inputs of 0.10 V and 0.15 V, their latches started on a stale Gray 682,
-read code 0 with done high; the 0.10 V input set done 0.014 to 0.024 cycles after ``clear``
-fell. The reset misses its 200 ns stretch row at slow_hot and slow_cold, and the generator
-current its 50 uA stretch row at fast_cold, where the sizing's estimate is 1.5 % low.
+Every code channel of the conversion read the code that the behavioural loop predicts for its
+input at every corner; the 1.0 V input read one code above the loop at slow_hot (946 against
+945), inside its offset. Inputs of 0.10 V and 0.15 V, their latches started on a stale Gray 682,
+read code 0 with done high. The reset misses its 200 ns stretch row at tt, slow_hot and
+slow_cold (Reset and boost). The generator current holds its 50 uA stretch row, at most
+48.1 uA at fast_cold over an event period at 60 kHz.
+
+The event-period figure was worked again by hand from the bench's own phase currents at tt:
+38.544 uA for 1.02 us of sample, 38.527 uA for the 0.25 us hold, 38.464 uA for the 6.631 us run
+and 40.581 uA for the 0.2 us reset give 312.1 pC, the 865 count edges that the short run held
+still add 21.1 fC each, and the idle current of 38.549 uA fills the rest of the 16.667 us
+period; the sum over the period is 39.633 uA against the bench's 39.634 uA
+(``tests/test_supply.py`` repeats it from the printed lines). The reset was read by hand off
+the slow_hot waveform of the same run: the bus was 79.2 uV above its level at ``run`` rising
+323 ns after ``run`` fell and 77.4 uV at 324 ns, so it entered the 78.1 uV band at 323.6 ns,
+against the bench's 323.6 ns. Measured to the bus's own rest level, 22 uV above the start, the
+figure is 313 ns, so the two definitions are told apart there.
+
+The sizing's PTAT current and the PTAT loop's simulated current (generator bench) agree within
+2.4 % at tt (0.976 against 1.000 uA), slow_hot and fast_cold, and within 7.6 % at slow_cold
+(0.730 against 0.790 uA).
 
 Short form against the full count
 ---------------------------------
@@ -430,42 +457,36 @@ Process grid
 
 The kit has five process corners, and a mixed one (sf, fs) moves the n and p devices apart,
 which no locked corner does. ``make pvt`` crosses them with 0 and 100 C, 1.71 and 1.89 V and low
-and high passives. The run on commit 37f239e is recorded point by point in the process grid
-note; it held every binding row at every point it ran:
+and high passives. The run on commit b1099f9 is recorded point by point in the process grid
+note; the conversion, which gives the reset and the generator current, ran there at all 41
+points. It held every binding row at every point it ran:
 
-- Generator: reference loop margin at least 16.5 dB, amplifier phase margin at least 57.7 deg
-  (fs, 100 C, 1.71 V, low passives), DAC headroom at least 101.7 mV, amplifier headroom at
-  least 59.8 mV (the output sink at V_start, ss, 100 C, 1.89 V, low passives). Both inputs keep
-  572 mV or more at fs, 100 C, 1.71 V, low passives, and the boost tail keeps 60.8 mV at sf,
-  0 C, 1.71 V, low passives, its tightest point.
-- Bow at most 0.216 LSB (slow_hot), bus at ``run`` at most 0.057 LSB (tt, 100 C, 1.71 V, high
-  passives) and at the first count edge at most 0.089 LSB (slow_hot).
+- Generator: loop margin of the reference and the PTAT loop at least 7.1 dB (sf, 0 C, 1.71 V,
+  low passives), amplifier phase margin at least 65.6 deg (fs, 100 C, 1.71 V, low passives),
+  DAC headroom at least 101.9 mV, amplifier headroom at least 54.5 mV (the output sink at
+  V_start, fs, 100 C, 1.89 V, low passives).
+- Bow at most 0.105 LSB (ss, 100 C, 1.71 V, low passives), bus at ``run`` at most 0.041 LSB and
+  at the first count edge at most 0.036 LSB (slow_hot).
 - Channel headroom at least 94.2 mV (fs, 100 C, 1.71 V), lowest top plate 18 mV above ground
   (sf, 0 C, 1.71 V, high passives).
-- Conversion at 24 points and the two named ones: every channel read the loop's code, DNL at
-  most 0.021 LSB and INL at most 0.135 LSB (ss, 100 C, 1.89 V, low passives), full scale at most
-  982.9 cycles, power per channel at most 21.6 uW, the calibrated code at least 14.1 % of the
-  span from an end and within 0.98 % of the span of its prediction, and the code 0 to 1
-  transition at least 10.7 mV below 0.2 V after three sigma (fs, 0 C, 1.89 V, low passives).
-  At the four fs, 100 C points that margin is 12.1 to 15.2 mV.
+- Conversion at all 41 points: every code channel read the loop's code, DNL at most 0.016 LSB
+  and INL at most 0.107 LSB (ss, 100 C, 1.71 V, low passives), full scale at most 983.1 cycles,
+  power per channel at most 21.6 uW, the calibrated code at least 14.5 % of the span from an
+  end and within 0.78 % of the span of its prediction, and the code 0 to 1 transition at least
+  11.2 mV below 0.2 V after three sigma (fs, 0 C, 1.89 V, low passives).
 
-The two stretch rows miss where the review said they would. The reset runs past 200 ns at 10
-of the 24 points, up to 224 ns at sf, 100 C, 1.71 V, high passives, and 223 ns at sf, 100 C,
-1.89 V, high passives. The generator draws more than 50 uA over a conversion at 4 points, up
-to 50.7 uA at fs, 0 C, 1.89 V, low passives. Both wait for the next generator issue (design
-review R63 to R65).
+The generator current holds its stretch row at every point, at most 48.3 uA at fs, 0 C, 1.89 V,
+low passives (the greater of its event-period average at 60 kHz and its idle current). The reset
+splits by the passives corner. At low passives it is 158 to 183 ns at all 20 points, inside the
+row; at high passives and at tt it is 235 to 325 ns at all 21, outside. The amplifier's bias
+follows 1/R and C_c follows the MiM corner, so its time constant follows R C, and the
+high-passives points have both the least bias and the largest capacitor. The stretch row stays
+listed with its best figure (Reset and boost).
 
-The regular-threshold pair costs some dynamics. In this run the bow at slow_hot is 0.216 LSB
-and the bus at the first count edge 0.089 LSB, against 0.132 and 0.046 LSB in the sign-off run
-of commit 15016cf, both still inside their rows (0.3 and 0.1 LSB).
-
-Before the repair, the generator bench at the 40 points on commit ab7b194 left 10.3 mV in
-Xbuffer_plus at fs, 100 C, 1.71 V, low passives and stopped on an error line at fs, 100 C,
-1.89 V, high passives. No deck of the run on commit 37f239e printed an error line. Every
-generator deck but the reference's own operating point starts from the levels a power-up
-leaves, and the reference's operating point still needs gmin stepping at 36 of the 41 points;
-the bow, settle and conversion decks start the generator the same way, and the channels'
-nets of the calibration and conversion decks still go through gmin stepping at most points.
+No deck of the run printed an error line. The reference's own operating point, which keeps no
+start levels so that the start-up transients are compared with an independent solution, went
+through gmin stepping at 37 of the 41 points; every other generator deck starts from the levels
+a power-up leaves.
 
 A corner that no file of the package names runs as well. ``tests/cases/corners_warm.toml``
 adds fs, 50 C, 1.75 V, high passives to the locked corners; the conversion there on commit

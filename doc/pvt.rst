@@ -1,24 +1,23 @@
 Process grid
 ============
 
-``make pvt`` on commit 37f239e ran the generator, bow, settle and channel headroom benches on
+``make pvt`` on commit b1099f9 ran the generator, bow, settle and channel headroom benches on
 the schematics at the 41 corners of ``signoff/adc10-pvt.toml`` (the four locked corners and the
 37 other points of the grid), then the calibrated conversion of adc10_array8 at the 20 points
 that pair 1.71 V with high passives and 1.89 V with low and at the worst point of each
-short-bench figure, 24 corners in all. The two points with the longest resets that the fourth
-review named, sf and ff at 100 C, 1.89 V, high passives, were run by hand with the same
-conversion command on the same commit. A point's name reads process, temperature, supply and
-passives. The generator note discusses the figures.
+short-bench figure, 25 corners in all. The conversion gives the reset and the generator
+current, which the stretch rows ask for at every point, so the same conversion command ran at
+the other 16 points as well, with ``--corner`` naming them, on the same commit. A point's name
+reads process, temperature, supply and passives. The generator note discusses the figures.
 
 The tables were printed by ``python3 -m menwil.gridtable signoff/adc10-pvt.toml
-build/sizing/adc10.json build/pvt/short/spec/values.csv build/pvt/conversion/spec/values.csv``
-(and, for the last table, with the hand run's values in place of the conversion's), and are
-pasted here unchanged. Each heading is the bench's figure with the row's limit. The last column
-of the first table is the sizing's trim code at the point, with its distance from the nearer
-end of the code range. "none" marks a figure the bench did not print there.
+build/sizing/adc10.json build/pvt/short/spec/values.csv`` and the conversion's values.csv of
+both runs joined into one, and are pasted here unchanged. Each heading is the bench's figure
+with the row's limit. The last column of the first table is the sizing's trim code at the
+point, with its distance from the nearer end of the code range. "none" marks a figure the
+bench did not print there.
 
 Short benches
--------------
 
 .. list-table::
    :header-rows: 1
@@ -41,622 +40,620 @@ Short benches
    * - tt
      - 287.2
      - 0.0722
-     - 0.0002779
-     - 0.6091
-     - 16.99
-     - 69.03
-     - 111.1
-     - 75.74
-     - 0.05218
-     - 0.002019
+     - 0.000264
+     - 0.6825
+     - 7.554
+     - 73.24
+     - 111.4
+     - 78.22
+     - 0.03637
+     - 0.003223
      - 0
-     - 0.01066
+     - 0.007486
      - 1
      - 190 (37.2 %)
    * - slow_hot
      - 192.3
      - 0.1394
-     - 5.155e-05
-     - 0.7664
-     - 16.74
-     - 68.56
-     - 102.1
-     - 67.73
-     - 0.216
-     - 0.05421
+     - 0.0002062
+     - 0.9436
+     - 7.835
+     - 76.27
+     - 102.3
+     - 64.86
+     - 0.09363
+     - 0.0413
      - 0
-     - 0.0888
-     - 0.9871
+     - 0.03567
+     - 0.994
      - 437 (14.5 %)
    * - slow_cold
      - 102.3
      - 0.0941
-     - 0.0001571
-     - 0.3983
-     - 16.99
-     - 75.07
-     - 114.6
-     - 83.63
-     - 0.0554
-     - 0.003914
+     - 0.0001833
+     - 0.4359
+     - 7.231
+     - 78.32
+     - 114.8
+     - 87.81
+     - 0.0728
+     - 0.008781
      - 0
-     - 0.001768
-     - 0.9988
+     - 0.008024
+     - 0.9981
      - 281 (45.0 %)
    * - fast_cold
      - 363.6
      - 0.04888
-     - 0.0001041
-     - 0.6145
-     - 17.01
-     - 64.83
-     - 114.4
-     - 77.11
-     - 0.03945
-     - 0.0002524
+     - 0.0003642
+     - 0.7363
+     - 7.465
+     - 68.08
+     - 114.6
+     - 80.94
+     - 0.02738
+     - 0.0005942
      - 0
-     - 0.008427
+     - 0.005654
      - 1
      - 74 (14.5 %)
    * - tt_0c_1v71_low
      - 188.1
      - 0.07171
-     - 0.0001701
-     - 0.3807
-     - 17
-     - 64.5
-     - 114.3
-     - 77.29
-     - 0.04152
-     - 0.000183
+     - 5.235e-05
+     - 0.474
+     - 7.223
+     - 67.49
+     - 114.6
+     - 81.66
+     - 0.02999
+     - 0.0003318
      - 0
-     - 0.008788
+     - 0.007001
      - 1
      - 92 (18.0 %)
    * - tt_0c_1v71_high
      - 188.1
      - 0.05994
-     - 0.0001438
-     - 0.3871
-     - 17.06
-     - 74.99
-     - 114.6
-     - 83.8
-     - 0.05138
-     - 0.004942
+     - 2.761e-05
+     - 0.477
+     - 7.346
+     - 78.61
+     - 114.8
+     - 87.74
+     - 0.06757
+     - 0.01017
      - 0
-     - 0.0001726
-     - 0.9991
+     - 0.004752
+     - 0.9986
      - 250 (48.9 %)
    * - tt_0c_1v89_low
      - 332.4
      - 0.07364
-     - 0.0002214
-     - 0.6178
-     - 17.03
-     - 64.75
-     - 114.4
-     - 76.89
-     - 0.04077
-     - 0.0001678
+     - 0.0005089
+     - 0.6799
+     - 7.362
+     - 67.81
+     - 114.6
+     - 81.02
+     - 0.02924
+     - 0.0003046
      - 0
-     - 0.008706
+     - 0.006878
      - 1
      - 89 (17.4 %)
    * - tt_0c_1v89_high
      - 332.4
      - 0.0649
-     - 0.0002082
-     - 0.6327
-     - 17.06
-     - 75.03
-     - 114.7
-     - 83.44
-     - 0.0497
-     - 0.004401
+     - 0.000467
+     - 0.6904
+     - 7.503
+     - 79.06
+     - 114.9
+     - 87.18
+     - 0.06379
+     - 0.008497
      - 0
-     - 0.001114
-     - 0.9992
+     - 0.002819
+     - 0.9988
      - 244 (47.7 %)
    * - tt_100c_1v71_low
      - 226.1
      - 0.1182
-     - 0.0002233
-     - 0.8029
-     - 16.7
-     - 58.12
-     - 101.9
-     - 60.57
-     - 0.1326
-     - 0.003684
+     - 0.000404
+     - 0.9694
+     - 7.775
+     - 66.44
+     - 102.1
+     - 56.38
+     - 0.1007
+     - 0.002662
      - 0
-     - 0.02315
+     - 0.018
      - 1
      - 180 (35.2 %)
    * - tt_100c_1v71_high
      - 226.1
      - 0.09315
-     - 0.0001543
-     - 0.8237
-     - 16.76
-     - 68.7
-     - 102.1
-     - 67.96
-     - 0.1329
-     - 0.05661
+     - 0.0003114
+     - 0.9985
+     - 7.924
+     - 76.58
+     - 102.4
+     - 64.81
+     - 0.04726
+     - 0.04022
      - 0
-     - 0.07245
-     - 0.989
+     - 0.02313
+     - 0.9954
      - 395 (22.7 %)
    * - tt_100c_1v89_low
      - 257.7
      - 0.1217
-     - 8.552e-05
-     - 1.138
-     - 16.72
-     - 58.43
-     - 101.9
-     - 60.15
-     - 0.1307
-     - 0.003898
+     - 0.0003289
+     - 1.408
+     - 7.871
+     - 66.7
+     - 102.1
+     - 55.67
+     - 0.0986
+     - 0.002776
      - 0
-     - 0.02319
+     - 0.01788
      - 1
      - 176 (34.4 %)
    * - tt_100c_1v89_high
      - 257.7
      - 0.09454
-     - 0.0001707
-     - 1.176
-     - 16.77
-     - 69.03
-     - 102.2
-     - 67.58
-     - 0.1194
-     - 0.05488
+     - 0.0003827
+     - 1.449
+     - 8.032
+     - 76.95
+     - 102.4
+     - 64.18
+     - 0.03908
+     - 0.03745
      - 0
-     - 0.06435
-     - 0.99
+     - 0.01752
+     - 0.9961
      - 388 (24.1 %)
    * - ss_0c_1v71_low
      - 102.3
      - 0.1195
-     - 0.0001705
-     - 0.3923
-     - 16.86
-     - 64.43
-     - 114.3
-     - 76.06
-     - 0.04309
-     - 0.0001204
+     - 0.0002632
+     - 0.4292
+     - 7.116
+     - 67.23
+     - 114.5
+     - 81.74
+     - 0.03165
+     - 0.0002076
      - 0
-     - 0.00904
+     - 0.007305
      - 1
      - 110 (21.5 %)
    * - ss_0c_1v89_low
      - 240.5
      - 0.1286
-     - 6.522e-05
-     - 0.5571
-     - 17.05
-     - 64.7
-     - 114.3
-     - 76.65
-     - 0.04233
-     - 0.0001089
+     - 0.0002087
+     - 0.6807
+     - 7.256
+     - 67.57
+     - 114.6
+     - 81.06
+     - 0.03088
+     - 0.0001832
      - 0
-     - 0.008952
+     - 0.007178
      - 1
      - 106 (20.7 %)
    * - ss_0c_1v89_high
      - 240.5
      - 0.09495
-     - 2.606e-05
-     - 0.5726
-     - 17.08
-     - 75.12
-     - 114.6
-     - 83.25
-     - 0.05351
-     - 0.003445
+     - 0.0002615
+     - 0.6906
+     - 7.393
+     - 78.79
+     - 114.8
+     - 87.22
+     - 0.06835
+     - 0.00722
      - 0
-     - 0.0005415
-     - 0.9989
+     - 0.005482
+     - 0.9985
      - 275 (46.2 %)
    * - ss_100c_1v71_low
      - 192.3
      - 0.1432
-     - 6.885e-05
-     - 0.7476
-     - 16.69
-     - 57.98
-     - 101.8
-     - 60.27
-     - 0.138
-     - 0.004126
+     - 0.0002238
+     - 0.918
+     - 7.692
+     - 66.24
+     - 102.1
+     - 56.41
+     - 0.1054
+     - 0.002416
      - 0
-     - 0.02388
+     - 0.01816
      - 1
      - 205 (40.1 %)
    * - ss_100c_1v89_low
      - 326.9
      - 0.1473
-     - 0.0002913
-     - 1.092
-     - 16.7
-     - 58.31
-     - 101.9
-     - 59.84
-     - 0.1361
-     - 0.004175
+     - 0.0003941
+     - 1.308
+     - 7.791
+     - 66.52
+     - 102.1
+     - 55.68
+     - 0.1035
+     - 0.002336
      - 0
-     - 0.0238
+     - 0.01803
      - 1
      - 200 (39.1 %)
    * - ss_100c_1v89_high
      - 326.9
      - 0.1418
-     - 0.0002737
-     - 1.123
-     - 16.76
-     - 68.91
-     - 102.1
-     - 67.34
-     - 0.1441
-     - 0.05143
+     - 0.000402
+     - 1.347
+     - 7.947
+     - 76.64
+     - 102.4
+     - 64.22
+     - 0.05517
+     - 0.03738
      - 0
-     - 0.07963
-     - 0.9882
+     - 0.02892
+     - 0.9948
      - 429 (16.0 %)
    * - ff_0c_1v71_low
      - 276.5
      - 0.0441
-     - 6.532e-05
-     - 0.3976
-     - 16.99
-     - 64.6
-     - 114.4
-     - 77.48
-     - 0.04015
-     - 0.000269
+     - 0.0004
+     - 0.4643
+     - 7.331
+     - 67.78
+     - 114.6
+     - 81.55
+     - 0.02806
+     - 0.0006246
      - 0
-     - 0.008506
+     - 0.005749
      - 1
      - 77 (15.1 %)
    * - ff_0c_1v71_high
      - 276.5
      - 0.03883
-     - 7.828e-05
-     - 0.4043
-     - 17.05
-     - 74.95
-     - 114.6
-     - 83.95
-     - 0.04888
-     - 0.005976
+     - 0.0003581
+     - 0.4714
+     - 7.459
+     - 78.93
+     - 114.8
+     - 87.64
+     - 0.06413
+     - 0.01165
      - 0
-     - 0.001383
-     - 0.9993
+     - 0.003048
+     - 0.9989
      - 225 (44.0 %)
    * - ff_0c_1v89_high
      - 363.6
      - 0.04488
-     - 2.599e-05
-     - 0.6103
-     - 17.05
-     - 74.95
-     - 114.7
-     - 83.61
-     - 0.04754
-     - 0.00534
+     - 0.0003565
+     - 0.7456
+     - 7.611
+     - 79.36
+     - 114.9
+     - 87.11
+     - 0.06093
+     - 0.009862
      - 0
-     - 0.00219
-     - 0.9994
+     - 0.001482
+     - 0.9991
      - 220 (43.1 %)
    * - ff_100c_1v71_low
      - 156.9
      - 0.062
-     - 8.569e-05
-     - 0.8463
-     - 16.72
-     - 58.33
-     - 101.9
-     - 60.79
-     - 0.1274
-     - 0.002922
+     - 0.0003662
+     - 1.04
+     - 7.875
+     - 66.62
+     - 102.1
+     - 56.19
+     - 0.09334
+     - 0.002244
      - 0
-     - 0.0226
+     - 0.0172
      - 1
      - 159 (31.1 %)
    * - ff_100c_1v71_high
      - 156.9
      - 0.04942
-     - 5.131e-05
-     - 0.8685
-     - 16.77
-     - 68.9
-     - 102.1
-     - 68.12
-     - 0.1079
-     - 0.05249
+     - 0.0002374
+     - 1.069
+     - 8.034
+     - 76.87
+     - 102.3
+     - 64.6
+     - 0.05058
+     - 0.03037
      - 0
-     - 0.05782
-     - 0.9908
+     - 0.007652
+     - 0.9974
      - 358 (29.9 %)
    * - ff_100c_1v89_low
      - 186.5
      - 0.06314
-     - 0.000256
-     - 1.211
-     - 16.73
-     - 58.63
-     - 101.9
-     - 60.4
-     - 0.1255
-     - 0.003183
+     - 0.0004555
+     - 1.472
+     - 7.968
+     - 66.86
+     - 102.1
+     - 55.51
+     - 0.09091
+     - 0.002295
      - 0
-     - 0.02249
+     - 0.0169
      - 1
      - 155 (30.3 %)
    * - ff_100c_1v89_high
      - 186.5
      - 0.05537
-     - 0.0002555
-     - 1.243
-     - 16.78
-     - 69.22
-     - 102.2
-     - 67.76
-     - 0.09639
-     - 0.05131
+     - 0.0004179
+     - 1.515
+     - 8.138
+     - 77.22
+     - 102.3
+     - 63.99
+     - 0.05513
+     - 0.02839
      - 0
-     - 0.05069
-     - 0.9916
+     - 0.003543
+     - 0.9979
      - 352 (31.1 %)
    * - sf_0c_1v71_low
      - 120.6
      - 0.02522
-     - 0.0001185
-     - 0.3256
-     - 16.5
-     - 65.06
-     - 114.5
-     - 60.82
-     - 0.04236
-     - 6.784e-05
+     - 0.0004448
+     - 0.3834
+     - 7.101
+     - 67.8
+     - 114.7
+     - 81.98
+     - 0.02948
+     - 0.0002664
      - 0
-     - 0.008885
+     - 0.006386
      - 1
      - 104 (20.4 %)
    * - sf_0c_1v71_high
      - 120.6
      - 0.01837
-     - 2.628e-05
-     - 0.3311
-     - 16.75
-     - 75.7
-     - 114.7
-     - 83.72
-     - 0.05544
-     - 0.00308
+     - 0.0003471
+     - 0.3894
+     - 7.218
+     - 78.77
+     - 114.9
+     - 87.97
+     - 0.07634
+     - 0.007399
      - 0
-     - 0.001624
-     - 0.9988
+     - 0.009152
+     - 0.998
      - 274 (46.4 %)
    * - sf_0c_1v89_low
      - 260.3
      - 0.03161
-     - 5.236e-05
-     - 0.5084
-     - 17.04
-     - 65.33
-     - 114.5
-     - 76.77
-     - 0.04148
-     - 5.775e-05
+     - 0.0002225
+     - 0.5971
+     - 7.258
+     - 68.11
+     - 114.7
+     - 81.29
+     - 0.02863
+     - 0.0002461
      - 0
-     - 0.008866
+     - 0.006335
      - 1
      - 101 (19.8 %)
    * - sf_0c_1v89_high
      - 260.3
      - 0.02484
-     - 1.308e-05
-     - 0.517
-     - 17.09
-     - 75.72
-     - 114.7
-     - 83.32
-     - 0.0533
-     - 0.002637
+     - 0.0002092
+     - 0.6374
+     - 7.394
+     - 79.22
+     - 114.9
+     - 87.39
+     - 0.07142
+     - 0.005914
      - 0
-     - 0.0004551
-     - 0.999
+     - 0.006535
+     - 0.9984
      - 267 (47.7 %)
    * - sf_100c_1v71_low
      - 217.3
      - 0.03992
-     - 8.638e-05
-     - 0.6966
-     - 16.66
-     - 58.62
-     - 102
-     - 60.71
-     - 0.1345
-     - 0.003474
+     - 0.0002591
+     - 0.8574
+     - 7.695
+     - 66.77
+     - 102.2
+     - 57.12
+     - 0.1016
+     - 0.003019
      - 0
-     - 0.02321
+     - 0.01818
      - 1
      - 197 (38.6 %)
    * - sf_100c_1v71_high
      - 217.3
      - 0.03488
-     - 0.0001724
-     - 0.7144
-     - 16.72
-     - 69.19
-     - 102.2
-     - 68.08
-     - 0.1462
-     - 0.05262
+     - 0.0002397
+     - 0.8823
+     - 7.839
+     - 76.81
+     - 102.4
+     - 65.42
+     - 0.05366
+     - 0.03791
      - 0
-     - 0.08202
-     - 0.9879
+     - 0.0281
+     - 0.9948
      - 427 (16.4 %)
    * - sf_100c_1v89_low
      - 360.7
      - 0.05121
-     - 0.0004128
-     - 1.027
-     - 16.68
-     - 58.94
-     - 102
-     - 60.28
-     - 0.1325
-     - 0.003302
+     - 0.0003096
+     - 1.223
+     - 7.801
+     - 67.03
+     - 102.2
+     - 56.39
+     - 0.09918
+     - 0.00277
      - 0
-     - 0.02329
+     - 0.01807
      - 1
      - 193 (37.8 %)
    * - sf_100c_1v89_high
      - 360.7
      - 0.04335
-     - 0.0002747
-     - 1.056
-     - 16.74
-     - 69.53
-     - 102.2
-     - 67.68
-     - 0.1312
-     - 0.0482
+     - 0.000206
+     - 1.259
+     - 7.956
+     - 77.19
+     - 102.4
+     - 64.76
+     - 0.04349
+     - 0.03291
      - 0
-     - 0.07351
-     - 0.9889
+     - 0.02157
+     - 0.9956
      - 419 (18.0 %)
    * - fs_0c_1v71_low
      - 258.9
      - 0.1373
-     - 0.0001306
-     - 0.4429
-     - 16.97
-     - 63.97
-     - 114.2
-     - 77.39
-     - 0.04088
-     - 0.0004173
+     - 0.0002754
+     - 0.5455
+     - 7.37
+     - 67.24
+     - 114.5
+     - 81.29
+     - 0.02962
+     - 0.0006405
      - 0
-     - 0.008638
+     - 0.006788
      - 1
      - 85 (16.6 %)
    * - fs_0c_1v71_high
      - 258.9
      - 0.135
-     - 0.0001434
-     - 0.4501
-     - 17.04
-     - 74.36
-     - 114.5
-     - 83.88
-     - 0.04892
-     - 0.007088
+     - 0.000275
+     - 0.5485
+     - 7.489
+     - 78.51
+     - 114.7
+     - 87.45
+     - 0.06157
+     - 0.01306
      - 0
-     - 0.001048
-     - 0.9992
+     - 0.002598
+     - 0.9989
      - 236 (46.2 %)
    * - fs_0c_1v89_low
      - 302.2
      - 0.1362
-     - 0.0003896
-     - 0.6586
-     - 16.99
-     - 64.22
-     - 114.3
-     - 77
-     - 0.0402
-     - 0.0004137
+     - 0.0004386
+     - 0.8039
+     - 7.472
+     - 67.58
+     - 114.5
+     - 80.65
+     - 0.02896
+     - 0.0006187
      - 0
-     - 0.008564
+     - 0.006686
      - 1
      - 82 (16.0 %)
    * - fs_0c_1v89_high
      - 302.2
      - 0.1345
-     - 0.0003762
-     - 0.6698
-     - 17.04
-     - 74.39
-     - 114.6
-     - 83.54
-     - 0.04813
-     - 0.00655
+     - 0.0003558
+     - 0.8173
+     - 7.617
+     - 78.96
+     - 114.8
+     - 86.9
+     - 0.05902
+     - 0.01137
      - 0
-     - 0.001919
-     - 0.9993
+     - 0.001017
+     - 0.9991
      - 232 (45.4 %)
    * - fs_100c_1v71_low
      - 94.23
      - 0.1452
-     - 0.0002564
-     - 0.9063
-     - 16.73
-     - 57.74
-     - 101.7
-     - 60.25
-     - 0.1306
-     - 0.002797
+     - 0.0002739
+     - 1.127
+     - 7.927
+     - 65.63
+     - 101.9
+     - 55.14
+     - 0.0923
+     - 0.001891
      - 0
-     - 0.02305
+     - 0.01706
      - 1
      - 167 (32.7 %)
    * - fs_100c_1v71_high
      - 94.23
      - 0.1411
-     - 0.0001194
-     - 0.9332
-     - 16.79
-     - 68.35
-     - 102
-     - 67.67
-     - 0.117
-     - 0.04173
+     - 0.0001638
+     - 1.158
+     - 8.095
+     - 76.02
+     - 102.2
+     - 63.71
+     - 0.05997
+     - 0.01969
      - 0
-     - 0.06334
-     - 0.9901
+     - 0.001648
+     - 0.9982
      - 369 (27.8 %)
    * - fs_100c_1v89_low
      - 124
      - 0.1535
-     - 0.0002554
-     - 1.276
-     - 16.74
-     - 58.05
-     - 101.8
-     - 59.86
-     - 0.1288
-     - 0.002954
+     - 0.0004543
+     - 1.587
+     - 8.01
+     - 65.85
+     - 102
+     - 54.46
+     - 0.08979
+     - 0.001901
      - 0
-     - 0.02298
+     - 0.01673
      - 1
      - 163 (31.9 %)
    * - fs_100c_1v89_high
      - 124
      - 0.1506
-     - 0.0002718
-     - 1.314
-     - 16.8
-     - 68.68
-     - 102.1
-     - 67.31
-     - 0.1053
-     - 0.04194
+     - 0.0003442
+     - 1.633
+     - 8.19
+     - 76.33
+     - 102.2
+     - 63.1
+     - 0.06337
+     - 0.0186
      - 0
-     - 0.05617
-     - 0.9909
+     - 0.001745
+     - 0.9986
      - 363 (29.0 %)
 
-
 Conversion
-----------
 
 .. list-table::
    :header-rows: 1
@@ -676,389 +673,577 @@ Conversion
      - schematic_conversion.underflow_code <= 0
      - schematic_conversion.underflow_done >= 1
    * - tt
-     - 976.1
-     - 6.101
-     - 0.0118
-     - 0.05779
-     - 12.95
+     - 978.4
+     - 6.115
+     - 0.01457
+     - 0.04253
+     - 12.97
      - 0
-     - 160.5
-     - 40.05
-     - 37.57
-     - 0.3914
-     - 12.8
+     - 235.1
+     - 39.63
+     - 37.38
+     - 0.1957
+     - 13.27
      - 0
      - 1
    * - slow_hot
-     - 982
-     - 6.137
-     - 0.02115
-     - 0.1308
-     - 9.579
+     - 983
+     - 6.144
+     - 0.01019
+     - 0.05261
+     - 9.578
      - 0
-     - 213.7
-     - 28.03
-     - 14.09
-     - 0.3914
-     - 16.91
+     - 323.6
+     - 32.69
+     - 14.48
+     - 0
+     - 16.28
      - 0
      - 1
    * - slow_cold
-     - 978.5
-     - 6.116
-     - 0.01081
-     - 0.05528
-     - 10.3
-     - 0
-     - 203.8
-     - 36.47
-     - 44.03
-     - 0.9785
-     - 14.36
-     - 0
-     - 1
-   * - fast_cold
-     - 971.9
-     - 6.074
-     - 0.01175
-     - 0.04313
-     - 17.66
-     - 0
-     - 117.2
-     - 50.66
-     - 14.87
-     - 0.3914
-     - 10.68
-     - 0
-     - 1
-   * - tt_0c_1v71_high
-     - 977.1
-     - 6.107
-     - 0.01371
-     - 0.04613
-     - 10.82
-     - 0
-     - 203.2
-     - 36.74
-     - 49.71
-     - 0.7828
-     - 13.61
-     - 0
-     - 1
-   * - tt_0c_1v89_low
-     - 971.9
-     - 6.074
-     - 0.01291
-     - 0.04496
-     - 16.43
-     - 0
-     - 118.7
-     - 50.4
-     - 17.81
-     - 0.3914
-     - 11.19
-     - 0
-     - 1
-   * - tt_100c_1v71_high
-     - 981.8
-     - 6.136
-     - 0.01694
-     - 0.09733
-     - 11.02
-     - 0
-     - 215.9
-     - 28.27
-     - 22.7
-     - 0
-     - 16.27
-     - 0
-     - 1
-   * - tt_100c_1v89_low
-     - 975
-     - 6.094
-     - 0.009574
-     - 0.1275
-     - 17.05
-     - 0
-     - 120.4
-     - 38.69
-     - 34.44
-     - 0
-     - 12.82
-     - 0
-     - 1
-   * - ss_0c_1v89_low
-     - 973.2
-     - 6.082
-     - 0.01107
-     - 0.0462
-     - 15.8
-     - 0
-     - 119.7
-     - 50.12
-     - 21.33
-     - 0.5871
-     - 11.75
-     - 0
-     - 1
-   * - ss_100c_1v89_low
-     - 977.2
-     - 6.108
-     - 0.01157
-     - 0.1346
-     - 14.5
-     - 0
-     - 124.1
-     - 38.41
-     - 39.14
-     - 0
-     - 13.36
-     - 0
-     - 1
-   * - ff_0c_1v71_high
-     - 975.8
-     - 6.099
-     - 0.01277
-     - 0.03554
-     - 11.38
-     - 0
-     - 202.2
-     - 36.99
-     - 44.62
-     - 0.5871
-     - 13.07
-     - 0
-     - 1
-   * - ff_100c_1v71_high
      - 980.9
      - 6.131
-     - 0.01287
-     - 0.06757
-     - 14.15
+     - 0.01491
+     - 0.07274
+     - 10.31
      - 0
-     - 218.3
-     - 28.57
-     - 30.14
-     - 0.1957
-     - 15.44
-     - 0
-     - 1
-   * - ff_100c_1v89_low
-     - 975.9
-     - 6.099
-     - 0.007275
-     - 0.1194
-     - 21.57
-     - 0
-     - 121.1
-     - 39.03
-     - 30.14
-     - 0.1957
-     - 12.21
-     - 0
-     - 1
-   * - sf_0c_1v71_low
-     - 975.6
-     - 6.098
-     - 0.007168
-     - 0.04605
-     - 12.68
-     - 0
-     - 125.5
-     - 48.9
-     - 21.14
+     - 325.1
+     - 33.81
+     - 44.23
      - 0.7828
-     - 12.83
-     - 0
-     - 1
-   * - sf_0c_1v71_high
-     - 977.5
-     - 6.109
-     - 0.01031
-     - 0.05729
-     - 10.51
-     - 0
-     - 207.8
-     - 36.33
-     - 45.4
-     - 0.9785
-     - 14.37
-     - 0
-     - 1
-   * - sf_0c_1v89_low
-     - 974.6
-     - 6.091
-     - 0.007009
-     - 0.04421
-     - 16.17
-     - 0
-     - 121.4
-     - 49.96
-     - 20.16
-     - 0.3914
-     - 11.86
-     - 0
-     - 1
-   * - sf_100c_1v71_high
-     - 982.1
-     - 6.138
-     - 0.02039
-     - 0.1249
-     - 9.859
-     - 0
-     - 224
-     - 27.89
-     - 16.05
-     - 0.3914
-     - 17.02
-     - 0
-     - 1
-   * - sf_100c_1v89_low
-     - 976.5
-     - 6.103
-     - 0.01175
-     - 0.131
-     - 15
-     - 0
-     - 130.5
-     - 38.26
-     - 37.77
-     - 0
-     - 13.47
-     - 0
-     - 1
-   * - fs_0c_1v71_high
-     - 975.7
-     - 6.098
-     - 0.01075
-     - 0.03236
-     - 11.14
-     - 0
-     - 199.7
-     - 37
-     - 46.97
-     - 0.7828
-     - 12.89
-     - 0
-     - 1
-   * - fs_0c_1v89_low
-     - 972.2
-     - 6.076
-     - 0.01035
-     - 0.04386
-     - 17.09
-     - 0
-     - 114.9
-     - 50.71
-     - 16.44
-     - 0.3914
-     - 10.67
-     - 0
-     - 1
-   * - fs_100c_1v71_low
-     - 974.2
-     - 6.089
-     - 0.002737
-     - 0.1198
-     - 14.91
-     - 0
-     - 114.2
-     - 38.65
-     - 32.68
-     - 0
-     - 12.41
-     - 0
-     - 1
-   * - fs_100c_1v71_high
-     - 980.2
-     - 6.126
-     - 0.01313
-     - 0.06958
-     - 13.28
-     - 0
-     - 210
-     - 28.78
-     - 27.98
-     - 0.1957
      - 15.22
      - 0
      - 1
-   * - fs_100c_1v89_low
-     - 975.3
-     - 6.096
-     - 0.004228
-     - 0.1193
-     - 20.07
+   * - fast_cold
+     - 975.7
+     - 6.098
+     - 0.01311
+     - 0.03234
+     - 17.66
      - 0
-     - 117.7
-     - 39.26
-     - 31.7
+     - 166.2
+     - 48.09
+     - 14.68
      - 0.1957
-     - 12.07
+     - 11.35
      - 0
      - 1
-   * - fs_100c_1v89_high
-     - 980.3
-     - 6.127
-     - 0.01163
-     - 0.05883
-     - 17.85
+   * - tt_0c_1v71_low
+     - 976.7
+     - 6.104
+     - 0.01293
+     - 0.03757
+     - 13.11
      - 0
-     - 210.8
-     - 29.28
-     - 29.55
+     - 176.3
+     - 45.92
+     - 18.4
+     - 0.3914
+     - 12.42
+     - 0
+     - 1
+   * - tt_0c_1v71_high
+     - 979.5
+     - 6.122
+     - 0.01409
+     - 0.06055
+     - 10.83
+     - 0
+     - 315.2
+     - 34.37
+     - 49.51
      - 0.5871
-     - 14.93
+     - 14.42
      - 0
      - 1
-
-
-Conversion at the named points
------------------------------
-
-.. list-table::
-   :header-rows: 1
-
-   * - Point
-     - schematic_conversion.fullscale_cycles <= 1024
-     - schematic_conversion.fullscale_us <= 6.4
-     - schematic_conversion.dnl_lsb <= 0.5
-     - schematic_conversion.inl_lsb <= 1
-     - schematic_conversion.channel_uw <= 150
-     - schematic_conversion.loop_error_lsb <= 1
-     - schematic_conversion.reset_ns <= 200
-     - schematic_conversion.generator_ua <= 50
-     - schematic_conversion.trim_margin_pct >= 3
-     - schematic_conversion.trim_model_error_pct <= 3
-     - schematic_conversion.low_margin_mv >= 0
-     - schematic_conversion.underflow_code <= 0
-     - schematic_conversion.underflow_done >= 1
+   * - tt_0c_1v89_low
+     - 975.4
+     - 6.096
+     - 0.01131
+     - 0.0353
+     - 16.42
+     - 0
+     - 171.1
+     - 47.4
+     - 17.61
+     - 0.1957
+     - 11.75
+     - 0
+     - 1
+   * - tt_0c_1v89_high
+     - 978.8
+     - 6.118
+     - 0.01514
+     - 0.06276
+     - 13.55
+     - 0
+     - 306.4
+     - 35.56
+     - 48.14
+     - 0.3914
+     - 13.85
+     - 0
+     - 1
+   * - tt_100c_1v71_low
+     - 977
+     - 6.106
+     - 0.007634
+     - 0.09954
+     - 12.61
+     - 0
+     - 174.8
+     - 44.59
+     - 35.23
+     - 0
+     - 12.87
+     - 0
+     - 1
+   * - tt_100c_1v71_high
+     - 983
+     - 6.144
+     - 0.008818
+     - 0.0494
+     - 11.01
+     - 0
+     - 316.3
+     - 33.33
+     - 23.09
+     - 0.3914
+     - 15.55
+     - 0
+     - 1
+   * - tt_100c_1v89_low
+     - 976.2
+     - 6.102
+     - 0.009147
+     - 0.09754
+     - 17.04
+     - 0
+     - 169.3
+     - 45.79
+     - 34.25
+     - 0.1957
+     - 12.43
+     - 0
+     - 1
+   * - tt_100c_1v89_high
+     - 982.8
+     - 6.142
+     - 0.01096
+     - 0.05516
+     - 15.42
+     - 0
+     - 306.3
+     - 34.33
+     - 24.85
+     - 0.7828
+     - 15.14
+     - 0
+     - 1
+   * - ss_0c_1v71_low
+     - 977.4
+     - 6.109
+     - 0.01325
+     - 0.03911
+     - 12.4
+     - 0
+     - 182.7
+     - 45.2
+     - 22.11
+     - 0.5871
+     - 13.47
+     - 0
+     - 1
+   * - ss_0c_1v89_low
+     - 976.5
+     - 6.103
+     - 0.01129
+     - 0.03691
+     - 15.81
+     - 0
+     - 176.1
+     - 46.74
+     - 21.14
+     - 0.3914
+     - 12.31
+     - 0
+     - 1
+   * - ss_0c_1v89_high
+     - 979.5
+     - 6.122
+     - 0.01434
+     - 0.06797
+     - 13.06
+     - 0
+     - 315
+     - 35.02
+     - 45.79
+     - 0.3914
+     - 14.37
+     - 0
+     - 1
+   * - ss_100c_1v71_low
+     - 978.4
+     - 6.115
+     - 0.009258
+     - 0.1074
+     - 11.38
+     - 0
+     - 176.1
+     - 43.82
+     - 40.12
+     - 0
+     - 13.52
+     - 0
+     - 1
+   * - ss_100c_1v89_low
+     - 978.3
+     - 6.115
+     - 0.01147
+     - 0.1042
+     - 14.49
+     - 0
+     - 172.7
+     - 45
+     - 38.94
+     - 0.1957
+     - 13.01
+     - 0
+     - 1
+   * - ss_100c_1v89_high
+     - 982.2
+     - 6.139
+     - 0.01175
+     - 0.04249
+     - 12.53
+     - 0
+     - 315.5
+     - 33.68
+     - 16.44
+     - 0.3914
+     - 15.8
+     - 0
+     - 1
+   * - ff_0c_1v71_low
+     - 974.7
+     - 6.092
+     - 0.01185
+     - 0.03301
+     - 13.72
+     - 0
+     - 170.8
+     - 46.61
+     - 15.46
+     - 0.3914
+     - 11.76
+     - 0
+     - 1
+   * - ff_0c_1v71_high
+     - 978.3
+     - 6.115
+     - 0.01564
+     - 0.04736
+     - 11.39
+     - 0
+     - 305.5
+     - 34.91
+     - 44.42
+     - 0.3914
+     - 13.81
+     - 0
+     - 1
+   * - ff_0c_1v89_high
+     - 977.5
+     - 6.11
+     - 0.01432
+     - 0.05925
+     - 15.15
+     - 0
+     - 297.2
+     - 36.1
+     - 43.25
+     - 0.1957
+     - 13.36
+     - 0
+     - 1
+   * - ff_100c_1v71_low
+     - 976.1
+     - 6.101
+     - 0.005449
+     - 0.08964
+     - 15.54
+     - 0
+     - 166.8
+     - 45.62
+     - 30.92
+     - 0.1957
+     - 12.22
+     - 0
+     - 1
+   * - ff_100c_1v71_high
+     - 982
+     - 6.137
+     - 0.007092
+     - 0.06448
+     - 14.14
+     - 0
+     - 296.6
+     - 34.21
+     - 30.53
+     - 0.5871
+     - 14.64
+     - 0
+     - 1
+   * - ff_100c_1v89_low
+     - 977.2
+     - 6.108
+     - 0.006975
+     - 0.0878
+     - 21.55
+     - 0
+     - 162.6
+     - 46.86
+     - 29.94
+     - 0.3914
+     - 11.88
+     - 0
+     - 1
    * - ff_100c_1v89_high
-     - 980.9
-     - 6.131
-     - 0.01173
-     - 0.05951
-     - 20.08
+     - 980.1
+     - 6.126
+     - 0.009163
+     - 0.06711
+     - 20.03
      - 0
-     - 215.4
-     - 29.08
-     - 31.7
+     - 287.1
+     - 35.25
+     - 31.9
+     - 0.7828
+     - 14.21
+     - 0
+     - 1
+   * - sf_0c_1v71_low
+     - 979
+     - 6.119
+     - 0.0101
+     - 0.0347
+     - 12.69
+     - 0
+     - 178.8
+     - 45
+     - 20.94
      - 0.5871
-     - 15.27
+     - 13.48
+     - 0
+     - 1
+   * - sf_0c_1v71_high
+     - 982.1
+     - 6.138
+     - 0.0123
+     - 0.07922
+     - 10.52
+     - 0
+     - 319.3
+     - 33.65
+     - 45.79
+     - 0.5871
+     - 15.31
+     - 0
+     - 1
+   * - sf_0c_1v89_low
+     - 978
+     - 6.113
+     - 0.009767
+     - 0.0324
+     - 16.18
+     - 0
+     - 173.9
+     - 46.51
+     - 19.96
+     - 0.1957
+     - 12.45
+     - 0
+     - 1
+   * - sf_0c_1v89_high
+     - 980.5
+     - 6.128
+     - 0.009528
+     - 0.07307
+     - 13.33
+     - 0
+     - 309.9
+     - 34.85
+     - 47.36
+     - 0.3914
+     - 14.53
+     - 0
+     - 1
+   * - sf_100c_1v71_low
+     - 977.7
+     - 6.111
+     - 0.008772
+     - 0.1033
+     - 11.69
+     - 0
+     - 175.2
+     - 43.62
+     - 38.75
+     - 0.1957
+     - 13.57
+     - 0
+     - 1
+   * - sf_100c_1v71_high
+     - 983.1
+     - 6.144
+     - 0.009855
+     - 0.04517
+     - 9.85
+     - 0
+     - 316.3
+     - 32.57
+     - 16.44
+     - 0
+     - 16.31
+     - 0
+     - 1
+   * - sf_100c_1v89_low
+     - 977.6
+     - 6.11
+     - 0.01142
+     - 0.101
+     - 14.99
+     - 0
+     - 171.9
+     - 44.85
+     - 37.57
+     - 0.1957
+     - 13.09
      - 0
      - 1
    * - sf_100c_1v89_high
-     - 982.9
-     - 6.143
-     - 0.01796
-     - 0.1056
-     - 13.06
+     - 982.1
+     - 6.138
+     - 0.01189
+     - 0.04749
+     - 13.05
      - 0
-     - 223
-     - 28.43
-     - 18.2
+     - 307.8
+     - 33.6
+     - 18.4
+     - 0.3914
+     - 15.79
+     - 0
+     - 1
+   * - fs_0c_1v71_low
+     - 975.6
+     - 6.098
+     - 0.01018
+     - 0.03558
+     - 13.46
+     - 0
+     - 175.7
+     - 46.69
+     - 17.03
+     - 0.3914
+     - 11.64
+     - 0
+     - 1
+   * - fs_0c_1v71_high
+     - 978.1
+     - 6.113
+     - 0.01428
+     - 0.04069
+     - 11.15
+     - 0
+     - 312.5
+     - 35.02
+     - 46.77
+     - 0.5871
+     - 13.61
+     - 0
+     - 1
+   * - fs_0c_1v89_low
+     - 975.7
+     - 6.098
+     - 0.01078
+     - 0.03521
+     - 17.09
+     - 0
+     - 168.1
+     - 48.27
+     - 16.24
      - 0.1957
-     - 16.61
+     - 11.17
+     - 0
+     - 1
+   * - fs_0c_1v89_high
+     - 979.3
+     - 6.121
+     - 0.014
+     - 0.04663
+     - 14.55
+     - 0
+     - 302.7
+     - 36.24
+     - 45.4
+     - 0
+     - 13.23
+     - 0
+     - 1
+   * - fs_100c_1v71_low
+     - 978.2
+     - 6.114
+     - 0.002442
+     - 0.08507
+     - 14.9
+     - 0
+     - 158.6
+     - 46.33
+     - 32.29
+     - 0.3914
+     - 11.9
+     - 0
+     - 1
+   * - fs_100c_1v71_high
+     - 980.7
+     - 6.129
+     - 0.003831
+     - 0.06927
+     - 13.26
+     - 0
+     - 283.5
+     - 34.8
+     - 28.38
+     - 0.5871
+     - 13.99
+     - 0
+     - 1
+   * - fs_100c_1v89_low
+     - 976.4
+     - 6.102
+     - 0.003613
+     - 0.08347
+     - 20.05
+     - 0
+     - 158
+     - 47.54
+     - 31.51
+     - 0.3914
+     - 11.44
+     - 0
+     - 1
+   * - fs_100c_1v89_high
+     - 979
+     - 6.119
+     - 0.005129
+     - 0.07293
+     - 17.84
+     - 0
+     - 277.8
+     - 35.83
+     - 29.75
+     - 0.7828
+     - 13.6
      - 0
      - 1
 

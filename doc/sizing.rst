@@ -239,10 +239,10 @@ Against ngspice
 The model bench prints the predictions at tt, and the sign-off run compares them with the
 measured rows. The front-end figures below come from the sign-off run inside ``.ci/run`` on
 a clean clone of commit 6c91140, on the extracted cell, whose offset bench runs on the sized
-slope. The slope comes from the trim search of the schematic conversion at tt in the sign-off
-run of commit 37f239e, the trim codes and first transitions from the calibration runs of
-``make pvt`` on the same commit at 24 grid points and corners and at the two points run by
-hand beside it (process grid note); the slope goal itself waits for the extracted array.
+slope. The slope comes from the trim search of the schematic conversion at tt, and the trim
+codes and first transitions from the calibration runs, of ``make pvt`` on commit b1099f9 with
+the conversion at all 41 grid points (process grid note); the slope goal itself waits for the
+extracted array.
 
 .. list-table::
    :header-rows: 1
@@ -264,17 +264,17 @@ hand beside it (process grid note); the slope goal itself waits for the extracte
      - 0.200 LSB
      -
    * - Slope at tt, default trim
-     - 140.5 mV/us
+     - 140.1 mV/us
      - 139.7 mV/us on the schematic
-     - 0.6 % (schematic, not the goal)
-   * - Calibrated trim code, 26 grid points and corners
+     - 0.3 % (schematic, not the goal)
+   * - Calibrated trim code, the 41 grid points
      - 74 to 437
-     - 76 to 439 on the schematic
-     - 5 codes at most, 1.0 % of the span
-   * - Code 0 to 1 transition, 26 grid points and corners
-     - 173.7 to 176.8 mV
-     - 170.6 to 176.9 mV on the schematic
-     - 3.7 mV at most
+     - 75 to 437 on the schematic
+     - 4 codes at most, 0.78 % of the span
+   * - Code 0 to 1 transition, the 41 grid points
+     - 175.0 to 178.4 mV
+     - 173.7 to 178.8 mV on the schematic
+     - 2.2 mV at most
    * - Ramp amplifier offset sigma, the first review's sizes (loads W 3.5, tail 4.5 uA)
      - 5.28 mV
      - 5.30 to 5.40 mV over 40 seeds at the four corners (design review R49)

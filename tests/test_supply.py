@@ -130,3 +130,38 @@ def test_window_edges_between_samples():
         exact = 10e-6 * (stop - start) + 2.0 * (stop ** 2 - start ** 2)
         assert charges[name] == pytest.approx(exact, rel=1e-12)
     assert supply.idle_current(times, values, 0.25e-6, 0.75e-6) == pytest.approx(10e-6 + 4.0 * 0.5e-6, rel=1e-12)
+
+
+# THE BENCH'S OWN CURRENTS
+
+def test_event_average_of_the_bench_against_hand(root):
+    """The 60 kHz figure that the conversion bench printed at tt, worked again by hand from its own
+    phase currents: the timing is the product's (40 hold, 37 lead and 32 reset cycles of
+    6.25 ns after 1 us of sample and 20 ns of auto-zero lead), and the count edges that the short
+    run held still are added at the charge per edge it printed."""
+    from menwil.conversion import Timing, simulated_edges
+
+    lines = (root / "tests" / "cases" / "supply_tt_conversion.txt").read_text().splitlines()
+    printed = {}
+    for line in lines:
+        if line.startswith("generator current, ") and line.endswith(" uA"):
+            name, value = line[len("generator current, "):-3].split(": ")
+            printed[name] = float(value) * 1e-6
+        elif line.startswith("count edge: "):
+            printed["edge"] = float(line.split()[2]) * 1e-15
+        elif line.startswith("count windows: "):
+            windows = [tuple(int(code) for code in part.split(" to "))
+                       for part in line[len("count windows: "):].split(", ")]
+        elif " = " in line:
+            name, value = line.split(" = ")
+            printed[name] = float(value)
+    timing = Timing(period=6.25e-9, sample=1e-6, hold_cycles=40, lead_cycles=37, reset_cycles=32, bits=10)
+    # 1.02 us of sample, 0.25 us of hold, (37 + 1024) x 6.25 ns = 6.63125 us of run, 0.2 us of reset
+    assert timing.end == pytest.approx(8.10125e-6)
+    charge = (printed["sample"] * 1.02e-6 + printed["hold and lead"] * 0.25e-6 + printed["run"] * 6.63125e-6
+              + printed["reset"] * 0.2e-6)
+    held = 1023 - simulated_edges(timing, windows)
+    assert 800 < held < 900
+    hand = (charge + printed["edge"] * held + printed["idle"] * (1 / 60e3 - 8.10125e-6)) * 60e3
+    assert hand * 1e6 == pytest.approx(printed["generator_event_ua"], abs=2e-3)
+    assert printed["idle"] * 1e6 == pytest.approx(printed["generator_idle_ua"], abs=1e-3)
