@@ -53,7 +53,8 @@ RESET_BAND_LSB = 0.1
 OBSERVED_CYCLES = 64
 IDLE_CYCLES = 32
 EVENT_RATE_HZ = 60e3
-METER = "i(v.xdut.vramp_ddd)"   # the generator's vddd in the metered netlist
+METERED = "v.xdut.vramp_ddd"   # the ammeter on the generator's vddd in the metered netlist
+METER = f"i({METERED})"
 BUS = "ramp"
 
 DECK = """\
@@ -207,7 +208,7 @@ def generator_current(waves, timing, windows, sized):
     print(f"generator current, idle: {idle * 1e6:.6g} uA")
     edges = 0.0
     if windows is not None:
-        per_edge = conversion.count_edge_charge(waves, timing, windows, supply=METER[2:-1])
+        per_edge = conversion.count_edge_charge(waves, timing, windows, supply=METERED)
         edges = per_edge * (timing.codes - 1 - conversion.simulated_edges(timing, windows))
         print(f"count edge: {per_edge * 1e15:.4g} fC from the generator's vddd")
     figures = {"60 kHz": supply.event_average(charges, timing.end, idle, EVENT_RATE_HZ, edges),

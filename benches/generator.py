@@ -27,9 +27,10 @@ SOURCE = re.compile(r"^xdac_(fixed|bit\d+)$", re.I)
 AMPLIFIER = re.compile(r"^xbuffer_(tail|tail_ptat|minus|plus|diode|mirror|sink|source|source_ptat)$", re.I)
 AMPLIFIER_DEVICES = 9
 BOOST_TAIL = "xbuffer_boost.msky130_fd_pr__pfet_01v8_lvt"
-# The boost mirror and its sense leak a few percent of the tail at the hot corners (14 % at fs,
-# 100 C, 1.89 V, low passives), the same in every state, so a linear deck is judged against the
-# boost's own full current.
+# The boost mirror and its sense leak at the hot corners, up to 0.49 uA (4 % of the boost's full
+# current, about 17 % of the tail) at fs, 100 C, 1.89 V, high passives in make pvt on commit
+# b1099f9. The leak is the same in every state, so a linear deck is judged against the boost's
+# own full current.
 BOOST_FULL = BOOST * BOOST_LIMIT_UA * 1e-6
 BOOST_OFF = 0.1              # most of its full current the slew boost may carry in a linear deck
 
@@ -84,6 +85,7 @@ set num_threads=1
 op
 echo "boost_a = $&@m.xdut.{boost_tail}[id]"
 echo "tail_a = $&@m.xdut.xbuffer_tail.msky130_fd_pr__pfet_01v8_lvt[id]"
+echo "tail_ptat_a = $&@m.xdut.xbuffer_tail_ptat.msky130_fd_pr__pfet_01v8_lvt[id]"
 ac {frequencies}
 let ratio = v({returned}) / v({injected})
 wrdata {data} real(ratio) imag(ratio)
@@ -101,6 +103,7 @@ set num_threads=1
 op
 echo "boost_a = $&@m.xdut.{boost_tail}[id]"
 echo "tail_a = $&@m.xdut.xbuffer_tail.msky130_fd_pr__pfet_01v8_lvt[id]"
+echo "tail_ptat_a = $&@m.xdut.xbuffer_tail_ptat.msky130_fd_pr__pfet_01v8_lvt[id]"
 {measures}
 .endc
 .end
@@ -266,13 +269,13 @@ def reference_loop_margin(ratio):
 
 
 def ran_in(output, deck):
-    """The slew boost's current in a linear deck as a share of the tail current; it must be off,
-    below BOOST_OFF of its full current."""
+    """The slew boost's current in a linear deck as a share of the tail current, both halves of the
+    tail together; it must be off, below BOOST_OFF of its full current."""
     values = analysis.figures(output)
-    for name in ("boost_a", "tail_a"):
+    for name in ("boost_a", "tail_a", "tail_ptat_a"):
         if name not in values or not math.isfinite(values[name]):
             raise analysis.MeasurementError(f"{deck}: {name} was not printed")
-    tail = abs(values["tail_a"])
+    tail = abs(values["tail_a"]) + abs(values["tail_ptat_a"])
     if tail <= 0:
         raise analysis.MeasurementError(f"{deck}: the amplifier's tail carries no current")
     share = abs(values["boost_a"]) / tail

@@ -141,7 +141,7 @@ inputs keep 572 mV or more there (``make pvt`` on commit 37f239e). The room then
 tail at the other end of the grid (sf and ss, 0 C, 1.71 V, low passives), where the pair's
 V_SG is greatest. The pair is 16 um wide so that it works nearer weak inversion: the reset's
 last part settles at g_m1 / C_c, and on a 2.9 pF bus at slow_hot the reset took 210 ns with a
-16 um pair against 256 ns with an 8 um one on the same tail current (generator-alone reset
+16 um pair against 252 ns with an 8 um one on the same tail current (generator-alone reset
 transients outside CI, not kept).
 
 The series resistor puts a zero at twice the unity-gain frequency. It was sized for the first
@@ -174,13 +174,14 @@ change of the current times the mirror's time constant over g_m1, and fades of 1
 threw the bus by 1 to 20 mV, against the 78 uV of 0.1 LSB, with or without the load pairs
 fading beside the tail (generator-alone reset transients at slow_hot, tt and fast_cold
 outside CI, not kept). With a boost that depends on x alone there is no state whose offset
-differs, so the bus returns to its start exactly; the review of the change found the rest level
-within 0.3 uV of the start at all 41 points of the grid (design review R70).
+differs, and the bus returns to its start level; the review of the change found the rest level of
+the generator alone within 0.3 uV of the start at all 41 points of the grid (design review R70).
 
 The reset figure now follows the stretch row's own words: the time from ``run`` falling until
 the bus stays within 0.1 LSB of the level it held when ``run`` last rose. The conversion bench
 prints it as ``reset_ns`` and, once more, the old figure to the bus's own rest level as
-``reset_rest_ns``; with no boost left on after the reset the two differ by less than 11 ns.
+``reset_rest_ns``; with no boost left on after the reset the two differ by at most 10.4 ns over
+the grid (``make pvt`` on commit b1099f9).
 
 The slew boost does not speed the linear part of the reset, which runs at the unboosted
 g_m1 / C_c, so the reset misses its 200 ns stretch row at three of the four corners (Figures
@@ -194,9 +195,9 @@ the row:
   the schematics, outside CI, on the working tree before commit b1099f9), against 235,
   323, 337 and 166 ns at 20 um. It leaked 11.5 % of the tail current at slow_hot at rest, so
   the 20 um device stays.
-- A shorter zero resistor (about 9.5 kOhm): 193 ns on an 8-channel bus at slow_hot but 264 ns
-  on the 16-channel bus, where the follower rings by 6 mV (generator-alone reset transients
-  outside CI, not kept).
+- A shorter zero resistor (about 9.5 kOhm), tried on the generator with the 80 um sense device:
+  193 ns on an 8-channel bus at slow_hot but 264 ns on the 16-channel bus, where the follower
+  rings by 6 mV (generator-alone reset transients outside CI, not kept).
 - The review's own trials on its stand-in generator: C_c cut to 0.55 times rings at slow_hot
   (272 ns), and a doubled tail reaches 222 ns at slow_hot but puts fast_cold at 55.5 uA
   (design review R70).

@@ -29,8 +29,10 @@ def generator(load_bench):
 
 # SLEW BOOST
 
-def boost_output(boost, tail):
-    return f"Note: no compatibility mode\nboost_a = {boost!r}\ntail_a = {tail!r}\n"
+def boost_output(boost, tail, ptat=None):
+    """Deck output with the tail split 0.56 to 0.44 between its two halves, as sized."""
+    ptat = 0.44 / 0.56 * tail if ptat is None else ptat
+    return f"Note: no compatibility mode\nboost_a = {boost!r}\ntail_a = {tail!r}\ntail_ptat_a = {ptat!r}\n"
 
 
 @pytest.mark.parametrize("tail", [2.8e-6, -2.8e-6])
@@ -38,7 +40,8 @@ def boost_output(boost, tail):
 def test_ran_in_returns_a_boost_share_just_under_the_limit(generator, tail, sign):
     assert generator.BOOST_OFF == 0.1
     share = generator.ran_in(boost_output(sign * 0.0999 * generator.BOOST_FULL, tail), "deck")
-    assert share == pytest.approx(0.0999 * generator.BOOST_FULL / 2.8e-6)
+    # both halves of the tail: 2.8 uA and 2.2 uA
+    assert share == pytest.approx(0.0999 * generator.BOOST_FULL / 5.0e-6)
 
 
 @pytest.mark.parametrize("tail", [2.8e-6, -2.8e-6])
@@ -52,7 +55,14 @@ def test_ran_in_with_the_boost_off_returns_no_share(generator):
     assert generator.ran_in(boost_output(0.0, -2.8e-6), "deck") == 0.0
 
 
-@pytest.mark.parametrize("output, name", [("tail_a = -2.8e-06\n", "boost_a"), ("boost_a = 1e-09\n", "tail_a"),
+def test_ran_in_takes_the_tail_from_both_halves(generator):
+    assert generator.ran_in(boost_output(1e-7, 3e-6, 1e-6), "deck") == pytest.approx(0.025)
+    assert generator.ran_in(boost_output(1e-7, 1e-6, 3e-6), "deck") == pytest.approx(0.025)
+
+
+@pytest.mark.parametrize("output, name", [("tail_a = -2.8e-06\ntail_ptat_a = -2.2e-06\n", "boost_a"),
+                                          ("boost_a = 1e-09\ntail_ptat_a = -2.2e-06\n", "tail_a"),
+                                          ("boost_a = 1e-09\ntail_a = -2.8e-06\n", "tail_ptat_a"),
                                           ("resistor_v = 0.5\n", "boost_a")])
 def test_ran_in_without_a_current_fails(generator, output, name):
     with pytest.raises(analysis.MeasurementError, match=f"deck: {name} was not printed"):
@@ -61,10 +71,12 @@ def test_ran_in_without_a_current_fails(generator, output, name):
 
 def test_ran_in_with_no_tail_current_fails(generator):
     with pytest.raises(analysis.MeasurementError, match="tail carries no current"):
-        generator.ran_in(boost_output(0.0, 0.0), "deck")
+        generator.ran_in(boost_output(0.0, 0.0, 0.0), "deck")
 
 
-@pytest.mark.parametrize("output", ["boost_a = nan\ntail_a = -2.8e-06\n", "boost_a = 1e-09\ntail_a = nan\n"])
+@pytest.mark.parametrize("output", ["boost_a = nan\ntail_a = -2.8e-06\ntail_ptat_a = -2.2e-06\n",
+                                    "boost_a = 1e-09\ntail_a = nan\ntail_ptat_a = -2.2e-06\n",
+                                    "boost_a = 1e-09\ntail_a = -2.8e-06\ntail_ptat_a = nan\n"])
 def test_ran_in_with_a_current_that_is_not_a_number_fails(generator, output):
     with pytest.raises(analysis.MeasurementError, match="'nan' is not a number"):
         generator.ran_in(output, "deck")

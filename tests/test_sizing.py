@@ -293,6 +293,23 @@ def test_product_meets_its_budgets(sized):
     assert not any(device.w == 0 for device in result.front.values())
 
 
+@pytest.mark.parametrize("corner", ["slow_hot", "fast_cold", "sf_0c_1v71_high", "fs_100c_1v89_low"])
+def test_time_constant_follows_bias_capacitor_and_temperature(sized, corner):
+    # tau = tau_tt / s x C / C_tt x T / T_tt, C following the MiM corner as the ramp capacitor's
+    # squares do: at slow_hot (100 C) the temperature alone adds 373.15 / 300.15 = 1.243, at the
+    # 0 C corners it takes 0.910 off.
+    from menwil import kit
+
+    product, result = sized
+    generator, every = result.generator, result.corners
+    side = generator["ramp_cap_side_um"]
+    passives = kit.passives(product.kit)
+    ratio = passives.mim(corner, side, side) / passives.mim("tt", side, side)
+    hand = (generator["buffer"]["tau_s"] / generator["amplifier_scale"][corner] * ratio
+            * (every[corner]["temp"] + 273.15) / (every["tt"]["temp"] + 273.15))
+    assert generator["buffer"]["tau_by_corner_s"][corner] == pytest.approx(hand, rel=1e-9)
+
+
 def test_decision_rows_sit_within_the_sizing_allowance(sized, root):
     import tomllib
     product, result = sized

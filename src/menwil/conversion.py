@@ -486,15 +486,21 @@ def reset_time(waves, timing, band, bus="bus"):
     if abs(values[-1] - start) > band:
         raise MeasurementError(f"the bus ends {abs(values[-1] - start) * 1e3:.3g} mV from its start, outside the "
                                f"{band * 1e6:.3g} uV band, so the reset did not complete in the waveform")
-    first = bisect.bisect_left(times, timing.run_fall)
-    outside = [index for index in range(first, len(times)) if abs(values[index] - start) > band]
+    return entered_band(times, values, timing.run_fall, start, band, "start") - timing.run_fall
+
+
+def entered_band(times, values, since, level, band, name):
+    """The last time after since at which the values come within band of level, which the last
+    sample must already lie inside; values never outside the band after since fail."""
+    first = bisect.bisect_left(times, since)
+    outside = [index for index in range(first, len(times)) if abs(values[index] - level) > band]
     if not outside:
-        raise MeasurementError("the bus was already at its start level when run fell")
+        raise MeasurementError(f"the bus was already at its {name} level when run fell")
     index = outside[-1]
-    before, after = values[index] - start, values[index + 1] - start
+    before, after = values[index] - level, values[index + 1] - level
     edge = math.copysign(band, before)
     fraction = (before - edge) / (before - after)
-    return times[index] + fraction * (times[index + 1] - times[index]) - timing.run_fall
+    return times[index] + fraction * (times[index + 1] - times[index])
 
 
 def rest_reset_time(waves, timing, band, bus="bus", settled_cycles=8):
@@ -512,15 +518,7 @@ def rest_reset_time(waves, timing, band, bus="bus", settled_cycles=8):
     if max(abs(value - rest) for value in tail) > band / 2:
         raise MeasurementError(f"the bus still moves by {max(tail) - min(tail):.3g} V over the last "
                                f"{settled_cycles} cycles of the run")
-    first = bisect.bisect_left(times, timing.run_fall)
-    outside = [index for index in range(first, len(times)) if abs(values[index] - rest) > band]
-    if not outside:
-        raise MeasurementError("the bus was already at its rest level when run fell")
-    index = outside[-1]
-    before, after = values[index] - rest, values[index + 1] - rest
-    edge = math.copysign(band, before)
-    fraction = (before - edge) / (before - after)
-    return times[index] + fraction * (times[index + 1] - times[index]) - timing.run_fall, rest - start
+    return entered_band(times, values, timing.run_fall, rest, band, "rest") - timing.run_fall, rest - start
 
 
 def loop_code(levels, vin):

@@ -669,12 +669,15 @@ TAU_RANGE = (2e-9, 40e-9)
 # the boost tail can still take at the coldest, slowest point.
 BUFFER_PAIR = "pfet_01v8"
 # The reset's linear settling runs at g_m1 / C_c. At 8 um the pair sat in moderate inversion and
-# the reset at slow_hot took 210 ns against 256 ns at 16 um, with the same tail current.
+# the reset at slow_hot on a 2.9 pF bus took 252 ns against 210 ns at 16 um, with the same tail
+# current (generator-alone reset transients outside CI, not kept).
 BUFFER_PAIR_WIDTH = 16.0   # um
 BUFFER_NMOS = "nfet_01v8_lvt"
 BUFFER_SINK_DENSITY = 0.65  # uA/um
 BIAS_RATIO = 0.25         # the bias diode runs at a quarter of a tail current, a quarter as wide
-COUNT_BUFFER_UA = 2.0     # count bus buffers at 60 kHz, about 1.9 uA (design review R63)
+# The conversion bench read 19 to 23 fC per count edge from the generator's vddd at the four
+# corners, 1.2 to 1.4 uA at 60 kHz (make pvt on commit b1099f9).
+COUNT_BUFFER_UA = 2.0     # count bus buffers at 60 kHz
 
 
 def second_stage(design, time, bus, length):
@@ -729,9 +732,9 @@ def ramp_buffer(design, period, lsb, slope, ramp_current, currents, tail_current
         return float("inf") if second is None else 2 * BUFFER_MILLER / time / first_gm_id + second[0]
 
     # Both reference branches, the n-side bias branch, the boost limit's bias leg, the comparator
-    # bias diode and the DAC's reference branch follow I_ref; the PTAT loop's two branches follow its own current, the
-    # amplifier the mix of both lines, and the ramp current C_ramp. The slew boost draws only while
-    # the reset drags x up, and the count buffers are held by an allowance.
+    # bias diode and the DAC's reference branch follow I_ref; the PTAT loop's two branches follow
+    # its own current, the amplifier the mix of both lines, and the ramp current C_ramp. The slew
+    # boost draws only while the reset drags x up, and the count buffers are held by an allowance.
     reference_current = currents["tt"]
     ptat_currents, amplifier = bias
     others = 2 * reference_current + (BIAS_UA + BOOST_BIAS_UA) * 1e-6 + BIAS_RATIO * tail_current + dac_branch

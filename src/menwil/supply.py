@@ -1,7 +1,7 @@
-import bisect
 import math
 
 from .analysis import MeasurementError
+from .conversion import average
 
 EDGE = 1e-15  # s, slack between one phase's stop and the next one's start
 
@@ -37,23 +37,9 @@ def window(times, name, start, stop):
         raise MeasurementError(f"the waveform ends at {times[-1]:.9g} s before {name} ends at {stop:.9g} s")
 
 
-def value_at(times, currents, moment):
-    """Current at a moment inside the waveform, linear between samples."""
-    index = bisect.bisect_right(times, moment)
-    if index == len(times):
-        return currents[-1]
-    earlier, later = times[index - 1], times[index]
-    return currents[index - 1] + (currents[index] - currents[index - 1]) * (moment - earlier) / (later - earlier)
-
-
 def charge(times, currents, start, stop):
     """Trapezoid integral of the current from start to stop, both inside the waveform."""
-    first = bisect.bisect_right(times, start)
-    last = bisect.bisect_left(times, stop)
-    points = ([(start, value_at(times, currents, start))] + list(zip(times[first:last], currents[first:last]))
-              + [(stop, value_at(times, currents, stop))])
-    return sum((later - earlier) * (before + after) / 2
-               for (earlier, before), (later, after) in zip(points, points[1:]))
+    return average(times, currents, start, stop) * (stop - start)
 
 
 # CONVERSION CHARGE
