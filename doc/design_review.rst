@@ -337,7 +337,7 @@ project yet.
      - The DAC's gate line needs 5.4 us to settle to 1 % and 6.4 us to 0.1 % after power-on,
        so an early calibration picks the wrong code.
      - minor
-     - The pin rules start the calibration at least 10 us after the supplies.
+     - None. The pin note's 10 us rule is withdrawn (R76).
      - A power-up calibration bench (not written).
      - no
    * - R33
@@ -772,3 +772,10 @@ project yet.
        over the grid. The generator bench breaks both loops and reports the lesser margin.
      - ``reference_loop`` in CI and in ``make pvt``.
      - yes
+   * - R76
+     - On bfa55be a code calibrated at 27 C misses 6.4 us at 60 and 100 C, a calibration 10 us
+       after fast power-up fails, and 16 drawn channels leave 0.19 LSB at slow_hot.
+     - major
+     - Notes corrected.
+     - Pending ``menwil:row:calibration_start``.
+     - no

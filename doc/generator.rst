@@ -70,6 +70,12 @@ chain (``study/kit/passives/chain.sp``) at every corner at 3 to 6.5 uA, and the 
 takes its gain at each corner's own reference current. It then predicts the calibrated code
 within 7 codes (1.4 % of the span) at the four corners.
 
+At a held code the ramp current follows V_EB/R, so the slope falls as the die warms, and the
+code holds the full-scale row only near the temperature at which it was calibrated. The
+calibration must be repeated whenever the die temperature moves (pin note, Conversion timing).
+Every bench calibrates at the corner where it converts, so none of them holds a code while the
+temperature moves.
+
 Integrator
 ----------
 
@@ -208,9 +214,10 @@ buffers included, and the idle current, whichever is greater.
 
 The hold is 40 cycles. Without a boost the bottom plates' kick left 0.110 LSB on 8
 channels and 0.128 LSB on 16 at slow_hot after 32 cycles (settle bench runs outside CI on the
-repair before the hold was lengthened). After 40 cycles 8 channels leave at most 0.008 LSB at the four corners, and 16
-channels 0.030 LSB at slow_hot, with 0.005 LSB at the first count edge (the settle bench's
-script run once on adc10_array16 of commit 466016e, outside CI).
+repair before the hold was lengthened). After 40 cycles the 8-channel schematic leaves at most
+0.041 LSB at the four corners (Figures below), and the settle row binds that array alone. With
+the drawn front end in every channel, 16 channels at slow_hot with every input at 1.0 V are not
+within 0.1 LSB when ``run`` rises (design review R76).
 
 Start of the ramp
 -----------------

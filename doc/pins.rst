@@ -59,9 +59,10 @@ channel's latches onto the resting count, so an input that already lies below th
 at once and latches code 0 (underflow). Released before ``run``, such a channel would set done
 with its latches still closed and keep the previous event's code (design review R37).
 
-The hold covers the kick that the bottom plates give the bus when they leave their inputs. At
+The hold is for the kick that the bottom plates give the bus when they leave their inputs. At
 slow_hot the bus needs more than 32 cycles to return within 0.1 LSB of its start on 8 channels
-and 16 channels. The generator does not take ``sample``. Its reset boost follows the
+and 16 channels. What is left when ``run`` rises after the 40 cycles is given in the generator
+note (Reset and boost). The generator does not take ``sample``. Its reset boost follows the
 integrator's summing node and is off whenever the loop is linear, so it needs no phase to end.
 
 vstart sits in the signal path for the whole ramp, because the amplifier holds C_ramp's
@@ -69,10 +70,16 @@ other plate at vstart while it integrates. The pin must be driven from a low-imp
 reference and kept quiet through the conversion. A design review found 0.62 LSB of INL at
 slow_hot with vstart fed through 20 kOhm and 10 pF (design review R29). vddg must be as quiet:
 the DAC's reference mirror works at a V_SD that follows vddg, and a review of the 9-bit
-generator found the slope moving 0.09 % per 10 mV of vddg (R52). The trim calibration must
-start at least 10 us after the supplies and the reference are up, because the DAC's gate line
-of the 8-bit DAC needed about 6.4 us to settle to 0.1 % (R32). The 9-bit DAC hangs more gate
-area on that line, and the power-up bench that will measure it is not built yet.
+generator found the slope moving 0.09 % per 10 mV of vddg (R52).
+
+The trim code holds the full-scale row only near the temperature at which it was calibrated.
+A code calibrated at 27 C fails to convert 1.0 V within 6.4 us at 60 C and at 100 C (design
+review R76). The calibration must therefore run at the operating temperature, and again
+whenever the die temperature moves.
+
+A calibration started 10 us after a fast supply ramp fails, because the DAC's gate line is then
+still far from settled and the DAC carries almost none of its current, so the search picks a
+wrong code (R73, R76). The wait that the 9-bit DAC needs after power-up is not measured yet.
 
 The count must stay at 1023 for at least one full cycle after ``run`` falls, and only then
 return to 0. A channel whose input lies above the top of the ramp never fires, so its
