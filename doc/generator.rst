@@ -215,9 +215,9 @@ buffers included, and the idle current, whichever is greater.
 The hold is 40 cycles. Without a boost the bottom plates' kick left 0.110 LSB on 8
 channels and 0.128 LSB on 16 at slow_hot after 32 cycles (settle bench runs outside CI on the
 repair before the hold was lengthened). After 40 cycles the 8-channel schematic leaves at most
-0.041 LSB at the four corners (Figures below), and the settle row binds that array alone. With
-the drawn front end in every channel, 16 channels at slow_hot with every input at 1.0 V are not
-within 0.1 LSB when ``run`` rises (design review R76).
+0.041 LSB at the four corners (``make pvt`` on commit b1099f9, Figures below), and the settle
+row binds that array alone. With the drawn front end in every channel, 16 channels at slow_hot
+with every input at 1.0 V are not within 0.1 LSB when ``run`` rises (design review R76).
 
 Start of the ramp
 -----------------
